@@ -1,0 +1,24 @@
+// Training, index and hold-out grids
+#pragma once
+
+#include <utility>
+#include <vector>
+
+namespace imtau::cells {
+
+std::vector<double> geometric(double first, double last, int count);
+
+std::vector<double> trainingSlews();                  // 9 points, 7 ps to 800 ps
+std::vector<double> trainingLoads(double topLoad);    // 8 points, 0.5 fF to 1.25 x top load
+std::vector<double> indexSlews();                     // 8 points, 10 ps to 640 ps
+std::vector<double> indexLoads(double topLoad);       // 8 points, 1 fF to top load
+
+// 20 (slew, load) points from the index cells: log and linear midpoints along the
+// diagonal, and points in the last slew interval and in the last load interval.
+std::vector<std::pair<double, double>> holdoutPoints(const std::vector<double>& slews,
+                                                     const std::vector<double>& loads);
+
+// Whether value equals any of values within a relative 1e-6.
+bool isAmong(double value, const std::vector<double>& values);
+
+}  // namespace imtau::cells

@@ -1,0 +1,2 @@
+// imtau command line
+int main() { return 0; }
