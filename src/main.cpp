@@ -1,2 +1,256 @@
 // imtau command line
-int main() { return 0; }
+#include "cells/characterise.hh"
+#include "cells/bench.hh"
+#include "cells/form_study.hh"
+#include "cells/grid.hh"
+#include "liberty/from_models.hh"
+#include "liberty/library.hh"
+#include "sheet/sheet.hh"
+#include "spice/runner.hh"
+#include "switch/switch_model.hh"
+#include "util/config.hh"
+#include "util/error.hh"
+#include "util/format.hh"
+
+#include <CLI/CLI.hpp>
+
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <thread>
+
+namespace fs = std::filesystem;
+using namespace imtau;
+
+namespace {
+
+struct Options {
+    std::string config = "config/sg13g2.toml";
+    std::string corner;
+    std::string decks = "decks";
+    int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+};
+
+struct Context {
+    Config config;
+    spice::Kit kit;
+    fs::path decks;
+    int jobs;
+};
+
+Context open(const Options& options)
+{
+    Context context{readConfig(options.config), {}, options.decks, options.jobs};
+    context.kit = spice::Kit::locate(context.config.pdkRoot, context.config.kit);
+    if (!fs::is_directory(context.decks))
+        throw Error(context.decks, 0, "deck templates not found (run imtau from the project's root, or give --decks)");
+    return context;
+}
+
+std::vector<CornerConfig> cornersOf(const Context& context, const Options& options)
+{
+    if (options.corner.empty())
+        return context.config.corners;
+    return {context.config.corner(options.corner)};
+}
+
+fs::path modelFolder(const Context& context, const CornerConfig& corner) { return context.config.build / "model" / corner.name; }
+
+void printTallies(const spice::Runner& runner)
+{
+    double total = 0;
+    for (const auto& [stage, tally] : runner.tallies()) {
+        std::printf("stage %-14s %5d runs (%d cached) %9.1f core-seconds\n", stage.c_str(), tally.runs, tally.cached, tally.coreSeconds);
+        total += tally.coreSeconds;
+    }
+    std::printf("simulation total %.1f core-seconds\n", total);
+}
+
+// Stages
+
+void sheetStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
+{
+    std::printf("== sheet %s\n", corner.name.c_str());
+    auto sheet = sheet::measureSheet(runner, corner, context.decks);
+    sheet::writeSheet(sheet, modelFolder(context, corner) / "sheet.json");
+    for (auto [device, rows] : {std::make_pair("sg13_lv_nmos", sheet.nmos), std::make_pair("sg13_lv_pmos", sheet.pmos)})
+        std::printf("  %s  ID(VDD) %.4g mA/um  ID(VDD/2) %.4g mA/um  Cox %.4g fF/um2  Cgso %.4g fF/um\n", device, rows.idFullPerWidth * 1e-3,
+                    rows.idHalfPerWidth * 1e-3, rows.cox * 1e3, rows.cgso * 1e9);
+}
+
+void switchStage(const Context& context, const CornerConfig& corner)
+{
+    std::printf("== switch %s\n", corner.name.c_str());
+    auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
+    auto model = switching::buildSwitchModel(sheet, context.kit.cellNetlist(), "sg13g2_inv_2");
+    switching::writeSwitchModel(model, modelFolder(context, corner) / "switch.json");
+    std::printf("  Req two-point: nMOS %.4g ohm um, pMOS %.4g ohm um\n", model.reqNmos * 1e6, model.reqPmos * 1e6);
+    std::printf("  Cg of %s %.4g fF; tp0 rise %.4g ps, fall %.4g ps\n", model.referenceCell.c_str(), model.cg * 1e15,
+                switching::tp0(model, switching::Edge::Rise) * 1e12, switching::tp0(model, switching::Edge::Fall) * 1e12);
+}
+
+void fitStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
+{
+    std::printf("== fit %s\n", corner.name.c_str());
+    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    auto models = cells::characterise(runner, corner, header, model, context.config.cells, context.decks);
+    cells::writeCellModels(models, modelFolder(context, corner) / "cells.json");
+}
+
+void libertyStage(const Context& context, const CornerConfig& corner)
+{
+    std::printf("== liberty %s\n", corner.name.c_str());
+    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    auto models = cells::readCellModels(modelFolder(context, corner) / "cells.json");
+    auto evaluated = liberty::evaluateCells(models, model, context.kit.cellLef());
+
+    fs::path file = context.config.build / "lib" / ("imtau_" + corner.name + ".lib");
+    fs::create_directories(file.parent_path());
+    std::ofstream out(file);
+    liberty::write(out, "imtau_" + corner.name, header, {corner.name, corner.process, corner.vdd, corner.temp}, evaluated.cells,
+                   "imtau liberty from build/model/" + corner.name);
+    out.close();
+    if (!out)
+        throw Error(file, 0, "cannot write");
+    for (const auto& cell : evaluated.cells)
+        std::printf("  %s: index %zu slews x %zu loads, max_capacitance %.4g fF\n", cell.name.c_str(), cell.slews.size(),
+                    cell.loads.size(), cell.outputs.front().maxCapacitance * 1e15);
+
+    // arc edges left out, in the pending list's form
+    fs::path missed = modelFolder(context, corner) / "misses.txt";
+    std::ofstream list(missed);
+    for (const auto& miss : evaluated.misses) {
+        std::string key = miss.arc.empty() ? "imtau:liberty:" + miss.cell + "/" + corner.name + "/present"
+                                           : "arc:" + miss.cell + "/" + corner.name + "/" + miss.arc + "/" + miss.edge;
+        list << key << "  " << miss.text << "\n";
+        std::printf("  left out: %s  %s\n", key.c_str(), miss.text.c_str());
+    }
+    std::printf("  wrote %s (%zu cells, %zu arc edges left out)\n", file.c_str(), evaluated.cells.size(), evaluated.misses.size());
+}
+
+// Model-form study: a dense sweep of inv_2 and nand3_1, every other point fitted.
+void studyStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
+{
+    std::printf("== study %s\n", corner.name.c_str());
+    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    auto models = cells::readCellModels(modelFolder(context, corner) / "cells.json");
+    auto deck = spice::DeckTemplate::load(context.decks / "cell/arc.sp");
+
+    std::string table;
+    for (const std::string name : {"sg13g2_inv_2", "sg13g2_nand3_1"}) {
+        const cells::CellModel* fitted = nullptr;
+        for (const auto& cell : models.cells)
+            if (cell.name == name)
+                fitted = &cell;
+        if (!fitted)
+            throw Error(name + " is not in cells.json; run imtau fit with it first");
+        auto netlist = cells::readSubcircuit(context.kit.cellNetlist(), name);
+        auto logic = cells::evaluate(netlist);
+        const cells::ArcModel& arcModel = fitted->arcs.front();
+        cells::ArcBench bench(netlist, arcModel.arc, logic, corner, header, deck);
+
+        auto slews = cells::geometric(7e-12, 800e-12, 17);
+        auto loads = cells::geometric(0.5e-15, 1.25 * fitted->topLoad, 14);
+        std::vector<cells::Point> points;
+        for (double slew : slews)
+            for (double load : loads)
+                points.push_back({slew, load});
+        double top = fitted->topLoad;
+        auto jobs = bench.jobs(points, "study", [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top * 1.2; });
+        auto results = bench.results(points, jobs, runner.run(jobs, "study"));
+
+        for (int edge = 0; edge < 2; ++edge)
+            for (int quantity = 0; quantity < 2; ++quantity) {
+                cells::FormSweep sweep;
+                sweep.slews = slews;
+                sweep.loads = loads;
+                sweep.tp0 = switching::tp0(model, edge == cells::Rise ? switching::Edge::Rise : switching::Edge::Fall);
+                sweep.cin = arcModel.edges[edge].cin;
+                sweep.topLoad = top;
+                sweep.values.assign(slews.size(), std::vector<double>(loads.size()));
+                for (size_t i = 0; i < points.size(); ++i)
+                    sweep.values[i / loads.size()][i % loads.size()] = quantity ? results[i].slew[edge] : results[i].delay[edge];
+                std::string title = name + " " + arcModel.arc.key() + (edge == cells::Rise ? " rise " : " fall ") + (quantity ? "slew" : "delay");
+                table += title + "\n" + std::string(title.size(), '~') + "\n\n" + cells::formStudyTable(cells::studyForms(sweep)) + "\n";
+            }
+    }
+    fs::path file = context.config.build / "study" / ("form_study_" + corner.name + ".rst");
+    fs::create_directories(file.parent_path());
+    std::ofstream(file) << table;
+    std::printf("%s", table.c_str());
+    std::printf("  wrote %s\n", file.c_str());
+}
+
+int runStages(const Options& options, const std::vector<std::string>& stages)
+{
+    auto started = std::chrono::steady_clock::now();
+    Context context = open(options);
+    for (const auto& corner : cornersOf(context, options)) {
+        spice::Runner runner(context.kit, corner.name, context.config.build, context.jobs);
+        for (const auto& stage : stages) {
+            if (stage == "sheet")
+                sheetStage(context, runner, corner);
+            else if (stage == "switch")
+                switchStage(context, corner);
+            else if (stage == "fit")
+                fitStage(context, runner, corner);
+            else if (stage == "liberty")
+                libertyStage(context, corner);
+            else if (stage == "study")
+                studyStage(context, runner, corner);
+        }
+        std::printf("== corner %s done\n", corner.name.c_str());
+        printTallies(runner);
+    }
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::printf("wall time %.1f s with -j %d\n", seconds, context.jobs);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"imtau: switch-level and logical-effort models of IHP SG13G2 cells, measured in ngspice"};
+    app.require_subcommand(1);
+    Options options;
+    auto common = [&options](CLI::App* command) {
+        command->add_option("-c,--config", options.config, "configuration file")->capture_default_str();
+        command->add_option("--corner", options.corner, "one corner of the configuration (default: all)");
+        command->add_option("--decks", options.decks, "deck template folder")->capture_default_str();
+        command->add_option("-j,--jobs", options.jobs, "ngspice runs at once")->capture_default_str()->check(CLI::PositiveNumber);
+    };
+    std::vector<std::pair<std::string, std::vector<std::string>>> commands{
+        {"run", {"sheet", "switch", "fit", "liberty"}},
+        {"sheet", {"sheet"}},
+        {"switch", {"switch"}},
+        {"fit", {"fit"}},
+        {"liberty", {"liberty"}},
+        {"study", {"study"}},
+    };
+    std::map<std::string, std::string> help{
+        {"run", "every stage for the configuration"},
+        {"sheet", "device rows measured in ngspice"},
+        {"switch", "switch model and time unit from the sheet"},
+        {"fit", "measure, fit and judge every arc of the cells"},
+        {"liberty", "Liberty library evaluated from the models"},
+        {"study", "model-form study on inv_2 and nand3_1"},
+    };
+    std::vector<std::string> chosen;
+    for (const auto& [name, stages] : commands) {
+        auto* command = app.add_subcommand(name, help[name]);
+        common(command);
+        command->callback([&chosen, stages = stages] { chosen = stages; });
+    }
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        return runStages(options, chosen);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "imtau: %s\n", error.what());
+        return 1;
+    }
+}

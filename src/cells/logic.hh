@@ -9,6 +9,9 @@
 
 namespace imtau::cells {
 
+// Most inputs a cell may have for evaluate and functionOf (256 vectors)
+constexpr int kMaxInputs = 8;
+
 // Level of a net in one input vector: 0, 1, or unknown (floating or fought over).
 enum class Level { Low, High, Unknown };
 
@@ -21,11 +24,12 @@ struct CellLogic {
 };
 
 // Every input vector evaluated by switch-level rules: an nMOS conducts with its gate high, a pMOS
-// with its gate low, and inner nets are settled to a fixed point. A port that no transistor gate
-// reads and that no path drives from a rail is an output; power and ground are found by name.
+// with its gate low, and inner nets are settled to a fixed point. A signal port on a transistor
+// channel is an output and one read only by gates is an input; power and ground are found by name.
 CellLogic evaluate(const Subcircuit& cell);
 
-// Liberty function of output k, e.g. "!(A&B)", minimised to a sum of products.
+// Liberty function of output k, e.g. "!(A&B)", minimised to a sum of products. Vectors where the
+// output is unknown are taken as don't-cares.
 std::string functionOf(const CellLogic& logic, int output);
 
 struct Arc {
@@ -36,10 +40,19 @@ struct Arc {
     std::string when() const;            // "B&!C", empty where there is no other input
     std::string sdfCond() const;         // "B == 1'b1 && C == 1'b0"
     std::string key() const;             // file-safe name, e.g. "A_Y" or "A_Y_B1_C0"
+
+    // Set by arcsOf: the side pins in input order, and whether key() must name the side
+    // state because the pin pair has more than one arc. An empty sidePins gives name order.
+    std::vector<std::string> sidePins;
+    bool keyedBySide = false;
 };
 
 // Every side state that sensitises each input to each output, in a fixed order
 // (outputs, then inputs, then side vectors counting up).
 std::vector<Arc> arcsOf(const CellLogic& logic);
+
+// Value of a Liberty function for the given pin levels. Accepts ! ' & * | + ^, parentheses,
+// 0 and 1; a garbled expression or a pin missing from levels is an error.
+bool evaluateFunction(const std::string& function, const std::map<std::string, bool>& levels);
 
 }  // namespace imtau::cells

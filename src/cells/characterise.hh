@@ -1,0 +1,30 @@
+// Cell characterisation and fits
+#pragma once
+
+#include "cells/cell_model.hh"
+#include "liberty/library.hh"
+#include "spice/runner.hh"
+#include "switch/switch_model.hh"
+#include "util/config.hh"
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace imtau::cells {
+
+// Output slew that sets a cell's top load, at the slowest index slew.
+constexpr double topLoadSlew = 500e-12;
+
+// The load at which the slew reaches target, by linear interpolation between the two measured
+// loads that bracket it; none when no pair brackets it. Points need not be sorted.
+std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, double target);
+
+// Measure, fit and judge every arc of the cells.
+CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const liberty::Header& header,
+                        const switching::SwitchModel& switchModel, const std::vector<std::string>& cells,
+                        const std::filesystem::path& decks);
+
+}  // namespace imtau::cells

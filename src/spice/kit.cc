@@ -1,0 +1,213 @@
+// Process kit and simulator
+#include "spice/kit.hh"
+
+#include "spice/sha256.hh"
+#include "util/error.hh"
+
+#include <algorithm>
+#include <array>
+#include <cctype>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <mutex>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace imtau::spice {
+
+fs::path Kit::spiceinit() const { return root / "libs.tech/ngspice/.spiceinit"; }
+fs::path Kit::models() const { return root / "libs.tech/ngspice/models"; }
+fs::path Kit::cellNetlist() const { return root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; }
+fs::path Kit::typicalLiberty() const { return root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"; }
+fs::path Kit::cellLef() const { return root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"; }
+
+Kit Kit::locate(const fs::path& pdkRoot, const std::string& name)
+{
+    if (name != "ihp-sg13g2")
+        throw Error("kit " + name + " is not supported: imtau measures ihp-sg13g2 only");
+    Kit kit;
+    kit.name = name;
+    kit.pdkRoot = pdkRoot;
+    kit.root = pdkRoot / name;
+    for (const auto& file : {kit.spiceinit(), kit.models() / "cornerMOSlv.lib", kit.cellNetlist(), kit.typicalLiberty(), kit.cellLef()})
+        if (!fs::exists(file))
+            throw Error(file, 0, "kit file missing (is PDK_ROOT " + pdkRoot.string() + " right?)");
+
+    // version from the first release heading of the change log
+    std::ifstream changes(kit.root / "CHANGELOG.md");
+    std::string line;
+    while (std::getline(changes, line))
+        if (line.rfind("## [", 0) == 0) {
+            kit.version = line.substr(3);
+            break;
+        }
+    if (kit.version.empty())
+        throw Error(kit.root / "CHANGELOG.md", 0, "no release heading found for the kit version");
+    return kit;
+}
+
+std::string ngspiceVersion()
+{
+    static std::once_flag once;
+    static std::string version;
+    std::call_once(once, [] {
+        std::unique_ptr<FILE, int (*)(FILE*)> pipe(popen("ngspice -v 2>&1", "r"), pclose);
+        if (!pipe)
+            return;
+        std::array<char, 512> buffer;
+        std::string text;
+        while (fgets(buffer.data(), buffer.size(), pipe.get()))
+            text += buffer.data();
+        std::smatch match;
+        if (std::regex_search(text, match, std::regex("ngspice-[0-9A-Za-z.+-]+")))
+            version = match.str(0);
+    });
+    if (version.empty())
+        throw Error("ngspice not found on PATH, or `ngspice -v` printed no version");
+    return version;
+}
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string unquote(std::string word)
+{
+    if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
+        return word.substr(1, word.size() - 2);
+    return word;
+}
+
+std::string expand(std::string text, const Kit& kit)
+{
+    // longest name first, so that $PDK does not take the front of $PDK_ROOT
+    for (const auto& [name, value] : {std::make_pair(std::string("$PDK_ROOT"), kit.pdkRoot.string()), std::make_pair(std::string("$PDK"), kit.name)}) {
+        size_t at = 0;
+        while ((at = text.find(name, at)) != std::string::npos) {
+            char next = at + name.size() < text.size() ? text[at + name.size()] : '/';
+            if (std::isalnum(static_cast<unsigned char>(next)) || next == '_') {
+                at += name.size();
+                continue;
+            }
+            text.replace(at, name.size(), value);
+            at += value.size();
+        }
+    }
+    return text;
+}
+
+// .lib, .include and .inc cards of a file's text
+std::vector<std::string> loadsOf(const std::string& text)
+{
+    std::vector<std::string> found;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string card, file, section;
+        words >> card >> file >> section;
+        card = lower(card);
+
+        // a .lib with one word opens a section; with two it loads one
+        if ((card == ".lib" && !section.empty()) || ((card == ".include" || card == ".inc") && !file.empty()))
+            found.push_back(unquote(file));
+    }
+    return found;
+}
+
+fs::path resolve(const std::string& name, const fs::path& from, const Kit& kit)
+{
+    fs::path path(name);
+    if (path.is_absolute())
+        return path;
+    for (const auto& folder : {from, kit.models(), kit.cellNetlist().parent_path()})
+        if (fs::exists(folder / path))
+            return folder / path;
+    throw Error("ngspice would not find " + name + " (loaded from " + from.string() + ")");
+}
+
+std::string readAll(const fs::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw Error(file, 0, "cannot read");
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+std::vector<fs::path> loadedFiles(const Kit& kit, const std::string& deck)
+{
+    std::vector<fs::path> files{kit.spiceinit()};
+
+    // compiled models named by .spiceinit
+    std::istringstream init(readAll(kit.spiceinit()));
+    std::string line;
+    while (std::getline(init, line)) {
+        std::istringstream words(line);
+        std::string command, file;
+        words >> command >> file;
+        if (command == "osdi" && !file.empty())
+            files.push_back(expand(unquote(file), kit));
+    }
+
+    // model libraries and netlists, followed through their own loads
+    std::set<fs::path> seen;
+    std::vector<std::pair<std::string, fs::path>> pending;
+    for (const auto& name : loadsOf(deck))
+        pending.emplace_back(name, fs::current_path());
+    while (!pending.empty()) {
+        auto [name, from] = pending.back();
+        pending.pop_back();
+        fs::path file = fs::weakly_canonical(resolve(name, from, kit));
+        if (!seen.insert(file).second)
+            continue;
+        files.push_back(file);
+        for (const auto& inner : loadsOf(readAll(file)))
+            pending.emplace_back(inner, file.parent_path());
+    }
+    std::sort(files.begin() + 1, files.end());
+    return files;
+}
+
+std::string deckHeader(const Kit& kit, const std::string& ngspice, const std::string& corner, const std::string& deck)
+{
+    // digests are memoised, since every deck of a run loads the same model files
+    static std::mutex lock;
+    static std::map<std::pair<fs::path, fs::file_time_type>, std::string> digests;
+
+    std::ostringstream header;
+    header << "* kit " << kit.name << " " << kit.version << "\n";
+    header << "* simulator " << ngspice << "\n";
+    header << "* corner " << corner << "\n";
+    for (const auto& file : loadedFiles(kit, deck)) {
+        auto key = std::make_pair(file, fs::last_write_time(file));
+        std::string digest;
+        {
+            std::lock_guard<std::mutex> guard(lock);
+            auto found = digests.find(key);
+            if (found != digests.end())
+                digest = found->second;
+        }
+        if (digest.empty()) {
+            digest = sha256File(file);
+            std::lock_guard<std::mutex> guard(lock);
+            digests[key] = digest;
+        }
+        header << "* sha256 " << digest << " " << file.string() << "\n";
+    }
+    return header.str();
+}
+
+}  // namespace imtau::spice

@@ -1,0 +1,36 @@
+// Process kit and simulator
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace imtau::spice {
+
+struct Kit {
+    std::string name;                 // ihp-sg13g2
+    std::filesystem::path pdkRoot;    // $PDK_ROOT
+    std::filesystem::path root;       // $PDK_ROOT/ihp-sg13g2
+    std::string version;              // first release heading of the kit's CHANGELOG
+
+    std::filesystem::path spiceinit() const;
+    std::filesystem::path models() const;
+    std::filesystem::path cellNetlist() const;   // sg13g2_stdcell.spice
+    std::filesystem::path typicalLiberty() const;
+    std::filesystem::path cellLef() const;
+
+    // Only ihp-sg13g2 is supported; any other name, or a kit that is not installed, is an error.
+    static Kit locate(const std::filesystem::path& pdkRoot, const std::string& name);
+};
+
+// ngspice's own version line, e.g. "ngspice-45".
+std::string ngspiceVersion();
+
+// Every file that ngspice loads for this deck: the .spiceinit, the compiled device models it names,
+// and each .lib and .include, followed through the files they load.
+std::vector<std::filesystem::path> loadedFiles(const Kit& kit, const std::string& deck);
+
+// Comment lines that enter the cache key: kit, simulator, corner and the digest of every loaded file.
+std::string deckHeader(const Kit& kit, const std::string& ngspice, const std::string& corner, const std::string& deck);
+
+}  // namespace imtau::spice

@@ -1,0 +1,60 @@
+// Measures printed by ngspice
+#include "spice/measures.hh"
+
+#include "util/error.hh"
+
+#include <cmath>
+#include <set>
+#include <sstream>
+
+namespace imtau::spice {
+
+namespace {
+
+std::string trim(const std::string& text)
+{
+    size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    size_t last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+}  // namespace
+
+Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& deck)
+{
+    std::set<std::string> wanted(expected.begin(), expected.end());
+    Measures found;
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        size_t equals = line.find('=');
+        if (equals == std::string::npos)
+            continue;
+        std::string name = trim(line.substr(0, equals));
+        if (!wanted.count(name))
+            continue;
+
+        // the value is the first word after '='; meas lines add "targ= ..." after it
+        std::istringstream rest(line.substr(equals + 1));
+        std::string word;
+        rest >> word;
+        if (word.empty())
+            throw Error(deck + ": measure " + name + " failed (printed with no value)");
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+            throw Error(deck + ": measure " + name + " is not a number: '" + word + "'");
+        if (found.count(name))
+            throw Error(deck + ": measure " + name + " printed twice");
+        found[name] = value;
+    }
+
+    for (const auto& name : expected)
+        if (!found.count(name))
+            throw Error(deck + ": measure " + name + " missing from ngspice output");
+    return found;
+}
+
+}  // namespace imtau::spice

@@ -1,0 +1,61 @@
+// ngspice worker pool and result cache
+#pragma once
+
+#include "spice/kit.hh"
+#include "spice/measures.hh"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace imtau::spice {
+
+struct Job {
+    std::string name;                   // printed in progress lines and errors
+    std::string deck;                   // rendered deck, title line first
+    std::vector<std::string> expected;  // measure names to read
+};
+
+struct Outcome {
+    Measures measures;
+    bool cached = false;
+    double coreSeconds = 0;
+};
+
+struct Tally {
+    int runs = 0;
+    int cached = 0;
+    double coreSeconds = 0;
+};
+
+class Runner {
+public:
+    // workers ngspice processes at once, each single-threaded in its own folder under build/run
+    Runner(Kit kit, std::string corner, std::filesystem::path build, int workers);
+
+    // Run every job (or take it from the cache); the first failure stops the rest and is thrown
+    // with the deck and output kept under build/failed.
+    std::vector<Outcome> run(const std::vector<Job>& jobs, const std::string& stage);
+
+    // The deck as simulated and cached: title, header comment, body.
+    std::string withHeader(const std::string& deck) const;
+
+    const std::map<std::string, Tally>& tallies() const { return tallies_; }
+    const Kit& kit() const { return kit_; }
+    const std::string& corner() const { return corner_; }
+
+private:
+    bool fromCache(const std::string& key, const std::string& deck, const Job& job, Outcome& outcome) const;
+    void toCache(const std::string& key, const std::string& deck, const Outcome& outcome) const;
+    Outcome simulate(const Job& job, const std::string& deck, int worker) const;
+
+    Kit kit_;
+    std::string corner_;
+    std::string ngspice_;
+    std::filesystem::path build_;
+    int workers_;
+    std::map<std::string, Tally> tallies_;
+};
+
+}  // namespace imtau::spice

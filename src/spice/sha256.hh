@@ -1,0 +1,12 @@
+// SHA-256 digests
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace imtau::spice {
+
+std::string sha256(const std::string& data);
+std::string sha256File(const std::filesystem::path& file);
+
+}  // namespace imtau::spice

@@ -1,0 +1,106 @@
+// Run configuration
+#include "util/config.hh"
+
+#include "util/error.hh"
+
+#include <toml++/toml.hpp>
+
+#include <cstdlib>
+#include <set>
+
+namespace imtau {
+
+namespace {
+
+int lineOf(const toml::node& node) { return static_cast<int>(node.source().begin.line); }
+
+void onlyKeys(const toml::table& table, const std::set<std::string>& allowed, const std::filesystem::path& file)
+{
+    for (const auto& [key, value] : table)
+        if (!allowed.count(std::string(key.str())))
+            throw Error(file, lineOf(value), "unknown key " + std::string(key.str()));
+}
+
+template <typename T>
+T required(const toml::table& table, const std::string& key, const std::filesystem::path& file)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw Error(file, lineOf(table), "missing key " + key);
+    if constexpr (std::is_same_v<T, double>) {
+        if (auto value = node->value<double>())
+            return *value;
+    } else if (auto value = node->value<T>()) {
+        return *value;
+    }
+    throw Error(file, lineOf(*node), "key " + key + " has a value of the wrong kind");
+}
+
+}  // namespace
+
+const CornerConfig& Config::corner(const std::string& name) const
+{
+    for (const auto& corner : corners)
+        if (corner.name == name)
+            return corner;
+    throw Error(file, 0, "no corner named " + name);
+}
+
+Config readConfig(const std::filesystem::path& file)
+{
+    toml::table root;
+    try {
+        root = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(file, static_cast<int>(error.source().begin.line), std::string(error.description()));
+    }
+
+    Config config;
+    config.file = file;
+    onlyKeys(root, {"kit", "pdk_root", "build", "corner", "cells"}, file);
+    config.kit = required<std::string>(root, "kit", file);
+    config.build = required<std::string>(root, "build", file);
+    if (auto given = root["pdk_root"].value<std::string>())
+        config.pdkRoot = *given;
+    else if (const char* environment = std::getenv("PDK_ROOT"))
+        config.pdkRoot = environment;
+    else
+        throw Error(file, 0, "no pdk_root given and PDK_ROOT is not set");
+
+    // corners
+    const toml::array* corners = root["corner"].as_array();
+    if (!corners || corners->empty())
+        throw Error(file, 0, "no [[corner]] given");
+    for (const auto& node : *corners) {
+        const toml::table* table = node.as_table();
+        if (!table)
+            throw Error(file, lineOf(node), "[[corner]] must be a table");
+        onlyKeys(*table, {"name", "process", "vdd", "temp"}, file);
+        CornerConfig corner;
+        corner.name = required<std::string>(*table, "name", file);
+        corner.process = required<std::string>(*table, "process", file);
+        corner.vdd = required<double>(*table, "vdd", file);
+        corner.temp = required<double>(*table, "temp", file);
+        if (corner.vdd <= 0)
+            throw Error(file, lineOf(*table), "corner " + corner.name + " needs a positive vdd");
+        config.corners.push_back(corner);
+    }
+
+    // cells
+    const toml::table* cells = root["cells"].as_table();
+    if (!cells)
+        throw Error(file, 0, "missing [cells]");
+    onlyKeys(*cells, {"names"}, file);
+    const toml::array* names = (*cells)["names"].as_array();
+    if (!names || names->empty())
+        throw Error(file, lineOf(*cells), "[cells] names must list at least one cell");
+    for (const auto& name : *names) {
+        auto text = name.value<std::string>();
+        if (!text)
+            throw Error(file, lineOf(name), "cell names are strings");
+        config.cells.push_back(*text);
+    }
+    return config;
+}
+
+}  // namespace imtau

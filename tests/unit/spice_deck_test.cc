@@ -1,0 +1,82 @@
+// Deck templates and measures
+#include "spice/deck_template.hh"
+#include "spice/measures.hh"
+#include "util/error.hh"
+
+#include <gtest/gtest.h>
+
+using imtau::Error;
+using imtau::spice::DeckTemplate;
+using imtau::spice::readMeasures;
+
+TEST(SpiceTemplate, RendersEveryField)
+{
+    auto deck = DeckTemplate::fromText("title {cell}\nc1 y 0 {load}\n", "t.sp");
+    EXPECT_EQ(deck.render({{"cell", "inv"}, {"load", "1f"}}), "title inv\nc1 y 0 1f\n");
+}
+
+TEST(SpiceTemplate, FieldWithoutValueFailsWithLine)
+{
+    auto deck = DeckTemplate::fromText("title\nc1 y 0 {load}\n", "t.sp");
+    try {
+        deck.render({});
+        FAIL() << "rendered without a value";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("t.sp:2"), std::string::npos) << error.what();
+    }
+}
+
+TEST(SpiceTemplate, ValueWithoutFieldFails)
+{
+    auto deck = DeckTemplate::fromText("title\nc1 y 0 {load}\n", "t.sp");
+    EXPECT_THROW(deck.render({{"load", "1f"}, {"slew", "10p"}}), Error);
+}
+
+TEST(SpiceTemplate, UnclosedFieldFails)
+{
+    auto deck = DeckTemplate::fromText("title\nc1 y 0 {load\n}\n", "t.sp");
+    EXPECT_THROW(deck.render({{"load", "1f"}}), Error);
+}
+
+TEST(SpiceTemplate, MissingFileFails)
+{
+    EXPECT_THROW(DeckTemplate::load("decks/cell/nokit.sp"), Error);
+}
+
+TEST(SpiceMeasures, TakesOnlyExpectedNames)
+{
+    std::string output = "tf                  =  3.18e-11 targ=  1.1e-09 trig=  1.0e-09\ndelay_fall_0 = 1.5E-11\nother = 2\n";
+    auto found = readMeasures(output, {"delay_fall_0", "tf"}, "deck");
+    EXPECT_DOUBLE_EQ(found.at("delay_fall_0"), 1.5e-11);
+    EXPECT_DOUBLE_EQ(found.at("tf"), 3.18e-11);
+    EXPECT_EQ(found.count("other"), 0u);
+}
+
+TEST(SpiceMeasures, MissingMeasureNamesDeck)
+{
+    try {
+        readMeasures("delay_fall_0 = 1e-11\n", {"delay_fall_0", "delay_rise_0"}, "cell/inv_2/A_Y");
+        FAIL() << "missing measure accepted";
+    } catch (const Error& error) {
+        std::string text = error.what();
+        EXPECT_NE(text.find("cell/inv_2/A_Y"), std::string::npos);
+        EXPECT_NE(text.find("delay_rise_0"), std::string::npos);
+    }
+}
+
+TEST(SpiceMeasures, FailedMeasureWithNoValueFails)
+{
+    EXPECT_THROW(readMeasures("delay_rise_0 = \n", {"delay_rise_0"}, "deck"), Error);
+}
+
+TEST(SpiceMeasures, GarbledValueFails)
+{
+    EXPECT_THROW(readMeasures("delay_rise_0 = 1.2e-1x\n", {"delay_rise_0"}, "deck"), Error);
+    EXPECT_THROW(readMeasures("delay_rise_0 = nan\n", {"delay_rise_0"}, "deck"), Error);
+    EXPECT_THROW(readMeasures("delay_rise_0 = failed\n", {"delay_rise_0"}, "deck"), Error);
+}
+
+TEST(SpiceMeasures, NamePrintedTwiceFails)
+{
+    EXPECT_THROW(readMeasures("x = 1\nx = 2\n", {"x"}, "deck"), Error);
+}
