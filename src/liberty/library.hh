@@ -1,6 +1,7 @@
 // Liberty library description and writer
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
 #include <functional>
 #include <map>
@@ -93,7 +94,10 @@ struct Index {
     std::vector<double> slews;
     std::vector<double> loads;
 };
-Index refineIndex(const Cell& cell, const std::vector<double>& avoidSlews, const std::vector<double>& avoidLoads);
+// An axis that would need more than maxPoints points is an error naming the cell.
+constexpr std::size_t maxIndexPoints = 40;
+Index refineIndex(const Cell& cell, const std::vector<double>& avoidSlews, const std::vector<double>& avoidLoads,
+                  std::size_t maxPoints = maxIndexPoints);
 
 // Write the whole library; generator names the command that made it, for the comment.
 void write(std::ostream& out, const std::string& libraryName, const Header& header, const Corner& corner,

@@ -1,0 +1,34 @@
+// Liberty internals
+#pragma once
+
+#include "liberty/library.hh"
+
+#include <string>
+#include <vector>
+
+namespace imtau::liberty::detail {
+
+// Seconds, farads, volts and so on per unit text such as "1ns", "10ps" or "1,pf".
+// base is the unit's symbol ("s", "f", "V", "A", "ohm", "W"); a text that does not read is std::invalid_argument.
+double unitScale(const std::string& text, const std::string& base);
+
+// An index axis must hold at least two finite points in strictly increasing order.
+void checkAxis(const std::vector<double>& axis, const std::string& what);
+
+// Whether value equals one of values within a relative 1e-6.
+bool isAmong(double value, const std::vector<double>& values);
+
+// "sg13g2_nand2_1 arc A -> Y when B", for messages
+std::string arcName(const Cell& cell, const OutputPin& pin, const TimingArc& arc);
+
+// Evaluate a model at one point; a throw or a non-finite result becomes an Error naming where.
+double evaluate(const Model& model, double slew, double load, const std::string& where);
+
+// The four tables of an arc, in the order they are written
+struct TableModel {
+    const char* name;
+    const Model* model;
+};
+std::vector<TableModel> tablesOf(const TimingArc& arc);
+
+}  // namespace imtau::liberty::detail

@@ -1,0 +1,126 @@
+// Liberty cells evaluated from the fitted models
+#include "liberty/from_models.hh"
+
+#include "cells/grid.hh"
+#include "util/error.hh"
+
+#include <algorithm>
+#include <cstdio>
+#include <map>
+
+namespace imtau::liberty {
+
+namespace {
+
+using cells::EdgeFit;
+
+Model figure(const EdgeFit& fit, double unit, double cin)
+{
+    return [fit, unit, cin](double slew, double load) { return cells::evaluate(fit, unit, cin, slew, load); };
+}
+
+// The default arc of a pin pair takes the slowest side state at each point.
+Model slowest(std::vector<Model> models)
+{
+    if (models.size() == 1)
+        return models.front();
+    return [models](double slew, double load) {
+        double worst = -INFINITY;
+        for (const auto& model : models)
+            worst = std::max(worst, model(slew, load));
+        return worst;
+    };
+}
+
+std::string worstText(const cells::EdgeModel& edge)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, "hold-out worst %.2f of the model's share for delay (at %s), %.2f for slew (at %s)",
+                  edge.delayWorst, edge.delayWhere.c_str(), edge.slewWorst, edge.slewWhere.c_str());
+    return text;
+}
+
+}  // namespace
+
+Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef)
+{
+    Evaluated result;
+    double unit[2] = {switching::tp0(switchModel, switching::Edge::Rise), switching::tp0(switchModel, switching::Edge::Fall)};
+
+    for (const auto& model : models.cells) {
+        Cell cell;
+        cell.name = model.name;
+        cell.area = cellArea(lef, model.name);
+        cell.slews = cells::indexSlews();
+        cell.loads = cells::indexLoads(model.topLoad);
+
+        // input pins: mean over the side states measured
+        for (const auto& pin : model.inputs) {
+            InputPin input{pin, 0, 0};
+            int count = 0;
+            for (const auto& arc : model.arcs)
+                if (arc.arc.related == pin) {
+                    input.riseCapacitance += arc.cinRise;
+                    input.fallCapacitance += arc.cinFall;
+                    ++count;
+                }
+            if (!count)
+                throw Error(model.name + ": input " + pin + " has no arc, so no measured capacitance");
+            input.riseCapacitance /= count;
+            input.fallCapacitance /= count;
+            cell.inputs.push_back(input);
+        }
+
+        for (const auto& pin : model.outputs) {
+            OutputPin output;
+            output.name = pin;
+            output.function = model.functions.at(pin);
+            output.maxCapacitance = model.topLoad;
+            output.maxTransition = maxTransition;
+
+            // group side states by related pin and sense
+            std::map<std::pair<std::string, bool>, std::vector<const cells::ArcModel*>> groups;
+            for (const auto& arc : model.arcs)
+                if (arc.arc.output == pin) {
+                    bool whole = arc.edges[0].accepted() && arc.edges[1].accepted();
+                    for (int edge = 0; edge < 2; ++edge)
+                        if (!whole)
+                            result.misses.push_back({model.name, arc.arc.key(), edge == 0 ? "rise" : "fall",
+                                                     arc.edges[edge].accepted() ? "left out with the other edge of its arc" : worstText(arc.edges[edge])});
+                    if (whole)
+                        groups[{arc.arc.related, arc.arc.positiveUnate}].push_back(&arc);
+                }
+
+            for (const auto& [key, arcs] : groups) {
+                std::vector<Model> delay[2], slew[2];
+                for (const auto* arc : arcs) {
+                    for (int edge = 0; edge < 2; ++edge) {
+                        delay[edge].push_back(figure(arc->edges[edge].delay, unit[edge], arc->edges[edge].cin));
+                        slew[edge].push_back(figure(arc->edges[edge].slew, unit[edge], arc->edges[edge].cin));
+                    }
+                    if (arcs.size() > 1)
+                        output.arcs.push_back({key.first, key.second ? "positive_unate" : "negative_unate", arc->arc.when(), arc->arc.sdfCond(),
+                                               delay[0].back(), delay[1].back(), slew[0].back(), slew[1].back()});
+                }
+                output.arcs.push_back({key.first, key.second ? "positive_unate" : "negative_unate", "", "", slowest(delay[0]),
+                                       slowest(delay[1]), slowest(slew[0]), slowest(slew[1])});
+            }
+            cell.outputs.push_back(output);
+        }
+
+        bool timed = std::any_of(cell.outputs.begin(), cell.outputs.end(), [](const OutputPin& pin) { return !pin.arcs.empty(); });
+        if (!timed) {
+            result.misses.push_back({model.name, "", "", "every arc missed, so the cell is left out"});
+            continue;
+        }
+
+        // refine the index, keeping clear of the training grid
+        Index index = refineIndex(cell, cells::trainingSlews(), cells::trainingLoads(model.topLoad));
+        cell.slews = index.slews;
+        cell.loads = index.loads;
+        result.cells.push_back(cell);
+    }
+    return result;
+}
+
+}  // namespace imtau::liberty
