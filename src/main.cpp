@@ -5,6 +5,7 @@
 #include "cells/grid.hh"
 #include "liberty/from_models.hh"
 #include "liberty/library.hh"
+#include "liberty/pending.hh"
 #include "sheet/sheet.hh"
 #include "spice/runner.hh"
 #include "switch/switch_model.hh"
@@ -17,6 +18,7 @@
 #include <chrono>
 #include <cstdio>
 #include <fstream>
+#include <sstream>
 #include <thread>
 
 namespace fs = std::filesystem;
@@ -28,6 +30,7 @@ struct Options {
     std::string config = "config/sg13g2.toml";
     std::string corner;
     std::string decks = "decks";
+    std::string pending = "signoff/pending";
     int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 };
 
@@ -130,6 +133,25 @@ void libertyStage(const Context& context, const CornerConfig& corner)
     std::printf("  wrote %s (%zu cells, %zu arc edges left out)\n", file.c_str(), evaluated.cells.size(), evaluated.misses.size());
 }
 
+// The arc edges left out must stand on the pending list, and its arc rows must still miss.
+bool pendingStage(const Context& context, const Options& options, const CornerConfig& corner)
+{
+    std::printf("== pending %s\n", corner.name.c_str());
+    fs::path missed = modelFolder(context, corner) / "misses.txt";
+    std::ifstream in(missed);
+    if (!in)
+        throw Error(missed, 0, "cannot read (run imtau liberty first)");
+    std::vector<std::string> keys;
+    for (std::string line; std::getline(in, line);)
+        if (std::istringstream words(line); words >> line)
+            keys.push_back(line);
+    auto problems = liberty::comparePending(keys, liberty::readPending(options.pending), corner.name);
+    for (const auto& problem : problems)
+        std::printf("  %s\n", problem.c_str());
+    std::printf("  %zu arc edges or cells left out, %zu disagreements with %s\n", keys.size(), problems.size(), options.pending.c_str());
+    return problems.empty();
+}
+
 // Model-form study: a dense sweep of inv_2 and nand3_1, every other point fitted.
 void studyStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
 {
@@ -188,6 +210,7 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
 {
     auto started = std::chrono::steady_clock::now();
     Context context = open(options);
+    bool agreed = true;
     for (const auto& corner : cornersOf(context, options)) {
         spice::Runner runner(context.kit, corner.name, context.config.build, context.jobs);
         for (const auto& stage : stages) {
@@ -199,6 +222,8 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
                 fitStage(context, runner, corner);
             else if (stage == "liberty")
                 libertyStage(context, corner);
+            else if (stage == "pending")
+                agreed &= pendingStage(context, options, corner);
             else if (stage == "study")
                 studyStage(context, runner, corner);
         }
@@ -207,7 +232,7 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
     }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::printf("wall time %.1f s with -j %d\n", seconds, context.jobs);
-    return 0;
+    return agreed ? 0 : 1;
 }
 
 }  // namespace
@@ -221,6 +246,7 @@ int main(int argc, char** argv)
         command->add_option("-c,--config", options.config, "configuration file")->capture_default_str();
         command->add_option("--corner", options.corner, "one corner of the configuration (default: all)");
         command->add_option("--decks", options.decks, "deck template folder")->capture_default_str();
+        command->add_option("--pending", options.pending, "pending list")->capture_default_str();
         command->add_option("-j,--jobs", options.jobs, "ngspice runs at once")->capture_default_str()->check(CLI::PositiveNumber);
     };
     std::vector<std::pair<std::string, std::vector<std::string>>> commands{
@@ -230,6 +256,7 @@ int main(int argc, char** argv)
         {"fit", {"fit"}},
         {"liberty", {"liberty"}},
         {"study", {"study"}},
+        {"pending", {"pending"}},
     };
     std::map<std::string, std::string> help{
         {"run", "every stage for the configuration"},
@@ -238,6 +265,7 @@ int main(int argc, char** argv)
         {"fit", "measure, fit and judge every arc of the cells"},
         {"liberty", "Liberty library evaluated from the models"},
         {"study", "model-form study on inv_2 and nand3_1"},
+        {"pending", "compare the arc edges left out with the pending list"},
     };
     std::vector<std::string> chosen;
     for (const auto& [name, stages] : commands) {

@@ -95,6 +95,23 @@ std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, 
     return std::nullopt;
 }
 
+std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves)
+{
+    if (curves.empty())
+        throw Error("no slew curve to take the worst of");
+    auto worst = curves.front();
+    for (const auto& curve : curves) {
+        if (curve.size() != worst.size())
+            throw Error("slew curves of one cell differ in length");
+        for (size_t k = 0; k < curve.size(); ++k) {
+            if (curve[k].first != worst[k].first)
+                throw Error("slew curves of one cell were measured at different loads");
+            worst[k].second = std::max(worst[k].second, curve[k].second);
+        }
+    }
+    return worst;
+}
+
 CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const liberty::Header& header,
                         const switching::SwitchModel& switchModel, const std::vector<std::string>& names, const fs::path& decks)
 {
@@ -159,10 +176,7 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
         for (size_t c = 0; c < names.size(); ++c) {
             if (found[c] || perArc[c].empty())
                 continue;
-            std::vector<std::pair<double, double>> worst = perArc[c][0];
-            for (const auto& curve : perArc[c])
-                for (size_t k = 0; k < curve.size(); ++k)
-                    worst[k].second = std::max(worst[k].second, curve[k].second);
+            auto worst = worstCurve(perArc[c]);
             if (auto load = crossing(worst, topLoadSlew)) {
                 work[c].topLoad = roundTo3(*load);
                 found[c] = true;

@@ -22,6 +22,9 @@ constexpr double topLoadSlew = 500e-12;
 // loads that bracket it; none when no pair brackets it. Points need not be sorted.
 std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, double target);
 
+// The largest slew at each load over the arcs of one cell, all measured at the same loads.
+std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves);
+
 // Measure, fit and judge every arc of the cells.
 CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const liberty::Header& header,
                         const switching::SwitchModel& switchModel, const std::vector<std::string>& cells,

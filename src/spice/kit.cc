@@ -8,6 +8,7 @@
 #include <array>
 #include <cctype>
 #include <cstdio>
+#include <ctime>
 #include <fstream>
 #include <map>
 #include <memory>
@@ -15,6 +16,8 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <sys/stat.h>
+#include <tuple>
 
 namespace fs = std::filesystem;
 
@@ -145,6 +148,41 @@ std::string readAll(const fs::path& file)
     return text.str();
 }
 
+long long nanoseconds(const timespec& time)
+{
+    return time.tv_sec * 1000000000LL + time.tv_nsec;
+}
+
+// Digests are memoised, since every deck of a run loads the same model files. The memo is keyed
+// on the change time as well as the write time, because a copy or unpack that keeps timestamps
+// (the installed kit is dated 1970 throughout) leaves the write time as it was.
+std::string digestOf(const fs::path& file)
+{
+    using Stamp = std::tuple<std::string, dev_t, ino_t, off_t, long long, long long>;
+    static std::mutex lock;
+    static std::map<Stamp, std::string> digests;
+
+    struct stat status {};
+    if (::stat(file.c_str(), &status) != 0)
+        throw Error(file, 0, "cannot read");
+    Stamp stamp{file.string(), status.st_dev, status.st_ino, status.st_size, nanoseconds(status.st_mtim), nanoseconds(status.st_ctim)};
+    {
+        std::lock_guard<std::mutex> guard(lock);
+        auto found = digests.find(stamp);
+        if (found != digests.end())
+            return found->second;
+    }
+    std::string digest = sha256File(file);
+
+    // Skip the memo for a file changed in the last few seconds. File times advance in clock ticks,
+    // so another edit within the same tick would keep the stamp.
+    if (std::time(nullptr) - status.st_ctim.tv_sec > 2) {
+        std::lock_guard<std::mutex> guard(lock);
+        digests[stamp] = digest;
+    }
+    return digest;
+}
+
 }  // namespace
 
 std::vector<fs::path> loadedFiles(const Kit& kit, const std::string& deck)
@@ -183,30 +221,12 @@ std::vector<fs::path> loadedFiles(const Kit& kit, const std::string& deck)
 
 std::string deckHeader(const Kit& kit, const std::string& ngspice, const std::string& corner, const std::string& deck)
 {
-    // digests are memoised, since every deck of a run loads the same model files
-    static std::mutex lock;
-    static std::map<std::pair<fs::path, fs::file_time_type>, std::string> digests;
-
     std::ostringstream header;
     header << "* kit " << kit.name << " " << kit.version << "\n";
     header << "* simulator " << ngspice << "\n";
     header << "* corner " << corner << "\n";
-    for (const auto& file : loadedFiles(kit, deck)) {
-        auto key = std::make_pair(file, fs::last_write_time(file));
-        std::string digest;
-        {
-            std::lock_guard<std::mutex> guard(lock);
-            auto found = digests.find(key);
-            if (found != digests.end())
-                digest = found->second;
-        }
-        if (digest.empty()) {
-            digest = sha256File(file);
-            std::lock_guard<std::mutex> guard(lock);
-            digests[key] = digest;
-        }
-        header << "* sha256 " << digest << " " << file.string() << "\n";
-    }
+    for (const auto& file : loadedFiles(kit, deck))
+        header << "* sha256 " << digestOf(file) << " " << file.string() << "\n";
     return header.str();
 }
 

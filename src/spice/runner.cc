@@ -36,10 +36,12 @@ std::string readAll(const fs::path& file)
     return text.str();
 }
 
+// Give each write its own part file, because two jobs with the same deck write the same cache entry.
 void writeAtomically(const fs::path& file, const std::string& text)
 {
+    static std::atomic<unsigned> writes{0};
     fs::path part = file;
-    part += ".part";
+    part += ".part" + std::to_string(getpid()) + "." + std::to_string(writes++);
     {
         std::ofstream out(part, std::ios::binary);
         out << text;

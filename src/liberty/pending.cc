@@ -1,0 +1,62 @@
+// Pending list against the arc edges left out
+#include "liberty/pending.hh"
+
+#include "util/error.hh"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace imtau::liberty {
+
+std::vector<PendingRow> readPending(const std::filesystem::path& file)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw Error(file, 0, "cannot read the pending list");
+    std::vector<PendingRow> rows;
+    std::string text;
+    for (int line = 1; std::getline(in, text); ++line) {
+        std::istringstream words(text);
+        PendingRow row;
+        row.line = line;
+        if (!(words >> row.key) || row.key[0] == '#')
+            continue;
+        std::getline(words, row.reason);
+        size_t start = row.reason.find_first_not_of(" \t");
+        row.reason = start == std::string::npos ? "" : row.reason.substr(start);
+        if (row.reason.empty())
+            throw Error(file, line, "pending row " + row.key + " gives no reason");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::vector<std::string> comparePending(const std::vector<std::string>& missKeys, const std::vector<PendingRow>& rows,
+                                        const std::string& corner)
+{
+    std::set<std::string> listed, missed(missKeys.begin(), missKeys.end());
+    for (const auto& row : rows)
+        listed.insert(row.key);
+
+    std::vector<std::string> problems;
+    for (const auto& key : missKeys)
+        if (!listed.count(key))
+            problems.push_back(key + " is left out of the library but not listed in the pending list");
+
+    // arc rows of this corner that no longer miss
+    std::string prefix = "arc:";
+    for (const auto& row : rows) {
+        if (row.key.rfind(prefix, 0) != 0)
+            continue;
+        size_t slash = row.key.find('/');
+        size_t next = slash == std::string::npos ? slash : row.key.find('/', slash + 1);
+        if (next == std::string::npos)
+            problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") is not of the form arc:CELL/CORNER/ARC/EDGE");
+        else if (row.key.substr(slash + 1, next - slash - 1) == corner && !missed.count(row.key))
+            problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") no longer misses; remove it");
+    }
+    return problems;
+}
+
+}  // namespace imtau::liberty

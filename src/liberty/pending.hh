@@ -1,0 +1,25 @@
+// Pending list against the arc edges left out
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace imtau::liberty {
+
+struct PendingRow {
+    std::string key;
+    std::string reason;
+    int line = 0;
+};
+
+// Rows of signoff/pending: a key, white space, and a reason. A row without a reason is an error
+// naming the file and line.
+std::vector<PendingRow> readPending(const std::filesystem::path& file);
+
+// Every arc edge or cell left out of the library must stand on the list, and every arc: row of
+// the list must still be left out. Returns the problems, one a line; empty when they agree.
+std::vector<std::string> comparePending(const std::vector<std::string>& missKeys, const std::vector<PendingRow>& rows,
+                                        const std::string& corner);
+
+}  // namespace imtau::liberty

@@ -1,0 +1,234 @@
+// Built models against hand calculations and a finer time step
+#include "cells/bench.hh"
+#include "cells/cell_model.hh"
+#include "cells/grid.hh"
+#include "cells/spline.hh"
+#include "liberty/library.hh"
+#include "spice/runner.hh"
+#include "switch/switch_model.hh"
+#include "util/config.hh"
+#include "util/error.hh"
+#include "util/format.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace fs = std::filesystem;
+using namespace imtau;
+using json = nlohmann::json;
+
+namespace {
+
+const fs::path model = "build/model/tt";
+const fs::path library = "build/lib/imtau_tt.lib";
+
+const cells::CellModel& cellOf(const cells::CellModels& models, const std::string& name)
+{
+    for (const auto& cell : models.cells)
+        if (cell.name == name)
+            return cell;
+    throw Error(name + " is not in cells.json");
+}
+
+std::vector<double> numbers(const std::string& text)
+{
+    std::vector<double> found;
+    std::regex number("[-+]?[0-9]*\\.?[0-9]+([eE][-+]?[0-9]+)?");
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), number); it != std::sregex_iterator(); ++it)
+        found.push_back(std::stod(it->str()));
+    return found;
+}
+
+// index_1, index_2 and values of one table group of one cell, in library units
+struct ReadTable {
+    std::vector<double> slews, loads, values;
+};
+
+ReadTable readTable(const std::string& cell, const std::string& group)
+{
+    std::ifstream in(library);
+    if (!in)
+        throw Error(library, 0, "no library (run imtau run first)");
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    std::string text = buffer.str();
+    size_t start = text.find("cell (" + cell + ")");
+    if (start == std::string::npos)
+        start = text.find("cell (\"" + cell + "\")");
+    if (start == std::string::npos)
+        throw Error(library, 0, cell + " not in the library");
+    size_t at = text.find(group + " (", start);
+    if (at == std::string::npos)
+        throw Error(library, 0, group + " of " + cell + " not found");
+    size_t end = text.find("}", at);
+    std::string body = text.substr(at, end - at);
+    auto field = [&](const std::string& where, const std::string& name) {
+        size_t open = where.find(name + " (");
+        if (open == std::string::npos)
+            throw Error(library, 0, name + " missing for " + group + " of " + cell);
+        size_t close = where.find(");", open);
+        return numbers(where.substr(open + name.size() + 2, close - open - name.size() - 2));
+    };
+
+    // the index stands in the table's template unless the table gives its own
+    std::string indices = body;
+    if (body.find("index_1") == std::string::npos) {
+        size_t open = body.find('('), close = body.find(')');
+        std::string name = body.substr(open + 1, close - open - 1);
+        size_t group = text.find("lu_table_template (" + name + ")");
+        if (group == std::string::npos)
+            throw Error(library, 0, "template " + name + " not found");
+        indices = text.substr(group, text.find("}", group) - group);
+    }
+    return {field(indices, "index_1"), field(indices, "index_2"), field(body, "values")};
+}
+
+}  // namespace
+
+// Req by hand from the sheet's two currents
+TEST(ModelHand, ReqFromSheetCurrents)
+{
+    json sheet = readJson(model / "sheet.json");
+    auto switchModel = switching::readSwitchModel(model / "switch.json");
+    double vdd = sheet["vdd"].get<double>();
+    for (auto [device, req] : {std::make_pair("sg13_lv_nmos", switchModel.reqNmos), std::make_pair("sg13_lv_pmos", switchModel.reqPmos)}) {
+        double full = sheet[device]["id_full_per_width"].get<double>();
+        double half = sheet[device]["id_half_per_width"].get<double>();
+        double hand = (vdd / full + (vdd / 2) / half) / 2;
+        std::printf("  %s: Req %.6g ohm um by hand, %.6g in switch.json\n", device, hand * 1e6, req * 1e6);
+        EXPECT_NEAR(req, hand, 1e-9 * hand) << device;
+    }
+}
+
+// g and p of inv_2 from two measured delays at the fastest training slew
+TEST(ModelHand, InverterEffortFromTwoDelays)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    const auto& corner = config.corner("tt");
+    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
+    auto switchModel = switching::readSwitchModel(model / "switch.json");
+    auto models = cells::readCellModels(model / "cells.json");
+    const auto& inverter = cellOf(models, "sg13g2_inv_2");
+    const auto& fitted = inverter.arcs.front();
+
+    auto netlist = cells::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
+    auto logic = cells::evaluate(netlist);
+    auto header = liberty::readHeader(kit.typicalLiberty());
+    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    cells::ArcBench bench(netlist, fitted.arc, logic, corner, header, deck);
+
+    double slew = cells::trainingSlews().front();
+    auto loads = cells::trainingLoads(inverter.topLoad);
+    std::vector<cells::Point> points{{slew, loads[2]}, {slew, loads[3]}};
+    spice::Runner runner(kit, corner.name, "build/tests/hand", 2);
+    double top = inverter.topLoad;
+    auto jobs = bench.jobs(points, "hand", [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top; });
+    auto results = bench.results(points, jobs, runner.run(jobs, "hand"));
+
+    for (int edge = 0; edge < 2; ++edge) {
+        double unit = switching::tp0(switchModel, edge == cells::Rise ? switching::Edge::Rise : switching::Edge::Fall);
+        double cin = fitted.edges[edge].cin;
+        double h1 = points[0].load / cin, h2 = points[1].load / cin;
+        double d1 = results[0].delay[edge], d2 = results[1].delay[edge];
+        double g = (d2 - d1) / (unit * (h2 - h1));
+        double p = d1 / unit - g * h1;
+        const auto& fit = fitted.edges[edge].delay;
+        std::printf("  inv_2 %s at %.3g ps: by hand g %.4f p %.4f; fitted g %.4f p %.4f\n", edge == cells::Rise ? "rise" : "fall",
+                    slew * 1e12, g, p, fit.g, fit.p);
+
+        // the fitted line spans every load at the two fastest slews, so it differs from a two-point line
+        // by far less than a factor of two or an exchanged edge
+        EXPECT_NEAR(fit.g, g, 0.25 * g);
+        EXPECT_NEAR(fit.p, p, 0.5 * std::abs(p) + 0.2);
+
+        // the model passes through its training points
+        for (int k = 0; k < 2; ++k) {
+            double modelled = cells::evaluate(fit, unit, cin, points[k].slew, points[k].load);
+            EXPECT_NEAR(modelled, results[k].delay[edge], 1e-3 * std::abs(results[k].delay[edge]) + 1e-15);
+        }
+    }
+}
+
+// One Liberty entry of each table of inv_2, rebuilt by hand from the model files
+TEST(ModelHand, LibertyEntryFromModelFiles)
+{
+    json switchFile = readJson(model / "switch.json");
+    json cellsFile = readJson(model / "cells.json");
+    const json* inverter = nullptr;
+    for (const auto& cell : cellsFile["cells"])
+        if (cell["name"] == "sg13g2_inv_2")
+            inverter = &cell;
+    ASSERT_NE(inverter, nullptr);
+    const json& edges = (*inverter)["arcs"][0]["edges"];
+    double cg = switchFile["reference_inverter"]["cg"].get<double>();
+
+    struct Case {
+        const char* group;
+        const char* edge;
+        const char* figure;
+        const char* device;
+        const char* width;
+    };
+    for (const Case& table : {Case{"cell_fall", "fall", "delay", "sg13_lv_nmos", "nmos_width"},
+                              Case{"cell_rise", "rise", "delay", "sg13_lv_pmos", "pmos_width"},
+                              Case{"fall_transition", "fall", "slew", "sg13_lv_nmos", "nmos_width"},
+                              Case{"rise_transition", "rise", "slew", "sg13_lv_pmos", "pmos_width"}}) {
+        // tp0 = 0.69 Req Cg, Req per width over the reference inverter's width
+        double tp0 = 0.69 * switchFile["req_two_point"][table.device].get<double>()
+                     / switchFile["reference_inverter"][table.width].get<double>() * cg;
+        const json& fit = edges[table.edge][table.figure];
+        double cin = edges[table.edge]["cin"].get<double>();
+
+        auto read = readTable("sg13g2_inv_2", table.group);
+        size_t i = 2, j = 3;
+        double slew = read.slews[i] * 1e-9, load = read.loads[j] * 1e-12;
+        double liberty = read.values[i * read.loads.size() + j] * 1e-9;
+
+        double h = load / cin;
+        cells::TensorSpline spline(fit["log_sigma"].get<std::vector<double>>(), fit["log_effort"].get<std::vector<double>>(),
+                                   fit["residual"].get<std::vector<std::vector<double>>>());
+        double hand = tp0 * (fit["p"].get<double>() + fit["g"].get<double>() * h + spline(std::log(slew / tp0), std::log(h)));
+        std::printf("  inv_2 %s at %.4g ps, %.4g fF: %.6g ps by hand, %.6g ps in the library\n", table.group, slew * 1e12, load * 1e15,
+                    hand * 1e12, liberty * 1e12);
+        EXPECT_NEAR(liberty, hand, 1e-6 * hand + 1e-17) << table.group;
+    }
+}
+
+// Every cell's first arc at a 0.5 ps step against the 5 ps (or slew/10) step of the fits
+TEST(ModelTimeStep, FineStepAgrees)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    const auto& corner = config.corner("tt");
+    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
+    auto models = cells::readCellModels(model / "cells.json");
+    auto header = liberty::readHeader(kit.typicalLiberty());
+    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    spice::Runner runner(kit, corner.name, "build/tests/timestep", 4);
+
+    for (const auto& cell : models.cells) {
+        auto netlist = cells::readSubcircuit(kit.cellNetlist(), cell.name);
+        auto logic = cells::evaluate(netlist);
+        cells::ArcBench bench(netlist, cell.arcs.front().arc, logic, corner, header, deck);
+        double top = cell.topLoad;
+        std::vector<cells::Point> points{{10e-12, 1e-15}, {100e-12, top / 4}, {640e-12, top}};
+        auto settle = [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top; };
+        auto usual = bench.jobs(points, "step-usual", settle);
+        auto fine = bench.jobs(points, "step-fine", settle, 0.5e-12);
+        auto outcomes = runner.run({usual[0], fine[0]}, "time step");
+        auto coarse = bench.results(points, usual, {outcomes[0]});
+        auto exact = bench.results(points, fine, {outcomes[1]});
+        for (size_t k = 0; k < points.size(); ++k)
+            for (int edge = 0; edge < 2; ++edge)
+                for (auto [name, a, b] : {std::make_tuple("delay", coarse[k].delay[edge], exact[k].delay[edge]),
+                                          std::make_tuple("slew", coarse[k].slew[edge], exact[k].slew[edge])}) {
+                    double allowed = std::max(0.005 * std::abs(b), 0.2e-12);
+                    std::printf("  %s %s %s at %.3g ps, %.3g fF: %.5g ps at the usual step, %.5g ps at 0.5 ps\n", cell.name.c_str(), name,
+                                edge == cells::Rise ? "rise" : "fall", points[k].slew * 1e12, points[k].load * 1e15, a * 1e12, b * 1e12);
+                    EXPECT_LE(std::abs(a - b), allowed) << cell.name << " " << name;
+                }
+    }
+}

@@ -1,0 +1,123 @@
+// Arc testbench decks, results and the top-load search
+#include "cells/bench.hh"
+#include "cells/characterise.hh"
+#include "util/error.hh"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+namespace fs = std::filesystem;
+using namespace imtau;
+
+namespace {
+
+fs::path kitFile(const std::string& tail)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return fs::path(root ? root : "/opt/pdk") / "ihp-sg13g2" / tail;
+}
+
+struct Fixture {
+    cells::Subcircuit netlist = cells::readSubcircuit(kitFile("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"), "sg13g2_nand2_1");
+    cells::CellLogic logic = cells::evaluate(netlist);
+    liberty::Header header = liberty::readHeader(kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"));
+    spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    CornerConfig corner{"tt", "tt", 1.2, 25};
+    cells::ArcBench bench{netlist, cells::arcsOf(logic).front(), logic, corner, header, deck};
+};
+
+spice::Outcome outcome(double settled, double returned, double chargeFirst)
+{
+    spice::Outcome found;
+    found.measures = {{"delay_first_0", 20e-12}, {"delay_second_0", 30e-12}, {"slew_first_0", 15e-12}, {"slew_second_0", 25e-12},
+                      {"settled_0", settled},    {"returned_0", returned},    {"charge_first_0", chargeFirst}, {"charge_second_0", 4e-15}};
+    return found;
+}
+
+}  // namespace
+
+TEST(CellsBench, RampSpansTheSlewThresholds)
+{
+    Fixture fixture;
+    // 20 to 80% is 0.6 of the swing, so a 60 ps slew takes 100 ps rail to rail
+    EXPECT_NEAR(cells::rampOf(60e-12, fixture.header), 100e-12, 1e-18);
+}
+
+TEST(CellsBench, DeckHoldsSideInputsAndSweep)
+{
+    Fixture fixture;
+    std::vector<cells::Point> points{{10e-12, 1e-15}, {20e-12, 2e-15}, {40e-12, 4e-15}};
+    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; }, 0, 2);
+    ASSERT_EQ(jobs.size(), 2u);
+    const std::string& deck = jobs[0].deck;
+    EXPECT_NE(deck.find("vb b 0 1.2"), std::string::npos) << deck;        // B held high for A to Y
+    EXPECT_NE(deck.find("compose loads values 1e-15 2e-15"), std::string::npos);
+    EXPECT_NE(deck.find("compose steps values 1e-12 2e-12"), std::string::npos);   // a tenth of each slew
+    EXPECT_NE(deck.find("xdut y a b vdd vss sg13g2_nand2_1"), std::string::npos);
+    EXPECT_EQ(jobs[0].expected.size(), 16u);
+    EXPECT_EQ(jobs[1].expected.size(), 8u);
+
+    // a 0.5 ps step overrides the usual one
+    auto fine = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; }, 0.5e-12, 12);
+    EXPECT_NE(fine[0].deck.find("compose steps values 5e-13 5e-13 5e-13"), std::string::npos);
+}
+
+TEST(CellsBench, ResultsMapEdgesForAnInvertingArc)
+{
+    Fixture fixture;
+    std::vector<cells::Point> points{{10e-12, 1e-15}};
+    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    auto results = fixture.bench.results(points, jobs, {outcome(0.0, 1.2, -3e-15)});
+    // the input rises first, so the first output edge is the fall
+    EXPECT_DOUBLE_EQ(results[0].delay[cells::Fall], 20e-12);
+    EXPECT_DOUBLE_EQ(results[0].delay[cells::Rise], 30e-12);
+    EXPECT_NEAR(results[0].cinRise, 2.5e-15, 1e-21);
+    EXPECT_NEAR(results[0].cinFall, 4e-15 / 1.2, 1e-21);
+}
+
+TEST(CellsBench, UnsettledOutputFails)
+{
+    Fixture fixture;
+    std::vector<cells::Point> points{{10e-12, 1e-15}};
+    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    // 1% of 1.2 V is 12 mV: 11 mV passes, 13 mV fails, after either edge
+    EXPECT_NO_THROW(fixture.bench.results(points, jobs, {outcome(0.011, 1.189, -3e-15)}));
+    EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.013, 1.2, -3e-15)}), Error);
+    EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.0, 1.187, -3e-15)}), Error);
+}
+
+TEST(CellsBench, WrongSignedChargeOrCountFails)
+{
+    Fixture fixture;
+    std::vector<cells::Point> points{{10e-12, 1e-15}};
+    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.0, 1.2, 3e-15)}), Error);
+    EXPECT_THROW(fixture.bench.results(points, jobs, {}), Error);
+    std::vector<cells::Point> two{{10e-12, 1e-15}, {20e-12, 1e-15}};
+    EXPECT_THROW(fixture.bench.results(two, jobs, {outcome(0.0, 1.2, -3e-15)}), Error);
+}
+
+TEST(CellsTopLoad, CrossingInterpolatesInAnyOrder)
+{
+    std::vector<std::pair<double, double>> curve{{10e-15, 200e-12}, {20e-15, 400e-12}, {30e-15, 600e-12}};
+    EXPECT_NEAR(*cells::crossing(curve, 500e-12), 25e-15, 1e-21);
+    std::vector<std::pair<double, double>> reversed(curve.rbegin(), curve.rend());
+    EXPECT_NEAR(*cells::crossing(reversed, 500e-12), 25e-15, 1e-21);
+    EXPECT_FALSE(cells::crossing(curve, 700e-12).has_value());
+    EXPECT_FALSE(cells::crossing(curve, 100e-12).has_value());
+}
+
+TEST(CellsTopLoad, WorstCurveTakesTheLargerSlewInBothOrders)
+{
+    std::vector<std::pair<double, double>> rise{{1e-15, 100e-12}, {2e-15, 300e-12}};
+    std::vector<std::pair<double, double>> fall{{1e-15, 150e-12}, {2e-15, 250e-12}};
+    for (const auto& curves : {std::vector{rise, fall}, std::vector{fall, rise}}) {
+        auto worst = cells::worstCurve(curves);
+        EXPECT_DOUBLE_EQ(worst[0].second, 150e-12);
+        EXPECT_DOUBLE_EQ(worst[1].second, 300e-12);
+    }
+    std::vector<std::pair<double, double>> elsewhere{{1e-15, 100e-12}, {3e-15, 300e-12}};
+    EXPECT_THROW(cells::worstCurve({rise, elsewhere}), Error);
+    EXPECT_THROW(cells::worstCurve({}), Error);
+}

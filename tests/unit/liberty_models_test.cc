@@ -1,0 +1,155 @@
+// Library cells from fitted models, and the pending list
+#include "cells/grid.hh"
+#include "liberty/from_models.hh"
+#include "liberty/pending.hh"
+#include "util/error.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+
+namespace fs = std::filesystem;
+using namespace imtau;
+
+namespace {
+
+fs::path lef()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return fs::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+}
+
+// A flat fit (zero residual) whose delay is tp0 * (p + g h)
+cells::EdgeFit flat(double g, double p)
+{
+    cells::EdgeFit fit;
+    fit.g = g;
+    fit.p = p;
+    fit.logSigma = {std::log(0.1), std::log(1.0), std::log(1000.0)};
+    fit.logEffort = {std::log(0.01), std::log(1.0), std::log(1000.0)};
+    fit.residual.assign(3, std::vector<double>(3, 0.0));
+    return fit;
+}
+
+cells::ArcModel arc(const std::string& side, int level, double g, double p, double worst = 0.5)
+{
+    cells::ArcModel model;
+    model.arc.related = "A";
+    model.arc.output = "Y";
+    model.arc.side = {{side, level}};
+    model.arc.positiveUnate = false;
+    model.cinRise = model.cinFall = 2e-15;
+    for (auto& edge : model.edges) {
+        edge.delay = flat(g, p);
+        edge.slew = flat(g, p);
+        edge.cin = 2e-15;
+        edge.delayWorst = worst;
+        edge.slewWorst = 0.3;
+        edge.delayWhere = edge.slewWhere = "slew 10 ps, load 1 fF";
+    }
+    return model;
+}
+
+switching::SwitchModel unitModel()
+{
+    switching::SwitchModel model;
+    model.reqNmos = model.reqPmos = 1e-3;
+    model.nmosWidth = model.pmosWidth = 1e-6;
+    model.cg = 10e-15;
+    return model;
+}
+
+cells::CellModels twoSides(bool slowFirst)
+{
+    cells::CellModel cell;
+    cell.name = "sg13g2_nand2_1";
+    cell.inputs = {"A", "B"};
+    cell.outputs = {"Y"};
+    cell.functions = {{"Y", "!(A&B)"}};
+    cell.topLoad = 50e-15;
+    auto slow = arc("B", 1, 2.0, 3.0), fast = arc("B", 0, 1.0, 1.0);
+    cell.arcs = slowFirst ? std::vector{slow, fast} : std::vector{fast, slow};
+    auto other = arc("A", 1, 1.0, 1.0);
+    other.arc.related = "B";
+    cell.arcs.push_back(other);
+    return {"tt", {cell}};
+}
+
+}  // namespace
+
+TEST(LibertyModels, DefaultArcTakesTheSlowestSideStateInBothOrders)
+{
+    for (bool slowFirst : {true, false}) {
+        auto evaluated = liberty::evaluateCells(twoSides(slowFirst), unitModel(), lef());
+        ASSERT_EQ(evaluated.cells.size(), 1u);
+        const auto& arcs = evaluated.cells[0].outputs[0].arcs;
+        // two conditional arcs and one default from A, one plain arc from B
+        ASSERT_EQ(arcs.size(), 4u);
+        const liberty::TimingArc* standing = nullptr;
+        for (const auto& timing : arcs)
+            if (timing.relatedPin == "A" && timing.when.empty())
+                standing = &timing;
+        ASSERT_NE(standing, nullptr);
+
+        // tp0 = 0.69 x 1 kohm x 10 fF = 6.9 ps; h = 10 fF / 2 fF = 5; slow: 6.9 x (3 + 2 x 5) = 89.7 ps
+        EXPECT_NEAR(standing->cellFall(50e-12, 10e-15), 89.7e-12, 1e-16);
+        EXPECT_NEAR(standing->cellRise(50e-12, 10e-15), 89.7e-12, 1e-16);
+    }
+}
+
+TEST(LibertyModels, ArcThatMissesIsLeftOutAndListed)
+{
+    auto models = twoSides(true);
+    models.cells[0].arcs[2].edges[1].delayWorst = 1.01;   // just past its share
+    auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
+    ASSERT_EQ(evaluated.misses.size(), 2u);
+    EXPECT_EQ(evaluated.misses[0].edge, "rise");
+    EXPECT_NE(evaluated.misses[1].text.find("1.01"), std::string::npos);
+    for (const auto& timing : evaluated.cells[0].outputs[0].arcs)
+        EXPECT_NE(timing.relatedPin, "B");
+
+    // exactly at its share it stays in
+    models.cells[0].arcs[2].edges[1].delayWorst = 1.0;
+    EXPECT_TRUE(liberty::evaluateCells(models, unitModel(), lef()).misses.empty());
+}
+
+TEST(LibertyModels, CellWithNoArcLeftIsLeftOut)
+{
+    auto models = twoSides(true);
+    for (auto& model : models.cells[0].arcs)
+        model.edges[0].slewWorst = 2;
+    auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
+    EXPECT_TRUE(evaluated.cells.empty());
+    EXPECT_EQ(evaluated.misses.back().arc, "");
+}
+
+TEST(LibertyPending, ReadsRowsAndRefusesARowWithoutReason)
+{
+    fs::path file = fs::temp_directory_path() / "imtau_pending_test";
+    std::ofstream(file) << "# comment\n\nbrief:wire  not built\narc:sg13g2_inv_2/tt/A_Y/rise  hold-out worst 1.2\n";
+    auto rows = liberty::readPending(file);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[1].line, 4);
+    std::ofstream(file) << "brief:wire\n";
+    EXPECT_THROW(liberty::readPending(file), Error);
+    EXPECT_THROW(liberty::readPending(fs::temp_directory_path() / "imtau_nokit_pending"), Error);
+    fs::remove(file);
+}
+
+TEST(LibertyPending, MissesAndArcRowsMustAgree)
+{
+    std::vector<liberty::PendingRow> rows{{"arc:sg13g2_inv_2/tt/A_Y/rise", "worst 1.2", 1}, {"brief:wire", "not built", 2}};
+    EXPECT_TRUE(liberty::comparePending({"arc:sg13g2_inv_2/tt/A_Y/rise"}, rows, "tt").empty());
+
+    // a miss not on the list, and a row that no longer misses
+    auto problems = liberty::comparePending({"arc:sg13g2_inv_2/tt/A_Y/fall"}, rows, "tt");
+    EXPECT_EQ(problems.size(), 2u);
+
+    // rows of another corner are that corner's business
+    std::vector<liberty::PendingRow> other{{"arc:sg13g2_inv_2/ss/A_Y/rise", "worst 1.2", 1}};
+    EXPECT_TRUE(liberty::comparePending({}, other, "tt").empty());
+    std::vector<liberty::PendingRow> garbled{{"arc:sg13g2_inv_2", "worst", 1}};
+    EXPECT_EQ(liberty::comparePending({}, garbled, "tt").size(), 1u);
+}
