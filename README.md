@@ -1,0 +1,74 @@
+# imtau
+
+imtau measures the IHP SG13G2 low-voltage MOS devices and standard cells in ngspice, fits the switch-level
+and logical-effort models of the formula card of *Digital Integrated Circuits, A Design Perspective* to
+those measurements, and uses the fitted models as a delay calculator. From the fits it writes a Liberty
+library that OpenSTA and Yosys read.
+
+Every number comes from imtau's own ngspice runs of the kit's device models and the kit's
+`sg13g2_stdcell.spice` netlists. Of the kit's shipped Liberty, only the units and thresholds of the
+typical header are read.
+
+## Quick start
+
+You need the machine's ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH, and `PDK_ROOT` naming the
+folder that holds `ihp-sg13g2`. Then two commands do everything.
+
+Set up, build and run the main job on the built-in configuration (`config/sg13g2.toml`):
+
+    scripts/setup.sh && build/cmake/imtau run
+
+Pass the tests (this is what CI runs, from an empty `build/`):
+
+    scripts/test.sh
+
+`scripts/setup.sh` installs the Debian packages the project builds with (CMake, g++, Eigen, nlohmann-json,
+CLI11, toml++, OpenSSL, GoogleTest) and builds into `build/cmake`.
+
+## Sign-off
+
+imtau is judged by `signoff`, a sign-off command that this project needs and does not ship. `scripts/test.sh`
+runs `signoff run signoff/imtau.toml` whole on the library that it has just built. The last line of that run
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending`, the one list of what is not met or not built yet, with its reason.
+
+The specification's corners and limits are in `signoff/imtau.limits.toml`, a locked file that must not be
+edited.
+
+## Stages
+
+Each stage reads the files of the stage before it and writes its own, so you can follow a figure from a deck
+to the library.
+
+| Command | Reads | Writes |
+| --- | --- | --- |
+| `imtau sheet` | kit models, `decks/device/` | `build/model/CORNER/sheet.json` |
+| `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist | `build/model/CORNER/switch.json` |
+| `imtau fit` | kit cell netlists, the TT Liberty header, `switch.json`, `decks/cell/` | `build/model/CORNER/cells.json` |
+| `imtau liberty` | the three model files, the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
+| `imtau pending` | `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
+| `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst` |
+| `imtau run` | | sheet, switch, fit and liberty in turn |
+
+Every command takes `-c CONFIG`, `--corner NAME` and `-j N` (ngspice processes at once, default: every core).
+Each ngspice run has a folder of its own under `build/run/`, runs single-threaded, and its measures are cached
+in `build/cache/` under the SHA-256 of the deck text. That text carries the kit, the ngspice version, the corner
+and the SHA-256 of every file the deck loads (model libraries, netlists, `.spiceinit` and the compiled device
+models), so an edited model file is simulated again. A failed run is never cached: its deck and output are
+kept in `build/failed/`.
+
+See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the design review.
+
+## Layout
+
+| Folder | Contents |
+| --- | --- |
+| `src/` | C++17 sources, one folder per stage (`spice`, `sheet`, `switch`, `cells`, `liberty`) and `main.cpp` |
+| `decks/` | SPICE deck templates, by stage |
+| `sta/`, `synth/` | OpenSTA and Yosys scripts |
+| `config/` | built-in configuration |
+| `tests/unit/` | GoogleTest unit tests (`ctest -L unit`) |
+| `tests/model/` | checks on the built model files (`ctest -L model`, after `imtau run`) |
+| `tests/cases/` | test inputs written for this project (the test design) |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | user guide, design review, model-form study |
