@@ -17,6 +17,9 @@ xdut {ports} {cell}
 cload {output} 0 1f
 
 .control
+* ngspice starts a second OpenMP thread of its own unless told; on a full machine its wait
+* doubles the core-seconds of a run
+set num_threads=1
 compose ramps values {ramps}
 compose seconds values {seconds}
 compose stops values {stops}

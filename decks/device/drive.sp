@@ -14,6 +14,9 @@ vgp gp 0 -{vdd}
 xmp dp gp 0 0 sg13_lv_pmos w={width} l={length} ng=1
 
 .control
+* ngspice starts a second OpenMP thread of its own unless told; on a full machine its wait
+* doubles the core-seconds of a run
+set num_threads=1
 op
 let idn = abs(i(vdn))
 let idp = abs(i(vdp))

@@ -26,6 +26,9 @@ vdp3 dp3 0 0
 xmp3 dp3 gp3 0 0 sg13_lv_pmos w={width} l={minimum}
 
 .control
+* ngspice starts a second OpenMP thread of its own unless told; on a full machine its wait
+* doubles the core-seconds of a run
+set num_threads=1
 ac lin 1 {frequency} {frequency}
 let omega = 2 * pi * {frequency}
 let cgg_nl = abs(imag(i(vgn1))) / omega
