@@ -1,0 +1,127 @@
+Design review
+=============
+
+This table follows every finding of the review of the architecture (R1 to R8), the cases of the second
+review of the plan (C1 and C2), and the findings made while building the first cells (B1 to B5). A row
+whose part is not built yet stands in ``signoff/pending`` under the key that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A straight line in load per slew missed the per-arc bar by up to 6.5 times on inv_2 at slews of
+       160 ps and more, so nearly every arc edge would have left the library.
+     - high
+     - The slew term is a tensor-product natural cubic spline in log sigma and log h of what a minimax
+       g and p leave. Repeated on imtau's own sweep of inv_2 and nand3_1, this form misses by at most
+       0.41 of the model's share where the straight line misses by up to 10.02 (``doc/model_form.rst``).
+     - ``imtau study`` in CI; the fitter's hold-out test; ``signoff`` arcs
+   * - R2
+     - Yosys 0.69 with ABC aborts when it maps the adder onto a library without a two-input NAND or
+       without a buffer.
+     - high
+     - The first library holds inv_2, buf_8, nand2_1 and nand3_1. The test design maps onto it with
+       128 cells, only library cells left.
+     - ``synth/map.sh`` in CI on every library written
+   * - R3
+     - The 1.5 mm carry net is beyond the top load of every small driver, so the calculator would reject
+       the test design.
+     - high
+     - The top load is the load at which the output slew reaches 500 ps at the 640 ps index slew, and is
+       the output's ``max_capacitance``. The RTL drives the carry out of bit 3 from an ``sg13g2_buf_8``
+       kept through synthesis (984 fF top load at tt). The wire generator and its check against
+       ``max_capacitance`` are not built.
+     - ``brief:design:wires``, ``brief:calculator``
+   * - R4
+     - The sheet's pairs compared two definitions of a row instead of one definition by two decks.
+     - high
+     - Not built. Only the drain currents and gate capacitances that the time unit needs are measured,
+       each by its primary deck.
+     - ``brief:sheet:*``
+   * - R5
+     - CI did not fit in 60 minutes on 2 cores at a 0.5 ps step.
+     - high
+     - Both edges share a transient, the maximum step is 5 ps or a tenth of the slew, an arc has 20
+       hold-out points, and ``imtau run`` prints runs and core-seconds per stage. A 0.5 ps step moves
+       no delay or slew of the four cells by more than 0.5% or 0.2 ps. The fallback of dropping whole
+       cells from CI is withdrawn (C1).
+     - ``ModelTimeStep.FineStepAgrees``; the core-seconds in the CI log
+   * - R6
+     - An arc accepted near the bar at the hold-out could exceed it between Liberty points, because the
+       bar was spent twice.
+     - medium
+     - The bar is split: the model may miss a hold-out point by 3.5% or 1.4 ps, the index is refined until
+       bilinear interpolation keeps within 0.5% or 0.2 ps of the model, and the rest is left to time step
+       and stimulus.
+     - ``CellsFitEdge.*``, ``LibertyRefine.*``, ``LibertyTable.*``
+   * - R7
+     - A fault build in a copied CMake tree built into the original tree and left the copy unpatched.
+     - high
+     - Not built: no planted fault exists yet. Each will configure a fresh tree in the copy.
+     - ``brief:fault:req_swap``, ``brief:fault:lumped_wire``, ``brief:fault:junction_unit``
+   * - R8
+     - The pF-for-fF fault changed nothing that is checked.
+     - high
+     - Not built: the junction rows and the output-node capacitance check of inv_2 come with the switch
+       model.
+     - ``brief:switch:output_node``, ``brief:fault:junction_unit``
+   * - C1
+     - A release needs all three corners, and the planned per-corner cost does not fit CI's 60 minutes on
+       2 cores with all seven cells.
+     - high
+     - tt is a milestone, not a release: no release is cut while ``signoff/pending`` holds a row. The
+       cell-dropping fallback is withdrawn. The cost per run was cut: ngspice started a second OpenMP
+       thread of its own whatever ``OMP_NUM_THREADS`` said, and its wait cost as much again in the kernel.
+       ``set num_threads=1`` in every deck took the fits of the four cells from 395 to 248 core-seconds
+       with the same results. At 0.34 core-seconds a transient, the seven cells at three corners come to
+       about 5,100 core-seconds of fits, which leaves too little of the 7,200 on 2 cores for sign-off, the
+       faults and the paths, so the settle windows and the training points per arc remain to be cut
+       before ss and ff are built.
+     - ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``; the core-seconds in the CI log
+   * - C2
+     - The cache returned old results after a kit model file was edited in place, because the key held
+       the deck text and the kit version only.
+     - high
+     - The deck header that enters the key holds the SHA-256 of every file the run loads: ``.spiceinit``,
+       the compiled device models it names, and each ``.lib`` and ``.include`` followed through the files
+       they load.
+     - ``SpiceKit.*``
+   * - B1
+     - The architecture counts 39 side-state arcs in the seven cells, but the per-cell counts it gives add
+       up to 38 (21 + 6 + 4 + 3 + 2 + 1 + 1), which is what the switch-level evaluation finds.
+     - low
+     - The plan's total is taken as 38.
+     - ``CellsLogicArcs.*``
+   * - B2
+     - The hold-out rule as written repeats one point on an 8 by 8 index: the last slew interval at the
+       log midpoint of the last load interval is the last diagonal cell's log midpoint.
+     - low
+     - The points in the last slew interval take the first, middle and second-to-last load intervals, so
+       the 20 points are distinct.
+     - ``CellsFitGrid.*``
+   * - B3
+     - The time unit's "unit widths" are not defined in the plan.
+     - low
+     - tp0 of an edge is 0.69 times the two-point Req per width over the width of that device in
+       ``sg13g2_inv_2``, times Cg of ``sg13g2_inv_2``: the intrinsic delay of the reference inverter
+       into its own input capacitance.
+     - ``SwitchModel.TimeUnitByHandAndEdgesNotSwapped``, ``ModelHand.LibertyEntryFromModelFiles``
+   * - B4
+     - Cgso taken as the whole gate-to-drain capacitance with the channel off holds the fringe as well as
+       the overlap: 0.60 fF/um on the nMOS where the teaching sheet gives 0.18 fF/um.
+     - low
+     - Kept for the time unit, where only its scale matters. The sheet's second Cgso deck (the length
+       intercept) will show the split.
+     - ``brief:sheet:cgso``
+   * - B5
+     - A reference to a measure at the last time point of a transient fails in ngspice ("out of
+       interval"), which would have failed every settle check.
+     - low
+     - The settle and charge measures stop 1 ps short of the end.
+     - every ``imtau fit`` run
