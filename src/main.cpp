@@ -18,6 +18,7 @@
 #include <chrono>
 #include <cstdio>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <thread>
 
@@ -213,23 +214,30 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
     Context context = open(options);
     bool agreed = true;
     for (const auto& corner : cornersOf(context, options)) {
-        spice::Runner runner(context.kit, corner.name, context.config.build, context.jobs);
+        // the pool is made only for stages that simulate
+        std::optional<spice::Runner> pool;
+        auto runner = [&]() -> spice::Runner& {
+            if (!pool)
+                pool.emplace(context.kit, corner.name, context.config.build, context.jobs);
+            return *pool;
+        };
         for (const auto& stage : stages) {
             if (stage == "sheet")
-                sheetStage(context, runner, corner);
+                sheetStage(context, runner(), corner);
             else if (stage == "switch")
                 switchStage(context, corner);
             else if (stage == "fit")
-                fitStage(context, runner, corner);
+                fitStage(context, runner(), corner);
             else if (stage == "liberty")
                 libertyStage(context, corner);
             else if (stage == "pending")
                 agreed &= pendingStage(context, options, corner);
             else if (stage == "study")
-                studyStage(context, runner, corner);
+                studyStage(context, runner(), corner);
         }
         std::printf("== corner %s done\n", corner.name.c_str());
-        printTallies(runner);
+        if (pool)
+            printTallies(*pool);
     }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::printf("wall time %.1f s with -j %d\n", seconds, context.jobs);

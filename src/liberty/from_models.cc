@@ -78,8 +78,8 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
             output.maxCapacitance = model.topLoad;
             output.maxTransition = maxTransition;
 
-            // group side states by related pin and sense
-            std::map<std::pair<std::string, bool>, std::vector<const cells::ArcModel*>> groups;
+            // group side states by related pin
+            std::map<std::string, std::vector<const cells::ArcModel*>> groups;
             for (const auto& arc : model.arcs)
                 if (arc.arc.output == pin) {
                     bool whole = arc.edges[0].accepted() && arc.edges[1].accepted();
@@ -88,22 +88,26 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
                             result.misses.push_back({model.name, arc.arc.key(), edge == 0 ? "rise" : "fall",
                                                      arc.edges[edge].accepted() ? "left out with the other edge of its arc" : worstText(arc.edges[edge])});
                     if (whole)
-                        groups[{arc.arc.related, arc.arc.positiveUnate}].push_back(&arc);
+                        groups[arc.arc.related].push_back(&arc);
                 }
 
-            for (const auto& [key, arcs] : groups) {
+            // a conditional arc per side state where there are several, and a default at the slowest
+            for (const auto& [related, arcs] : groups) {
                 std::vector<Model> delay[2], slew[2];
+                bool positive = false, negative = false;
                 for (const auto* arc : arcs) {
+                    std::string sense = arc->arc.positiveUnate ? "positive_unate" : "negative_unate";
+                    (arc->arc.positiveUnate ? positive : negative) = true;
                     for (int edge = 0; edge < 2; ++edge) {
                         delay[edge].push_back(figure(arc->edges[edge].delay, unit[edge], arc->edges[edge].cin));
                         slew[edge].push_back(figure(arc->edges[edge].slew, unit[edge], arc->edges[edge].cin));
                     }
                     if (arcs.size() > 1)
-                        output.arcs.push_back({key.first, key.second ? "positive_unate" : "negative_unate", arc->arc.when(), arc->arc.sdfCond(),
-                                               delay[0].back(), delay[1].back(), slew[0].back(), slew[1].back()});
+                        output.arcs.push_back({related, sense, arc->arc.when(), arc->arc.sdfCond(), delay[0].back(), delay[1].back(),
+                                               slew[0].back(), slew[1].back()});
                 }
-                output.arcs.push_back({key.first, key.second ? "positive_unate" : "negative_unate", "", "", slowest(delay[0]),
-                                       slowest(delay[1]), slowest(slew[0]), slowest(slew[1])});
+                std::string sense = positive && negative ? "non_unate" : positive ? "positive_unate" : "negative_unate";
+                output.arcs.push_back({related, sense, "", "", slowest(delay[0]), slowest(delay[1]), slowest(slew[0]), slowest(slew[1])});
             }
             cell.outputs.push_back(output);
         }

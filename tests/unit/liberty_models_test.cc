@@ -153,3 +153,18 @@ TEST(LibertyPending, MissesAndArcRowsMustAgree)
     std::vector<liberty::PendingRow> garbled{{"arc:sg13g2_inv_2", "worst", 1}};
     EXPECT_EQ(liberty::comparePending({}, garbled, "tt").size(), 1u);
 }
+
+TEST(LibertyModels, PinOfBothSensesGetsConditionalArcsAndANonUnateDefault)
+{
+    auto models = twoSides(true);
+    models.cells[0].arcs[1].arc.positiveUnate = true;   // as xnor2_1's A with B high
+    auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
+    std::vector<std::string> senses;
+    for (const auto& timing : evaluated.cells[0].outputs[0].arcs)
+        if (timing.relatedPin == "A")
+            senses.push_back(timing.sense + (timing.when.empty() ? "" : " when " + timing.when));
+    ASSERT_EQ(senses.size(), 3u);
+    EXPECT_EQ(senses[0], "negative_unate when B");
+    EXPECT_EQ(senses[1], "positive_unate when !B");
+    EXPECT_EQ(senses[2], "non_unate");
+}
