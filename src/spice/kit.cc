@@ -132,7 +132,7 @@ fs::path resolve(const std::string& name, const fs::path& from, const Kit& kit)
     fs::path path(name);
     if (path.is_absolute())
         return path;
-    for (const auto& folder : {from, kit.models(), kit.cellNetlist().parent_path()})
+    for (const auto& folder : {from, kit.models(), kit.cellNetlist().parent_path(), kit.root / "libs.ref/sg13g2_io/spice"})
         if (fs::exists(folder / path))
             return folder / path;
     throw Error("ngspice would not find " + name + " (loaded from " + from.string() + ")");

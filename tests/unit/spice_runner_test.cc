@@ -1,0 +1,442 @@
+// ngspice runner and result cache
+#include "spice/runner.hh"
+#include "util/error.hh"
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <stdlib.h>
+
+namespace fs = std::filesystem;
+using imtau::Error;
+using imtau::spice::Job;
+using imtau::spice::Kit;
+using imtau::spice::Runner;
+using json = nlohmann::json;
+
+namespace {
+
+fs::path installedPdkRoot()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return root && *root ? fs::path(root) : fs::path("/opt/pdk");
+}
+
+Kit installedKit()
+{
+    return Kit::locate(installedPdkRoot(), "ihp-sg13g2");
+}
+
+std::string readText(const fs::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void writeText(const fs::path& file, const std::string& text)
+{
+    std::ofstream(file, std::ios::binary | std::ios::trunc) << text;
+}
+
+std::string errorOf(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// Resistor divider from top volts, printing vout.
+std::string divider(const std::string& title, const std::string& top)
+{
+    return "divider " + title + "\n"
+           "v1 in 0 " + top + "\n"
+           "r1 in out 1k\n"
+           "r2 out 0 1k\n"
+           ".control\n"
+           "op\n"
+           "echo \"vout = $&v(out)\"\n"
+           ".endc\n"
+           ".end\n";
+}
+
+// Set an environment variable for one scope.
+class ScopedVariable {
+public:
+    ScopedVariable(const char* name, const std::string& value) : name_(name)
+    {
+        if (const char* old = std::getenv(name)) {
+            had_ = true;
+            old_ = old;
+        }
+        setenv(name, value.c_str(), 1);
+    }
+
+    ~ScopedVariable()
+    {
+        if (had_)
+            setenv(name_, old_.c_str(), 1);
+        else
+            unsetenv(name_);
+    }
+
+    ScopedVariable(const ScopedVariable&) = delete;
+    ScopedVariable& operator=(const ScopedVariable&) = delete;
+
+private:
+    const char* name_;
+    bool had_ = false;
+    std::string old_;
+};
+
+}  // namespace
+
+class SpiceRunner : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        char pattern[] = "/tmp/imtau_spice_runner_XXXXXX";
+        ASSERT_NE(mkdtemp(pattern), nullptr);
+        folder_ = pattern;
+        build_ = folder_ / "build";
+    }
+
+    void TearDown() override
+    {
+        std::error_code ignored;
+        fs::remove_all(folder_, ignored);
+    }
+
+    std::vector<fs::path> cacheEntries() const
+    {
+        std::vector<fs::path> entries;
+        if (fs::exists(build_ / "cache"))
+            for (const auto& entry : fs::directory_iterator(build_ / "cache"))
+                if (entry.path().extension() == ".json")
+                    entries.push_back(entry.path());
+        return entries;
+    }
+
+    // Run one divider job so that the cache holds exactly one entry, and return that entry.
+    fs::path cacheOneDivider(const Job& job)
+    {
+        Runner runner(installedKit(), "tt", build_, 1);
+        runner.run({job}, "test");
+        auto entries = cacheEntries();
+        if (entries.size() != 1)
+            ADD_FAILURE() << entries.size() << " cache entries after one run";
+        return entries.empty() ? fs::path() : entries.front();
+    }
+
+    // Point PATH at an empty folder, so that any attempt to start ngspice fails.
+    fs::path emptyPath() const
+    {
+        fs::path empty = folder_ / "no-ngspice";
+        fs::create_directories(empty);
+        return empty;
+    }
+
+    fs::path folder_;
+    fs::path build_;
+};
+
+TEST_F(SpiceRunner, RunsDeckAndReadsMeasure)
+{
+    Runner runner(installedKit(), "tt", build_, 1);
+    auto outcomes = runner.run({{"divider_half", divider("half", "1.2"), {"vout"}}}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_FALSE(outcomes[0].cached);
+    EXPECT_NEAR(outcomes[0].measures.at("vout"), 0.6, 1e-9);
+    EXPECT_GT(outcomes[0].coreSeconds, 0);
+    EXPECT_EQ(runner.tallies().at("test").runs, 1);
+    EXPECT_EQ(runner.tallies().at("test").cached, 0);
+
+    // check the cache entry holds the deck as simulated
+    auto entries = cacheEntries();
+    ASSERT_EQ(entries.size(), 1u);
+    json entry = json::parse(readText(entries.front()));
+    EXPECT_EQ(entry["deck"], runner.withHeader(divider("half", "1.2")));
+    EXPECT_DOUBLE_EQ(entry["measures"]["vout"].get<double>(), outcomes[0].measures.at("vout"));
+}
+
+TEST_F(SpiceRunner, SecondRunnerTakesResultFromCache)
+{
+    Job job{"divider_third", divider("third", "0.9"), {"vout"}};
+    double simulated = 0;
+    {
+        Runner first(installedKit(), "tt", build_, 1);
+        auto outcomes = first.run({job}, "test");
+        ASSERT_EQ(outcomes.size(), 1u);
+        ASSERT_FALSE(outcomes[0].cached);
+        simulated = outcomes[0].measures.at("vout");
+        EXPECT_NEAR(simulated, 0.45, 1e-9);
+    }
+
+    Runner second(installedKit(), "tt", build_, 1);
+    ScopedVariable path("PATH", emptyPath().string());
+
+    // check that ngspice really cannot start here
+    EXPECT_THROW(second.run({{"divider_other", divider("other", "0.8"), {"vout"}}}, "probe"), Error);
+
+    auto outcomes = second.run({job}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_TRUE(outcomes[0].cached);
+    EXPECT_EQ(outcomes[0].measures.at("vout"), simulated);
+    EXPECT_EQ(outcomes[0].coreSeconds, 0);
+    EXPECT_EQ(second.tallies().at("test").cached, 1);
+}
+
+TEST_F(SpiceRunner, MissingMeasureFailsAndIsNotCached)
+{
+    Runner runner(installedKit(), "tt", build_, 1);
+    Job job{"divider_unmeasured", divider("unmeasured", "1.2"), {"vout", "vmissing"}};
+    fs::path keptDeck = build_ / "failed/divider_unmeasured.sp";
+    fs::path keptOutput = build_ / "failed/divider_unmeasured.out";
+
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    ASSERT_FALSE(message.empty()) << "missing measure accepted";
+    EXPECT_NE(message.find("divider_unmeasured"), std::string::npos) << message;
+    EXPECT_NE(message.find("vmissing"), std::string::npos) << message;
+    EXPECT_NE(message.find((build_ / "failed").string()), std::string::npos) << message;
+
+    // check the deck and output were kept
+    ASSERT_TRUE(fs::exists(keptDeck));
+    ASSERT_TRUE(fs::exists(keptOutput));
+    EXPECT_EQ(readText(keptDeck), runner.withHeader(job.deck));
+    EXPECT_NE(readText(keptOutput).find("vout = 0.6"), std::string::npos) << readText(keptOutput);
+    EXPECT_TRUE(cacheEntries().empty());
+
+    // run again: ngspice runs again and fails the same way
+    fs::remove_all(build_ / "failed");
+    message = errorOf([&] { runner.run({job}, "test"); });
+    EXPECT_NE(message.find("divider_unmeasured"), std::string::npos) << message;
+    EXPECT_TRUE(fs::exists(keptDeck));
+    EXPECT_TRUE(cacheEntries().empty());
+}
+
+TEST_F(SpiceRunner, TruncatedCacheEntryFails)
+{
+    Job job{"divider_cut", divider("cut", "1.2"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    auto half = fs::file_size(entry) / 2;
+    fs::resize_file(entry, half);
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    ASSERT_FALSE(message.empty()) << "truncated cache entry accepted";
+    EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+
+    // check the entry was neither replaced nor repaired
+    EXPECT_EQ(fs::file_size(entry), half);
+    EXPECT_EQ(cacheEntries().size(), 1u);
+}
+
+TEST_F(SpiceRunner, CacheEntryOfAnotherDeckFails)
+{
+    Job job{"divider_swapped", divider("swapped", "1.2"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    json stored = json::parse(readText(entry));
+    stored["deck"] = stored["deck"].get<std::string>() + "* another deck\n";
+    writeText(entry, stored.dump(1));
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    ASSERT_FALSE(message.empty()) << "cache entry of another deck accepted";
+    EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, CacheEntryWithoutMeasureFails)
+{
+    Job job{"divider_short", divider("short", "1.2"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    json stored = json::parse(readText(entry));
+    stored["measures"].erase("vout");
+    writeText(entry, stored.dump(1));
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    ASSERT_FALSE(message.empty()) << "cache entry without vout accepted";
+    EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+    EXPECT_NE(message.find("vout"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, WorkerFoldersHoldKitSpiceinit)
+{
+    Kit kit = installedKit();
+    Runner runner(kit, "tt", build_, 3);
+    std::string spiceinit = readText(kit.spiceinit());
+    ASSERT_FALSE(spiceinit.empty());
+    for (const char* worker : {"w0", "w1", "w2"}) {
+        fs::path copy = build_ / "run" / worker / ".spiceinit";
+        ASSERT_TRUE(fs::is_regular_file(copy)) << copy;
+        EXPECT_EQ(readText(copy), spiceinit) << copy;
+    }
+    EXPECT_FALSE(fs::exists(build_ / "run/w3"));
+}
+
+TEST_F(SpiceRunner, NgspiceSeesKitEnvironment)
+{
+    Kit kit = installedKit();
+
+    // Give the test process wrong values, so that only the runner's own settings can pass. The
+    // deck prints them through the shell command, because ngspice's echo does not read the environment.
+    ScopedVariable pdk("PDK", "sky130A");
+    ScopedVariable pdkRoot("PDK_ROOT", (folder_ / "no-pdk").string());
+    ScopedVariable threads("OMP_NUM_THREADS", "8");
+
+    std::string deck = "environment\n"
+                       "v1 in 0 1\n"
+                       "r1 in 0 1k\n"
+                       ".control\n"
+                       "op\n"
+                       "shell echo \"threads = $OMP_NUM_THREADS\"\n"
+                       "shell echo \"kit_$PDK = 1\"\n"
+                       "shell echo \"root_$PDK_ROOT = 1\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string rootName = "root_" + kit.pdkRoot.string();
+    Runner runner(kit, "tt", build_, 1);
+    auto outcomes = runner.run({{"environment", deck, {"threads", "kit_ihp-sg13g2", rootName}}}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_EQ(outcomes[0].measures.at("threads"), 1);
+    EXPECT_EQ(outcomes[0].measures.at("kit_ihp-sg13g2"), 1);
+    EXPECT_EQ(outcomes[0].measures.at(rootName), 1);
+}
+
+TEST_F(SpiceRunner, KitModelsLoadThroughSpiceinit)
+{
+    Kit kit = installedKit();
+
+    // The deck names the corner library without a path, so ngspice finds it only through the
+    // sourcepath that the worker's .spiceinit builds from PDK_ROOT and PDK.
+    ScopedVariable pdk("PDK", "sky130A");
+    ScopedVariable pdkRoot("PDK_ROOT", (folder_ / "no-pdk").string());
+
+    std::string deck = "inverter at mid rail\n"
+                       ".lib cornerMOSlv.lib mos_tt\n"
+                       "vdd vdd 0 1.2\n"
+                       "vin in 0 0.6\n"
+                       "xn out in 0 0 sg13_lv_nmos w=0.5u l=0.13u\n"
+                       "xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(out)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    Runner runner(kit, "tt", build_, 1);
+    auto outcomes = runner.run({{"inverter_mid", deck, {"vout"}}}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    double vout = outcomes[0].measures.at("vout");
+    EXPECT_GT(vout, 0.1);
+    EXPECT_LT(vout, 1.1);
+}
+
+TEST_F(SpiceRunner, ZeroWorkersFails)
+{
+    EXPECT_THROW(Runner(installedKit(), "tt", build_, 0), Error);
+    EXPECT_THROW(Runner(installedKit(), "tt", build_, -2), Error);
+}
+
+TEST_F(SpiceRunner, FirstFailureStopsRemainingJobs)
+{
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::vector<Job> jobs{
+        {"divider_first", divider("first", "1.2"), {"vout"}},
+        {"divider_broken", divider("broken", "1.2"), {"vnone"}},
+        {"divider_third", divider("third", "0.9"), {"vout"}},
+        {"divider_fourth", divider("fourth", "0.6"), {"vout"}},
+    };
+    std::string message = errorOf([&] { runner.run(jobs, "test"); });
+    ASSERT_FALSE(message.empty()) << "failed job accepted";
+    EXPECT_NE(message.find("divider_broken"), std::string::npos) << message;
+    EXPECT_EQ(message.find("more failed"), std::string::npos) << message;
+
+    // check only the job ahead of the failure ran
+    EXPECT_EQ(cacheEntries().size(), 1u);
+    EXPECT_EQ(runner.tallies().at("test").runs, 1);
+}
+
+TEST_F(SpiceRunner, ErrorCountsOtherFailures)
+{
+    // Both workers start a broken deck at once. The broken decks wait half a second before they
+    // finish, so the second worker has long started when the first failure is seen.
+    Runner runner(installedKit(), "tt", build_, 2);
+    std::string slow = divider("broken", "1.2");
+    slow.insert(slow.find(".endc"), "shell sleep 0.5\n");
+    std::vector<Job> jobs{
+        {"divider_broken_a", "a " + slow, {"vnone"}},
+        {"divider_broken_b", "b " + slow, {"vnone"}},
+        {"divider_good", divider("good", "1.2"), {"vout"}},
+    };
+    std::string message = errorOf([&] { runner.run(jobs, "test"); });
+    ASSERT_FALSE(message.empty()) << "failed jobs accepted";
+    EXPECT_NE(message.find("divider_broken_"), std::string::npos) << message;
+    EXPECT_NE(message.find("(and 1 more failed runs)"), std::string::npos) << message;
+    EXPECT_TRUE(cacheEntries().empty());
+}
+
+TEST_F(SpiceRunner, JobsSharingDeckBothGetMeasures)
+{
+    Runner runner(installedKit(), "tt", build_, 2);
+    std::string deck = divider("shared", "1.2");
+    auto outcomes = runner.run({{"shared_a", deck, {"vout"}}, {"shared_b", deck, {"vout"}}}, "test");
+    ASSERT_EQ(outcomes.size(), 2u);
+    EXPECT_NEAR(outcomes[0].measures.at("vout"), 0.6, 1e-9);
+    EXPECT_NEAR(outcomes[1].measures.at("vout"), 0.6, 1e-9);
+    EXPECT_EQ(cacheEntries().size(), 1u);
+}
+
+TEST_F(SpiceRunner, ProgressLinesFollowRuns)
+{
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::vector<Job> jobs{
+        {"divider_early", divider("early", "1.2"), {"vout"}},
+        {"divider_late", divider("late", "0.9"), {"vout"}},
+    };
+    testing::internal::CaptureStdout();
+    runner.run(jobs, "progress");
+    std::string fresh = testing::internal::GetCapturedStdout();
+    EXPECT_NE(fresh.find("[1/2] progress divider_early"), std::string::npos) << fresh;
+    EXPECT_NE(fresh.find("[2/2] progress divider_late"), std::string::npos) << fresh;
+    EXPECT_LT(fresh.find("divider_early"), fresh.find("divider_late")) << fresh;
+    EXPECT_EQ(fresh.find("(cached)"), std::string::npos) << fresh;
+
+    testing::internal::CaptureStdout();
+    runner.run(jobs, "progress");
+    std::string cached = testing::internal::GetCapturedStdout();
+    EXPECT_NE(cached.find("[1/2] progress divider_early (cached)"), std::string::npos) << cached;
+    EXPECT_NE(cached.find("[2/2] progress divider_late (cached)"), std::string::npos) << cached;
+
+    // check a finished run is reported even when a later one fails
+    testing::internal::CaptureStdout();
+    std::string message = errorOf([&] {
+        runner.run({{"divider_done", divider("done", "0.6"), {"vout"}}, {"divider_failing", divider("failing", "0.6"), {"vnone"}}}, "partial");
+    });
+    std::string partial = testing::internal::GetCapturedStdout();
+    EXPECT_FALSE(message.empty());
+    EXPECT_NE(partial.find("[1/2] partial divider_done"), std::string::npos) << partial;
+    EXPECT_EQ(partial.find("divider_failing"), std::string::npos) << partial;
+}
+
+TEST_F(SpiceRunner, HeaderFollowsTitleLine)
+{
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string deck = divider("header", "1.2");
+    std::string simulated = runner.withHeader(deck);
+    EXPECT_EQ(simulated.rfind("divider header\n* kit ihp-sg13g2 ", 0), 0u) << simulated;
+    EXPECT_NE(simulated.find("* corner tt\n"), std::string::npos) << simulated;
+    EXPECT_EQ(simulated.substr(simulated.size() - (deck.size() - deck.find('\n') - 1)), deck.substr(deck.find('\n') + 1));
+    EXPECT_THROW(runner.withHeader("title only"), Error);
+}
