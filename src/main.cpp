@@ -16,6 +16,7 @@
 #include <CLI/CLI.hpp>
 
 #include <chrono>
+#include <sched.h>
 #include <cstdio>
 #include <fstream>
 #include <optional>
@@ -27,12 +28,21 @@ using namespace imtau;
 
 namespace {
 
+// Cores this process may run on, which a CPU set or a container can make fewer than the machine's.
+int usableCores()
+{
+    cpu_set_t set;
+    if (sched_getaffinity(0, sizeof set, &set) == 0)
+        return std::max(1, CPU_COUNT(&set));
+    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 struct Options {
     std::string config = "config/sg13g2.toml";
     std::string corner;
     std::string decks = "decks";
     std::string pending = "signoff/pending";
-    int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    int jobs = usableCores();
 };
 
 struct Context {

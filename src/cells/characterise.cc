@@ -164,7 +164,6 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
         auto results = measure(runner, open, around, "topload-" + std::to_string(pass), settle, "fit:top load");
 
         // the worst arc of each cell sets its top load
-        std::vector<std::vector<std::pair<double, double>>> perCell(names.size());
         std::vector<std::vector<std::vector<std::pair<double, double>>>> perArc(names.size());
         for (size_t i = 0; i < open.size(); ++i) {
             size_t c = owner[index[i]];

@@ -53,6 +53,12 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
         cell.area = cellArea(lef, model.name);
         cell.slews = cells::indexSlews();
         cell.loads = cells::indexLoads(model.topLoad);
+        for (double slew : cell.slews)
+            if (cells::isAmong(slew, cells::trainingSlews()))
+                throw Error(model.name + ": index slew " + std::to_string(slew) + " s is a training value");
+        for (double load : cell.loads)
+            if (cells::isAmong(load, cells::trainingLoads(model.topLoad)))
+                throw Error(model.name + ": index load " + std::to_string(load) + " F is a training value");
 
         // input pins: mean over the side states measured
         for (const auto& pin : model.inputs) {

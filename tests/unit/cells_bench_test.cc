@@ -1,4 +1,5 @@
 // Arc testbench decks, results and the top-load search
+#include "kit_files.hh"
 #include "cells/bench.hh"
 #include "cells/characterise.hh"
 #include "util/error.hh"
@@ -14,8 +15,7 @@ namespace {
 
 fs::path kitFile(const std::string& tail)
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return fs::path(root ? root : "/opt/pdk") / "ihp-sg13g2" / tail;
+    return imtau::test::kitFile(tail);
 }
 
 struct Fixture {

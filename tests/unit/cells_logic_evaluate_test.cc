@@ -1,5 +1,6 @@
 // Switch-level evaluation tests
 
+#include "kit_files.hh"
 #include "cells/logic.hh"
 #include "util/error.hh"
 
@@ -18,8 +19,7 @@ namespace {
 
 std::filesystem::path kitSpice()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::filesystem::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    return imtau::test::stdcellSpice();
 }
 
 std::filesystem::path writeDeck(const std::string& name, const std::string& text)

@@ -1,5 +1,6 @@
 // Subcircuit reader tests
 
+#include "kit_files.hh"
 #include "cells/netlist.hh"
 #include "util/error.hh"
 
@@ -18,8 +19,7 @@ namespace {
 
 std::filesystem::path kitSpice()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::filesystem::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    return imtau::test::stdcellSpice();
 }
 
 // Write a deck to its own temporary file

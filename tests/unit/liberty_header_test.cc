@@ -1,4 +1,5 @@
 // Liberty header tests
+#include "kit_files.hh"
 #include "liberty/detail.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"
@@ -19,9 +20,7 @@ namespace liberty = imtau::liberty;
 namespace {
 
 std::filesystem::path kitLib() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::filesystem::path(root ? root : "/opt/pdk") /
-           "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    return imtau::test::typicalLiberty();
 }
 
 // Lines of the kit library up to and including its first cell line, then closed.

@@ -1,4 +1,5 @@
 // LEF cell area tests
+#include "kit_files.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"
 
@@ -16,8 +17,7 @@ namespace liberty = imtau::liberty;
 namespace {
 
 std::filesystem::path kitLef() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::filesystem::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    return imtau::test::cellLef();
 }
 
 class LibertyLefFiles : public ::testing::Test {

@@ -1,4 +1,5 @@
 // Library cells from fitted models, and the pending list
+#include "kit_files.hh"
 #include "cells/grid.hh"
 #include "liberty/from_models.hh"
 #include "liberty/pending.hh"
@@ -17,8 +18,7 @@ namespace {
 
 fs::path lef()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return fs::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    return imtau::test::cellLef();
 }
 
 // A flat fit (zero residual) whose delay is tp0 * (p + g h)

@@ -1,4 +1,5 @@
 // Liberty writer tests
+#include "kit_files.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"
 
@@ -25,9 +26,7 @@ constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
 std::filesystem::path kitLib() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::filesystem::path(root ? root : "/opt/pdk") /
-           "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    return imtau::test::typicalLiberty();
 }
 
 const liberty::Corner corner{"tt", "tt", 1.2, 25};

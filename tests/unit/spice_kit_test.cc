@@ -1,4 +1,5 @@
 // Kit files and cache headers
+#include "kit_files.hh"
 #include "spice/kit.hh"
 #include "util/error.hh"
 
@@ -28,8 +29,7 @@ const char* kitName = "ihp-sg13g2";
 
 fs::path installedPdkRoot()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? fs::path(root) : fs::path("/opt/pdk");
+    return imtau::test::pdkRoot();
 }
 
 std::string readText(const fs::path& file)

@@ -1,4 +1,5 @@
 // ngspice runner and result cache
+#include "kit_files.hh"
 #include "spice/runner.hh"
 #include "util/error.hh"
 
@@ -23,8 +24,7 @@ namespace {
 
 fs::path installedPdkRoot()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? fs::path(root) : fs::path("/opt/pdk");
+    return imtau::test::pdkRoot();
 }
 
 Kit installedKit()

@@ -1,4 +1,5 @@
 // Switch model and time unit
+#include "kit_files.hh"
 #include "sheet/sheet.hh"
 #include "switch/switch_model.hh"
 #include "util/error.hh"
@@ -16,8 +17,7 @@ namespace {
 
 fs::path stdcells()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    return fs::path(root ? root : "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    return imtau::test::stdcellSpice();
 }
 
 sheet::Sheet sampleSheet()
