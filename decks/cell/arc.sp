@@ -26,7 +26,7 @@ compose stops values {stops}
 compose steps values {steps}
 compose loads values {loads}
 let k = 0
-while k < length(loads)
+while k < {count}
   let value = ramps[k]
   alterparam ramp = $&value
   let value = seconds[k]

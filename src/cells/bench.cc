@@ -21,11 +21,14 @@ std::string node(std::string port)
     return port;
 }
 
+// ngspice makes a scalar of a one-value compose, which cannot be indexed, so a lone value is given twice
 std::string list(const std::vector<double>& values)
 {
     std::string text;
     for (double value : values)
         text += (text.empty() ? "" : " ") + formatNumber(value);
+    if (values.size() == 1)
+        text += " " + formatNumber(values.front());
     return text;
 }
 
@@ -116,6 +119,7 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
             {"stops", list(stops)},
             {"steps", list(steps)},
             {"loads", list(loads)},
+            {"count", std::to_string(loads.size())},
             {"vin_first", formatNumber(header_.inputThresholdRise * vdd)},
             {"vin_second", formatNumber(header_.inputThresholdFall * vdd)},
             {"in_first", "rise"},

@@ -232,3 +232,33 @@ TEST(ModelTimeStep, FineStepAgrees)
                 }
     }
 }
+
+// max_capacitance: at the top load and the slowest index slew, the worst output slew of a cell is 500 ps
+TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    const auto& corner = config.corner("tt");
+    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
+    auto models = cells::readCellModels(model / "cells.json");
+    auto header = liberty::readHeader(kit.typicalLiberty());
+    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    spice::Runner runner(kit, corner.name, "build/tests/topload", 4);
+
+    for (const auto& cell : models.cells) {
+        auto netlist = cells::readSubcircuit(kit.cellNetlist(), cell.name);
+        auto logic = cells::evaluate(netlist);
+        double top = cell.topLoad, worst = 0;
+        std::vector<cells::Point> points{{cells::indexSlews().back(), top}};
+        for (const auto& arc : cell.arcs) {
+            cells::ArcBench bench(netlist, arc.arc, logic, corner, header, deck);
+            auto jobs = bench.jobs(points, "top", [](const cells::Point&) { return 6e-9; });
+            auto results = bench.results(points, jobs, runner.run(jobs, "top load"));
+            worst = std::max({worst, results[0].slew[cells::Rise], results[0].slew[cells::Fall]});
+        }
+        std::printf("  %s: worst output slew %.4g ps at %.4g ps and max_capacitance %.4g fF\n", cell.name.c_str(), worst * 1e12,
+                    cells::indexSlews().back() * 1e12, top * 1e15);
+
+        // the top load is rounded to three digits and found by linear interpolation, so allow 2%
+        EXPECT_NEAR(worst, 500e-12, 10e-12) << cell.name;
+    }
+}

@@ -121,3 +121,20 @@ TEST(CellsTopLoad, WorstCurveTakesTheLargerSlewInBothOrders)
     EXPECT_THROW(cells::worstCurve({rise, elsewhere}), Error);
     EXPECT_THROW(cells::worstCurve({}), Error);
 }
+
+TEST(CellsBench, LonePointDeckRunsInNgspice)
+{
+    Fixture fixture;
+    std::vector<cells::Point> points{{20e-12, 2e-15}};
+    auto jobs = fixture.bench.jobs(points, "lone", [](const cells::Point&) { return 1e-9; });
+    EXPECT_NE(jobs[0].deck.find("while k < 1"), std::string::npos);
+    EXPECT_NE(jobs[0].deck.find("compose loads values 2e-15 2e-15"), std::string::npos);
+
+    // ngspice cannot index a one-value vector, which the doubled value avoids
+    fs::path build = fs::temp_directory_path() / "imtau_bench_lone";
+    fs::remove_all(build);
+    spice::Runner runner(spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2"), "tt", build, 1);
+    auto results = fixture.bench.results(points, jobs, runner.run(jobs, "lone"));
+    EXPECT_GT(results[0].delay[cells::Fall], 0);
+    fs::remove_all(build);
+}
