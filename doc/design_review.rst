@@ -36,13 +36,13 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
      - The top load is the load at which the output slew reaches 500 ps at the 640 ps index slew, and is
        the output's ``max_capacitance``. The RTL drives the carry out of bit 3 from an ``sg13g2_buf_8``
        kept through synthesis (984 fF top load at tt). The wire generator and its check against
-       ``max_capacitance`` are not built.
+       ``max_capacitance`` come with the wire term and the calculator.
      - ``brief:design:wires``, ``brief:calculator``
    * - R4
      - The sheet's pairs compared two definitions of a row instead of one definition by two decks.
      - high
-     - Not built. Only the drain currents and gate capacitances that the time unit needs are measured,
-       each by its primary deck.
+     - Comes with the device sheet. Only the drain currents and gate capacitances that the time unit
+       needs are measured so far, each by its primary deck.
      - ``brief:sheet:*``
    * - R5
      - CI did not fit in 60 minutes on 2 cores at a 0.5 ps step.
@@ -63,13 +63,14 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
    * - R7
      - A fault build in a copied CMake tree built into the original tree and left the copy unpatched.
      - high
-     - Not built: no planted fault exists yet. Each will configure a fresh tree in the copy.
+     - Comes with the planted faults of the switch model and the wire term, each of which will configure
+       a fresh tree in the copy.
      - ``brief:fault:req_swap``, ``brief:fault:lumped_wire``, ``brief:fault:junction_unit``
    * - R8
      - The pF-for-fF fault changed nothing that is checked.
      - high
-     - Not built: the junction rows and the output-node capacitance check of inv_2 come with the switch
-       model.
+     - Comes with the switch model, with the junction rows and the output-node capacitance check of
+       inv_2.
      - ``brief:switch:output_node``, ``brief:fault:junction_unit``
    * - C1
      - A release needs all three corners, and the planned per-corner cost does not fit CI's 60 minutes on
@@ -79,11 +80,12 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
        cell-dropping fallback is withdrawn. The cost per run was cut: ngspice started a second OpenMP
        thread of its own whatever ``OMP_NUM_THREADS`` said, and its wait cost as much again in the kernel.
        ``set num_threads=1`` in every deck took the fits of the four cells from 395 to 248 core-seconds
-       with the same results. At 0.34 core-seconds a transient, the seven cells at three corners come to
+       with the same hold-out errors. At 0.34 core-seconds a transient, the seven cells at three corners come to
        about 5,100 core-seconds of fits, which leaves too little of the 7,200 on 2 cores for sign-off, the
        faults and the paths, so the settle windows and the training points per arc remain to be cut
        before ss and ff are built.
-     - ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``; the core-seconds in the CI log
+     - ``brief:ci_budget``, ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``; the core-seconds in
+       the CI log
    * - C2
      - The cache returned old results after a kit model file was edited in place, because the key held
        the deck text and the kit version only.
@@ -125,3 +127,9 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
      - low
      - The settle and charge measures stop 1 ps short of the end.
      - every ``imtau fit`` run
+   * - B6
+     - A deck of a single point failed in ngspice, which makes a one-value ``compose`` a scalar that cannot be
+       indexed. A chunk of one point arises whenever the points of an arc leave a remainder of one.
+     - medium
+     - The loop runs to an explicit count, and a lone value is given twice.
+     - ``CellsBench.LonePointDeckRunsInNgspice``
