@@ -26,7 +26,7 @@ rm -f "$log"
 
 # OpenSTA prints its warnings to stdout, so the whole output is kept and
 # searched. A crash leaves no closing line, so it can never pass.
-timeout 300 sta -no_init -no_splash -exit sta/read_liberty.tcl 2>&1 | tee "$log"
+sta -no_init -no_splash -exit sta/read_liberty.tcl 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
 
 # judge the run

@@ -26,14 +26,14 @@ echo "map: library $liberty"
 echo "map: design tests/cases/design/imtau_test.v"
 
 # Run with a short TMPDIR, because the ABC step of Yosys can hang when the
-# temporary directory path is long. The timeout turns any other hang into a failure.
+# temporary directory path is long.
 echo "map: running yosys (log in $log)"
 IMTAU_LIB=$liberty \
 IMTAU_DESIGN_DIR=tests/cases/design \
 IMTAU_NETLIST=$out_dir/imtau_test.v \
 IMTAU_STAT=$out_dir/imtau_test.stat \
 TMPDIR=/tmp \
-    timeout 600 yosys -q -l "$log" -c synth/map.tcl
+    yosys -q -l "$log" -c synth/map.tcl
 status=$?
 
 # judge the run

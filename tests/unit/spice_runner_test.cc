@@ -370,11 +370,11 @@ TEST_F(SpiceRunner, FirstFailureStopsRemainingJobs)
 
 TEST_F(SpiceRunner, ErrorCountsOtherFailures)
 {
-    // Both workers start a broken deck at once. The broken decks wait half a second before they
+    // Both workers start a broken deck at once. The broken decks wait two seconds before they
     // finish, so the second worker has long started when the first failure is seen.
     Runner runner(installedKit(), "tt", build_, 2);
     std::string slow = divider("broken", "1.2");
-    slow.insert(slow.find(".endc"), "shell sleep 0.5\n");
+    slow.insert(slow.find(".endc"), "shell sleep 2\n");
     std::vector<Job> jobs{
         {"divider_broken_a", "a " + slow, {"vnone"}},
         {"divider_broken_b", "b " + slow, {"vnone"}},
