@@ -95,6 +95,20 @@ std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, 
     return std::nullopt;
 }
 
+double topLoadGuess(const std::vector<std::vector<std::pair<double, double>>>& arcs, const std::string& cell)
+{
+    double guess = INFINITY;
+    for (const auto& points : arcs) {
+        auto [offset, slope] = line(points);
+        if (points.size() < 2 || !(slope > 0))
+            throw Error(cell + ": output slew does not grow with load at the slowest slew");
+        guess = std::min(guess, (topLoadSlew - offset) / slope);
+    }
+    if (arcs.empty())
+        throw Error(cell + ": no arc to find a top load from");
+    return guess;
+}
+
 std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves)
 {
     if (curves.empty())
@@ -134,13 +148,12 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
     std::vector<std::vector<Point>> points(benches.size(), {{slowest, 10e-15}, {slowest, 40e-15}});
     std::vector<std::function<double(const Point&)>> generous(benches.size(), [](const Point&) { return 10e-9; });
     auto first = measure(runner, benches, points, "topload-0", generous, "fit:top load");
-    std::vector<double> guess(names.size(), INFINITY);
-    for (size_t b = 0; b < benches.size(); ++b) {
-        auto [offset, slope] = line({{first[b][0].point.load, worstSlew(first[b][0])}, {first[b][1].point.load, worstSlew(first[b][1])}});
-        if (!(slope > 0))
-            throw Error(benches[b]->name() + ": output slew does not grow with load at the slowest slew");
-        guess[owner[b]] = std::min(guess[owner[b]], (topLoadSlew - offset) / slope);
-    }
+    std::vector<std::vector<std::vector<std::pair<double, double>>>> lines(names.size());
+    for (size_t b = 0; b < benches.size(); ++b)
+        lines[owner[b]].push_back({{first[b][0].point.load, worstSlew(first[b][0])}, {first[b][1].point.load, worstSlew(first[b][1])}});
+    std::vector<double> guess(names.size());
+    for (size_t c = 0; c < names.size(); ++c)
+        guess[c] = topLoadGuess(lines[c], names[c]);
 
     // later passes: bracket 500 ps around the guess
     std::vector<bool> found(names.size(), false);

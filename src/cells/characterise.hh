@@ -22,6 +22,9 @@ constexpr double topLoadSlew = 500e-12;
 // loads that bracket it; none when no pair brackets it. Points need not be sorted.
 std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, double target);
 
+// The lightest load at which any arc's straight line of slew against load reaches 500 ps.
+double topLoadGuess(const std::vector<std::vector<std::pair<double, double>>>& arcs, const std::string& cell);
+
 // The largest slew at each load over the arcs of one cell, all measured at the same loads.
 std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves);
 

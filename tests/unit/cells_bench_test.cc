@@ -138,3 +138,16 @@ TEST(CellsBench, LonePointDeckRunsInNgspice)
     EXPECT_GT(results[0].delay[cells::Fall], 0);
     fs::remove_all(build);
 }
+
+TEST(CellsTopLoad, GuessTakesTheWeakerArcInBothOrders)
+{
+    // lines through (10 fF, 100 ps) and (40 fF, 400 ps) reach 500 ps at 50 fF; the other at 25 fF
+    std::vector<std::pair<double, double>> strong{{10e-15, 100e-12}, {40e-15, 400e-12}};
+    std::vector<std::pair<double, double>> weak{{10e-15, 200e-12}, {40e-15, 800e-12}};
+    EXPECT_NEAR(cells::topLoadGuess({strong, weak}, "nokit_nand2"), 25e-15, 1e-21);
+    EXPECT_NEAR(cells::topLoadGuess({weak, strong}, "nokit_nand2"), 25e-15, 1e-21);
+
+    std::vector<std::pair<double, double>> flat{{10e-15, 200e-12}, {40e-15, 200e-12}};
+    EXPECT_THROW(cells::topLoadGuess({strong, flat}, "nokit_nand2"), Error);
+    EXPECT_THROW(cells::topLoadGuess({}, "nokit_nand2"), Error);
+}
