@@ -43,7 +43,7 @@ the width of the pulling device in ``sg13g2_inv_2`` (the nMOS for a falling outp
 one) and Cg is the input capacitance of ``sg13g2_inv_2``. One function (``switching::tp0``) gives it, and
 the Liberty writer calls it for every table.
 
-In the CI run at commit ``f50a6f7`` (tt, 1.2 V, 25 C):
+In the CI run of ``.ci/run`` on a clean clone at commit ``f0b06d8``, held to two cores (tt, 1.2 V, 25 C):
 
 =========================  ==============
 Figure                     Value
@@ -99,12 +99,12 @@ A pin with more than one sensitising side state gets a conditional arc per state
 Results at tt
 -------------
 
-In the CI run at commit ``f50a6f7``, ``signoff run signoff/imtau.toml`` passed every arcs item (63 of
-63: the delays and slews at a grid point and between points, and the pin capacitances) and reported a
-median error against the kit's own tables of 5.67% over 8,532 entries, against a limit of 25%. Its
-verdict was ``SIGNOFF OPEN``, with only the ss and ff corners failing, both listed in ``signoff/pending``.
-The fits of that run took 395 core-seconds for 7 arcs; after the decks were set to one ngspice thread,
-the same fits took 248 core-seconds (0.34 core-seconds a transient, both edges) in a local run.
+In that same CI run, ``signoff run signoff/imtau.toml`` passed every arcs item (63 of 63: the delays and
+slews at a grid point and between points, and the pin capacitances) and reported a median error against
+the kit's own tables of 5.67% over 8,532 entries, against a limit of 25%. Its verdict was
+``SIGNOFF OPEN``, with only the ss and ff corners failing, both listed in ``signoff/pending``. The fits
+took 210 core-seconds for 7 arcs and 651 transients, 0.32 core-seconds a transient with both edges, and
+the whole CI run took 381 s and 706 core-seconds on two cores.
 
 What is not built yet
 ---------------------
