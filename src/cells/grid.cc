@@ -113,10 +113,4 @@ std::vector<std::pair<double, double>> holdoutPoints(const std::vector<double>& 
     return points;
 }
 
-bool isAmong(double value, const std::vector<double>& values) {
-    return std::any_of(values.begin(), values.end(), [value](double other) {
-        return std::abs(value - other) <= 1e-6 * std::max(std::abs(value), std::abs(other));
-    });
-}
-
 }  // namespace imtau::cells

@@ -1,6 +1,8 @@
 // Training, index and hold-out grids
 #pragma once
 
+#include "util/numbers.hh"
+
 #include <utility>
 #include <vector>
 
@@ -18,7 +20,6 @@ std::vector<double> indexLoads(double topLoad);       // 8 points, 1 fF to top l
 std::vector<std::pair<double, double>> holdoutPoints(const std::vector<double>& slews,
                                                      const std::vector<double>& loads);
 
-// Whether value equals any of values within a relative 1e-6.
-bool isAmong(double value, const std::vector<double>& values);
+using imtau::isAmong;
 
 }  // namespace imtau::cells

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "liberty/library.hh"
+#include "util/numbers.hh"
 
 #include <string>
 #include <vector>
@@ -15,8 +16,10 @@ double unitScale(const std::string& text, const std::string& base);
 // An index axis must hold at least two finite points in strictly increasing order.
 void checkAxis(const std::vector<double>& axis, const std::string& what);
 
-// Whether value equals one of values within a relative 1e-6.
-bool isAmong(double value, const std::vector<double>& values);
+using imtau::isAmong;
+
+// A number for messages, non-finite values included.
+std::string show(double value);
 
 // "sg13g2_nand2_1 arc A -> Y when B", for messages
 std::string arcName(const Cell& cell, const OutputPin& pin, const TimingArc& arc);

@@ -13,13 +13,6 @@ namespace imtau::liberty {
 
 namespace {
 
-std::string show(double value) {
-    std::ostringstream text;
-    text.precision(6);
-    text << value;
-    return text.str();
-}
-
 // Check points within an index cell, as shares of each interval
 constexpr double fractions[5] = {0, 0.25, 0.5, 0.75, 1};
 
@@ -95,7 +88,7 @@ double midpoint(double a, double b, const std::vector<double>& avoid, const std:
             if (detail::isAmong(candidate, {a, b}) || detail::isAmong(candidate, avoid)) continue;
             return candidate;
         }
-    throw Error(what + ": no point between " + show(a) + " and " + show(b) +
+    throw Error(what + ": no point between " + detail::show(a) + " and " + detail::show(b) +
                 " stays clear of the index and the training values");
 }
 
@@ -110,7 +103,7 @@ std::string arcName(const Cell& cell, const OutputPin& pin, const TimingArc& arc
 }
 
 double evaluate(const Model& model, double slew, double load, const std::string& where) {
-    std::string at = where + " at slew " + show(slew) + " s, load " + show(load) + " F";
+    std::string at = where + " at slew " + detail::show(slew) + " s, load " + detail::show(load) + " F";
     if (!model) throw Error(where + ": no model");
     double value = 0;
     try {
@@ -118,7 +111,7 @@ double evaluate(const Model& model, double slew, double load, const std::string&
     } catch (const std::exception& problem) {
         throw Error(at + ": " + problem.what());
     }
-    if (!std::isfinite(value)) throw Error(at + ": the model gives " + show(value));
+    if (!std::isfinite(value)) throw Error(at + ": the model gives " + detail::show(value));
     return value;
 }
 
@@ -176,7 +169,7 @@ Index refineIndex(const Cell& cell, const std::vector<double>& avoidSlews, const
             if (axis.size() + splits.size() <= maxPoints) return;
             throw Error(cell.name + ": the " + name + " index would need more than " + std::to_string(maxPoints) +
                         " points to keep interpolation within its share; worst is " + worstWhere + " at slew " +
-                        show(worst.slew) + " s, load " + show(worst.load) + " F, " + show(worst.ratio) +
+                        detail::show(worst.slew) + " s, load " + detail::show(worst.load) + " F, " + detail::show(worst.ratio) +
                         " times the allowance");
         };
         limit(index.slews, slewSplits, "slew");

@@ -11,13 +11,6 @@ namespace imtau::liberty {
 
 namespace {
 
-std::string show(double value) {
-    std::ostringstream text;
-    text.precision(10);
-    text << value;
-    return text.str();
-}
-
 // Find the interval holding value and the position within it, as OpenSTA's findAxisIndex does.
 // The last point falls in the last interval; beyond a relative 1e-9 of either end is an error.
 void locate(const std::vector<double>& axis, double value, const char* name, std::size_t& lower, double& fraction) {
@@ -26,8 +19,8 @@ void locate(const std::vector<double>& axis, double value, const char* name, std
     double span = last - first;
     auto slack = [&](double end) { return 1e-9 * (end != 0 ? std::fabs(end) : span); };
     if (!std::isfinite(value) || value < first - slack(first) || value > last + slack(last))
-        throw Error(std::string("table lookup: ") + name + " " + show(value) + " lies outside the index [" +
-                    show(first) + ", " + show(last) + "]");
+        throw Error(std::string("table lookup: ") + name + " " + detail::show(value) + " lies outside the index [" +
+                    detail::show(first) + ", " + detail::show(last) + "]");
 
     double clamped = std::min(std::max(value, first), last);
     std::size_t upper = axis.size() - 1;
@@ -46,6 +39,13 @@ void locate(const std::vector<double>& axis, double value, const char* name, std
 
 namespace detail {
 
+std::string show(double value) {
+    std::ostringstream text;
+    text.precision(10);
+    text << value;
+    return text.str();
+}
+
 void checkAxis(const std::vector<double>& axis, const std::string& what) {
     if (axis.size() < 2) throw Error(what + " has " + std::to_string(axis.size()) + " point(s), at least 2 are needed");
     for (std::size_t i = 0; i < axis.size(); ++i) {
@@ -54,12 +54,6 @@ void checkAxis(const std::vector<double>& axis, const std::string& what) {
             throw Error(what + " is not strictly increasing at point " + std::to_string(i) + " (" + show(axis[i - 1]) +
                         " then " + show(axis[i]) + ")");
     }
-}
-
-bool isAmong(double value, const std::vector<double>& values) {
-    for (double other : values)
-        if (std::fabs(value - other) <= 1e-6 * std::max(std::fabs(value), std::fabs(other))) return true;
-    return false;
 }
 
 }  // namespace detail
