@@ -87,6 +87,16 @@ ReadTable readTable(const std::string& cell, const std::string& group)
     return {field(indices, "index_1"), field(indices, "index_2"), field(body, "values")};
 }
 
+// What the checks that simulate again read: the configuration, the kit and the built cell models
+struct Built {
+    Config config = readConfig("config/sg13g2.toml");
+    CornerConfig corner = config.corner("tt");
+    spice::Kit kit = spice::Kit::locate(config.pdkRoot, config.kit);
+    cells::CellModels models = cells::readCellModels(model / "cells.json");
+    liberty::Header header = liberty::readHeader(kit.typicalLiberty());
+    spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+};
+
 }  // namespace
 
 // Req by hand from the sheet's two currents
@@ -107,18 +117,14 @@ TEST(ModelHand, ReqFromSheetCurrents)
 // g and p of inv_2 from two measured delays at the fastest training slew
 TEST(ModelHand, InverterEffortFromTwoDelays)
 {
-    auto config = readConfig("config/sg13g2.toml");
-    const auto& corner = config.corner("tt");
-    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
+    Built built;
+    auto& [config, corner, kit, models, header, deck] = built;
     auto switchModel = switching::readSwitchModel(model / "switch.json");
-    auto models = cells::readCellModels(model / "cells.json");
     const auto& inverter = cellOf(models, "sg13g2_inv_2");
     const auto& fitted = inverter.arcs.front();
 
     auto netlist = cells::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
     auto logic = cells::evaluate(netlist);
-    auto header = liberty::readHeader(kit.typicalLiberty());
-    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
     cells::ArcBench bench(netlist, fitted.arc, logic, corner, header, deck);
 
     double slew = cells::trainingSlews().front();
@@ -201,12 +207,8 @@ TEST(ModelHand, LibertyEntryFromModelFiles)
 // Every cell's first arc at a 0.5 ps step against the 5 ps (or slew/10) step of the fits
 TEST(ModelTimeStep, FineStepAgrees)
 {
-    auto config = readConfig("config/sg13g2.toml");
-    const auto& corner = config.corner("tt");
-    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
-    auto models = cells::readCellModels(model / "cells.json");
-    auto header = liberty::readHeader(kit.typicalLiberty());
-    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    Built built;
+    auto& [config, corner, kit, models, header, deck] = built;
     spice::Runner runner(kit, corner.name, "build/tests/timestep", 4);
 
     for (const auto& cell : models.cells) {
@@ -236,12 +238,8 @@ TEST(ModelTimeStep, FineStepAgrees)
 // max_capacitance: at the top load and the slowest index slew, the worst output slew of a cell is 500 ps
 TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
 {
-    auto config = readConfig("config/sg13g2.toml");
-    const auto& corner = config.corner("tt");
-    auto kit = spice::Kit::locate(config.pdkRoot, config.kit);
-    auto models = cells::readCellModels(model / "cells.json");
-    auto header = liberty::readHeader(kit.typicalLiberty());
-    auto deck = spice::DeckTemplate::load("decks/cell/arc.sp");
+    Built built;
+    auto& [config, corner, kit, models, header, deck] = built;
     spice::Runner runner(kit, corner.name, "build/tests/topload", 4);
 
     for (const auto& cell : models.cells) {

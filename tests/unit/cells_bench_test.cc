@@ -1,5 +1,5 @@
 // Arc testbench decks, results and the top-load search
-#include "kit_files.hh"
+#include "support.hh"
 #include "cells/bench.hh"
 #include "cells/characterise.hh"
 #include "util/error.hh"

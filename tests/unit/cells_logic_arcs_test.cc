@@ -1,6 +1,6 @@
 // Timing arc tests
 
-#include "kit_files.hh"
+#include "support.hh"
 #include "cells/logic.hh"
 #include "util/error.hh"
 

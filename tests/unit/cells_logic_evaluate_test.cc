@@ -1,6 +1,6 @@
 // Switch-level evaluation tests
 
-#include "kit_files.hh"
+#include "support.hh"
 #include "cells/logic.hh"
 #include "util/error.hh"
 
@@ -24,10 +24,7 @@ std::filesystem::path kitSpice()
 
 std::filesystem::path writeDeck(const std::string& name, const std::string& text)
 {
-    const auto path = std::filesystem::temp_directory_path() /
-                      ("imtau_cells_logic_" + std::to_string(::getpid()) + "_" + name + ".spice");
-    std::ofstream(path) << text;
-    return path;
+    return imtau::test::writeTempFile("imtau_cells_logic", name + ".spice", text);
 }
 
 CellLogic evaluateDeck(const std::string& name, const std::string& text)

@@ -1,6 +1,6 @@
 // Subcircuit reader tests
 
-#include "kit_files.hh"
+#include "support.hh"
 #include "cells/netlist.hh"
 #include "util/error.hh"
 
@@ -25,10 +25,7 @@ std::filesystem::path kitSpice()
 // Write a deck to its own temporary file
 std::filesystem::path writeDeck(const std::string& name, const std::string& text)
 {
-    const auto path = std::filesystem::temp_directory_path() /
-                      ("imtau_cells_logic_" + std::to_string(::getpid()) + "_" + name + ".spice");
-    std::ofstream(path) << text;
-    return path;
+    return imtau::test::writeTempFile("imtau_cells_logic", name + ".spice", text);
 }
 
 // Expect an error whose message contains every part

@@ -1,5 +1,5 @@
 // Liberty header tests
-#include "kit_files.hh"
+#include "support.hh"
 #include "liberty/detail.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"

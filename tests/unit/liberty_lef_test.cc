@@ -1,5 +1,5 @@
 // LEF cell area tests
-#include "kit_files.hh"
+#include "support.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"
 

@@ -1,5 +1,5 @@
 // Library cells from fitted models, and the pending list
-#include "kit_files.hh"
+#include "support.hh"
 #include "cells/grid.hh"
 #include "liberty/from_models.hh"
 #include "liberty/pending.hh"

@@ -1,5 +1,7 @@
 // Kit files and cache headers
-#include "kit_files.hh"
+#include "support.hh"
+
+#include <memory>
 #include "spice/kit.hh"
 #include "util/error.hh"
 
@@ -23,6 +25,9 @@ using imtau::spice::deckHeader;
 using imtau::spice::Kit;
 using imtau::spice::loadedFiles;
 
+using imtau::test::errorOf;
+using imtau::test::readText;
+
 namespace {
 
 const char* kitName = "ihp-sg13g2";
@@ -30,24 +35,6 @@ const char* kitName = "ihp-sg13g2";
 fs::path installedPdkRoot()
 {
     return imtau::test::pdkRoot();
-}
-
-std::string readText(const fs::path& file)
-{
-    std::ifstream in(file, std::ios::binary);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string errorOf(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
 }
 
 bool listed(const std::vector<fs::path>& files, const fs::path& wanted)
@@ -78,16 +65,11 @@ class SpiceKit : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        char pattern[] = "/tmp/imtau_spice_kit_XXXXXX";
-        ASSERT_NE(mkdtemp(pattern), nullptr);
-        folder_ = pattern;
+        temporary_ = std::make_unique<imtau::test::TempFolder>("imtau_spice_kit");
+        folder_ = temporary_->path();
     }
 
-    void TearDown() override
-    {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
-    }
+    void TearDown() override { temporary_.reset(); }
 
     // Copy the parts of the installed kit that Kit::locate and ngspice need to pdkRoot/folder.
     void copyKitFiles(const fs::path& pdkRoot, const std::string& folder) const
@@ -135,6 +117,7 @@ protected:
         }
     }
 
+    std::unique_ptr<imtau::test::TempFolder> temporary_;
     fs::path folder_;
 };
 

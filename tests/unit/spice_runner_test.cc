@@ -1,5 +1,7 @@
 // ngspice runner and result cache
-#include "kit_files.hh"
+#include "support.hh"
+
+#include <memory>
 #include "spice/runner.hh"
 #include "util/error.hh"
 
@@ -20,6 +22,9 @@ using imtau::spice::Kit;
 using imtau::spice::Runner;
 using json = nlohmann::json;
 
+using imtau::test::errorOf;
+using imtau::test::readText;
+
 namespace {
 
 fs::path installedPdkRoot()
@@ -32,27 +37,9 @@ Kit installedKit()
     return Kit::locate(installedPdkRoot(), "ihp-sg13g2");
 }
 
-std::string readText(const fs::path& file)
-{
-    std::ifstream in(file, std::ios::binary);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 void writeText(const fs::path& file, const std::string& text)
 {
     std::ofstream(file, std::ios::binary | std::ios::trunc) << text;
-}
-
-std::string errorOf(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
 }
 
 // Resistor divider from top volts, printing vout.
@@ -104,17 +91,12 @@ class SpiceRunner : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        char pattern[] = "/tmp/imtau_spice_runner_XXXXXX";
-        ASSERT_NE(mkdtemp(pattern), nullptr);
-        folder_ = pattern;
+        temporary_ = std::make_unique<imtau::test::TempFolder>("imtau_spice_runner");
+        folder_ = temporary_->path();
         build_ = folder_ / "build";
     }
 
-    void TearDown() override
-    {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
-    }
+    void TearDown() override { temporary_.reset(); }
 
     std::vector<fs::path> cacheEntries() const
     {
@@ -145,6 +127,7 @@ protected:
         return empty;
     }
 
+    std::unique_ptr<imtau::test::TempFolder> temporary_;
     fs::path folder_;
     fs::path build_;
 };

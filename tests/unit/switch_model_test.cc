@@ -1,5 +1,5 @@
 // Switch model and time unit
-#include "kit_files.hh"
+#include "support.hh"
 #include "sheet/sheet.hh"
 #include "switch/switch_model.hh"
 #include "util/error.hh"

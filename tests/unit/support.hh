@@ -1,0 +1,85 @@
+// Support for the tests: kit files, temporary files and errors
+#pragma once
+
+#include "util/error.hh"
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <system_error>
+
+#include <unistd.h>
+
+namespace imtau::test {
+
+
+inline std::filesystem::path pdkRoot()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return root && *root ? std::filesystem::path(root) : std::filesystem::path("/opt/pdk");
+}
+
+inline std::filesystem::path kitFile(const std::string& tail) { return pdkRoot() / "ihp-sg13g2" / tail; }
+
+inline std::filesystem::path stdcellSpice() { return kitFile("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"); }
+inline std::filesystem::path typicalLiberty() { return kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"); }
+inline std::filesystem::path cellLef() { return kitFile("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"); }
+
+
+
+// A fresh folder under /tmp, removed with everything in it when the object goes
+class TempFolder {
+public:
+    explicit TempFolder(const std::string& stem)
+    {
+        std::string pattern = "/tmp/" + stem + "_XXXXXX";
+        if (!mkdtemp(pattern.data()))
+            throw std::runtime_error("cannot make a temporary folder from " + pattern);
+        path_ = pattern;
+    }
+    ~TempFolder()
+    {
+        std::error_code ignored;
+        std::filesystem::remove_all(path_, ignored);
+    }
+    TempFolder(const TempFolder&) = delete;
+    TempFolder& operator=(const TempFolder&) = delete;
+
+    const std::filesystem::path& path() const { return path_; }
+
+private:
+    std::filesystem::path path_;
+};
+
+// Write text to a file of its own in the system's temporary folder
+inline std::filesystem::path writeTempFile(const std::string& stem, const std::string& name, const std::string& text)
+{
+    const auto path = std::filesystem::temp_directory_path() / (stem + "_" + std::to_string(::getpid()) + "_" + name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+inline std::string readText(const std::filesystem::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// The message of the imtau::Error that action throws, or empty when it throws none
+inline std::string errorOf(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace imtau::test
