@@ -42,6 +42,7 @@ struct Options {
     std::string corner;
     std::string decks = "decks";
     std::string pending = "signoff/pending";
+    std::string teaching = "reference/technology-parameters-0.13um-cmos.txt";
     int jobs = usableCores();
 };
 
@@ -82,14 +83,20 @@ void printTallies(const spice::Runner& runner)
 
 // Stages
 
-void sheetStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
+void sheetStage(const Context& context, const Options& options, spice::Runner& runner, const CornerConfig& corner)
 {
     std::printf("== sheet %s\n", corner.name.c_str());
-    auto sheet = sheet::measureSheet(runner, corner, context.decks);
+    auto teaching = sheet::readTeachingSheet(options.teaching);
+    auto sheet = sheet::measureSheet(runner, corner, context.decks, teaching);
     sheet::writeSheet(sheet, modelFolder(context, corner) / "sheet.json");
+    std::printf("%s", sheet::formatSheet(sheet).c_str());
     for (auto [device, rows] : {std::make_pair("sg13_lv_nmos", sheet.nmos), std::make_pair("sg13_lv_pmos", sheet.pmos)})
         std::printf("  %s  ID(VDD) %.4g mA/um  ID(VDD/2) %.4g mA/um  Cox %.4g fF/um2  Cgso %.4g fF/um\n", device, rows.idFullPerWidth * 1e-3,
                     rows.idHalfPerWidth * 1e-3, rows.cox * 1e3, rows.cgso * 1e9);
+    auto misses = sheet::missKeys(sheet);
+    for (const auto& key : misses)
+        std::printf("  miss: %s\n", key.c_str());
+    std::printf("  wrote %s (%zu rows miss)\n", (modelFolder(context, corner) / "sheet.json").c_str(), misses.size());
 }
 
 void switchStage(const Context& context, const CornerConfig& corner)
@@ -144,10 +151,15 @@ void libertyStage(const Context& context, const CornerConfig& corner)
     std::printf("  wrote %s (%zu cells, %zu arc edges left out)\n", file.c_str(), evaluated.cells.size(), evaluated.misses.size());
 }
 
-// The arc edges left out must stand on the pending list, and its arc rows must still miss.
+// The arc edges left out and the sheet rows that miss must stand on the pending list, and its
+// arc and sheet rows must still miss.
 bool pendingStage(const Context& context, const Options& options, const CornerConfig& corner)
 {
     std::printf("== pending %s\n", corner.name.c_str());
+    auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
+    auto sheetProblems = liberty::comparePending(sheet::missKeys(sheet), liberty::readPending(options.pending), corner.name, "sheet:");
+    for (const auto& problem : sheetProblems)
+        std::printf("  %s\n", problem.c_str());
     fs::path missed = modelFolder(context, corner) / "misses.txt";
     std::ifstream in(missed);
     if (!in)
@@ -156,11 +168,12 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
     for (std::string line; std::getline(in, line);)
         if (std::istringstream words(line); words >> line)
             keys.push_back(line);
-    auto problems = liberty::comparePending(keys, liberty::readPending(options.pending), corner.name);
+    auto problems = liberty::comparePending(keys, liberty::readPending(options.pending), corner.name, "arc:");
     for (const auto& problem : problems)
         std::printf("  %s\n", problem.c_str());
-    std::printf("  %zu arc edges or cells left out, %zu disagreements with %s\n", keys.size(), problems.size(), options.pending.c_str());
-    return problems.empty();
+    std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu disagreements with %s\n", keys.size(),
+                sheet::missKeys(sheet).size(), problems.size() + sheetProblems.size(), options.pending.c_str());
+    return problems.empty() && sheetProblems.empty();
 }
 
 // Model-form study: a dense sweep of inv_2 and nand3_1, every other point fitted.
@@ -233,7 +246,7 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
         };
         for (const auto& stage : stages) {
             if (stage == "sheet")
-                sheetStage(context, runner(), corner);
+                sheetStage(context, options, runner(), corner);
             else if (stage == "switch")
                 switchStage(context, corner);
             else if (stage == "fit")
@@ -266,6 +279,7 @@ int main(int argc, char** argv)
         command->add_option("--corner", options.corner, "one corner of the configuration (default: all)");
         command->add_option("--decks", options.decks, "deck template folder")->capture_default_str();
         command->add_option("--pending", options.pending, "pending list")->capture_default_str();
+        command->add_option("--teaching", options.teaching, "copy of the teaching sheet")->capture_default_str();
         command->add_option("-j,--jobs", options.jobs, "ngspice runs at once")->capture_default_str()->check(CLI::PositiveNumber);
     };
     std::vector<std::pair<std::string, std::vector<std::string>>> commands{

@@ -3,6 +3,7 @@
 
 #include "util/error.hh"
 
+#include <algorithm>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -33,7 +34,7 @@ std::vector<PendingRow> readPending(const std::filesystem::path& file)
 }
 
 std::vector<std::string> comparePending(const std::vector<std::string>& missKeys, const std::vector<PendingRow>& rows,
-                                        const std::string& corner)
+                                        const std::string& corner, const std::string& prefix)
 {
     std::set<std::string> listed, missed(missKeys.begin(), missKeys.end());
     for (const auto& row : rows)
@@ -42,18 +43,22 @@ std::vector<std::string> comparePending(const std::vector<std::string>& missKeys
     std::vector<std::string> problems;
     for (const auto& key : missKeys)
         if (!listed.count(key))
-            problems.push_back(key + " is left out of the library but not listed in the pending list");
+            problems.push_back(key + (prefix == "arc:" ? " is left out of the library" : " misses") + " but is not listed in the pending list");
 
-    // arc rows of this corner that no longer miss
-    std::string prefix = "arc:";
+    // rows of this corner that no longer miss
+    bool arcs = prefix == "arc:";
     for (const auto& row : rows) {
         if (row.key.rfind(prefix, 0) != 0)
             continue;
-        size_t slash = row.key.find('/');
-        size_t next = slash == std::string::npos ? slash : row.key.find('/', slash + 1);
-        if (next == std::string::npos)
-            problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") is not of the form arc:CELL/CORNER/ARC/EDGE");
-        else if (row.key.substr(slash + 1, next - slash - 1) == corner && !missed.count(row.key))
+        std::vector<std::string> fields;
+        std::istringstream parts(row.key.substr(prefix.size()));
+        for (std::string field; std::getline(parts, field, '/');)
+            fields.push_back(field);
+        size_t wanted = arcs ? 4 : 3;
+        if (fields.size() != wanted || std::any_of(fields.begin(), fields.end(), [](const std::string& field) { return field.empty(); }))
+            problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") is not of the form "
+                               + (arcs ? "arc:CELL/CORNER/ARC/EDGE" : "sheet:CORNER/DEVICE/ROW"));
+        else if (fields[arcs ? 1 : 0] == corner && !missed.count(row.key))
             problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") no longer misses; remove it");
     }
     return problems;

@@ -17,9 +17,10 @@ struct PendingRow {
 // naming the file and line.
 std::vector<PendingRow> readPending(const std::filesystem::path& file);
 
-// Every arc edge or cell left out of the library must stand on the list, and every arc: row of
-// the list must still be left out. Returns the problems, one a line; empty when they agree.
+// Every miss must stand on the list, and every row of the list under prefix at this corner must
+// still miss. Rows under arc: are arc:CELL/CORNER/ARC/EDGE, rows under sheet: are
+// sheet:CORNER/DEVICE/ROW. Returns the problems, one a line; empty when they agree.
 std::vector<std::string> comparePending(const std::vector<std::string>& missKeys, const std::vector<PendingRow>& rows,
-                                        const std::string& corner);
+                                        const std::string& corner, const std::string& prefix = "arc:");
 
 }  // namespace imtau::liberty

@@ -3,6 +3,7 @@
 #include "cells/cell_model.hh"
 #include "cells/grid.hh"
 #include "cells/spline.hh"
+#include "sheet/sheet.hh"
 #include "liberty/library.hh"
 #include "spice/runner.hh"
 #include "switch/switch_model.hh"
@@ -258,5 +259,58 @@ TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
 
         // the top load is rounded to three digits and found by linear interpolation, so allow 2%
         EXPECT_NEAR(worst, 500e-12, 10e-12) << cell.name;
+    }
+}
+
+// Each kind of sheet figure by hand from the measured currents and charges that sheet.json keeps
+TEST(ModelHand, SheetRowsFromTheirMeasures)
+{
+    auto sheet = sheet::readSheet(model / "sheet.json");
+    for (auto [device, rows] : {std::make_pair("sg13_lv_nmos", &sheet.nmos), std::make_pair("sg13_lv_pmos", &sheet.pmos)}) {
+        double sign = std::string(device) == "sg13_lv_pmos" ? -1 : 1;
+        auto near = [device](double value, double hand, double share, const std::string& what) {
+            std::printf("  %s %s: %.6g by hand, %.6g in sheet.json\n", device, what.c_str(), hand, value);
+            EXPECT_NEAR(value, hand, share * std::abs(hand)) << device << " " << what;
+        };
+
+        // k' = gm L / (W VDS), Vt0 = VGS - ID/gm - VDS/2 at the peak of gm
+        const auto& gain = rows->row("kprime").inputs;
+        near(rows->row("kprime").primary, gain.at("gm_peak") * gain.at("length") / (gain.at("width") * gain.at("vds")), 1e-9, "k'");
+        near(rows->row("kprime").second, gain.at("gm_peak_ac") * gain.at("length") / (gain.at("width") * gain.at("vds")), 1e-9,
+             "k' (AC)");
+        const auto& threshold = rows->row("vt0_long").inputs;
+        near(rows->row("vt0_long").primary,
+             sign * (threshold.at("vgs_peak") - threshold.at("id_peak") / threshold.at("gm_peak") - threshold.at("vds") / 2), 1e-9,
+             "Vt0 10/10");
+
+        // V'A = (ID/gds - VDS)/L, and the chord's ID at its middle over its slope
+        const auto& early = rows->row("early_10_10").inputs;
+        near(rows->row("early_10_10").primary, (early.at("id") / early.at("gds") - early.at("vds")) / early.at("length"), 1e-9,
+             "V'A 10/10");
+        double slope = (early.at("id_high") - early.at("id_low")) / (early.at("vds_high") - early.at("vds_low"));
+        double middle = (early.at("vds_high") + early.at("vds_low")) / 2;
+        near(rows->row("early_10_10").second,
+             ((early.at("id_high") + early.at("id_low")) / 2 / slope - middle) / early.at("length"), 1e-9, "V'A 10/10 (chord)");
+
+        // IDSAT from the drain current, and from C dV/dt of the discharge
+        const auto& drive = rows->row("idsat").inputs;
+        near(rows->row("idsat").primary, drive.at("id_full") / drive.at("width"), 1e-9, "IDSAT");
+        near(rows->row("idsat").second, drive.at("load") * drive.at("drop") / drive.at("fall_time") / drive.at("width"), 1e-9,
+             "IDSAT (discharge)");
+
+        // Cox from two lengths by AC and by charge, Cgso from the drain's share
+        const auto& oxide = rows->row("cox").inputs;
+        double area = oxide.at("width") * (oxide.at("long") - oxide.at("short"));
+        near(rows->row("cox").primary, (oxide.at("cgg_long") - oxide.at("cgg_short")) / area, 1e-9, "Cox");
+        near(rows->row("cox").second, (oxide.at("charge_long") - oxide.at("charge_short")) / oxide.at("swing") / area, 1e-9,
+             "Cox (charge)");
+        const auto& overlap = rows->row("cgso").inputs;
+        near(rows->row("cgso").primary, overlap.at("cgd_off") / overlap.at("width"), 1e-9, "Cgso");
+        near(rows->row("cgso").second, overlap.at("charge_drain") / overlap.at("swing") / overlap.at("width"), 1e-9,
+             "Cgso (charge)");
+
+        // the 20 um pad is nearly all bottom: its sidewall adds under 1% at these densities
+        const auto& pad = rows->row("cj_bottom").inputs;
+        near(rows->row("cj_bottom").primary, pad.at("pad_capacitance") / pad.at("pad_area"), 0.02, "Cj0 bottom (pad)");
     }
 }

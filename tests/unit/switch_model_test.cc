@@ -26,8 +26,17 @@ sheet::Sheet sampleSheet()
     sheet.corner = "tt";
     sheet.vdd = 1.2;
     sheet.temp = 25;
-    sheet.nmos = {480.124, 429.116, 12.64e-3, 0.6049e-9};
-    sheet.pmos = {203.379, 165.397, 12.19e-3, 0.485e-9};
+    auto rows = [](sheet::DeviceRows& device, double full, double half, double cox, double cgso) {
+        device.idFullPerWidth = full;
+        device.idHalfPerWidth = half;
+        device.cox = cox;
+        device.cgso = cgso;
+        for (auto* sweep : {&device.junctionPrimary, &device.junctionSecond})
+            for (auto* fit : {&sweep->bottomFit, &sweep->sidewallFit, &sweep->gatewallFit})
+                *fit = {1e-3, 0.6, 0.3, 0, 0, 0, 0, false};
+    };
+    rows(sheet.nmos, 480.124, 429.116, 12.64e-3, 0.6049e-9);
+    rows(sheet.pmos, 203.379, 165.397, 12.19e-3, 0.485e-9);
     return sheet;
 }
 
@@ -116,9 +125,9 @@ TEST(DeviceSheet, MissingOrGarbledSheetFails)
     sheet::writeSheet(sampleSheet(), folder / "sheet.json");
     EXPECT_NEAR(sheet::readSheet(folder / "sheet.json").pmos.cox, 12.19e-3, 1e-12);
 
-    std::ofstream(folder / "negative.json") << R"({"corner": "tt", "vdd": 1.2, "temp": 25,
-        "sg13_lv_nmos": {"id_full_per_width": 1, "id_half_per_width": 1, "cox": 1, "cgso": -1},
-        "sg13_lv_pmos": {"id_full_per_width": 1, "id_half_per_width": 1, "cox": 1, "cgso": 1}})";
+    auto negative = sheet::toJson(sampleSheet());
+    negative["sg13_lv_nmos"]["cgso"] = -1;
+    std::ofstream(folder / "negative.json") << negative.dump();
     EXPECT_THROW(sheet::readSheet(folder / "negative.json"), Error);
     std::ofstream(folder / "text.json") << "not json";
     EXPECT_THROW(sheet::readSheet(folder / "text.json"), Error);
