@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows every finding of the review of the architecture (R1 to R8), the cases of the second
-review of the plan (C1 and C2), and the findings made while building the first cells (B1 to B5). A row
-whose part is not built yet stands in ``signoff/pending`` under the key that it names.
+review of the plan (C1 and C2), the findings made while building the first cells (B1 to B6) and those
+made while building the device sheet (D1 to D4). A row whose part is not built yet stands in
+``signoff/pending`` under the key that it names.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +42,12 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
    * - R4
      - The sheet's pairs compared two definitions of a row instead of one definition by two decks.
      - high
-     - Comes with the device sheet. Only the drain currents and gate capacitances that the time unit
-       needs are measured so far, each by its primary deck.
-     - ``brief:sheet:*``
+     - Each row is one definition measured by two decks that share no extraction step (a DC sweep
+       against an AC run, an AC run against a transient charge). Constant-current thresholds and the
+       Cgg(L) intercept are printed beside their rows and judged against nothing. The body-effect pair
+       is judged on its two Vt(VSB) curves, and gamma and 2phiF are printed with their standard errors.
+     - ``imtau sheet`` and ``imtau pending`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``;
+       ``SheetRows.*``, ``SheetExtract.*``, ``SheetFit.*``
    * - R5
      - CI did not fit in 60 minutes on 2 cores at a 0.5 ps step.
      - high
@@ -118,9 +122,9 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
      - Cgso taken as the whole gate-to-drain capacitance with the channel off holds the fringe as well as
        the overlap: 0.60 fF/um on the nMOS where the teaching sheet gives 0.18 fF/um.
      - low
-     - Kept for the time unit, where only its scale matters. The sheet's second Cgso deck (the length
-       intercept) will show the split.
-     - ``brief:sheet:cgso``
+     - Kept for the time unit and as the sheet's Cgso row. The length intercept of Cgg(L) does not split
+       it (D2), and is printed beside the row.
+     - ``imtau sheet`` in CI
    * - B5
      - A reference to a measure at the last time point of a transient fails in ngspice ("out of
        interval"), which would have failed every settle check.
@@ -133,3 +137,43 @@ whose part is not built yet stands in ``signoff/pending`` under the key that it 
      - medium
      - The loop runs to an explicit count, and a lone value is given twice.
      - ``CellsBench.LonePointDeckRunsInNgspice``
+   * - D1
+     - The Early pair of the plan compares a tangent at VDS = 0.8 V with a chord from 0.7 to 1.1 V, whose
+       slope belongs to 0.9 V. Because gds falls with VDS, the two differ by 8 to 13% on the devices
+       (pMOS 10/10: 9.75 against 11.0 V/um at |VGS| = 0.6 V), which is the distance between two bias
+       points, not between two decks.
+     - medium
+     - The chord runs from 0.7 to 0.9 V, centred on the tangent's 0.8 V, and takes ID at its middle.
+       The pair then agrees within 0.9%. At ss the chord also stays below VDD (1.08 V).
+     - ``imtau sheet`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
+   * - D2
+     - The plan's second Cgso deck, the length intercept of Cgg(L), measures another figure than the
+       primary's gate-to-drain capacitance with the channel off. In strong inversion over 0.13 to 10 um it
+       gives 0.168 fF/um (nMOS) and 0.081 fF/um (pMOS) against 0.605 and 0.485 fF/um, because the
+       channel's own length shortfall cancels most of the overlap. With the channel off it gives 0.39 to
+       0.56 fF/um depending on the lengths chosen, because the depletion part of Cgb is not linear in L at
+       short lengths.
+     - medium
+     - The second deck takes the charge into the drain over a 100 mV gate ramp about 0 V, the
+       primary's definition by a transient. The strong-inversion intercept is printed beside the row.
+     - ``imtau sheet`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
+   * - D3
+     - The pMOS gate-wall part does not follow the junction law. With the channel off at L = 0.13 um the
+       part of the drain capacitance that scales with the gate edge rises from 0.0281 to 0.0321 fF/um
+       between 0 and 0.2 V reverse before it falls, and the four drains miss the three-part split by
+       0.81% (nMOS 0.011%). A longer channel makes both devices worse (nMOS at L = 10 um misses by 22%),
+       and a gate biased into accumulation does not help. The nMOS parts follow the law within 0.07% rms.
+     - medium
+     - The rows stay in as measured misses: a fit whose built-in potential runs to the end of its
+       search range fails Cj0, phi0 and m of that part. The switch model's output-node check of
+       ``sg13g2_inv_2`` judges what the part is worth in a cell.
+     - ``sheet:tt/sg13_lv_pmos/cj_gatewall``, ``phi_gatewall``, ``m_gatewall``; ``SheetFit.JunctionCapacitanceThatTurnsBack``
+   * - D4
+     - ngspice's ``echo`` and ``meas`` print six or seven significant digits, which leaves a 5 mV central
+       difference of a drain current at about 0.05%, and a DC sweep of the pMOS with ``abstol=1e-15``
+       never converged below threshold.
+     - low
+     - The sheet's decks print every sweep point with ``print`` at 12 digits and keep the default
+       ``abstol``. Four drains instead of the plan's three give a least-squares split whose residual
+       shows whether the parts are linear in area, perimeter and gate edge.
+     - ``SheetExtract.*``; the shape residual printed by ``imtau sheet``

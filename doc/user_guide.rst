@@ -20,10 +20,9 @@ corners and the cells, and runs the stages below in turn for each corner. You ca
      - What it measures or computes
      - Output
    * - ``imtau sheet``
-     - drain currents at VGS = VDD with VDS = VDD and VDD/2 (W/L 10/0.13), gate capacitance in strong
-       inversion at L = 10 and 2 um, and gate-to-drain capacitance with the channel off, for
-       ``sg13_lv_nmos`` and ``sg13_lv_pmos``
-     - ``build/model/CORNER/sheet.json``
+     - every row of the 0.13 um teaching sheet on ``sg13_lv_nmos`` and ``sg13_lv_pmos``, each by two
+       decks, and the drain currents of the two-point Req
+     - ``build/model/CORNER/sheet.json``, the sheet table
    * - ``imtau switch``
      - two-point Req per width, Cg of ``sg13g2_inv_2`` (Cox W L + 2 Cgso W for each transistor)
      - ``build/model/CORNER/switch.json``
@@ -34,6 +33,124 @@ corners and the cells, and runs the stages below in turn for each corner. You ca
    * - ``imtau liberty``
      - tables evaluated from the fits on a refined index
      - ``build/lib/imtau_CORNER.lib``
+
+Device sheet
+------------
+
+``imtau sheet`` measures the rows of the 0.13 um teaching sheet on the kit's low-voltage devices. Each
+row is one definition measured by two decks that share no extraction step, and the two values must agree
+within 10%, or within 20 mV for thresholds. A row whose decks disagree, or whose fitted law does not hold,
+is printed with ``MISS`` and stands in ``signoff/pending`` as ``sheet:CORNER/DEVICE/ROW`` with its
+measured figures. ``imtau pending`` fails when those rows and the misses of ``sheet.json`` disagree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 37 37
+
+   * - Row
+     - W/L (um)
+     - Primary deck
+     - Second deck
+   * - k' at low VGS
+     - 10/10
+     - ``linear_dc.sp``: DC sweep of VGS in VDD/240 steps at VDS = 50 mV, gm by central differences, k' =
+       gm L / (W VDS) at the peak of gm
+     - ``linear_ac.sp``: operating point and a 1 kHz AC run at VDD/60 steps of VGS, gm from the
+       small-signal drain current
+   * - Vt0
+     - 10/10, 10/0.13
+     - maximum-gm extrapolation of the DC sweep, VGS - ID/gm - VDS/2 at the peak
+     - the same extrapolation with gm and ID from the AC run and the operating point
+   * - gamma, 2phiF
+     - 10/10
+     - Vt0 by the primary deck at VSB = 0 to VDD in VDD/6 steps, with the formula card's body-effect law
+       fitted
+     - Vt0 by the second deck at the same VSB; the two Vt(VSB) curves must agree within 20 mV at every
+       point
+   * - V'A
+     - 1/1, 10/10
+     - ``early_ac.sp``: ID / gds - VDS at VDS = 0.8 V, gds from an AC run, over L
+     - ``early_chord.sp``: the chord of ID between 0.7 and 0.9 V, taken at its middle
+   * - IDSAT
+     - 10/0.13
+     - ``drive.sp``: ID at VGS = VDS = VDD, over W
+     - ``idsat_tran.sp``: C dV/dt while a 100 pF load falls by the first 5% of VDD, over W
+   * - Cox
+     - 10/10, 10/2
+     - ``gatecap.sp``: AC gate capacitance at VGS = VDD, area part from the two lengths
+     - ``gatecharge.sp``: gate charge over a 100 mV ramp about VDD, at the same lengths
+   * - Cgso
+     - 10/0.13
+     - AC gate-to-drain capacitance with the channel off (VGS = VDS = 0), over W
+     - charge into the drain over a 100 mV gate ramp about 0 V, over W
+   * - Cj0, phi0 and m of the bottom, sidewall and gate-wall junctions
+     - four drains
+     - ``junction_ac.sp``: AC body current of four drains over a reverse sweep to VDD in VDD/12 steps,
+       split into the three parts by least squares at each bias, each part fitted to
+       Cj0 / (1 - V/phi0)^m
+     - ``junction_tran.sp``: body charge over a 20 mV window of a 100 ns drain ramp at each bias, split
+       and fitted alike
+
+The Early decks bias the gate at half of VDD, where both devices are in saturation from 0.7 V. The
+drains of the junction decks are the model's inputs, chosen so that each part leads in one of them:
+
+==========  ==========  =============  ===============  =====================================
+Drain       Gate edge   Area           Perimeter        Leading part
+==========  ==========  =============  ===============  =====================================
+pad         10 um       400 um2        80 um            bottom
+strip       10 um       15 um2         210.3 um         sidewall (perimeter less gate edge)
+gate        100 um      15 um2         100.3 um         gate-wall
+plain       10 um       3.4 um2        20.68 um         none, a single-finger drain
+==========  ==========  =============  ===============  =====================================
+
+Each transistor has L = 0.13 um and its gate, source and body at ground, so the channel is off as in a
+cell, and only the body current is measured, which keeps the gate overlap out of the junctions. The
+sheet reports how far the four drains miss the three-part split and the rms residual of each fit. A fit
+whose built-in potential runs to either end of its search range (0.05 to 20 V) fails its three rows.
+
+Two other common definitions are printed beside their rows and judged against nothing: a
+constant-current threshold at 100 nA per square (ID = 100 nA W/L at VDS = 50 mV), and the length
+intercept of Cgg(L) in strong inversion over L = 0.13, 2 and 10 um, halved and taken per width. The
+teaching sheet's values are read from the copy in ``reference/`` and printed for comparison only.
+
+The sheet at tt from the CI run of ``.ci/run`` on a clean clone at commit ``d066db3`` (1.2 V, 25 C).
+Values are nMOS then pMOS, primary deck first:
+
+=======================  ========  ====================  ====================  ===========  ============
+Row                      Unit      sg13_lv_nmos          sg13_lv_pmos          Worst gap    Teaching
+=======================  ========  ====================  ====================  ===========  ============
+k' at low VGS, 10/10     uA/V2     436.4, 436.4          96.81, 96.83          0.02%        275, 75
+Vt0, 10/10               V         0.2024, 0.2024        -0.3550, -0.3550      0.04 mV      0.29, -0.37
+Vt0, 10/0.13             V         0.5010, 0.5010        -0.4620, -0.4620      0.01 mV      0.44, -0.39
+V'A, 1/1                 V/um      5.714, 5.691          21.87, 21.68          0.84%        10, 20
+V'A, 10/10               V/um      1.376, 1.370          9.754, 9.670          0.87%        3, 20
+IDSAT, 10/0.13           mA/um     0.4801, 0.4777        0.2034, 0.2019        0.73%        0.53, 0.24
+Cox                      fF/um2    12.64, 12.65          12.19, 12.19          0.07%        12
+Cgso                     fF/um     0.6049, 0.6049        0.4850, 0.4850        0.001%       0.18
+Cj0 bottom               fF/um2    0.9978, 0.9977        0.8853, 0.8852        0.006%       0.87, 0.89
+phi0 bottom              V         0.6243, 0.6256        0.6498, 0.6511        0.21%        0.47, 0.65
+m bottom                           0.3046, 0.3049        0.3453, 0.3457        0.11%        0.26, 0.3
+Cj0 sidewall             fF/um     0.02584, 0.02583      0.03253, 0.03253      0.007%       0.04, 0.03
+phi0 sidewall            V         0.6626, 0.6643        0.6932, 0.6964        0.47%        0.55, 3.1
+m sidewall                         0.2598, 0.2602        0.1582, 0.1586        0.26%        0.22, 0.06
+Cj0 gate-wall            fF/um     0.03051, 0.03050      miss                  0.004%       0.4, 0.3
+phi0 gate-wall           V         1.943, 1.949          miss                  0.30%        0.97, 0.6
+m gate-wall                        0.5400, 0.5412        miss                  0.22%        0.7, 0.9
+=======================  ========  ====================  ====================  ===========  ============
+
+The body-effect fits give gamma = 0.2169 +- 0.00003 V^0.5 and 2phiF = 0.826 +- 0.0003 V on the nMOS, and
+gamma = 0.359 +- 0.002 V^0.5 and 2phiF = 1.09 +- 0.02 V on the pMOS (teaching sheet: 0.4 and 0.9 for
+both). The Vt(VSB) curves of the two decks agree within 0.019 mV (nMOS) and 0.043 mV (pMOS). The
+comparison columns give a constant-current Vt0 of 0.137 and 0.411 V on the nMOS (10/10 and 10/0.13) and
+-0.361 and -0.449 V on the pMOS, and a Cgg(L) intercept of 0.168 fF/um (nMOS) and 0.081 fF/um (pMOS).
+
+The 18 decks of the sheet took 10.9 core-seconds in that run.
+
+The pMOS gate-wall part misses. With the channel off at L = 0.13 um, the part of the pMOS drain that
+scales with the gate edge rises from 0.0281 fF/um at 0 V to 0.0321 fF/um at 0.2 V reverse and then
+falls to 0.0256 fF/um at 1.2 V, which no junction law can follow, and the four drains miss the
+three-part split by 0.81% where the nMOS drains miss it by 0.011%. The two decks still agree on the
+measured part within 0.02%.
 
 Time unit
 ---------
@@ -110,7 +227,7 @@ What is not built yet
 ---------------------
 
 ``signoff/pending`` lists every part of the specification that is not built, each with its reason: the
-device-sheet rows with their second decks, the rest of the switch model, the cells
+rest of the switch model, the cells
 ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1``, the ss and ff corners, the wire term, the
 calculator and SDF, the whole-path and shipped-library comparisons, the planted faults, the ``npn13G2``
 sheet and the I/O drivers.

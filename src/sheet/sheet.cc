@@ -66,6 +66,17 @@ double positive(const spice::Measures& measures, const std::string& name, const 
     return value;
 }
 
+// Run an extraction on a deck's figures, naming the deck when it fails.
+template <typename Action>
+auto inDeck(const std::string& deck, Action action)
+{
+    try {
+        return action();
+    } catch (const Error& error) {
+        throw Error(deck + ": " + error.what());
+    }
+}
+
 // Charges carry the sign of their ramp, so only their size is taken.
 double magnitude(const spice::Measures& measures, const std::string& name, const std::string& deck)
 {
@@ -176,16 +187,16 @@ JunctionSweep junctionSweep(const spice::Measures& measures, int points, const s
                 throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
             capacitance.push_back(value);
         }
-        auto parts = solveShapes(shapes, capacitance);
+        auto parts = inDeck(deck, [&] { return solveShapes(shapes, capacitance); });
         sweep.voltage.push_back(-measures.at("vr[" + std::to_string(k) + "]"));
         sweep.bottom.push_back(parts.bottom);
         sweep.sidewall.push_back(parts.sidewall);
         sweep.gatewall.push_back(parts.gatewall);
         sweep.shapeResidual = std::max(sweep.shapeResidual, parts.residual);
     }
-    sweep.bottomFit = fitJunction(sweep.voltage, sweep.bottom);
-    sweep.sidewallFit = fitJunction(sweep.voltage, sweep.sidewall);
-    sweep.gatewallFit = fitJunction(sweep.voltage, sweep.gatewall);
+    sweep.bottomFit = inDeck(deck + " bottom", [&] { return fitJunction(sweep.voltage, sweep.bottom); });
+    sweep.sidewallFit = inDeck(deck + " sidewall", [&] { return fitJunction(sweep.voltage, sweep.sidewall); });
+    sweep.gatewallFit = inDeck(deck + " gate-wall", [&] { return fitJunction(sweep.voltage, sweep.gatewall); });
     return sweep;
 }
 
@@ -420,8 +431,10 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
                                   deckName(linearJobs[name + "_10/0.13_ac"]));
 
         // k' and Vt0 at 10/10
-        auto longPeak = peakFromCurrent(longDc.vgs[0], longDc.id[0]);
-        auto longPeakAc = peakFromGm(longAc.vgs[0], longAc.id[0], longAc.gm[0]);
+        std::string longDcDeck = deckName(linearJobs[name + "_10/10_dc"]), longAcDeck = deckName(linearJobs[name + "_10/10_ac"]);
+        std::string shortDcDeck = deckName(linearJobs[name + "_10/0.13_dc"]), shortAcDeck = deckName(linearJobs[name + "_10/0.13_ac"]);
+        auto longPeak = inDeck(longDcDeck, [&] { return peakFromCurrent(longDc.vgs[0], longDc.id[0]); });
+        auto longPeakAc = inDeck(longAcDeck, [&] { return peakFromGm(longAc.vgs[0], longAc.id[0], longAc.gm[0]); });
         Row gain = attach(judge("kprime", linearGain(longPeak, linearVds, longWidth, longLength),
                                 linearGain(longPeakAc, linearVds, longWidth, longLength), shareBar),
                           teaching, isPmos);
@@ -430,18 +443,21 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         Row vtLong = attach(judge("vt0_long", sign * extrapolatedThreshold(longPeak, linearVds),
                                   sign * extrapolatedThreshold(longPeakAc, linearVds), thresholdBar),
                             teaching, isPmos);
-        vtLong.other = sign * constantCurrentThreshold(longDc.vgs[0], longDc.id[0], constantCurrent * longWidth / longLength);
+        vtLong.other = sign * inDeck(longDcDeck, [&] {
+            return constantCurrentThreshold(longDc.vgs[0], longDc.id[0], constantCurrent * longWidth / longLength);
+        });
         vtLong.inputs = {{"vgs_peak", longPeak.vgs}, {"id_peak", longPeak.id}, {"gm_peak", longPeak.gm}, {"vds", linearVds}};
         rows.rows.push_back(vtLong);
 
         // Vt0 at the minimum length
-        auto shortPeak = peakFromCurrent(shortDc.vgs[0], shortDc.id[0]);
-        auto shortPeakAc = peakFromGm(shortAc.vgs[0], shortAc.id[0], shortAc.gm[0]);
+        auto shortPeak = inDeck(shortDcDeck, [&] { return peakFromCurrent(shortDc.vgs[0], shortDc.id[0]); });
+        auto shortPeakAc = inDeck(shortAcDeck, [&] { return peakFromGm(shortAc.vgs[0], shortAc.id[0], shortAc.gm[0]); });
         Row vtShort = attach(judge("vt0_short", sign * extrapolatedThreshold(shortPeak, linearVds),
                                    sign * extrapolatedThreshold(shortPeakAc, linearVds), thresholdBar),
                              teaching, isPmos);
-        vtShort.other =
-            sign * constantCurrentThreshold(shortDc.vgs[0], shortDc.id[0], constantCurrent * shortWidth / shortLength);
+        vtShort.other = sign * inDeck(shortDcDeck, [&] {
+            return constantCurrentThreshold(shortDc.vgs[0], shortDc.id[0], constantCurrent * shortWidth / shortLength);
+        });
         rows.rows.push_back(vtShort);
 
         // body effect on the Vt(VSB) curves of both decks
@@ -451,12 +467,14 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
                 throw Error("the two linear-region decks of " + std::string(device) + " differ in body bias at step "
                             + std::to_string(j));
             body.vsb.push_back(longDc.vsb[j]);
-            body.vtPrimary.push_back(extrapolatedThreshold(peakFromCurrent(longDc.vgs[j], longDc.id[j]), linearVds));
-            body.vtSecond.push_back(extrapolatedThreshold(peakFromGm(longAc.vgs[j], longAc.id[j], longAc.gm[j]), linearVds));
+            auto primary = inDeck(longDcDeck, [&] { return peakFromCurrent(longDc.vgs[j], longDc.id[j]); });
+            auto second = inDeck(longAcDeck, [&] { return peakFromGm(longAc.vgs[j], longAc.id[j], longAc.gm[j]); });
+            body.vtPrimary.push_back(extrapolatedThreshold(primary, linearVds));
+            body.vtSecond.push_back(extrapolatedThreshold(second, linearVds));
             body.worstGap = std::max(body.worstGap, std::abs(body.vtPrimary.back() - body.vtSecond.back()));
         }
-        body.primary = fitBodyEffect(body.vsb, body.vtPrimary);
-        body.second = fitBodyEffect(body.vsb, body.vtSecond);
+        body.primary = inDeck(longDcDeck, [&] { return fitBodyEffect(body.vsb, body.vtPrimary); });
+        body.second = inDeck(longAcDeck, [&] { return fitBodyEffect(body.vsb, body.vtSecond); });
         body.met = body.worstGap <= thresholdBar.limit && !body.primary.atLimit && !body.second.atLimit;
         if (teaching.rows.count("gamma") && teaching.rows.count("two_phi_f")) {
             body.teachingGamma = isPmos ? teaching.at("gamma").pmos : teaching.at("gamma").nmos;

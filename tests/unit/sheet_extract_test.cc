@@ -185,6 +185,9 @@ TEST(SheetExtract, ConstantCurrentOnAnExponentialTail)
     }
     EXPECT_NEAR(sheet::constantCurrentThreshold(vgs, id, 1e-7), 0.16, 1e-12);
 
+    // Off the grid in the last interval, between 0.35 and 0.40 V
+    EXPECT_NEAR(sheet::constantCurrentThreshold(vgs, id, 1e-9 * std::pow(10.0, 0.37 / 0.08)), 0.37, 1e-12);
+
     // Reach the largest current exactly, then ask for a little more
     EXPECT_NEAR(sheet::constantCurrentThreshold(vgs, id, id.back()), 0.4, 1e-12);
     const std::string never = errorOf([&] { sheet::constantCurrentThreshold(vgs, id, id.back() * (1 + 1e-9)); });

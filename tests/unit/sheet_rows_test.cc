@@ -2,6 +2,8 @@
 #include "support.hh"
 #include "liberty/pending.hh"
 #include "sheet/sheet.hh"
+#include "spice/runner.hh"
+#include "util/config.hh"
 #include "util/error.hh"
 #include "util/format.hh"
 
@@ -201,4 +203,38 @@ TEST(SheetRows, PendingRowsMustMatchTheMisses)
     auto garbledProblems = liberty::comparePending({}, garbled, "tt", "sheet:");
     ASSERT_EQ(garbledProblems.size(), 1u);
     EXPECT_NE(garbledProblems[0].find("line 4"), std::string::npos);
+}
+
+// A deck that prints a garbled or no measure stops the sheet with its name
+TEST(SheetRows, GarbledOrMissingMeasureFails)
+{
+    test::TempFolder folder("imtau_sheet_decks");
+    fs::copy(fs::path(IMTAU_SOURCE_DIR) / "decks", folder.path() / "decks", fs::copy_options::recursive);
+    auto teaching = sheet::readTeachingSheet(fs::path(IMTAU_SOURCE_DIR) / "reference/technology-parameters-0.13um-cmos.txt");
+    CornerConfig corner{"tt", "tt", 1.2, 25};
+    auto kit = spice::Kit::locate(test::pdkRoot(), "ihp-sg13g2");
+    auto garble = [&](const std::string& from, const std::string& to) {
+        fs::path deck = folder.path() / "decks/device/drive.sp";
+        std::string text = test::readText(deck);
+        ASSERT_NE(text.find(from), std::string::npos);
+        text.replace(text.find(from), from.size(), to);
+        std::ofstream(deck, std::ios::trunc) << text;
+    };
+
+    // a word where the nMOS full current should be
+    garble("echo \"id_nmos_full = $&idn\"", "echo \"id_nmos_full = garbled\"");
+    {
+        spice::Runner runner(kit, "tt", folder.path() / "build1", 1);
+        auto message = errorOf([&] { sheet::measureSheet(runner, corner, folder.path() / "decks", teaching); });
+        EXPECT_NE(message.find("device/drive"), std::string::npos) << message;
+        EXPECT_NE(message.find("id_nmos_full"), std::string::npos) << message;
+    }
+
+    // no line at all for it
+    garble("echo \"id_nmos_full = garbled\"", "echo \"nothing\"");
+    {
+        spice::Runner runner(kit, "tt", folder.path() / "build2", 1);
+        auto message = errorOf([&] { sheet::measureSheet(runner, corner, folder.path() / "decks", teaching); });
+        EXPECT_NE(message.find("id_nmos_full missing"), std::string::npos) << message;
+    }
 }
