@@ -5,9 +5,11 @@ Each arc edge of a cell is fitted as
 
 .. code-block:: text
 
-   d(h, s) = tp0 * (p + g*h + S(log sigma, log h)),   h = Cload / Cin,   sigma = s / tp0
+   d(h, s) = tp0 * (p + g*h + S(log sigma, log h)),   h = Cload / Cin,   sigma = s / tp0,fit
 
-where tp0 is the time unit of the output edge from the switch model, Cin is the capacitance of the
+where tp0 is the time unit of the output edge from the switch model and tp0,fit the value it had when
+the edge was fitted, which ``cells.json`` stores with the fit. The slew axis stays on the fit's knots
+when the switch model changes, and the delays scale with it. Cin is the capacitance of the
 related pin on the input edge that causes the output edge, and S is the input-slew term. Output slew
 has the same form with its own coefficients. g and p are fitted first, by a minimax (Lawson) weighted
 least-squares solve on the two fastest training slews, and S is the tensor-product natural cubic spline

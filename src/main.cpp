@@ -99,15 +99,20 @@ void sheetStage(const Context& context, const Options& options, spice::Runner& r
     std::printf("  wrote %s (%zu rows miss)\n", (modelFolder(context, corner) / "sheet.json").c_str(), misses.size());
 }
 
-void switchStage(const Context& context, const CornerConfig& corner)
+void switchStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
 {
     std::printf("== switch %s\n", corner.name.c_str());
     auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
     auto model = switching::buildSwitchModel(sheet, context.kit.cellNetlist(), "sg13g2_inv_2");
+    switching::checkSwitchModel(model, runner, corner, context.decks, context.kit.cellNetlist());
     switching::writeSwitchModel(model, modelFolder(context, corner) / "switch.json");
-    std::printf("  Req two-point: nMOS %.4g ohm um, pMOS %.4g ohm um\n", model.reqNmos * 1e6, model.reqPmos * 1e6);
+    std::printf("%s", switching::formatSwitchModel(model).c_str());
     std::printf("  Cg of %s %.4g fF; tp0 rise %.4g ps, fall %.4g ps\n", model.referenceCell.c_str(), model.cg * 1e15,
                 switching::tp0(model, switching::Edge::Rise) * 1e12, switching::tp0(model, switching::Edge::Fall) * 1e12);
+    auto misses = switching::missKeys(model);
+    for (const auto& key : misses)
+        std::printf("  miss: %s\n", key.c_str());
+    std::printf("  wrote %s (%zu checks miss)\n", (modelFolder(context, corner) / "switch.json").c_str(), misses.size());
 }
 
 void fitStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
@@ -151,15 +156,16 @@ void libertyStage(const Context& context, const CornerConfig& corner)
     std::printf("  wrote %s (%zu cells, %zu arc edges left out)\n", file.c_str(), evaluated.cells.size(), evaluated.misses.size());
 }
 
-// The arc edges left out and the sheet rows that miss must stand on the pending list, and its
-// arc and sheet rows must still miss.
+// The arc edges left out and the sheet rows and switch checks that miss must stand on the pending
+// list, and its arc, sheet and switch rows must still miss.
 bool pendingStage(const Context& context, const Options& options, const CornerConfig& corner)
 {
     std::printf("== pending %s\n", corner.name.c_str());
+    auto pending = liberty::readPending(options.pending);
     auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
-    auto sheetProblems = liberty::comparePending(sheet::missKeys(sheet), liberty::readPending(options.pending), corner.name, "sheet:");
-    for (const auto& problem : sheetProblems)
-        std::printf("  %s\n", problem.c_str());
+    auto sheetProblems = liberty::comparePending(sheet::missKeys(sheet), pending, corner.name, "sheet:");
+    auto switchModel = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    auto switchProblems = liberty::comparePending(switching::missKeys(switchModel), pending, corner.name, "switch:");
     fs::path missed = modelFolder(context, corner) / "misses.txt";
     std::ifstream in(missed);
     if (!in)
@@ -168,12 +174,17 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
     for (std::string line; std::getline(in, line);)
         if (std::istringstream words(line); words >> line)
             keys.push_back(line);
-    auto problems = liberty::comparePending(keys, liberty::readPending(options.pending), corner.name, "arc:");
-    for (const auto& problem : problems)
-        std::printf("  %s\n", problem.c_str());
-    std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu disagreements with %s\n", keys.size(),
-                sheet::missKeys(sheet).size(), problems.size() + sheetProblems.size(), options.pending.c_str());
-    return problems.empty() && sheetProblems.empty();
+    auto arcProblems = liberty::comparePending(keys, pending, corner.name, "arc:");
+
+    size_t problems = 0;
+    for (const auto* list : {&sheetProblems, &switchProblems, &arcProblems})
+        for (const auto& problem : *list) {
+            std::printf("  %s\n", problem.c_str());
+            ++problems;
+        }
+    std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu switch checks miss, %zu disagreements with %s\n",
+                keys.size(), sheet::missKeys(sheet).size(), switching::missKeys(switchModel).size(), problems, options.pending.c_str());
+    return problems == 0;
 }
 
 // Model-form study: a dense sweep of inv_2 and nand3_1, every other point fitted.
@@ -248,7 +259,7 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
             if (stage == "sheet")
                 sheetStage(context, options, runner(), corner);
             else if (stage == "switch")
-                switchStage(context, corner);
+                switchStage(context, runner(), corner);
             else if (stage == "fit")
                 fitStage(context, runner(), corner);
             else if (stage == "liberty")
@@ -298,7 +309,7 @@ int main(int argc, char** argv)
         {"fit", "measure, fit and judge every arc of the cells"},
         {"liberty", "Liberty library evaluated from the models"},
         {"study", "model-form study on inv_2 and nand3_1"},
-        {"pending", "compare the arc edges left out with the pending list"},
+        {"pending", "compare the arc edges left out and the sheet and switch misses with the pending list"},
     };
     std::vector<std::string> chosen;
     for (const auto& [name, stages] : commands) {

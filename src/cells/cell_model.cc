@@ -37,7 +37,8 @@ void writeCellModels(const CellModels& models, const fs::path& file)
                          {"top_load", cell.topLoad}, {"arcs", arcs}});
     }
     writeJson(file, {{"generator", "imtau fit"},
-                     {"units", "g, p and knot values in units of tp0 of the output edge; cin and top_load in F"},
+                     {"units", "tp0 of each fit in s, log_sigma = log(slew / tp0); g, p and residual in units of tp0 of the output edge; "
+                               "cin and top_load in F"},
                      {"corner", models.corner},
                      {"cells", cells}});
 }

@@ -121,6 +121,8 @@ void checkAxis(const std::vector<double>& axis, const std::string& name, const s
 }
 
 void checkShape(const EdgeFit& fit, const std::string& where) {
+    if (!std::isfinite(fit.tp0) || fit.tp0 <= 0)
+        throw Error(where + ": tp0 must be a positive time in seconds, got " + figure(fit.tp0));
     checkAxis(fit.logSigma, "log_sigma", where);
     checkAxis(fit.logEffort, "log_effort", where);
     if (!std::isfinite(fit.g) || !std::isfinite(fit.p))
@@ -221,6 +223,7 @@ EdgeFit fitEdge(const std::vector<Sample>& training, double tp0, double cin) {
         for (std::size_t j = 0; j < loads.size(); ++j)
             fastest.push_back(*grid[i][j]);
     EdgeFit fit;
+    fit.tp0 = tp0;
     fitEffort(fastest, tp0, cin, fit.g, fit.p);
 
     // tabulate what g and p leave
@@ -248,8 +251,8 @@ double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double 
 
     // place the point in the knot span
     const double effort = load / cin;
-    const double sigma = slew / tp0;
-    const double x = clampToSpan(std::log(sigma), fit.logSigma, "slew", tp0 * 1e12, "ps");
+    const double sigma = slew / fit.tp0;
+    const double x = clampToSpan(std::log(sigma), fit.logSigma, "slew", fit.tp0 * 1e12, "ps");
     const double y = clampToSpan(std::log(effort), fit.logEffort, "load", cin * 1e15, "fF");
 
     // add the spline to the effort line
@@ -278,6 +281,7 @@ HoldoutResult judge(const EdgeFit& fit, double tp0, double cin, const std::vecto
 nlohmann::json toJson(const EdgeFit& fit) {
     checkShape(fit, "edge fit");
     nlohmann::json node;
+    node["tp0"] = fit.tp0;
     node["g"] = fit.g;
     node["p"] = fit.p;
     node["log_sigma"] = fit.logSigma;
@@ -291,6 +295,7 @@ EdgeFit edgeFitFromJson(const nlohmann::json& node, const std::string& where) {
         throw Error(where + ": edge fit is not a JSON object");
 
     EdgeFit fit;
+    fit.tp0 = numberAt(node, "tp0", where);
     fit.g = numberAt(node, "g", where);
     fit.p = numberAt(node, "p", where);
     fit.logSigma = numbersOf(memberOf(node, "log_sigma", where), "log_sigma", where);

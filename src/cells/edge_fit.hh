@@ -15,9 +15,12 @@ struct Sample {
     double value = 0;
 };
 
-// d(h, s) = tp0 * (p + g * h + S(log sigma, log h)), with sigma = s / tp0 and h = load / cin.
+// d(h, s) = tp0 * (p + g * h + S(log sigma, log h)), with sigma = s / fit.tp0 and h = load / cin.
 // S is a tensor-product natural cubic spline with knots at the training points, in units of tp0.
+// The slew axis keeps the tp0 of the fit, while the output takes the tp0 given at evaluation,
+// so a changed switch model scales the delays without moving slews off the knots.
 struct EdgeFit {
+    double tp0 = 0;  // seconds, the time unit of the slew knots
     double g = 0;
     double p = 0;
     std::vector<double> logSigma;
@@ -25,7 +28,7 @@ struct EdgeFit {
     std::vector<std::vector<double>> residual;  // [sigma knot][effort knot], units of tp0
 };
 
-// Evaluate in seconds. Outside the knot span is an error: nothing is extrapolated.
+// Evaluate in seconds, scaled by tp0. Outside the knot span is an error: nothing is extrapolated.
 double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double load);
 
 // Fit on a full training grid (every slew at every load).

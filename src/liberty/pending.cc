@@ -57,7 +57,7 @@ std::vector<std::string> comparePending(const std::vector<std::string>& missKeys
         size_t wanted = arcs ? 4 : 3;
         if (fields.size() != wanted || std::any_of(fields.begin(), fields.end(), [](const std::string& field) { return field.empty(); }))
             problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") is not of the form "
-                               + (arcs ? "arc:CELL/CORNER/ARC/EDGE" : "sheet:CORNER/DEVICE/ROW"));
+                               + (arcs ? "arc:CELL/CORNER/ARC/EDGE" : prefix + "CORNER/NAME/ITEM"));
         else if (fields[arcs ? 1 : 0] == corner && !missed.count(row.key))
             problems.push_back("pending row " + row.key + " (line " + std::to_string(row.line) + ") no longer misses; remove it");
     }

@@ -18,8 +18,8 @@ struct PendingRow {
 std::vector<PendingRow> readPending(const std::filesystem::path& file);
 
 // Every miss must stand on the list, and every row of the list under prefix at this corner must
-// still miss. Rows under arc: are arc:CELL/CORNER/ARC/EDGE, rows under sheet: are
-// sheet:CORNER/DEVICE/ROW. Returns the problems, one a line; empty when they agree.
+// still miss. Rows under arc: are arc:CELL/CORNER/ARC/EDGE, rows under sheet: and switch: are
+// PREFIX:CORNER/NAME/ITEM. Returns the problems, one a line; empty when they agree.
 std::vector<std::string> comparePending(const std::vector<std::string>& missKeys, const std::vector<PendingRow>& rows,
                                         const std::string& corner, const std::string& prefix = "arc:");
 

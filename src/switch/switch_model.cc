@@ -2,13 +2,208 @@
 #include "switch/switch_model.hh"
 
 #include "cells/netlist.hh"
+#include "spice/deck_template.hh"
 #include "util/error.hh"
 #include "util/format.hh"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
 
 namespace fs = std::filesystem;
 using json = nlohmann::json;
 
 namespace imtau::switching {
+
+namespace {
+
+// transient Req: the sheet's drive device, a gate step of 1 ps
+constexpr double deviceWidth = 10e-6, deviceLength = 0.13e-6;
+constexpr double transientLoad = 200e-15;
+constexpr double stepAt = 10e-12, stepRise = 1e-12, transientStep = 0.2e-12, transientStop = 0.5e-9;
+constexpr double slopeFrequency = 1e3;
+
+// output node: a slow ramp, so the charge is quasi-static
+constexpr double nodeRamp = 10e-9, nodeStep = 10e-12;
+
+const char* const components[] = {"bottom", "sidewall", "gatewall"};
+
+std::string number(double value) { return formatNumber(value); }
+
+double positive(const spice::Measures& measures, const std::string& name, const std::string& deck)
+{
+    double value = measures.at(name);
+    if (!(value > 0))
+        throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
+    return value;
+}
+
+// Charges carry the sign of their ramp, so only their size is taken.
+double magnitude(const spice::Measures& measures, const std::string& name, const std::string& deck)
+{
+    double value = std::abs(measures.at(name));
+    if (!(value > 0))
+        throw Error(deck + ": " + name + " must not be zero");
+    return value;
+}
+
+const sheet::JunctionFit& sheetFit(const sheet::JunctionSweep& sweep, const std::string& component)
+{
+    if (component == "bottom")
+        return sweep.bottomFit;
+    if (component == "sidewall")
+        return sweep.sidewallFit;
+    return sweep.gatewallFit;
+}
+
+// Forward bias of a drain junction over an output transition: the nMOS body sits at ground,
+// the pMOS body at VDD.
+std::pair<double, double> junctionBias(const Transition& transition, double vdd, bool isPmos)
+{
+    double from = isPmos ? transition.from - vdd : -transition.from;
+    double to = isPmos ? transition.to - vdd : -transition.to;
+    return {std::min(from, to), std::max(from, to)};
+}
+
+// Copy the junction rows of the sheet and linearise each over every transition.
+std::vector<JunctionPart> junctionParts(const sheet::DeviceRows& rows, double vdd, bool isPmos)
+{
+    std::vector<JunctionPart> parts;
+    for (const char* component : components) {
+        JunctionPart part{component, sheetFit(rows.junctionPrimary, component), {}};
+        for (const auto& transition : transitions(vdd)) {
+            auto [low, high] = junctionBias(transition, vdd, isPmos);
+            JunctionKeq keq{transition.name, low, high, keqClosedForm(part.fit, low, high), keqIntegrated(part.fit, low, high), {}};
+            keq.verdict = judge(keq.closedForm, keq.integrated, keqBar);
+            part.keq.push_back(keq);
+        }
+        parts.push_back(part);
+    }
+    return parts;
+}
+
+DeviceSwitch deviceSwitch(const std::string& model, const sheet::DeviceRows& rows, double vdd, bool isPmos)
+{
+    DeviceSwitch device;
+    device.model = model;
+    device.idFullPerWidth = rows.idFullPerWidth;
+    device.idHalfPerWidth = rows.idHalfPerWidth;
+    device.reqTwoPoint = reqTwoPoint(vdd, rows.idFullPerWidth, rows.idHalfPerWidth);
+    device.cgso = rows.cgso;
+    device.junctions = junctionParts(rows, vdd, isPmos);
+    return device;
+}
+
+std::string geometry(const cells::Transistor& device)
+{
+    return "w=" + number(device.width) + " l=" + number(device.length) + " ng=" + std::to_string(device.fingers) + " ad=" +
+           number(device.drainArea) + " as=" + number(device.sourceArea) + " pd=" + number(device.drainPerimeter) +
+           " ps=" + number(device.sourcePerimeter) + " m=" + std::to_string(device.multiplier);
+}
+
+json verdictJson(const Verdict& verdict)
+{
+    return {{"model", verdict.model}, {"reference", verdict.reference}, {"gap", verdict.gap}, {"met", verdict.met}};
+}
+
+Verdict readVerdict(const json& node, const std::string& key, const fs::path& file)
+{
+    if (!node.contains(key) || !node[key].is_object())
+        throw Error(file, 0, "missing verdict " + key);
+    const json& entry = node[key];
+    Verdict verdict{jsonNumber(entry, "model", file), jsonNumber(entry, "reference", file), jsonNumber(entry, "gap", file), false};
+    if (!entry.contains("met") || !entry["met"].is_boolean())
+        throw Error(file, 0, key + " has no met flag");
+    verdict.met = entry["met"].get<bool>();
+    return verdict;
+}
+
+json deviceJson(const DeviceSwitch& device)
+{
+    json junctions = json::object();
+    for (const auto& part : device.junctions) {
+        json keq = json::array();
+        for (const auto& entry : part.keq)
+            keq.push_back({{"transition", entry.transition}, {"v_low", entry.vLow}, {"v_high", entry.vHigh},
+                           {"closed_form", entry.closedForm}, {"integrated", entry.integrated}, {"verdict", verdictJson(entry.verdict)}});
+        junctions[part.component] = {{"cj0", part.fit.cj0}, {"phi0", part.fit.phi0}, {"m", part.fit.m}, {"keq", keq}};
+    }
+    return {{"id_full_per_width", device.idFullPerWidth},
+            {"id_half_per_width", device.idHalfPerWidth},
+            {"req_two_point", device.reqTwoPoint},
+            {"three_quarter",
+             {{"gds_per_width", device.gdsPerWidth}, {"idsat_per_width", device.idsatPerWidth}, {"lambda", device.lambda},
+              {"req", device.reqThreeQuarter}}},
+            {"transient",
+             {{"load", device.transientLoad}, {"width", device.transientWidth}, {"t50", device.t50}, {"req", device.reqTransient},
+              {"verdict", verdictJson(device.transient)}}},
+            {"cgso", device.cgso},
+            {"junctions", junctions}};
+}
+
+DeviceSwitch readDevice(const json& root, const std::string& model, const fs::path& file)
+{
+    if (!root.contains(model) || !root[model].is_object())
+        throw Error(file, 0, "missing device " + model);
+    const json& node = root[model];
+    DeviceSwitch device;
+    device.model = model;
+    device.idFullPerWidth = jsonNumber(node, "id_full_per_width", file);
+    device.idHalfPerWidth = jsonNumber(node, "id_half_per_width", file);
+    device.reqTwoPoint = jsonNumber(node, "req_two_point", file);
+    device.cgso = jsonNumber(node, "cgso", file);
+    if (!node.contains("three_quarter") || !node.contains("transient") || !node.contains("junctions"))
+        throw Error(file, 0, model + " lacks three_quarter, transient or junctions");
+    const json& quarter = node["three_quarter"];
+    device.gdsPerWidth = jsonNumber(quarter, "gds_per_width", file);
+    device.idsatPerWidth = jsonNumber(quarter, "idsat_per_width", file);
+    device.lambda = jsonNumber(quarter, "lambda", file);
+    device.reqThreeQuarter = jsonNumber(quarter, "req", file);
+    const json& transient = node["transient"];
+    device.transientLoad = jsonNumber(transient, "load", file);
+    device.transientWidth = jsonNumber(transient, "width", file);
+    device.t50 = jsonNumber(transient, "t50", file);
+    device.reqTransient = jsonNumber(transient, "req", file);
+    device.transient = readVerdict(transient, "verdict", file);
+    for (const char* component : components) {
+        if (!node["junctions"].contains(component))
+            throw Error(file, 0, model + " lacks the " + std::string(component) + " junction");
+        const json& entry = node["junctions"][component];
+        JunctionPart part;
+        part.component = component;
+        part.fit.cj0 = jsonNumber(entry, "cj0", file);
+        part.fit.phi0 = jsonNumber(entry, "phi0", file);
+        part.fit.m = jsonNumber(entry, "m", file);
+        if (!entry.contains("keq") || !entry["keq"].is_array())
+            throw Error(file, 0, model + " " + component + " has no keq list");
+        for (const json& item : entry["keq"])
+            part.keq.push_back({jsonString(item, "transition", file), jsonNumber(item, "v_low", file), jsonNumber(item, "v_high", file),
+                                jsonNumber(item, "closed_form", file), jsonNumber(item, "integrated", file),
+                                readVerdict(item, "verdict", file)});
+        device.junctions.push_back(part);
+    }
+    for (double value : {device.idFullPerWidth, device.idHalfPerWidth, device.reqTwoPoint, device.reqThreeQuarter,
+                         device.reqTransient, device.cgso})
+        if (!(value > 0))
+            throw Error(file, 0, model + ": Req, currents and Cgso must be positive");
+    return device;
+}
+
+std::string percent(double share) { return formatNumber(std::round(share * 1e4) / 1e2) + "%"; }
+
+}  // namespace
+
+Verdict judge(double model, double reference, double bar)
+{
+    if (!std::isfinite(model) || !std::isfinite(reference) || !(reference > 0))
+        throw Error("a switch check needs a finite model figure and a positive reference, got " + formatNumber(model) + " and " +
+                    formatNumber(reference));
+    Verdict verdict{model, reference, std::abs(model - reference) / reference, false};
+    verdict.met = verdict.gap <= bar;
+    return verdict;
+}
+
+std::vector<Transition> transitions(double vdd) { return {{"rise", 0, vdd}, {"fall", vdd, vdd / 2}}; }
 
 double reqTwoPoint(double vdd, double idFull, double idHalf)
 {
@@ -17,9 +212,66 @@ double reqTwoPoint(double vdd, double idFull, double idHalf)
     return 0.5 * (vdd / idFull + (vdd / 2) / idHalf);
 }
 
+double reqThreeQuarter(double vdd, double idsat, double lambda)
+{
+    if (!(idsat > 0) || !(vdd > 0) || !(lambda >= 0) || !std::isfinite(lambda))
+        throw Error("3/4 Req needs a positive IDSAT and supply and a finite lambda of zero or more, got IDSAT " + formatNumber(idsat) +
+                    " and lambda " + formatNumber(lambda));
+    return 0.75 * vdd / idsat * (1 - 5.0 / 6.0 * lambda * vdd);
+}
+
 double gateCapacitance(double cox, double cgso, double width, double length)
 {
     return cox * width * length + 2 * cgso * width;
+}
+
+double keqClosedForm(const sheet::JunctionFit& fit, double vLow, double vHigh)
+{
+    double phi0 = fit.phi0, m = fit.m;
+    if (!(vHigh > vLow) || !(phi0 > vHigh) || !std::isfinite(m) || !(m > 0))
+        throw Error("Keq needs vLow < vHigh < phi0 and m > 0, got " + formatNumber(vLow) + ", " + formatNumber(vHigh) + ", phi0 " +
+                    formatNumber(phi0) + ", m " + formatNumber(m));
+
+    // m = 1 is the limit of the card's form
+    if (std::abs(1 - m) < 1e-9)
+        return phi0 / (vHigh - vLow) * std::log((phi0 - vLow) / (phi0 - vHigh));
+    return -std::pow(phi0, m) / ((vHigh - vLow) * (1 - m)) * (std::pow(phi0 - vHigh, 1 - m) - std::pow(phi0 - vLow, 1 - m));
+}
+
+double keqIntegrated(const sheet::JunctionFit& fit, double vLow, double vHigh, int intervals)
+{
+    if (!(vHigh > vLow) || !(fit.phi0 > vHigh) || !std::isfinite(fit.m) || !(fit.m > 0))
+        throw Error("Keq needs vLow < vHigh < phi0 and m > 0, got " + formatNumber(vLow) + ", " + formatNumber(vHigh) + ", phi0 " +
+                    formatNumber(fit.phi0) + ", m " + formatNumber(fit.m));
+    if (intervals < 2 || intervals % 2)
+        throw Error("Simpson integration needs an even number of intervals, got " + std::to_string(intervals));
+
+    // composite Simpson of Cj/Cj0
+    auto law = [&fit](double v) { return std::pow(1 - v / fit.phi0, -fit.m); };
+    double step = (vHigh - vLow) / intervals;
+    double sum = law(vLow) + law(vHigh);
+    for (int k = 1; k < intervals; ++k)
+        sum += (k % 2 ? 4 : 2) * law(vLow + k * step);
+    return sum * step / 3 / (vHigh - vLow);
+}
+
+const JunctionPart& DeviceSwitch::junction(const std::string& component) const
+{
+    for (const auto& part : junctions)
+        if (part.component == component)
+            return part;
+    throw Error(model + " has no " + component + " junction in the switch model");
+}
+
+double drainJunction(const DeviceSwitch& device, double area, double perimeter, double width)
+{
+    if (!(area > 0) || !(perimeter > width) || !(width > 0))
+        throw Error(device.model + ": a drain needs a positive area and a perimeter longer than its gate edge");
+    auto linearised = [&](const char* component) {
+        const auto& part = device.junction(component);
+        return part.fit.cj0 * part.keq.front().closedForm;
+    };
+    return linearised("bottom") * area + linearised("sidewall") * (perimeter - width) + linearised("gatewall") * width;
 }
 
 SwitchModel buildSwitchModel(const sheet::Sheet& sheet, const fs::path& cellNetlist, const std::string& referenceCell)
@@ -27,10 +279,13 @@ SwitchModel buildSwitchModel(const sheet::Sheet& sheet, const fs::path& cellNetl
     SwitchModel model;
     model.corner = sheet.corner;
     model.vdd = sheet.vdd;
+    model.temp = sheet.temp;
+    model.nmos = deviceSwitch("sg13_lv_nmos", sheet.nmos, sheet.vdd, false);
+    model.pmos = deviceSwitch("sg13_lv_pmos", sheet.pmos, sheet.vdd, true);
 
     // Req per unit width: the currents are per metre, so the product is ohm metres
-    model.reqNmos = reqTwoPoint(sheet.vdd, sheet.nmos.idFullPerWidth, sheet.nmos.idHalfPerWidth);
-    model.reqPmos = reqTwoPoint(sheet.vdd, sheet.pmos.idFullPerWidth, sheet.pmos.idHalfPerWidth);
+    model.reqNmos = model.nmos.reqTwoPoint;
+    model.reqPmos = model.pmos.reqTwoPoint;
 
     // reference inverter geometry
     auto cell = cells::readSubcircuit(cellNetlist, referenceCell);
@@ -43,7 +298,92 @@ SwitchModel buildSwitchModel(const sheet::Sheet& sheet, const fs::path& cellNetl
     }
     if (!(model.nmosWidth > 0) || !(model.pmosWidth > 0))
         throw Error(cell.file, cell.line, referenceCell + " is no inverter: it needs an nMOS and a pMOS");
+    model.outputNode.cell = referenceCell;
     return model;
+}
+
+void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerConfig& corner, const fs::path& decks,
+                      const fs::path& cellNetlist)
+{
+    std::map<std::string, std::string> common{{"corner", corner.process}, {"temp", number(corner.temp)}, {"vdd", number(corner.vdd)}};
+    auto load = [&decks](const std::string& name) { return spice::DeckTemplate::load(decks / ("switch/" + name + ".sp")); };
+    std::vector<spice::Job> jobs;
+
+    // load discharged through each device
+    auto transient = common;
+    transient["label"] = "10/0.13";
+    transient["width"] = number(deviceWidth);
+    transient["length"] = number(deviceLength);
+    transient["load"] = number(transientLoad);
+    transient["half"] = number(corner.vdd / 2);
+    transient["step_at"] = number(stepAt);
+    transient["step_end"] = number(stepAt + stepRise);
+    transient["step"] = number(transientStep);
+    transient["stop"] = number(transientStop);
+    jobs.push_back({"switch/req_tran", load("req_tran").render(transient), {"t50_nmos", "t50_pmos"}});
+
+    // output slope for lambda
+    auto slope = common;
+    slope["label"] = "10/0.13";
+    slope["width"] = number(deviceWidth);
+    slope["length"] = number(deviceLength);
+    slope["frequency"] = number(slopeFrequency);
+    jobs.push_back({"switch/slope_ac", load("slope_ac").render(slope), {"gds_nmos", "gds_pmos"}});
+
+    // reference inverter's drains, both channels off
+    auto cell = cells::readSubcircuit(cellNetlist, model.referenceCell);
+    const cells::Transistor* nmos = nullptr;
+    const cells::Transistor* pmos = nullptr;
+    for (const auto& device : cell.devices)
+        (device.isPmos() ? pmos : nmos) = &device;
+    if (cell.devices.size() != 2 || !nmos || !pmos)
+        throw Error(cell.file, cell.line, model.referenceCell + " must hold exactly one nMOS and one pMOS for the output-node check");
+    auto node = common;
+    node["cell"] = model.referenceCell;
+    node["swing"] = number(corner.vdd);
+    node["ramp"] = number(nodeRamp);
+    node["step"] = number(nodeStep);
+    node["nmos_geometry"] = geometry(*nmos);
+    node["pmos_geometry"] = geometry(*pmos);
+    jobs.push_back({"switch/output_node", load("output_node").render(node),
+                    {"q_node", "q_gate_nmos", "q_bulk_nmos", "q_gate_pmos", "q_bulk_pmos"}});
+
+    auto outcomes = runner.run(jobs, "switch");
+
+    // Req from the discharge, and the 3/4 approximation
+    for (auto [device, name] : {std::pair{&model.nmos, "nmos"}, std::pair{&model.pmos, "pmos"}}) {
+        device->transientLoad = transientLoad;
+        device->transientWidth = deviceWidth;
+        device->t50 = positive(outcomes[0].measures, std::string("t50_") + name, jobs[0].name);
+        device->reqTransient = device->t50 / (0.69 * transientLoad) * deviceWidth;
+        device->transient = judge(device->reqTwoPoint, device->reqTransient, transientBar);
+
+        device->gdsPerWidth = positive(outcomes[1].measures, std::string("gds_") + name, jobs[1].name) / deviceWidth;
+        device->idsatPerWidth = device->idFullPerWidth - device->gdsPerWidth * corner.vdd;
+        if (!(device->idsatPerWidth > 0))
+            throw Error(jobs[1].name + ": " + device->model + " output slope " + formatNumber(device->gdsPerWidth) +
+                        " S/m leaves no IDSAT below ID(VDD) " + formatNumber(device->idFullPerWidth) + " A/m");
+        device->lambda = device->gdsPerWidth / device->idsatPerWidth;
+        device->reqThreeQuarter = reqThreeQuarter(corner.vdd, device->idsatPerWidth, device->lambda);
+    }
+
+    // output node: prediction against the charge over the swing
+    const auto& measures = outcomes[2].measures;
+    const std::string& deck = jobs[2].name;
+    OutputNode& output = model.outputNode;
+    output.junctionNmos = drainJunction(model.nmos, nmos->drainArea * nmos->multiplier, nmos->drainPerimeter * nmos->multiplier,
+                                        nmos->width * nmos->multiplier);
+    output.junctionPmos = drainJunction(model.pmos, pmos->drainArea * pmos->multiplier, pmos->drainPerimeter * pmos->multiplier,
+                                        pmos->width * pmos->multiplier);
+    output.overlapNmos = model.nmos.cgso * nmos->width * nmos->multiplier;
+    output.overlapPmos = model.pmos.cgso * pmos->width * pmos->multiplier;
+    output.bulkNmos = magnitude(measures, "q_bulk_nmos", deck) / corner.vdd;
+    output.bulkPmos = magnitude(measures, "q_bulk_pmos", deck) / corner.vdd;
+    output.gateNmos = magnitude(measures, "q_gate_nmos", deck) / corner.vdd;
+    output.gatePmos = magnitude(measures, "q_gate_pmos", deck) / corner.vdd;
+    double simulated = magnitude(measures, "q_node", deck) / corner.vdd;
+    output.junctions = judge(output.junctionNmos + output.junctionPmos, output.bulkNmos + output.bulkPmos, outputNodeBar);
+    output.total = judge(output.junctionNmos + output.junctionPmos + output.overlapNmos + output.overlapPmos, simulated, outputNodeBar);
 }
 
 double tp0(const SwitchModel& model, Edge edge)
@@ -52,15 +392,92 @@ double tp0(const SwitchModel& model, Edge edge)
     return 0.69 * req * model.cg;
 }
 
+std::vector<std::string> missKeys(const SwitchModel& model)
+{
+    std::vector<std::string> keys;
+    std::string corner = "switch:" + model.corner + "/";
+    for (const auto* device : {&model.nmos, &model.pmos}) {
+        if (!device->transient.met)
+            keys.push_back(corner + device->model + "/req_transient");
+        for (const auto& part : device->junctions)
+            for (const auto& keq : part.keq)
+                if (!keq.verdict.met) {
+                    keys.push_back(corner + device->model + "/keq_" + part.component);
+                    break;
+                }
+    }
+    if (!model.outputNode.junctions.met)
+        keys.push_back(corner + model.outputNode.cell + "/output_node_junctions");
+    if (!model.outputNode.total.met)
+        keys.push_back(corner + model.outputNode.cell + "/output_node");
+    return keys;
+}
+
+std::string formatSwitchModel(const SwitchModel& model)
+{
+    std::string text;
+    char line[256];
+    auto add = [&](const char* format, auto... values) {
+        std::snprintf(line, sizeof line, format, values...);
+        text += line;
+    };
+    auto mark = [](const Verdict& verdict) { return verdict.met ? "met" : "MISS"; };
+
+    add("  %-13s %12s %12s %12s %8s %8s %10s\n", "device", "Req 2-point", "Req 3/4", "Req tran", "gap", "bar", "lambda");
+    for (const auto* device : {&model.nmos, &model.pmos})
+        add("  %-13s %12.5g %12.5g %12.5g %7.2f%% %7.0f%% %10.4g  %s\n", device->model.c_str(), device->reqTwoPoint * 1e6,
+            device->reqThreeQuarter * 1e6, device->reqTransient * 1e6, device->transient.gap * 100, transientBar * 100,
+            device->lambda, mark(device->transient));
+    add("  (Req in ohm um; transient: %.0f fF discharged through W/L 10/0.13, gap against the transient; lambda in 1/V)\n",
+        transientLoad * 1e15);
+
+    add("  %-13s %-9s %-5s %10s %8s %8s %12s %12s %9s\n", "device", "junction", "edge", "Cj0", "phi0 V", "m", "Keq closed", "Keq Simpson",
+        "gap");
+    for (const auto* device : {&model.nmos, &model.pmos})
+        for (const auto& part : device->junctions)
+            for (const auto& keq : part.keq)
+                add("  %-13s %-9s %-5s %10.4g %8.4g %8.4g %12.6f %12.6f %8.1e  %s\n", device->model.c_str(), part.component.c_str(),
+                    keq.transition.c_str(), part.fit.cj0 * (part.component == "bottom" ? 1e3 : 1e9), part.fit.phi0, part.fit.m,
+                    keq.closedForm, keq.integrated, keq.verdict.gap, mark(keq.verdict));
+    add("  (Cj0 in fF/um2 for the bottom and fF/um for the walls; rise is 0 to VDD, fall VDD to VDD/2 at the output)\n");
+
+    const auto& node = model.outputNode;
+    add("  %s output node over 0 to %.3g V, fF: junctions %.4g + %.4g, overlap %.4g + %.4g (nMOS + pMOS)\n", node.cell.c_str(),
+        model.vdd, node.junctionNmos * 1e15, node.junctionPmos * 1e15, node.overlapNmos * 1e15, node.overlapPmos * 1e15);
+    add("    simulated, fF: bulk %.4g + %.4g, gate %.4g + %.4g\n", node.bulkNmos * 1e15, node.bulkPmos * 1e15, node.gateNmos * 1e15,
+        node.gatePmos * 1e15);
+    add("    junctions %.4g fF against bulk charge %.4g fF: %s of %s  %s\n", node.junctions.model * 1e15, node.junctions.reference * 1e15,
+        percent(node.junctions.gap).c_str(), percent(outputNodeBar).c_str(), mark(node.junctions));
+    add("    node %.4g fF predicted against %.4g fF simulated: %s of %s  %s\n", node.total.model * 1e15, node.total.reference * 1e15,
+        percent(node.total.gap).c_str(), percent(outputNodeBar).c_str(), mark(node.total));
+    return text;
+}
+
 void writeSwitchModel(const SwitchModel& model, const fs::path& file)
 {
+    const auto& node = model.outputNode;
     writeJson(file, json{{"generator", "imtau switch"},
-                         {"units", "SI (ohm m, m, F)"},
+                         {"units", "SI (ohm m, A/m, S/m, m, F, F/m2, F/m, V, s)"},
                          {"corner", model.corner},
                          {"vdd", model.vdd},
+                         {"temp", model.temp},
                          {"req_two_point", {{"sg13_lv_nmos", model.reqNmos}, {"sg13_lv_pmos", model.reqPmos}}},
                          {"reference_inverter",
-                          {{"cell", model.referenceCell}, {"nmos_width", model.nmosWidth}, {"pmos_width", model.pmosWidth}, {"cg", model.cg}}}});
+                          {{"cell", model.referenceCell}, {"nmos_width", model.nmosWidth}, {"pmos_width", model.pmosWidth}, {"cg", model.cg}}},
+                         {"devices", {{"sg13_lv_nmos", deviceJson(model.nmos)}, {"sg13_lv_pmos", deviceJson(model.pmos)}}},
+                         {"output_node",
+                          {{"cell", node.cell},
+                           {"junction_nmos", node.junctionNmos},
+                           {"junction_pmos", node.junctionPmos},
+                           {"overlap_nmos", node.overlapNmos},
+                           {"overlap_pmos", node.overlapPmos},
+                           {"bulk_nmos", node.bulkNmos},
+                           {"bulk_pmos", node.bulkPmos},
+                           {"gate_nmos", node.gateNmos},
+                           {"gate_pmos", node.gatePmos},
+                           {"junctions", verdictJson(node.junctions)},
+                           {"total", verdictJson(node.total)}}},
+                         {"misses", missKeys(model)}});
 }
 
 SwitchModel readSwitchModel(const fs::path& file)
@@ -69,8 +486,10 @@ SwitchModel readSwitchModel(const fs::path& file)
     SwitchModel model;
     model.corner = jsonString(root, "corner", file);
     model.vdd = jsonNumber(root, "vdd", file);
-    if (!root.contains("req_two_point") || !root.contains("reference_inverter"))
-        throw Error(file, 0, "missing req_two_point or reference_inverter");
+    model.temp = jsonNumber(root, "temp", file);
+    if (!root.contains("req_two_point") || !root.contains("reference_inverter") || !root.contains("devices") ||
+        !root.contains("output_node"))
+        throw Error(file, 0, "missing req_two_point, reference_inverter, devices or output_node");
     model.reqNmos = jsonNumber(root["req_two_point"], "sg13_lv_nmos", file);
     model.reqPmos = jsonNumber(root["req_two_point"], "sg13_lv_pmos", file);
     const json& inverter = root["reference_inverter"];
@@ -81,6 +500,25 @@ SwitchModel readSwitchModel(const fs::path& file)
     for (double value : {model.vdd, model.reqNmos, model.reqPmos, model.nmosWidth, model.pmosWidth, model.cg})
         if (!(value > 0))
             throw Error(file, 0, "switch model figures must be positive");
+
+    model.nmos = readDevice(root["devices"], "sg13_lv_nmos", file);
+    model.pmos = readDevice(root["devices"], "sg13_lv_pmos", file);
+    if (model.nmos.reqTwoPoint != model.reqNmos || model.pmos.reqTwoPoint != model.reqPmos)
+        throw Error(file, 0, "req_two_point disagrees with the devices' own Req");
+
+    const json& node = root["output_node"];
+    OutputNode& output = model.outputNode;
+    output.cell = jsonString(node, "cell", file);
+    output.junctionNmos = jsonNumber(node, "junction_nmos", file);
+    output.junctionPmos = jsonNumber(node, "junction_pmos", file);
+    output.overlapNmos = jsonNumber(node, "overlap_nmos", file);
+    output.overlapPmos = jsonNumber(node, "overlap_pmos", file);
+    output.bulkNmos = jsonNumber(node, "bulk_nmos", file);
+    output.bulkPmos = jsonNumber(node, "bulk_pmos", file);
+    output.gateNmos = jsonNumber(node, "gate_nmos", file);
+    output.gatePmos = jsonNumber(node, "gate_pmos", file);
+    output.junctions = readVerdict(node, "junctions", file);
+    output.total = readVerdict(node, "total", file);
     return model;
 }
 

@@ -195,10 +195,12 @@ TEST(ModelHand, LibertyEntryFromModelFiles)
         double slew = read.slews[i] * 1e-9, load = read.loads[j] * 1e-12;
         double liberty = read.values[i * read.loads.size() + j] * 1e-9;
 
+        // normalise the slew by the fit's own tp0, and scale the result by the switch model's
         double h = load / cin;
+        double sigma = slew / fit["tp0"].get<double>();
         cells::TensorSpline spline(fit["log_sigma"].get<std::vector<double>>(), fit["log_effort"].get<std::vector<double>>(),
                                    fit["residual"].get<std::vector<std::vector<double>>>());
-        double hand = tp0 * (fit["p"].get<double>() + fit["g"].get<double>() * h + spline(std::log(slew / tp0), std::log(h)));
+        double hand = tp0 * (fit["p"].get<double>() + fit["g"].get<double>() * h + spline(std::log(sigma), std::log(h)));
         std::printf("  inv_2 %s at %.4g ps, %.4g fF: %.6g ps by hand, %.6g ps in the library\n", table.group, slew * 1e12, load * 1e15,
                     hand * 1e12, liberty * 1e12);
         EXPECT_NEAR(liberty, hand, 1e-6 * hand + 1e-17) << table.group;
@@ -313,4 +315,49 @@ TEST(ModelHand, SheetRowsFromTheirMeasures)
         const auto& pad = rows->row("cj_bottom").inputs;
         near(rows->row("cj_bottom").primary, pad.at("pad_capacitance") / pad.at("pad_area"), 0.02, "Cj0 bottom (pad)");
     }
+}
+
+// The switch model's figures recomputed from the numbers they were made from
+TEST(ModelHand, SwitchFiguresFromTheirInputs)
+{
+    json sheet = readJson(model / "sheet.json");
+    json switchFile = readJson(model / "switch.json");
+    double vdd = switchFile["vdd"].get<double>();
+
+    // 3/4 Req from the tangent, and Req from the discharge
+    for (const char* device : {"sg13_lv_nmos", "sg13_lv_pmos"}) {
+        const json& entry = switchFile["devices"][device];
+        double full = sheet[device]["id_full_per_width"].get<double>();
+        double gds = entry["three_quarter"]["gds_per_width"].get<double>();
+        double idsat = full - gds * vdd;
+        double lambda = gds / idsat;
+        double quarter = 0.75 * vdd / idsat * (1 - 5.0 / 6.0 * lambda * vdd);
+        const json& transient = entry["transient"];
+        double discharge = transient["t50"].get<double>() / (0.69 * 200e-15) * transient["width"].get<double>();
+        std::printf("  %s: Req 3/4 %.6g ohm um by hand, %.6g in switch.json; transient %.6g by hand, %.6g in switch.json\n", device,
+                    quarter * 1e6, entry["three_quarter"]["req"].get<double>() * 1e6, discharge * 1e6,
+                    transient["req"].get<double>() * 1e6);
+        EXPECT_NEAR(entry["three_quarter"]["req"].get<double>(), quarter, 1e-9 * quarter) << device;
+        EXPECT_NEAR(transient["req"].get<double>(), discharge, 1e-9 * discharge) << device;
+        EXPECT_EQ(transient["load"].get<double>(), 200e-15);
+    }
+
+    // nMOS drain of inv_2 over 0 to VDD from the sheet's junction fits and the kit netlist's
+    // XN0 geometry (w=1.48u ad=2.812e-13 pd=2.24e-06)
+    auto keq = [vdd](const json& fit) {
+        double phi0 = fit["phi0"].get<double>(), m = fit["m"].get<double>();
+        return -std::pow(phi0, m) / (vdd * (1 - m)) * (std::pow(phi0, 1 - m) - std::pow(phi0 + vdd, 1 - m));
+    };
+    const json& fits = sheet["sg13_lv_nmos"]["junctions"]["primary"]["fits"];
+    double junction = fits["bottom"]["cj0"].get<double>() * keq(fits["bottom"]) * 2.812e-13
+                      + fits["sidewall"]["cj0"].get<double>() * keq(fits["sidewall"]) * (2.24e-6 - 1.48e-6)
+                      + fits["gatewall"]["cj0"].get<double>() * keq(fits["gatewall"]) * 1.48e-6;
+    double overlap = sheet["sg13_lv_nmos"]["cgso"].get<double>() * 1.48e-6;
+    const json& node = switchFile["output_node"];
+    std::printf("  inv_2 nMOS drain: junctions %.6g fF by hand, %.6g in switch.json; overlap %.6g fF by hand, %.6g in switch.json\n",
+                junction * 1e15, node["junction_nmos"].get<double>() * 1e15, overlap * 1e15, node["overlap_nmos"].get<double>() * 1e15);
+    EXPECT_NEAR(node["junction_nmos"].get<double>(), junction, 1e-9 * junction);
+    EXPECT_NEAR(node["overlap_nmos"].get<double>(), overlap, 1e-9 * overlap);
+    EXPECT_NEAR(keq(fits["bottom"]), switchFile["devices"]["sg13_lv_nmos"]["junctions"]["bottom"]["keq"][0]["closed_form"].get<double>(),
+                1e-9);
 }

@@ -109,6 +109,44 @@ TEST(CellsFitEdge, RefusesToExtrapolate) {
     EXPECT_THROW(evaluate(fit, tp0, cin, slew, loads.back() * (1 + 1e-8)), imtau::Error);
 }
 
+TEST(CellsFitEdge, ScalesWithTheCallersTp0) {
+    const EdgeFit fit = fitEdge(gridOf(curved), tp0, cin);
+    const std::vector<double> slews = trainingSlews();
+    const std::vector<double> loads = trainingLoads(topLoad);
+    EXPECT_EQ(fit.tp0, tp0);
+
+    // take a point between knots on both axes
+    const double slew = std::sqrt(slews[4] * slews[5]);
+    const double load = std::sqrt(loads[3] * loads[4]);
+    const double single = evaluate(fit, tp0, cin, slew, load);
+    const double doubled = evaluate(fit, 2 * tp0, cin, slew, load);
+    std::cout << "off the knots: " << single * 1e12 << " ps at tp0, " << doubled * 1e12 << " ps at twice tp0\n";
+    EXPECT_EQ(doubled, 2 * single);
+
+    // stay on the knots at either end of the slew span
+    const double top = slews.back() * (1 - 1e-6);
+    const double bottom = slews.front() * (1 + 1e-6);
+    EXPECT_NO_THROW(evaluate(fit, 2 * tp0, cin, top, load));
+    EXPECT_NO_THROW(evaluate(fit, 0.5 * tp0, cin, top, load));
+    EXPECT_NO_THROW(evaluate(fit, 2 * tp0, cin, bottom, load));
+    EXPECT_EQ(evaluate(fit, 2 * tp0, cin, top, load), 2 * evaluate(fit, tp0, cin, top, load));
+}
+
+TEST(CellsFitEdge, RefusesAFitWithoutTp0) {
+    const EdgeFit good = fitEdge(gridOf(curved), tp0, cin);
+    const double slew = 100e-12, load = 20e-15;
+    ASSERT_NO_THROW(evaluate(good, tp0, cin, slew, load));
+
+    for (double bad : {0.0, -tp0, std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()}) {
+        EdgeFit fit = good;
+        fit.tp0 = bad;
+        const std::string message = messageOf([&] { evaluate(fit, tp0, cin, slew, load); });
+        std::cout << "fit tp0 " << bad << ": " << message << '\n';
+        EXPECT_NE(message.find("tp0"), std::string::npos);
+        EXPECT_THROW(toJson(fit), imtau::Error);
+    }
+}
+
 TEST(CellsFitEdge, AllowedErrorAroundTheCrossover) {
     const double below = 40e-12 * (1 - 1e-6);
     const double above = 40e-12 * (1 + 1e-6);
@@ -198,6 +236,7 @@ TEST(CellsFitEdge, JsonRoundTripIsExact) {
     const std::string text = toJson(fit).dump();
     const EdgeFit back = edgeFitFromJson(nlohmann::json::parse(text), "round-trip.json");
 
+    EXPECT_EQ(back.tp0, fit.tp0);
     EXPECT_EQ(back.g, fit.g);
     EXPECT_EQ(back.p, fit.p);
     EXPECT_EQ(back.logSigma, fit.logSigma);
@@ -215,6 +254,17 @@ TEST(CellsFitEdge, GarbledJsonNamesTheFile) {
     std::cout << "missing g: " << noGMessage << '\n';
     EXPECT_NE(noGMessage.find("cells.json"), std::string::npos);
     EXPECT_NE(noGMessage.find("g"), std::string::npos);
+
+    nlohmann::json noTp0 = good;
+    noTp0.erase("tp0");
+    const std::string noTp0Message = messageOf([&] { edgeFitFromJson(noTp0, "cells.json"); });
+    std::cout << "missing tp0: " << noTp0Message << '\n';
+    EXPECT_NE(noTp0Message.find("cells.json"), std::string::npos);
+    EXPECT_NE(noTp0Message.find("tp0"), std::string::npos);
+
+    nlohmann::json zeroTp0 = good;
+    zeroTp0["tp0"] = 0.0;
+    EXPECT_THROW(edgeFitFromJson(zeroTp0, "cells.json"), imtau::Error);
 
     nlohmann::json shortRow = good;
     shortRow["residual"][2].erase(3);

@@ -21,10 +21,11 @@ fs::path lef()
     return imtau::test::cellLef();
 }
 
-// A flat fit (zero residual) whose delay is tp0 * (p + g h)
+// A flat fit (zero residual) whose delay is tp0 * (p + g h), with the tp0 of unitModel()
 cells::EdgeFit flat(double g, double p)
 {
     cells::EdgeFit fit;
+    fit.tp0 = 6.9e-12;
     fit.g = g;
     fit.p = p;
     fit.logSigma = {std::log(0.1), std::log(1.0), std::log(1000.0)};

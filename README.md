@@ -43,10 +43,10 @@ to the library.
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `imtau sheet` | kit models, `decks/device/`, the teaching sheet in `reference/` | `build/model/CORNER/sheet.json`, the sheet table |
-| `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist | `build/model/CORNER/switch.json` |
+| `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist, `decks/switch/` | `build/model/CORNER/switch.json`, the switch table |
 | `imtau fit` | kit cell netlists, the TT Liberty header, `switch.json`, `decks/cell/` | `build/model/CORNER/cells.json` |
 | `imtau liberty` | the three model files, the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
-| `imtau pending` | `sheet.json`, `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
+| `imtau pending` | `sheet.json`, `switch.json`, `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
 | `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst` |
 | `imtau run` | | sheet, switch, fit and liberty in turn |
 
@@ -71,5 +71,6 @@ See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the desi
 | `tests/model/` | checks on the built model files (`ctest -L model`, after `imtau run`) |
 | `reference/` | exact copies of the teaching sheet and the formula card, with their digests |
 | `tests/cases/` | test inputs written for this project (the test design) |
+| `tests/faults/` | planted faults: patches that `signoff run` applies to a copy of the project |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | user guide, design review, model-form study |
