@@ -58,14 +58,6 @@ std::string number(double value) { return formatNumber(value); }
 
 std::string shortName(const std::string& device) { return device == "sg13_lv_nmos" ? "nmos" : "pmos"; }
 
-double positive(const spice::Measures& measures, const std::string& name, const std::string& deck)
-{
-    double value = measures.at(name);
-    if (!(value > 0))
-        throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
-    return value;
-}
-
 // Run an extraction on a deck's figures, naming the deck when it fails.
 template <typename Action>
 auto inDeck(const std::string& deck, Action action)
@@ -75,15 +67,6 @@ auto inDeck(const std::string& deck, Action action)
     } catch (const Error& error) {
         throw Error(deck + ": " + error.what());
     }
-}
-
-// Charges carry the sign of their ramp, so only their size is taken.
-double magnitude(const spice::Measures& measures, const std::string& name, const std::string& deck)
-{
-    double value = std::abs(measures.at(name));
-    if (!(value > 0))
-        throw Error(deck + ": " + name + " must not be zero");
-    return value;
 }
 
 std::vector<std::string> indexed(const std::vector<std::string>& names, int count)
@@ -412,13 +395,13 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         double sign = isPmos ? -1 : 1;
 
         // time unit figures
-        rows.idFullPerWidth = positive(measures(driveJob), "id_" + name + "_full", deckName(driveJob)) / driveWidth;
-        rows.idHalfPerWidth = positive(measures(driveJob), "id_" + name + "_half", deckName(driveJob)) / driveWidth;
-        double cggLong = positive(measures(gateJob), "cgg_" + name + "_long", deckName(gateJob));
-        double cggShort = positive(measures(gateJob), "cgg_" + name + "_short", deckName(gateJob));
-        double cggMinimum = positive(measures(gateJob), "cgg_" + name + "_minimum", deckName(gateJob));
+        rows.idFullPerWidth = spice::positiveMeasure(measures(driveJob), "id_" + name + "_full", deckName(driveJob)) / driveWidth;
+        rows.idHalfPerWidth = spice::positiveMeasure(measures(driveJob), "id_" + name + "_half", deckName(driveJob)) / driveWidth;
+        double cggLong = spice::positiveMeasure(measures(gateJob), "cgg_" + name + "_long", deckName(gateJob));
+        double cggShort = spice::positiveMeasure(measures(gateJob), "cgg_" + name + "_short", deckName(gateJob));
+        double cggMinimum = spice::positiveMeasure(measures(gateJob), "cgg_" + name + "_minimum", deckName(gateJob));
         rows.cox = oxideCapacitance(cggLong, cggShort, capWidth, capLong, capShort);
-        rows.cgso = positive(measures(gateJob), "cgd_" + name + "_off", deckName(gateJob)) / capWidth;
+        rows.cgso = spice::positiveMeasure(measures(gateJob), "cgd_" + name + "_off", deckName(gateJob)) / capWidth;
 
         // linear region of both geometries
         auto longDc = splitSweep(measures(linearJobs[name + "_10/10_dc"]), gateSteps + 1, bodySteps + 1, false,
@@ -489,10 +472,10 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         for (auto [size, key, length] : {std::make_tuple("short", "early_1_1", earlySmallLength),
                                          std::make_tuple("long", "early_10_10", longLength)}) {
             std::string stem = name + "_" + size;
-            double id = positive(measures(tangentJob), "id_" + stem, deckName(tangentJob));
-            double gds = positive(measures(tangentJob), "gds_" + stem, deckName(tangentJob));
-            double low = positive(measures(chordJob), "id_" + stem + "_low", deckName(chordJob));
-            double high = positive(measures(chordJob), "id_" + stem + "_high", deckName(chordJob));
+            double id = spice::positiveMeasure(measures(tangentJob), "id_" + stem, deckName(tangentJob));
+            double gds = spice::positiveMeasure(measures(tangentJob), "gds_" + stem, deckName(tangentJob));
+            double low = spice::positiveMeasure(measures(chordJob), "id_" + stem + "_low", deckName(chordJob));
+            double high = spice::positiveMeasure(measures(chordJob), "id_" + stem + "_high", deckName(chordJob));
             double slope = (high - low) / (earlyHigh - earlyLow);
             if (!(slope > 0))
                 throw Error(deckName(chordJob) + ": drain current of " + stem + " falls between " + number(earlyLow) + " and "
@@ -506,7 +489,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         }
 
         // saturation current
-        double fallTime = positive(measures(dischargeJob), "t_" + name, deckName(dischargeJob));
+        double fallTime = spice::positiveMeasure(measures(dischargeJob), "t_" + name, deckName(dischargeJob));
         Row saturation = attach(
             judge("idsat", rows.idFullPerWidth, idsatLoad * idsatDrop * corner.vdd / fallTime / driveWidth, shareBar), teaching, isPmos);
         saturation.inputs = {{"id_full", rows.idFullPerWidth * driveWidth}, {"width", driveWidth}, {"fall_time", fallTime},
@@ -514,8 +497,8 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         rows.rows.push_back(saturation);
 
         // oxide and overlap capacitance
-        double chargeLong = magnitude(measures(chargeJob), "q_" + name + "_long", deckName(chargeJob)) / gateSwing;
-        double chargeShort = magnitude(measures(chargeJob), "q_" + name + "_short", deckName(chargeJob)) / gateSwing;
+        double chargeLong = spice::measureMagnitude(measures(chargeJob), "q_" + name + "_long", deckName(chargeJob)) / gateSwing;
+        double chargeShort = spice::measureMagnitude(measures(chargeJob), "q_" + name + "_short", deckName(chargeJob)) / gateSwing;
         Row oxide = attach(judge("cox", rows.cox, oxideCapacitance(chargeLong, chargeShort, capWidth, capLong, capShort), shareBar),
                            teaching, isPmos);
         oxide.inputs = {{"cgg_long", cggLong},       {"cgg_short", cggShort},         {"charge_long", chargeLong * gateSwing},
@@ -523,12 +506,12 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
                         {"long", capLong},           {"short", capShort}};
         rows.rows.push_back(oxide);
         Row overlap = attach(
-            judge("cgso", rows.cgso, magnitude(measures(chargeJob), "q_" + name + "_drain", deckName(chargeJob)) / gateSwing / capWidth,
+            judge("cgso", rows.cgso, spice::measureMagnitude(measures(chargeJob), "q_" + name + "_drain", deckName(chargeJob)) / gateSwing / capWidth,
                   shareBar),
             teaching, isPmos);
         overlap.other = fitLine({capMinimum, capShort, capLong}, {cggMinimum, cggShort, cggLong}).intercept / (2 * capWidth);
         overlap.inputs = {{"cgd_off", rows.cgso * capWidth},
-                          {"charge_drain", magnitude(measures(chargeJob), "q_" + name + "_drain", deckName(chargeJob))},
+                          {"charge_drain", spice::measureMagnitude(measures(chargeJob), "q_" + name + "_drain", deckName(chargeJob))},
                           {"swing", gateSwing},
                           {"width", capWidth}};
         rows.rows.push_back(overlap);

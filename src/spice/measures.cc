@@ -2,6 +2,7 @@
 #include "spice/measures.hh"
 
 #include "util/error.hh"
+#include "util/format.hh"
 
 #include <cmath>
 #include <set>
@@ -55,6 +56,22 @@ Measures readMeasures(const std::string& output, const std::vector<std::string>&
         if (!found.count(name))
             throw Error(deck + ": measure " + name + " missing from ngspice output");
     return found;
+}
+
+double positiveMeasure(const Measures& measures, const std::string& name, const std::string& deck)
+{
+    double value = measures.at(name);
+    if (!(value > 0))
+        throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
+    return value;
+}
+
+double measureMagnitude(const Measures& measures, const std::string& name, const std::string& deck)
+{
+    double value = std::abs(measures.at(name));
+    if (!(value > 0))
+        throw Error(deck + ": " + name + " must not be zero");
+    return value;
 }
 
 }  // namespace imtau::spice

@@ -13,4 +13,9 @@ using Measures = std::map<std::string, double>;
 // missing, printed twice, printed without a number or as nan is an error naming the deck.
 Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& deck);
 
+// A measure that must be positive, and the size of one that carries the sign of its ramp (a charge).
+// Zero, or a negative value where a positive one is needed, is an error naming the deck.
+double positiveMeasure(const Measures& measures, const std::string& name, const std::string& deck);
+double measureMagnitude(const Measures& measures, const std::string& name, const std::string& deck);
+
 }  // namespace imtau::spice

@@ -30,22 +30,6 @@ const char* const components[] = {"bottom", "sidewall", "gatewall"};
 
 std::string number(double value) { return formatNumber(value); }
 
-double positive(const spice::Measures& measures, const std::string& name, const std::string& deck)
-{
-    double value = measures.at(name);
-    if (!(value > 0))
-        throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
-    return value;
-}
-
-// Charges carry the sign of their ramp, so only their size is taken.
-double magnitude(const spice::Measures& measures, const std::string& name, const std::string& deck)
-{
-    double value = std::abs(measures.at(name));
-    if (!(value > 0))
-        throw Error(deck + ": " + name + " must not be zero");
-    return value;
-}
 
 const sheet::JunctionFit& sheetFit(const sheet::JunctionSweep& sweep, const std::string& component)
 {
@@ -180,6 +164,8 @@ DeviceSwitch readDevice(const json& root, const std::string& model, const fs::pa
             part.keq.push_back({jsonString(item, "transition", file), jsonNumber(item, "v_low", file), jsonNumber(item, "v_high", file),
                                 jsonNumber(item, "closed_form", file), jsonNumber(item, "integrated", file),
                                 readVerdict(item, "verdict", file)});
+        if (part.keq.size() != 2 || part.keq[0].transition != "rise" || part.keq[1].transition != "fall")
+            throw Error(file, 0, model + " " + component + " must give Keq for the rise and then the fall");
         device.junctions.push_back(part);
     }
     for (double value : {device.idFullPerWidth, device.idHalfPerWidth, device.reqTwoPoint, device.reqThreeQuarter,
@@ -354,11 +340,11 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
     for (auto [device, name] : {std::pair{&model.nmos, "nmos"}, std::pair{&model.pmos, "pmos"}}) {
         device->transientLoad = transientLoad;
         device->transientWidth = deviceWidth;
-        device->t50 = positive(outcomes[0].measures, std::string("t50_") + name, jobs[0].name);
+        device->t50 = spice::positiveMeasure(outcomes[0].measures, std::string("t50_") + name, jobs[0].name);
         device->reqTransient = device->t50 / (0.69 * transientLoad) * deviceWidth;
         device->transient = judge(device->reqTwoPoint, device->reqTransient, transientBar);
 
-        device->gdsPerWidth = positive(outcomes[1].measures, std::string("gds_") + name, jobs[1].name) / deviceWidth;
+        device->gdsPerWidth = spice::positiveMeasure(outcomes[1].measures, std::string("gds_") + name, jobs[1].name) / deviceWidth;
         device->idsatPerWidth = device->idFullPerWidth - device->gdsPerWidth * corner.vdd;
         if (!(device->idsatPerWidth > 0))
             throw Error(jobs[1].name + ": " + device->model + " output slope " + formatNumber(device->gdsPerWidth) +
@@ -377,11 +363,11 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
                                         pmos->width * pmos->multiplier);
     output.overlapNmos = model.nmos.cgso * nmos->width * nmos->multiplier;
     output.overlapPmos = model.pmos.cgso * pmos->width * pmos->multiplier;
-    output.bulkNmos = magnitude(measures, "q_bulk_nmos", deck) / corner.vdd;
-    output.bulkPmos = magnitude(measures, "q_bulk_pmos", deck) / corner.vdd;
-    output.gateNmos = magnitude(measures, "q_gate_nmos", deck) / corner.vdd;
-    output.gatePmos = magnitude(measures, "q_gate_pmos", deck) / corner.vdd;
-    double simulated = magnitude(measures, "q_node", deck) / corner.vdd;
+    output.bulkNmos = spice::measureMagnitude(measures, "q_bulk_nmos", deck) / corner.vdd;
+    output.bulkPmos = spice::measureMagnitude(measures, "q_bulk_pmos", deck) / corner.vdd;
+    output.gateNmos = spice::measureMagnitude(measures, "q_gate_nmos", deck) / corner.vdd;
+    output.gatePmos = spice::measureMagnitude(measures, "q_gate_pmos", deck) / corner.vdd;
+    double simulated = spice::measureMagnitude(measures, "q_node", deck) / corner.vdd;
     output.junctions = judge(output.junctionNmos + output.junctionPmos, output.bulkNmos + output.bulkPmos, outputNodeBar);
     output.total = judge(output.junctionNmos + output.junctionPmos + output.overlapNmos + output.overlapPmos, simulated, outputNodeBar);
 }

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <iostream>
+
 using imtau::Error;
 using imtau::spice::DeckTemplate;
 using imtau::spice::readMeasures;
@@ -79,4 +81,20 @@ TEST(SpiceMeasures, GarbledValueFails)
 TEST(SpiceMeasures, NamePrintedTwiceFails)
 {
     EXPECT_THROW(readMeasures("x = 1\nx = 2\n", {"x"}, "deck"), Error);
+}
+
+TEST(SpiceMeasures, SignedAndPositiveMeasures)
+{
+    imtau::spice::Measures measures{{"q_node", -2.659e-15}, {"t50", 2.96e-11}, {"zero", 0}, {"negative", -1e-3}};
+    EXPECT_DOUBLE_EQ(imtau::spice::measureMagnitude(measures, "q_node", "switch/output_node"), 2.659e-15);
+    EXPECT_DOUBLE_EQ(imtau::spice::positiveMeasure(measures, "t50", "switch/req_tran"), 2.96e-11);
+    EXPECT_THROW(imtau::spice::positiveMeasure(measures, "negative", "deck"), Error);
+    EXPECT_THROW(imtau::spice::positiveMeasure(measures, "zero", "deck"), Error);
+    EXPECT_THROW(imtau::spice::measureMagnitude(measures, "zero", "deck"), Error);
+    try {
+        imtau::spice::positiveMeasure(measures, "negative", "switch/slope_ac");
+    } catch (const Error& error) {
+        std::cout << "negative measure: " << error.what() << "\n";
+        EXPECT_NE(std::string(error.what()).find("switch/slope_ac"), std::string::npos);
+    }
 }

@@ -154,6 +154,10 @@ TEST(SwitchModel, RoundTripAndGarbledFile)
               << "\n";
     EXPECT_THROW(switching::readSwitchModel(folder / "noside.json"), Error);
     root = readJson(folder / "switch.json");
+    root["devices"]["sg13_lv_nmos"]["junctions"]["bottom"]["keq"].erase(1);
+    std::ofstream(folder / "onekeq.json") << root.dump();
+    EXPECT_THROW(switching::readSwitchModel(folder / "onekeq.json"), Error);
+    root = readJson(folder / "switch.json");
     root["output_node"]["total"].erase("met");
     std::ofstream(folder / "nomet.json") << root.dump();
     EXPECT_THROW(switching::readSwitchModel(folder / "nomet.json"), Error);
