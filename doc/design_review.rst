@@ -3,7 +3,10 @@ Design review
 
 This table follows every finding of the review of the architecture (R1 to R8), the cases of the second
 review of the plan (C1 and C2), the findings made while building the first cells (B1 to B6) and those
-made while building the device sheet (D1 to D4). A row whose part is not built yet stands in
+made while building the device sheet (D1 to D4) and the switch model (W1 to W5). Figures of the W rows
+come from the CI run of ``.ci/run`` on a clean clone at commit ``c834278`` unless the row names another
+run. A row whose part is
+not built yet stands in
 ``signoff/pending`` under the key that it names.
 
 .. list-table::
@@ -67,15 +70,17 @@ made while building the device sheet (D1 to D4). A row whose part is not built y
    * - R7
      - A fault build in a copied CMake tree built into the original tree and left the copy unpatched.
      - high
-     - Comes with the planted faults of the switch model and the wire term, each of which will configure
-       a fresh tree in the copy.
-     - ``brief:fault:req_swap``, ``brief:fault:lumped_wire``, ``brief:fault:junction_unit``
+     - Each ``[[fault]]`` build configures ``build/fault`` in the copy with ``cmake -S . -B build/fault``,
+       builds the ``imtau`` target there and runs ``build/fault/imtau`` by its relative path. The wire
+       term's fault will do the same.
+     - ``[[fault]]`` req_swap and junction_unit in ``signoff run``; ``brief:fault:lumped_wire``
    * - R8
      - The pF-for-fF fault changed nothing that is checked.
      - high
-     - Comes with the switch model, with the junction rows and the output-node capacitance check of
-       inv_2.
-     - ``brief:switch:output_node``, ``brief:fault:junction_unit``
+     - The switch model predicts the output node of inv_2 from the junction rows and compares it with the
+       charge that ngspice delivers into its two off drains. The junction terms are also judged alone
+       against the charge at the two bulks, which the pF-for-fF fault misses by about 1000 times (W1).
+     - ``[[fault]]`` junction_unit; ``switch:tt/sg13g2_inv_2/output_node``
    * - C1
      - A release needs all three corners, and the planned per-corner cost does not fit CI's 60 minutes on
        2 cores with all seven cells.
@@ -140,7 +145,7 @@ made while building the device sheet (D1 to D4). A row whose part is not built y
    * - D1
      - The Early pair of the plan compares a tangent at VDS = 0.8 V with a chord from 0.7 to 1.1 V, whose
        slope belongs to 0.9 V. Because gds falls with VDS, the two differ by 8 to 13% on the devices
-       (pMOS 10/10: 9.75 against 11.0 V/um at |VGS| = 0.6 V), which is the distance between two bias
+       (pMOS 10/10: 9.75 against 11.0 V/um at ``|VGS|`` = 0.6 V), which is the distance between two bias
        points, not between two decks.
      - medium
      - The chord runs from 0.7 to 0.9 V, centred on the tangent's 0.8 V, and takes ID at its middle.
@@ -177,3 +182,55 @@ made while building the device sheet (D1 to D4). A row whose part is not built y
        ``abstol``. Four drains instead of the plan's three give a least-squares split whose residual
        shows whether the parts are linear in area, perimeter and gate edge.
      - ``SheetExtract.*``; the shape residual printed by ``imtau sheet``
+   * - W1
+     - The output-node prediction of inv_2 that the plan gives (Keq times the drain junctions plus Cgso
+       times each width) is 2.664 fF against the 2.216 fF that ngspice delivers over 0 to 1.2 V, 20.2%
+       against a 20% bar. The junction terms agree with the charge at the two bulks within 0.62%, and the
+       overlap terms (1.981 fF) lie 29% above the charge at the two gates (1.538 fF), because Cgso is
+       taken at zero bias and the overlap of an off drain falls as the drain moves away from its gate.
+       Since the check as a whole misses, the pF-for-fF fault could not turn it from passing to failing.
+     - medium
+     - The check stays as the plan gives it and stands in the pending list with its measured error. Its
+       junction terms are judged alone against the bulk charge, at the same 20% bar, and that item
+       catches the fault. The overlap terms and the gate charges are printed beside it.
+     - ``switch:tt/sg13g2_inv_2/output_node``; ``SwitchModel.BarsJustPastEachSide``
+   * - W2
+     - The plan does not say which figure a switch check's gap is a share of, and the two choices decide
+       both verdicts at tt: the transient Req gap is 9.2% of the transient and 10.1% of the two-point
+       value, and the output node's 20.2% of the simulation is 16.8% of the prediction.
+     - medium
+     - Every switch check takes its gap as a share of the simulated figure, as ``signoff`` judges a table
+       against ngspice. The choice was fixed by that rule, not by the outcome, and it meets one check and
+       misses the other.
+     - ``SwitchModel.BarsJustPastEachSide``
+   * - W3
+     - The 3/4 approximation needs IDSAT and lambda of the formula card's unified model, which the sheet
+       does not give at the unit length: the Early rows are at 1/1 and 10/10, and lambda = 1/(V'A L) at
+       L = 0.13 um would make 1 - 5/6 lambda VDD negative.
+     - low
+     - An AC deck takes gds at VGS = VDS = VDD on the 10/0.13 devices. IDSAT is ID(VDD) less gds VDD and
+       lambda is gds over IDSAT, the tangent of ID = IDSAT (1 + lambda VDS) at VDD. The 3/4 value is
+       printed and judged against nothing.
+     - ``ModelHand.SwitchFiguresFromTheirInputs``
+   * - W4
+     - The transient Req deck discharges 200 fF through the sheet's 10/0.13 drive devices, whose own
+       drain and gate-to-drain capacitance add to the load. In runs of the same deck outside CI (27 C),
+       a 2 pF load put the transient Req 1.3% below the two-point value on both devices, and a 1 um nMOS
+       carried 17% less current per um than the 10 um one, so a narrower deck would compare two
+       geometries.
+     - low
+     - The deck keeps the sheet's geometry, so both Req values describe one device, and the 200 fF load
+       of the plan. The 9.2% gap of the nMOS at tt is mostly its own capacitance.
+     - ``switch:tt`` transient rows in ``switch.json``; ``ModelHand.SwitchFiguresFromTheirInputs``
+   * - W5
+     - A fault build compiles the whole ``imtau`` target in a fresh tree, 292 core-seconds in a Release
+       build and 245 in a Debug build, measured with two jobs outside CI. The two faults of the switch
+       model took 292 s of the 2-core CI run at ``c834278``, and three faults at that cost would spend
+       about 870 core-seconds where the plan has 450.
+     - medium
+     - CMake puts ccache in front of the compiler, with its cache in ``build/ccache`` and paths taken
+       relative to the source folder. The copy that ``signoff`` makes holds that cache, so the fresh
+       tree compiles only the patched source and takes the rest from the cache (21 s and 29
+       core-seconds in the same measurement). The tree is still configured anew in the copy, as R7
+       requires.
+     - the ``faults`` seconds in the CI log; ``[[fault]]`` req_swap and junction_unit

@@ -152,21 +152,98 @@ falls to 0.0256 fF/um at 1.2 V, which no junction law can follow, and the four d
 three-part split by 0.81% where the nMOS drains miss it by 0.011%. The two decks still agree on the
 measured part within 0.02%.
 
+Switch model
+------------
+
+``imtau switch`` turns the sheet into the switch model of the formula card and writes
+``build/model/CORNER/switch.json``. Every figure is per um of width, at VDD and the corner's
+temperature, and each has a second simulation that it must agree with. A gap is a share of the
+simulated figure.
+
+=====================  =============================================  ================================  =====
+Figure                 Model                                          Second simulation                 Bar
+=====================  =============================================  ================================  =====
+Req                    two-point, from ID at VDS = VDD and VDD/2      200 fF discharged through the     10%
+                                                                      device, t50 / (0.69 C)
+Req, 3/4               3/4 VDD/IDSAT (1 - 5/6 lambda VDD)             printed only
+Keq of each junction   the formula card's closed form                 Simpson's rule, 200 intervals,    1%
+part                                                                  over the fitted Cj(V)
+inv_2 output node      Keq times both drains' junction terms plus     charge into both drains over      20%
+                       Cgso times each width                          0 to VDD, both channels off
+=====================  =============================================  ================================  =====
+
+The transient deck (``decks/switch/req_tran.sp``) uses the sheet's 10/0.13 drive devices and steps each
+gate to VDD in 1 ps. For the 3/4 value, ``decks/switch/slope_ac.sp`` takes gds at VGS = VDS = VDD on the
+same devices, and IDSAT = ID(VDD) - gds VDD and lambda = gds / IDSAT follow from the unified model's
+ID = IDSAT (1 + lambda VDS). Keq is taken over two output transitions, 0 to VDD (rise) and VDD to VDD/2
+(fall). The nMOS drain sees the output's voltage as reverse bias and the pMOS drain sees VDD less it,
+so the fall spans -1.2 to -0.6 V on the nMOS and -0.6 to 0 V on the pMOS at tt.
+
+The output-node check (``decks/switch/output_node.sp``) instantiates the two transistors of
+``sg13g2_inv_2`` with the kit netlist's geometry, ties each gate to its source and ramps the shared drain
+from 0 to VDD over 10 ns. The bottom term takes the drain area, the side wall the drain perimeter less
+the gate edge, and the gate wall the gate edge, which is the whole width because each finger has one
+drain edge. The junction terms alone are also judged, against the charge at the two bulks.
+
+Each check that misses is written to ``switch.json`` under ``misses`` as
+``switch:CORNER/DEVICE/CHECK`` (or ``switch:CORNER/CELL/output_node``), and ``imtau pending`` requires it
+in ``signoff/pending``.
+
+Results at tt
+~~~~~~~~~~~~~
+
+From the CI run of ``.ci/run`` on a clean clone at commit ``c834278``, held to two cores (1.2 V, 25 C).
+Req is in ohm um.
+
+============  ===========  ========  ==========  ==========  ==========
+Device        Req 2-point  Req 3/4   Req tran    Gap         lambda
+============  ===========  ========  ==========  ==========  ==========
+sg13_lv_nmos  1948.8       1886.5    2146.2      9.20%       0.1234 1/V
+sg13_lv_pmos  4764.0       4287.3    5086.9      6.35%       0.2648 1/V
+============  ===========  ========  ==========  ==========  ==========
+
+============  =========  ===========  ===========  ==========
+Device        Junction   Keq rise     Keq fall     Worst gap
+============  =========  ===========  ===========  ==========
+sg13_lv_nmos  bottom     0.8289       0.7639       3e-11
+sg13_lv_nmos  side wall  0.8572       0.8018       2e-11
+sg13_lv_nmos  gate wall  0.8716       0.8155       2e-12
+sg13_lv_pmos  bottom     0.8136       0.8842       3e-11
+sg13_lv_pmos  side wall  0.9125       0.9474       8e-12
+sg13_lv_pmos  gate wall  0.9070       0.9515       2e-14
+============  =========  ===========  ===========  ==========
+
+The pMOS gate-wall Keq comes from a law that does not fit its part (see the sheet), so it is the Keq of
+that law and not of the measured part.
+
+=================================  ================  ================  =========
+inv_2 output node, 0 to 1.2 V      Predicted (fF)    Simulated (fF)    Gap
+=================================  ================  ================  =========
+Junctions (nMOS + pMOS)            0.2887 + 0.3936   0.2889 + 0.3892   0.62%
+Overlap against gate charge        0.8953 + 1.086    0.6932 + 0.8447
+Node                               2.664             2.216             20.2%
+=================================  ================  ================  =========
+
+The node misses its 20% bar, and ``signoff/pending`` lists it. The junction rows are right where the
+cell uses them, and the whole gap is in the overlap: Cgso is the gate-to-drain capacitance at zero bias,
+while the overlap of an off drain falls as the drain moves away from its gate. The formula card has no
+term for that, so the check stays as the card gives it.
+
+The three decks of the switch stage took 0.8 core-seconds in that run.
+
 Time unit
----------
+~~~~~~~~~
 
-For each output edge, tp0 = 0.69 Req Cg, where Req is the two-point Req of the formula card divided by
-the width of the pulling device in ``sg13g2_inv_2`` (the nMOS for a falling output, the pMOS for a rising
-one) and Cg is the input capacitance of ``sg13g2_inv_2``. One function (``switching::tp0``) gives it, and
-the Liberty writer calls it for every table.
-
-In the CI run of ``.ci/run`` on a clean clone at commit ``f0b06d8``, held to two cores (tt, 1.2 V, 25 C):
+For each output edge, tp0 = 0.69 Req Cg, where Req is the two-point Req divided by the width of the
+pulling device in ``sg13g2_inv_2`` (the nMOS for a falling output, the pMOS for a rising one) and Cg is
+the input capacitance of ``sg13g2_inv_2`` from the sheet (Cox W L + 2 Cgso W for each transistor). One
+function (``switching::tp0``) gives it, and every consumer calls it. Each fitted arc edge stores the tp0
+it was fitted with and places the slew on its knots by that value, so a new switch model scales the
+delays and keeps the slews on the knots.
 
 =========================  ==============
 Figure                     Value
 =========================  ==============
-Req, sg13_lv_nmos          1949 ohm um
-Req, sg13_lv_pmos          4764 ohm um
 Cg, sg13g2_inv_2           9.946 fF
 tp0, rising output         14.60 ps
 tp0, falling output        9.037 ps
@@ -223,11 +300,28 @@ the kit's own tables of 5.67% over 8,532 entries, against a limit of 25%. Its ve
 took 210 core-seconds for 7 arcs and 651 transients, 0.32 core-seconds a transient with both edges, and
 the whole CI run took 381 s and 706 core-seconds on two cores.
 
+Planted faults
+--------------
+
+``signoff run`` plants each fault of ``tests/faults/`` in a copy of the project, rebuilds what it
+touches in a freshly configured tree (``build/fault``) and requires a named check to fail.
+
+=============  ==============================================  ==========================================
+Fault          Patch                                           Caught by
+=============  ==============================================  ==========================================
+req_swap       nMOS and pMOS Req exchanged in ``tp0``; the     ``signoff`` arcs on sg13g2_nand3_1 A to Y
+               Liberty is rewritten from the model files        (rise)
+junction_unit  Cj0 of the sheet read in pF where it is fF;     the junction terms of the inv_2 output-node
+               the switch model is rerun                        check, through ``imtau pending``
+=============  ==============================================  ==========================================
+
+In the CI run at ``c834278`` the rewritten nand3_1 rise delay was 72.91 ps against 117.8 ps in ngspice
+(-38.1%), and the junction terms of the output node came to 682.3 fF against 0.6781 fF of bulk charge.
+
 What is not built yet
 ---------------------
 
 ``signoff/pending`` lists every part of the specification that is not built, each with its reason: the
-rest of the switch model, the cells
-``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1``, the ss and ff corners, the wire term, the
-calculator and SDF, the whole-path and shipped-library comparisons, the planted faults, the ``npn13G2``
-sheet and the I/O drivers.
+cells ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1``, the ss and ff corners, the wire
+term and its planted fault, the calculator and SDF, the whole-path and shipped-library comparisons, the
+``npn13G2`` sheet and the I/O drivers.

@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Debian packages that imtau builds and tests with
-packages=(cmake g++ make pkg-config patch libeigen3-dev nlohmann-json3-dev libcli11-dev
+packages=(cmake ccache g++ make pkg-config patch libeigen3-dev nlohmann-json3-dev libcli11-dev
           libtomlplusplus-dev libssl-dev libgtest-dev libgmock-dev)
 sudo=""
 [ "$(id -u)" = 0 ] || sudo="sudo"

@@ -22,7 +22,7 @@ Pass the tests (this is what CI runs, from an empty `build/`):
 
     scripts/test.sh
 
-`scripts/setup.sh` installs the Debian packages the project builds with (CMake, g++, Eigen, nlohmann-json,
+`scripts/setup.sh` installs the Debian packages the project builds with (CMake, ccache, g++, Eigen, nlohmann-json,
 CLI11, toml++, OpenSSL, GoogleTest) and builds into `build/cmake`.
 
 ## Sign-off
