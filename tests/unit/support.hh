@@ -71,6 +71,17 @@ inline std::string readText(const std::filesystem::path& file)
     return text.str();
 }
 
+// Replace the first occurrence of from in a file; a text that is not there is an error
+inline void replaceInFile(const std::filesystem::path& file, const std::string& from, const std::string& to)
+{
+    std::string text = readText(file);
+    const auto where = text.find(from);
+    if (where == std::string::npos)
+        throw Error(file, 0, "no '" + from + "' to replace");
+    text.replace(where, from.size(), to);
+    std::ofstream(file, std::ios::trunc) << text;
+}
+
 // The message of the imtau::Error that action throws, or empty when it throws none
 inline std::string errorOf(const std::function<void()>& action)
 {

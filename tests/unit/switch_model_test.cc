@@ -325,11 +325,7 @@ TEST(SwitchModel, GarbledOrMissingMeasureFails)
     CornerConfig corner{"tt", "tt", 1.2, 25};
     auto kit = spice::Kit::locate(test::pdkRoot(), "ihp-sg13g2");
     auto garble = [&](const std::string& from, const std::string& to) {
-        fs::path deck = folder.path() / "decks/switch/slope_ac.sp";
-        std::string text = test::readText(deck);
-        ASSERT_NE(text.find(from), std::string::npos);
-        text.replace(text.find(from), from.size(), to);
-        std::ofstream(deck, std::ios::trunc) << text;
+        test::replaceInFile(folder.path() / "decks/switch/slope_ac.sp", from, to);
     };
 
     // the pMOS slope printed as text
