@@ -232,5 +232,6 @@ not built yet stands in
        relative to the source folder. The copy that ``signoff`` makes holds that cache, so the fresh
        tree compiles only the patched source and takes the rest from the cache (21 s and 29
        core-seconds in the same measurement). The tree is still configured anew in the copy, as R7
-       requires.
+       requires. In the 2-core CI run at ``72ed2bc`` both faults took 41 s, and the whole run 465 s
+       and 859 core-seconds.
      - the ``faults`` seconds in the CI log; ``[[fault]]`` req_swap and junction_unit
