@@ -6,12 +6,15 @@
 #include "liberty/from_models.hh"
 #include "liberty/library.hh"
 #include "liberty/pending.hh"
+#include "spice/sha256.hh"
 #include "sheet/sheet.hh"
 #include "spice/runner.hh"
 #include "switch/switch_model.hh"
 #include "util/config.hh"
 #include "util/error.hh"
+#include "util/files.hh"
 #include "util/format.hh"
+#include "util/provenance.hh"
 
 #include <CLI/CLI.hpp>
 
@@ -43,23 +46,77 @@ struct Options {
     std::string decks = "decks";
     std::string pending = "signoff/pending";
     std::string teaching = "reference/technology-parameters-0.13um-cmos.txt";
-    int jobs = usableCores();
+    std::string jobs = std::to_string(usableCores());
 };
 
 struct Context {
     Config config;
     spice::Kit kit;
+    std::string kitDigest;
     fs::path decks;
-    int jobs;
+    int jobs = 1;
 };
+
+// -j: a whole number of ngspice runs at once
+int jobsOf(const std::string& text)
+{
+    size_t used = 0;
+    long value = 0;
+    try {
+        value = std::stol(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || value < 1 || value > 4096)
+        throw Error("-j takes a whole number of ngspice runs from 1 to 4096, not '" + text + "'");
+    return static_cast<int>(value);
+}
 
 Context open(const Options& options)
 {
-    Context context{readConfig(options.config), {}, options.decks, options.jobs};
+    Context context;
+    context.jobs = jobsOf(options.jobs);
+    context.config = readConfig(options.config);
+    context.decks = options.decks;
     context.kit = spice::Kit::locate(context.config.pdkRoot, context.config.kit);
+    spice::checkConfiguration(context.config, context.kit);
+    if (!options.corner.empty())
+        context.config.corner(options.corner);
     if (!fs::is_directory(context.decks))
         throw Error(context.decks, 0, "deck templates not found (run imtau from the project's root, or give --decks)");
+    context.kitDigest = spice::kitDigest(context.kit);
     return context;
+}
+
+Provenance recordFor(const Context& context, const CornerConfig& corner, std::vector<std::string> cells,
+                     std::map<std::string, std::string> inputs)
+{
+    CornerConfig bare{corner.name, corner.process, corner.vdd, corner.temp, {}};
+    return {bare, context.kitDigest, std::move(cells), std::move(inputs)};
+}
+
+// Model files of a corner, each checked against the configuration as it is read
+sheet::Sheet readSheet(const Context& context, const CornerConfig& corner, const fs::path& file)
+{
+    auto sheet = sheet::readSheet(file);
+    checkProvenance(sheet.madeFrom, file, context.config, corner, context.kitDigest);
+    return sheet;
+}
+
+switching::SwitchModel readSwitch(const Context& context, const CornerConfig& corner, const fs::path& file)
+{
+    auto model = switching::readSwitchModel(file);
+    checkProvenance(model.madeFrom, file, context.config, corner, context.kitDigest);
+    return model;
+}
+
+// cells.json must also be fitted on the switch.json beside it
+cells::CellModels readCells(const Context& context, const CornerConfig& corner, const fs::path& file)
+{
+    auto models = cells::readCellModels(file);
+    checkProvenance(models.madeFrom, file, context.config, corner, context.kitDigest);
+    checkInput(models.madeFrom, file, file.parent_path() / "switch.json");
+    return models;
 }
 
 std::vector<CornerConfig> cornersOf(const Context& context, const Options& options)
@@ -88,6 +145,7 @@ void sheetStage(const Context& context, const Options& options, spice::Runner& r
     std::printf("== sheet %s\n", corner.name.c_str());
     auto teaching = sheet::readTeachingSheet(options.teaching);
     auto sheet = sheet::measureSheet(runner, corner, context.decks, teaching);
+    sheet.madeFrom = recordFor(context, corner, {}, {});
     sheet::writeSheet(sheet, modelFolder(context, corner) / "sheet.json");
     std::printf("%s", sheet::formatSheet(sheet).c_str());
     for (auto [device, rows] : {std::make_pair("sg13_lv_nmos", sheet.nmos), std::make_pair("sg13_lv_pmos", sheet.pmos)})
@@ -102,8 +160,10 @@ void sheetStage(const Context& context, const Options& options, spice::Runner& r
 void switchStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
 {
     std::printf("== switch %s\n", corner.name.c_str());
-    auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
+    fs::path sheetFile = modelFolder(context, corner) / "sheet.json";
+    auto sheet = readSheet(context, corner, sheetFile);
     auto model = switching::buildSwitchModel(sheet, context.kit.cellNetlist(), "sg13g2_inv_2");
+    model.madeFrom = recordFor(context, corner, {model.referenceCell}, {{"sheet.json", spice::sha256File(sheetFile)}});
     switching::checkSwitchModel(model, runner, corner, context.decks, context.kit.cellNetlist());
     switching::writeSwitchModel(model, modelFolder(context, corner) / "switch.json");
     std::printf("%s", switching::formatSwitchModel(model).c_str());
@@ -119,40 +179,47 @@ void fitStage(const Context& context, spice::Runner& runner, const CornerConfig&
 {
     std::printf("== fit %s\n", corner.name.c_str());
     auto header = liberty::readHeader(context.kit.typicalLiberty());
-    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    fs::path switchFile = modelFolder(context, corner) / "switch.json";
+    auto model = readSwitch(context, corner, switchFile);
+    std::string switchDigest = spice::sha256File(switchFile);
     auto models = cells::characterise(runner, corner, header, model, context.config.cells, context.decks);
+    models.madeFrom = recordFor(context, corner, {}, {{"switch.json", switchDigest}});
     cells::writeCellModels(models, modelFolder(context, corner) / "cells.json");
 }
+
+// misses.txt begins with the digest of the cells.json that it was written from
+const std::string missesHeader = "# arc edges and cells left out of the library, from cells.json of sha256 ";
 
 void libertyStage(const Context& context, const CornerConfig& corner)
 {
     std::printf("== liberty %s\n", corner.name.c_str());
     auto header = liberty::readHeader(context.kit.typicalLiberty());
-    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
-    auto models = cells::readCellModels(modelFolder(context, corner) / "cells.json");
+    auto model = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
+    fs::path cellsFile = modelFolder(context, corner) / "cells.json";
+    auto models = readCells(context, corner, cellsFile);
+    checkCells(models.madeFrom, cellsFile, context.config);
     auto evaluated = liberty::evaluateCells(models, model, context.kit.cellLef());
 
+    // render whole before writing, so a failure keeps the last library
     fs::path file = context.config.build / "lib" / ("imtau_" + corner.name + ".lib");
-    fs::create_directories(file.parent_path());
-    std::ofstream out(file);
-    liberty::write(out, "imtau_" + corner.name, header, {corner.name, corner.process, corner.vdd, corner.temp}, evaluated.cells,
+    std::ostringstream library;
+    liberty::write(library, "imtau_" + corner.name, header, {corner.name, corner.process, corner.vdd, corner.temp}, evaluated.cells,
                    "imtau liberty from build/model/" + corner.name);
-    out.close();
-    if (!out)
-        throw Error(file, 0, "cannot write");
     for (const auto& cell : evaluated.cells)
         std::printf("  %s: index %zu slews x %zu loads, max_capacitance %.4g fF\n", cell.name.c_str(), cell.slews.size(),
                     cell.loads.size(), cell.outputs.front().maxCapacitance * 1e15);
 
     // arc edges left out, in the pending list's form
     fs::path missed = modelFolder(context, corner) / "misses.txt";
-    std::ofstream list(missed);
+    std::string list = missesHeader + spice::sha256File(cellsFile) + "\n";
     for (const auto& miss : evaluated.misses) {
         std::string key = miss.arc.empty() ? "imtau:liberty:" + miss.cell + "/" + corner.name + "/present"
                                            : "arc:" + miss.cell + "/" + corner.name + "/" + miss.arc + "/" + miss.edge;
-        list << key << "  " << miss.text << "\n";
+        list += key + "  " + miss.text + "\n";
         std::printf("  left out: %s  %s\n", key.c_str(), miss.text.c_str());
     }
+    writeFileAtomically(file, library.str());
+    writeFileAtomically(missed, list);
     std::printf("  wrote %s (%zu cells, %zu arc edges left out)\n", file.c_str(), evaluated.cells.size(), evaluated.misses.size());
 }
 
@@ -162,14 +229,20 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
 {
     std::printf("== pending %s\n", corner.name.c_str());
     auto pending = liberty::readPending(options.pending);
-    auto sheet = sheet::readSheet(modelFolder(context, corner) / "sheet.json");
+    auto sheet = readSheet(context, corner, modelFolder(context, corner) / "sheet.json");
     auto sheetProblems = liberty::comparePending(sheet::missKeys(sheet), pending, corner.name, "sheet:");
-    auto switchModel = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
+    auto switchModel = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
     auto switchProblems = liberty::comparePending(switching::missKeys(switchModel), pending, corner.name, "switch:");
     fs::path missed = modelFolder(context, corner) / "misses.txt";
     std::ifstream in(missed);
     if (!in)
         throw Error(missed, 0, "cannot read (run imtau liberty first)");
+    std::string header;
+    fs::path cellsFile = modelFolder(context, corner) / "cells.json";
+    if (!std::getline(in, header) || header.rfind(missesHeader, 0) != 0)
+        throw Error(missed, 1, "does not begin with the digest of its cells.json; run imtau liberty again");
+    if (header.substr(missesHeader.size()) != spice::sha256File(cellsFile))
+        throw Error(missed, 1, "was written from another " + cellsFile.string() + " than the one there now; run imtau liberty again");
     std::vector<std::string> keys;
     for (std::string line; std::getline(in, line);)
         if (std::istringstream words(line); words >> line)
@@ -192,12 +265,14 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
 {
     std::printf("== study %s\n", corner.name.c_str());
     auto header = liberty::readHeader(context.kit.typicalLiberty());
-    auto model = switching::readSwitchModel(modelFolder(context, corner) / "switch.json");
-    auto models = cells::readCellModels(modelFolder(context, corner) / "cells.json");
+    auto model = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
+    auto models = readCells(context, corner, modelFolder(context, corner) / "cells.json");
     auto deck = spice::DeckTemplate::load(context.decks / "cell/arc.sp");
 
     std::string table = ".. Generated by imtau study (corner " + corner.name + ") from build/model/" + corner.name
                         + "; regenerate, do not edit.\n\n";
+    std::vector<std::string> misses;
+    int tables = 0;
     for (const std::string name : {"sg13g2_inv_2", "sg13g2_nand3_1"}) {
         const cells::CellModel* fitted = nullptr;
         for (const auto& cell : models.cells)
@@ -232,14 +307,24 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
                 for (size_t i = 0; i < points.size(); ++i)
                     sweep.values[i / loads.size()][i % loads.size()] = quantity ? results[i].slew[edge] : results[i].delay[edge];
                 std::string title = name + " " + arcModel.arc.key() + (edge == cells::Rise ? " rise " : " fall ") + (quantity ? "slew" : "delay");
-                table += title + "\n" + std::string(title.size(), '~') + "\n\n" + cells::formStudyTable(cells::studyForms(sweep)) + "\n";
+                auto scores = cells::studyForms(sweep);
+                ++tables;
+                table += title + "\n" + std::string(title.size(), '~') + "\n\n" + cells::formStudyTable(scores) + "\n";
+                if (std::string miss = cells::chosenFormMiss(scores); !miss.empty())
+                    misses.push_back(title + ": " + miss);
             }
     }
     fs::path file = context.config.build / "study" / ("form_study_" + corner.name + ".rst");
-    fs::create_directories(file.parent_path());
-    std::ofstream(file) << table;
+    writeFileAtomically(file, table);
     std::printf("%s", table.c_str());
     std::printf("  wrote %s\n", file.c_str());
+
+    // the chosen form must meet the model's share on every table
+    for (const auto& miss : misses)
+        std::printf("  miss: %s\n", miss.c_str());
+    if (!misses.empty())
+        throw Error(file, 0, std::to_string(misses.size()) + " of " + std::to_string(tables) + " tables miss the model's share with the chosen form");
+    std::printf("  the chosen form meets the model's share on all %d tables\n", tables);
 }
 
 int runStages(const Options& options, const std::vector<std::string>& stages)
@@ -291,7 +376,7 @@ int main(int argc, char** argv)
         command->add_option("--decks", options.decks, "deck template folder")->capture_default_str();
         command->add_option("--pending", options.pending, "pending list")->capture_default_str();
         command->add_option("--teaching", options.teaching, "copy of the teaching sheet")->capture_default_str();
-        command->add_option("-j,--jobs", options.jobs, "ngspice runs at once")->capture_default_str()->check(CLI::PositiveNumber);
+        command->add_option("-j,--jobs", options.jobs, "ngspice runs at once")->capture_default_str();
     };
     std::vector<std::pair<std::string, std::vector<std::string>>> commands{
         {"run", {"sheet", "switch", "fit", "liberty"}},

@@ -13,6 +13,36 @@ namespace {
 
 const char* edgeName(int edge) { return edge == 0 ? "rise" : "fall"; }
 
+// every output has a function of the inputs that the evaluator reads
+void checkFunctions(const CellModel& cell, const fs::path& file)
+{
+    std::map<std::string, bool> levels;
+    for (const auto& input : cell.inputs)
+        levels[input] = false;
+    for (const auto& output : cell.outputs) {
+        auto found = cell.functions.find(output);
+        if (found == cell.functions.end() || found->second.empty())
+            throw Error(file, 0, cell.name + " output " + output + " has no function");
+        try {
+            evaluateFunction(found->second, levels);
+        } catch (const Error& error) {
+            throw Error(file, 0, cell.name + " output " + output + " function '" + found->second + "' cannot be read: " + error.what());
+        }
+    }
+    if (cell.functions.size() != cell.outputs.size())
+        throw Error(file, 0, cell.name + " has functions for pins that are not its outputs");
+}
+
+json recordOf(const CellModels& models)
+{
+    Provenance record = models.madeFrom;
+    record.corner.name = models.corner;
+    record.cells.clear();
+    for (const auto& cell : models.cells)
+        record.cells.push_back(cell.name);
+    return toJson(record);
+}
+
 }  // namespace
 
 void writeCellModels(const CellModels& models, const fs::path& file)
@@ -39,7 +69,7 @@ void writeCellModels(const CellModels& models, const fs::path& file)
     writeJson(file, {{"generator", "imtau fit"},
                      {"units", "tp0 of each fit in s, log_sigma = log(slew / tp0); g, p and residual in units of tp0 of the output edge; "
                                "cin and top_load in F"},
-                     {"corner", models.corner},
+                     {"made_from", recordOf(models)},
                      {"cells", cells}});
 }
 
@@ -47,7 +77,8 @@ CellModels readCellModels(const fs::path& file)
 {
     json root = readJson(file);
     CellModels models;
-    models.corner = jsonString(root, "corner", file);
+    models.madeFrom = readProvenance(root, file);
+    models.corner = models.madeFrom.corner.name;
     if (!root.contains("cells") || !root["cells"].is_array())
         throw Error(file, 0, "missing cells");
     try {
@@ -58,6 +89,7 @@ CellModels readCellModels(const fs::path& file)
             cell.outputs = node.at("outputs").get<std::vector<std::string>>();
             cell.functions = node.at("functions").get<std::map<std::string, std::string>>();
             cell.topLoad = jsonNumber(node, "top_load", file);
+            checkFunctions(cell, file);
             for (const auto& arcNode : node.at("arcs")) {
                 ArcModel model;
                 model.arc.related = jsonString(arcNode, "related", file);

@@ -3,6 +3,7 @@
 
 #include "cells/edge_fit.hh"
 #include "cells/logic.hh"
+#include "util/provenance.hh"
 
 #include <filesystem>
 #include <map>
@@ -42,6 +43,7 @@ struct CellModel {
 struct CellModels {
     std::string corner;
     std::vector<CellModel> cells;
+    Provenance madeFrom;  // corner, kit and switch.json; the writer takes the corner name and cells from above
 };
 
 void writeCellModels(const CellModels& models, const std::filesystem::path& file);

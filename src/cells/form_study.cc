@@ -267,4 +267,32 @@ std::string formStudyTable(const std::vector<FormScore>& scores) {
     return text.str();
 }
 
+std::string chosenFormMiss(const std::vector<FormScore>& scores) {
+    const char* chosen = "e";
+    const std::string name = "form e (the edge fit)";
+
+    // find the chosen form
+    const bool scored = std::any_of(scores.begin(), scores.end(),
+                                    [&](const FormScore& entry) { return entry.form == chosen; });
+    if (!scored)
+        return name + " has no score, so the study cannot judge it";
+
+    // judge every score it has
+    for (const auto& entry : scores) {
+        if (entry.form != chosen)
+            continue;
+        if (entry.judged <= 0)
+            return name + " judged no point left out of its fit, so the study cannot judge it";
+        if (!(entry.worstRatio <= 1)) {
+            std::ostringstream ratio;
+            ratio << std::setprecision(6) << entry.worstRatio;
+            return name + " misses its share: worst error " + ratio.str() + " of the allowed at slew " +
+                   fixed(entry.worst.slew * 1e12, 1) + " ps, load " + fixed(entry.worst.load * 1e15, 2) +
+                   " fF (measured " + fixed(entry.worst.value * 1e12, 2) + " ps, modelled " +
+                   fixed(entry.modelled * 1e12, 2) + " ps)";
+        }
+    }
+    return "";
+}
+
 }  // namespace imtau::cells

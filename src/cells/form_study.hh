@@ -41,4 +41,9 @@ std::vector<FormScore> studyForms(const FormSweep& sweep);
 // The scores as a reStructuredText simple table.
 std::string formStudyTable(const std::vector<FormScore>& scores);
 
+// Empty when form e, the chosen form, keeps to its share (worst ratio at most 1), and otherwise
+// one line with its worst ratio and the point where it lies. No score for form e, or one that
+// judged no point, is a miss too, because a check that cannot run must never pass.
+std::string chosenFormMiss(const std::vector<FormScore>& scores);
+
 }  // namespace imtau::cells

@@ -5,6 +5,7 @@
 #include "sheet/teaching.hh"
 #include "spice/runner.hh"
 #include "util/config.hh"
+#include "util/provenance.hh"
 
 #include <filesystem>
 #include <map>
@@ -78,6 +79,7 @@ struct Sheet {
     double vdd = 0;
     double temp = 0;
     DeviceRows nmos, pmos;
+    Provenance madeFrom;  // process and kit; the writer takes corner, vdd and temp from above
 };
 
 // Oxide capacitance from the gate capacitance at two lengths of one width.

@@ -270,15 +270,22 @@ std::string gapText(const Row& row)
     return fixed(row.gap * 1e3, 3) + " mV of " + fixed(row.bar.limit * 1e3, 3) + " mV";
 }
 
+json recordOf(const Sheet& sheet)
+{
+    Provenance record = sheet.madeFrom;
+    record.corner.name = sheet.corner;
+    record.corner.vdd = sheet.vdd;
+    record.corner.temp = sheet.temp;
+    return toJson(record);
+}
+
 }  // namespace
 
 json toJson(const Sheet& sheet)
 {
     return json{{"generator", "imtau sheet"},
                 {"units", "SI (A/m, A/V^2, V, V/m, F/m^2, F/m)"},
-                {"corner", sheet.corner},
-                {"vdd", sheet.vdd},
-                {"temp", sheet.temp},
+                {"made_from", recordOf(sheet)},
                 {"sg13_lv_nmos", devicesJson(sheet.nmos)},
                 {"sg13_lv_pmos", devicesJson(sheet.pmos)},
                 {"misses", missKeys(sheet)}};
@@ -293,9 +300,10 @@ Sheet readSheet(const fs::path& file)
 {
     json root = readJson(file);
     Sheet sheet;
-    sheet.corner = jsonString(root, "corner", file);
-    sheet.vdd = jsonNumber(root, "vdd", file);
-    sheet.temp = jsonNumber(root, "temp", file);
+    sheet.madeFrom = readProvenance(root, file);
+    sheet.corner = sheet.madeFrom.corner.name;
+    sheet.vdd = sheet.madeFrom.corner.vdd;
+    sheet.temp = sheet.madeFrom.corner.temp;
     for (auto [rows, device] : {std::make_pair(&sheet.nmos, "sg13_lv_nmos"), std::make_pair(&sheet.pmos, "sg13_lv_pmos")}) {
         if (!root.contains(device) || !root[device].is_object())
             throw Error(file, 0, std::string("missing device ") + device);

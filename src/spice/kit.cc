@@ -54,6 +54,65 @@ Kit Kit::locate(const fs::path& pdkRoot, const std::string& name)
     return kit;
 }
 
+namespace {
+
+std::string upper(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
+    return text;
+}
+
+// second word of every line whose first word is card, in any case
+std::vector<std::string> namesAfter(const fs::path& file, const std::string& card)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw Error(file, 0, "cannot read");
+    std::vector<std::string> names;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first, name;
+        if (words >> first >> name && upper(first) == card)
+            names.push_back(name);
+    }
+    return names;
+}
+
+std::string listed(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const auto& name : names)
+        text += (text.empty() ? "" : ", ") + name;
+    return text;
+}
+
+}  // namespace
+
+std::vector<std::string> Kit::mosSections() const { return namesAfter(models() / "cornerMOSlv.lib", ".LIB"); }
+
+std::vector<std::string> Kit::cellNames() const { return namesAfter(cellNetlist(), ".SUBCKT"); }
+
+void checkConfiguration(const Config& config, const Kit& kit)
+{
+    auto sections = kit.mosSections();
+    std::vector<std::string> processes;
+    for (const auto& section : sections)
+        if (section.rfind("mos_", 0) == 0 && section.find('_', 4) == std::string::npos)
+            processes.push_back(section.substr(4));
+    for (const auto& corner : config.corners)
+        if (std::find(sections.begin(), sections.end(), "mos_" + corner.process) == sections.end())
+            throw Error(config.file, corner.lines.count("process") ? corner.lines.at("process") : 0,
+                        "process " + corner.process + " of corner " + corner.name + " is not a section of " +
+                            (kit.models() / "cornerMOSlv.lib").string() + " (its processes are " + listed(processes) + ")");
+
+    auto cells = kit.cellNames();
+    for (size_t i = 0; i < config.cells.size(); ++i)
+        if (std::find(cells.begin(), cells.end(), config.cells[i]) == cells.end())
+            throw Error(config.file, i < config.cellLines.size() ? config.cellLines[i] : 0,
+                        "cell " + config.cells[i] + " is not a subcircuit of " + kit.cellNetlist().string());
+}
+
 std::string ngspiceVersion()
 {
     static std::once_flag once;
@@ -217,6 +276,22 @@ std::vector<fs::path> loadedFiles(const Kit& kit, const std::string& deck)
     }
     std::sort(files.begin() + 1, files.end());
     return files;
+}
+
+std::string kitDigest(const Kit& kit)
+{
+    auto files = loadedFiles(kit, ".lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n");
+    files.push_back(kit.typicalLiberty());
+    files.push_back(kit.cellLef());
+    fs::path root = fs::weakly_canonical(kit.root);
+    std::ostringstream lines;
+    for (const auto& file : files) {
+        fs::path name = fs::weakly_canonical(file).lexically_relative(root);
+        if (name.empty() || *name.begin() == "..")
+            name = file;
+        lines << digestOf(file) << " " << name.string() << "\n";
+    }
+    return sha256(lines.str());
 }
 
 std::string deckHeader(const Kit& kit, const std::string& ngspice, const std::string& corner, const std::string& deck)

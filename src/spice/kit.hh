@@ -1,6 +1,8 @@
 // Process kit and simulator
 #pragma once
 
+#include "util/config.hh"
+
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -19,9 +21,22 @@ struct Kit {
     std::filesystem::path typicalLiberty() const;
     std::filesystem::path cellLef() const;
 
+    // Section names of cornerMOSlv.lib (mos_tt, mos_ss, ...) and subcircuits of the cell netlist
+    std::vector<std::string> mosSections() const;
+    std::vector<std::string> cellNames() const;
+
     // Only ihp-sg13g2 is supported; any other name, or a kit that is not installed, is an error.
     static Kit locate(const std::filesystem::path& pdkRoot, const std::string& name);
 };
+
+// Stop on a corner whose process is not a section of cornerMOSlv.lib, or a cell that the kit netlist
+// lacks, naming the configuration file and line.
+void checkConfiguration(const Config& config, const Kit& kit);
+
+// SHA-256 over the kit files that a model file depends on: the .spiceinit, the compiled models, the
+// MOS corner library and what it loads, the cell netlist, the TT Liberty and the LEF. Files are named
+// relative to the kit's root, so the digest does not change when PDK_ROOT moves.
+std::string kitDigest(const Kit& kit);
 
 // ngspice's own version line, e.g. "ngspice-45".
 std::string ngspiceVersion();

@@ -1,6 +1,7 @@
 // Measures printed by ngspice
 #include "spice/measures.hh"
 
+#include "spice/sha256.hh"
 #include "util/error.hh"
 #include "util/format.hh"
 
@@ -23,8 +24,25 @@ std::string trim(const std::string& text)
 
 }  // namespace
 
-Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& deck)
+std::string titleLine(const std::string& deck)
 {
+    std::string title = deck.substr(0, deck.find('\n'));
+    if (!title.empty() && title.back() == '\r')
+        title.pop_back();
+    return title;
+}
+
+std::string measuresDigest(const Measures& measures)
+{
+    std::string text;
+    for (const auto& [name, value] : measures)
+        text += name + "=" + formatNumber(value) + "\n";
+    return sha256(text);
+}
+
+Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label)
+{
+    std::string deck = titleLine(label);
     std::set<std::string> wanted(expected.begin(), expected.end());
     Measures found;
     std::istringstream lines(output);
@@ -58,16 +76,18 @@ Measures readMeasures(const std::string& output, const std::vector<std::string>&
     return found;
 }
 
-double positiveMeasure(const Measures& measures, const std::string& name, const std::string& deck)
+double positiveMeasure(const Measures& measures, const std::string& name, const std::string& label)
 {
+    std::string deck = titleLine(label);
     double value = measures.at(name);
     if (!(value > 0))
         throw Error(deck + ": " + name + " must be positive, got " + formatNumber(value));
     return value;
 }
 
-double measureMagnitude(const Measures& measures, const std::string& name, const std::string& deck)
+double measureMagnitude(const Measures& measures, const std::string& name, const std::string& label)
 {
+    std::string deck = titleLine(label);
     double value = std::abs(measures.at(name));
     if (!(value > 0))
         throw Error(deck + ": " + name + " must not be zero");

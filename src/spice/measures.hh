@@ -9,6 +9,14 @@ namespace imtau::spice {
 
 using Measures = std::map<std::string, double>;
 
+// First line of a deck or job name, without its line end. Errors name a deck by this line, never
+// by its whole text.
+std::string titleLine(const std::string& deck);
+
+// SHA-256 over one "name=value" line per measure, in name order, each value in the shortest text
+// that reads back to the same double (formatNumber). The cache stores it beside the measures.
+std::string measuresDigest(const Measures& measures);
+
 // Take exactly the expected names from ngspice output lines "name = value". A name that is
 // missing, printed twice, printed without a number or as nan is an error naming the deck.
 Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& deck);

@@ -3,11 +3,14 @@
 
 #include "spice/sha256.hh"
 #include "util/error.hh"
+#include "util/files.hh"
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <atomic>
-#include <chrono>
+#include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <fcntl.h>
 #include <fstream>
@@ -36,38 +39,129 @@ std::string readAll(const fs::path& file)
     return text.str();
 }
 
-// Give each write its own part file, because two jobs with the same deck write the same cache entry.
-void writeAtomically(const fs::path& file, const std::string& text)
+// Keep failed decks under a short name, because a job name may run to a whole line of text.
+std::string safeName(const std::string& name)
 {
-    static std::atomic<unsigned> writes{0};
-    fs::path part = file;
-    part += ".part" + std::to_string(getpid()) + "." + std::to_string(writes++);
-    {
-        std::ofstream out(part, std::ios::binary);
-        out << text;
-        if (!out)
-            throw Error(part, 0, "cannot write");
-    }
-    fs::rename(part, file);
-}
-
-std::string safeName(std::string name)
-{
-    for (auto& c : name)
+    std::string safe = titleLine(name).substr(0, 100);
+    for (auto& c : safe)
         if (!std::isalnum(static_cast<unsigned char>(c)) && c != '-' && c != '.')
             c = '_';
-    return name;
+    return safe.empty() ? "unnamed" : safe;
 }
 
-// first line of ngspice output that reports an error
-std::string firstError(const std::string& output)
+// Name a job in messages by its name and its deck's title line
+std::string labelOf(const Job& job)
 {
-    std::istringstream lines(output);
-    std::string line;
-    while (std::getline(lines, line))
-        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos)
-            return line;
-    return "";
+    std::string name = titleLine(job.name), title = titleLine(job.deck);
+    if (title.empty() || title == name)
+        return name;
+    if (name.empty())
+        return "deck \"" + title + "\"";
+    return name + " (deck \"" + title + "\")";
+}
+
+bool startsWith(const std::string& text, const std::string& front)
+{
+    return text.compare(0, front.size(), front) == 0;
+}
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// Trim a line and fold its runs of blanks into one space
+std::string squeeze(const std::string& line)
+{
+    std::istringstream words(line);
+    std::string word, text;
+    while (words >> word)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
+std::string withoutFront(const std::string& text, const std::string& front)
+{
+    return startsWith(text, front) ? text.substr(front.size()) : text;
+}
+
+struct Cause {
+    std::string text;
+    bool fatal = false;  // fails the run even when ngspice exits with status 0
+};
+
+// One ngspice output line, with the lines after it, as a cause; empty when it names none
+Cause causeAt(const std::vector<std::string>& lines, size_t at)
+{
+    std::string line = squeeze(lines[at]);
+    auto after = [&](size_t step) { return at + step < lines.size() ? squeeze(lines[at + step]) : std::string(); };
+
+    // missing .lib section or file, missing .include file
+    if (contains(line, "section definition") && contains(line, "not found"))
+        return {withoutFront(line, "ERROR, "), true};
+    if (contains(line, "Could not find library file") || contains(line, "Could not find include file"))
+        return {withoutFront(line, "Error: "), true};
+
+    // unknown subcircuit or model
+    if (contains(line, "unknown subckt:"))
+        return {withoutFront(line, "Error: "), true};
+    if (startsWith(line, "warning, can't find model"))
+        return {withoutFront(line, "warning, ") + " " + after(1), false};
+
+    // card that ngspice cannot parse, followed by the card and the reason
+    if (startsWith(line, "Error on line")) {
+        std::string where = withoutFront(line, "Error on ");
+        where = where.substr(0, std::min(where.find(" or its substitute"), where.find(':')));
+        std::string reason = after(2);
+        if (reason.empty() || startsWith(reason, "Simulation interrupted"))
+            reason = "ngspice gives no reason";
+        return {where + " (" + after(1) + "): " + reason, true};
+    }
+
+    // Report a singular matrix as a cause but let the run go on, because ngspice prints it on
+    // floating nodes during gmin stepping and then often converges.
+    if (startsWith(line, "Warning: singular matrix"))
+        return {withoutFront(line, "Warning: "), false};
+
+    // Fail any aborted analysis, because ngspice still prints measures from the part it ran.
+    std::string lower = line;
+    std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (contains(lower, "timestep too small"))
+        return {withoutFront(withoutFront(line, "doAnalyses: "), "Error: "), true};
+
+    // any other error line, but not the closing line of a fatal error
+    if (startsWith(line, "ERROR: fatal error in ngspice"))
+        return {};
+    if (contains(line, "Error") || contains(line, "error:") || startsWith(line, "ERROR"))
+        return {withoutFront(withoutFront(line, "Error: "), "ERROR, "), true};
+    return {};
+}
+
+// First cause in the output, in the order ngspice printed it. A warning that comes first is
+// followed by the first error after it, since the warning alone may not have stopped the run.
+Cause firstCause(const std::string& output)
+{
+    std::vector<std::string> lines;
+    std::istringstream text(output);
+    for (std::string line; std::getline(text, line);)
+        lines.push_back(line);
+
+    Cause first;
+    for (size_t at = 0; at < lines.size(); ++at) {
+        Cause cause = causeAt(lines, at);
+        if (cause.text.empty())
+            continue;
+        if (first.text.empty()) {
+            first = cause;
+            if (first.fatal)
+                break;
+        } else if (cause.fatal) {
+            first.text += ", then " + cause.text;
+            first.fatal = true;
+            break;
+        }
+    }
+    return first;
 }
 
 }  // namespace
@@ -98,18 +192,39 @@ bool Runner::fromCache(const std::string& key, const std::string& deck, const Jo
     fs::path file = build_ / "cache" / (key + ".json");
     if (!fs::exists(file))
         return false;
+    auto damaged = [&](const std::string& what) {
+        return Error(file, 0, "cache entry of deck \"" + titleLine(deck) + "\" " + what + "; delete it to simulate again");
+    };
+
+    // Give the parse position only, because the parser's message quotes the text it last read,
+    // which can be most of the deck.
     json entry;
     try {
         entry = json::parse(readAll(file));
-    } catch (const json::exception& error) {
-        throw Error(file, 0, std::string("cache entry cannot be read (") + error.what() + "); delete it to simulate again");
+    } catch (const json::parse_error& error) {
+        throw damaged("is not valid JSON (parse error at byte " + std::to_string(error.byte) + ")");
     }
-    if (!entry.is_object() || entry.value("deck", "") != deck || !entry.contains("measures") || !entry["measures"].is_object())
-        throw Error(file, 0, "cache entry does not hold this deck and its measures; delete it to simulate again");
+    if (!entry.is_object() || !entry.contains("deck") || !entry["deck"].is_string() || entry["deck"].get<std::string>() != deck)
+        throw damaged("does not hold this deck");
+    if (!entry.contains("measures") || !entry["measures"].is_object())
+        throw damaged("has no measures");
+
+    // read every stored measure and check them against their digest
+    Measures stored;
+    for (const auto& [name, value] : entry["measures"].items()) {
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            throw damaged("holds measure " + name + " that is not a finite number");
+        stored[name] = value.get<double>();
+    }
+    if (!entry.contains("measures_sha256") || !entry["measures_sha256"].is_string())
+        throw damaged("has no measures_sha256");
+    if (entry["measures_sha256"].get<std::string>() != measuresDigest(stored))
+        throw damaged("holds measures that do not match its measures_sha256 (edited or damaged)");
+
     for (const auto& name : job.expected) {
-        if (!entry["measures"].contains(name) || !entry["measures"][name].is_number())
-            throw Error(file, 0, "cache entry lacks measure " + name + "; delete it to simulate again");
-        outcome.measures[name] = entry["measures"][name].get<double>();
+        if (!stored.count(name))
+            throw damaged("lacks measure " + name);
+        outcome.measures[name] = stored[name];
     }
     outcome.cached = true;
     return true;
@@ -120,15 +235,17 @@ void Runner::toCache(const std::string& key, const std::string& deck, const Outc
     json entry;
     entry["deck"] = deck;
     entry["measures"] = outcome.measures;
+    entry["measures_sha256"] = measuresDigest(outcome.measures);
     entry["core_seconds"] = outcome.coreSeconds;
-    writeAtomically(build_ / "cache" / (key + ".json"), entry.dump(1));
+    writeFileAtomically(build_ / "cache" / (key + ".json"), entry.dump(1));
 }
 
 Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) const
 {
     fs::path folder = fs::absolute(build_ / "run" / ("w" + std::to_string(worker)));
-    writeAtomically(folder / "deck.sp", deck);
+    writeFileAtomically(folder / "deck.sp", deck);
     fs::path output = folder / "deck.out";
+    std::string label = labelOf(job);
 
     // environment: the kit, and one thread per run
     std::vector<std::string> settings;
@@ -154,7 +271,7 @@ Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) co
 
     pid_t child = fork();
     if (child < 0)
-        throw Error("cannot start ngspice for " + job.name);
+        throw Error(label + ": cannot start ngspice");
     if (child == 0) {
         int out = open(outputText.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         int in = open("/dev/null", O_RDONLY);
@@ -170,27 +287,52 @@ Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) co
     struct rusage usage {};
     while (wait4(child, &status, 0, &usage) < 0)
         if (errno != EINTR)
-            throw Error("lost the ngspice process of " + job.name);
+            throw Error(label + ": lost the ngspice process");
 
     Outcome outcome;
     outcome.coreSeconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
     std::string text = readAll(output);
-    try {
-        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            throw Error(job.name + ": ngspice exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1));
-        if (std::string line = firstError(text); !line.empty())
-            throw Error(job.name + ": ngspice reported '" + line + "'");
-        outcome.measures = readMeasures(text, job.expected, job.name);
-    } catch (const Error& error) {
-        // keep the deck and its output for the user
-        fs::path kept = build_ / "failed";
-        fs::create_directories(kept);
-        std::string stem = safeName(job.name);
-        writeAtomically(kept / (stem + ".sp"), deck);
-        writeAtomically(kept / (stem + ".out"), text);
-        throw Error(std::string(error.what()) + " (deck and output in " + (kept / stem).string() + ".sp/.out)");
+    Cause cause = firstCause(text);
+    bool clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+    std::string problem;
+    if (!clean) {
+        std::string how = WIFEXITED(status) ? "ngspice exited with status " + std::to_string(WEXITSTATUS(status))
+                                            : "ngspice was stopped by signal " + std::to_string(WTERMSIG(status));
+        bool unstarted = text.empty() && WIFEXITED(status) && WEXITSTATUS(status) == 127;
+        if (!cause.text.empty())
+            problem = label + ": " + how + ": " + cause.text;
+        else if (unstarted)
+            problem = label + ": " + how + " and printed nothing (is ngspice on PATH?)";
+        else
+            problem = label + ": " + how + " and printed no line that names a cause";
+    } else if (cause.fatal) {
+        problem = label + ": ngspice reported: " + cause.text;
+    } else {
+        try {
+            outcome.measures = readMeasures(text, job.expected, label);
+        } catch (const Error& error) {
+            problem = error.what();
+            if (!cause.text.empty())
+                problem += ", after ngspice printed: " + cause.text;
+        }
     }
-    return outcome;
+    if (problem.empty())
+        return outcome;
+
+    // keep the deck and its output for the user
+    fs::path kept = build_ / "failed" / safeName(job.name);
+    fs::path keptDeck = kept, keptOutput = kept;
+    keptDeck += ".sp";
+    keptOutput += ".out";
+    try {
+        writeFileAtomically(keptDeck, deck);
+        writeFileAtomically(keptOutput, text);
+    } catch (const Error& error) {
+        throw Error(problem + " (the deck and output could not be kept: " + error.what() + ")");
+    }
+    if (cause.text.empty() && !clean)
+        throw Error(problem + "; read its output in " + keptOutput.string() + " (deck in " + keptDeck.string() + ")");
+    throw Error(problem + " (deck and output in " + kept.string() + ".sp/.out)");
 }
 
 std::vector<Outcome> Runner::run(const std::vector<Job>& jobs, const std::string& stage)
@@ -198,7 +340,11 @@ std::vector<Outcome> Runner::run(const std::vector<Job>& jobs, const std::string
     std::vector<Outcome> outcomes(jobs.size());
     std::vector<std::string> decks(jobs.size()), keys(jobs.size());
     for (size_t i = 0; i < jobs.size(); ++i) {
-        decks[i] = withHeader(jobs[i].deck);
+        try {
+            decks[i] = withHeader(jobs[i].deck);
+        } catch (const Error& error) {
+            throw Error(labelOf(jobs[i]) + ": " + error.what());
+        }
         keys[i] = sha256(decks[i]);
     }
 
@@ -223,7 +369,7 @@ std::vector<Outcome> Runner::run(const std::vector<Job>& jobs, const std::string
                 ++tally.runs;
                 tally.cached += outcome.cached;
                 tally.coreSeconds += outcome.coreSeconds;
-                std::printf("  [%zu/%zu] %s %s%s\n", done, jobs.size(), stage.c_str(), jobs[i].name.c_str(),
+                std::printf("  [%zu/%zu] %s %s%s\n", done, jobs.size(), stage.c_str(), titleLine(jobs[i].name).c_str(),
                             outcome.cached ? " (cached)" : ("  " + std::to_string(outcome.coreSeconds).substr(0, 5) + " s").c_str());
                 std::fflush(stdout);
             } catch (const std::exception& error) {

@@ -35,7 +35,8 @@ public:
     Runner(Kit kit, std::string corner, std::filesystem::path build, int workers);
 
     // Run every job (or take it from the cache); the first failure stops the rest and is thrown
-    // with the deck and output kept under build/failed.
+    // with the deck and output kept under build/failed. The message names the job, the title line
+    // of its deck and the first line of ngspice output that gives a cause.
     std::vector<Outcome> run(const std::vector<Job>& jobs, const std::string& stage);
 
     // The deck as simulated and cached: title, header comment, body.

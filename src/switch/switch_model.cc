@@ -439,14 +439,25 @@ std::string formatSwitchModel(const SwitchModel& model)
     return text;
 }
 
+namespace {
+
+json recordOf(const SwitchModel& model)
+{
+    Provenance record = model.madeFrom;
+    record.corner.name = model.corner;
+    record.corner.vdd = model.vdd;
+    record.corner.temp = model.temp;
+    return toJson(record);
+}
+
+}  // namespace
+
 void writeSwitchModel(const SwitchModel& model, const fs::path& file)
 {
     const auto& node = model.outputNode;
     writeJson(file, json{{"generator", "imtau switch"},
                          {"units", "SI (ohm m, A/m, S/m, m, F, F/m2, F/m, V, s)"},
-                         {"corner", model.corner},
-                         {"vdd", model.vdd},
-                         {"temp", model.temp},
+                         {"made_from", recordOf(model)},
                          {"req_two_point", {{"sg13_lv_nmos", model.reqNmos}, {"sg13_lv_pmos", model.reqPmos}}},
                          {"reference_inverter",
                           {{"cell", model.referenceCell}, {"nmos_width", model.nmosWidth}, {"pmos_width", model.pmosWidth}, {"cg", model.cg}}},
@@ -470,9 +481,10 @@ SwitchModel readSwitchModel(const fs::path& file)
 {
     json root = readJson(file);
     SwitchModel model;
-    model.corner = jsonString(root, "corner", file);
-    model.vdd = jsonNumber(root, "vdd", file);
-    model.temp = jsonNumber(root, "temp", file);
+    model.madeFrom = readProvenance(root, file);
+    model.corner = model.madeFrom.corner.name;
+    model.vdd = model.madeFrom.corner.vdd;
+    model.temp = model.madeFrom.corner.temp;
     if (!root.contains("req_two_point") || !root.contains("reference_inverter") || !root.contains("devices") ||
         !root.contains("output_node"))
         throw Error(file, 0, "missing req_two_point, reference_inverter, devices or output_node");

@@ -4,6 +4,7 @@
 #include "sheet/sheet.hh"
 #include "spice/runner.hh"
 #include "util/config.hh"
+#include "util/provenance.hh"
 
 #include <filesystem>
 #include <string>
@@ -99,6 +100,7 @@ struct SwitchModel {
 
     DeviceSwitch nmos, pmos;
     OutputNode outputNode;
+    Provenance madeFrom;  // process, kit and sheet.json; the writer takes corner, vdd and temp from above
 };
 
 // Two-point Req of the formula card from the currents at VDS = VDD and VDS = VDD/2.

@@ -5,6 +5,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <cctype>
 #include <cstdlib>
 #include <set>
 
@@ -36,6 +37,23 @@ T required(const toml::table& table, const std::string& key, const std::filesyst
     throw Error(file, lineOf(*node), "key " + key + " has a value of the wrong kind");
 }
 
+// A Liberty group or SDF name: a letter or underscore, then letters, digits and underscores.
+bool plainIdentifier(const std::string& text)
+{
+    if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text.front())) || text.front() == '_'))
+        return false;
+    for (char c : text)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+            return false;
+    return true;
+}
+
+int lineOfKey(const toml::table& table, const std::string& key)
+{
+    const toml::node* node = table.get(key);
+    return node ? lineOf(*node) : lineOf(table);
+}
+
 }  // namespace
 
 const CornerConfig& Config::corner(const std::string& name) const
@@ -60,6 +78,8 @@ Config readConfig(const std::filesystem::path& file)
     onlyKeys(root, {"kit", "pdk_root", "build", "corner", "cells"}, file);
     config.kit = required<std::string>(root, "kit", file);
     config.build = required<std::string>(root, "build", file);
+    for (const char* key : {"kit", "build", "cells"})
+        config.lines[key] = lineOfKey(root, key);
     if (auto given = root["pdk_root"].value<std::string>())
         config.pdkRoot = *given;
     else if (const char* environment = std::getenv("PDK_ROOT"))
@@ -81,8 +101,18 @@ Config readConfig(const std::filesystem::path& file)
         corner.process = required<std::string>(*table, "process", file);
         corner.vdd = required<double>(*table, "vdd", file);
         corner.temp = required<double>(*table, "temp", file);
+        for (const char* key : {"name", "process", "vdd", "temp"})
+            corner.lines[key] = lineOfKey(*table, key);
+        if (!plainIdentifier(corner.name))
+            throw Error(file, corner.lines["name"],
+                        "corner name '" + corner.name + "' must be a plain Liberty identifier (letters, digits and _, not first a digit)");
+        if (!plainIdentifier(corner.process))
+            throw Error(file, corner.lines["process"], "process '" + corner.process + "' is not a section name of the kit's corner library");
         if (corner.vdd <= 0)
-            throw Error(file, lineOf(*table), "corner " + corner.name + " needs a positive vdd");
+            throw Error(file, corner.lines["vdd"], "corner " + corner.name + " needs a positive vdd");
+        for (const auto& earlier : config.corners)
+            if (earlier.name == corner.name)
+                throw Error(file, corner.lines["name"], "corner " + corner.name + " is named twice");
         config.corners.push_back(corner);
     }
 
@@ -98,7 +128,11 @@ Config readConfig(const std::filesystem::path& file)
         auto text = name.value<std::string>();
         if (!text)
             throw Error(file, lineOf(name), "cell names are strings");
+        for (const auto& earlier : config.cells)
+            if (earlier == *text)
+                throw Error(file, lineOf(name), "cell " + *text + " is named twice");
         config.cells.push_back(*text);
+        config.cellLines.push_back(lineOf(name));
     }
     return config;
 }

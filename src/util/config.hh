@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -12,6 +13,7 @@ struct CornerConfig {
     std::string process;  // tt, the section of cornerMOSlv.lib is mos_<process>
     double vdd = 0;       // V
     double temp = 0;      // degrees C
+    std::map<std::string, int> lines;  // line of each key in the configuration file
 };
 
 struct Config {
@@ -21,12 +23,15 @@ struct Config {
     std::filesystem::path build;
     std::vector<CornerConfig> corners;
     std::vector<std::string> cells;
+    std::map<std::string, int> lines;     // kit, build, cells
+    std::vector<int> cellLines;           // line of each cell name
 
     const CornerConfig& corner(const std::string& name) const;
 };
 
-// Read a TOML configuration; an unknown key, a missing one or a value of the wrong kind is an
-// error naming the file and line.
+// Read a TOML configuration. An unknown key, a missing one, a value of the wrong kind, a corner name
+// that is not a plain Liberty identifier, or a corner or cell named twice is an error naming the file
+// and line.
 Config readConfig(const std::filesystem::path& file);
 
 }  // namespace imtau

@@ -2,6 +2,7 @@
 #include "util/format.hh"
 
 #include "util/error.hh"
+#include "util/files.hh"
 
 #include <cmath>
 #include <cstdio>
@@ -40,16 +41,7 @@ nlohmann::json readJson(const std::filesystem::path& file)
 
 void writeJson(const std::filesystem::path& file, const nlohmann::json& value)
 {
-    std::filesystem::create_directories(file.parent_path());
-    std::filesystem::path part = file;
-    part += ".part";
-    {
-        std::ofstream out(part);
-        out << value.dump(1) << "\n";
-        if (!out)
-            throw Error(part, 0, "cannot write");
-    }
-    std::filesystem::rename(part, file);
+    writeFileAtomically(file, value.dump(1) + "\n");
 }
 
 double jsonNumber(const nlohmann::json& node, const std::string& key, const std::filesystem::path& file)

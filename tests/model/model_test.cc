@@ -105,7 +105,7 @@ TEST(ModelHand, ReqFromSheetCurrents)
 {
     json sheet = readJson(model / "sheet.json");
     auto switchModel = switching::readSwitchModel(model / "switch.json");
-    double vdd = sheet["vdd"].get<double>();
+    double vdd = sheet["made_from"]["corner"]["vdd"].get<double>();
     for (auto [device, req] : {std::make_pair("sg13_lv_nmos", switchModel.reqNmos), std::make_pair("sg13_lv_pmos", switchModel.reqPmos)}) {
         double full = sheet[device]["id_full_per_width"].get<double>();
         double half = sheet[device]["id_half_per_width"].get<double>();
@@ -322,7 +322,7 @@ TEST(ModelHand, SwitchFiguresFromTheirInputs)
 {
     json sheet = readJson(model / "sheet.json");
     json switchFile = readJson(model / "switch.json");
-    double vdd = switchFile["vdd"].get<double>();
+    double vdd = switchFile["made_from"]["corner"]["vdd"].get<double>();
 
     // 3/4 Req from the tangent, and Req from the discharge
     for (const char* device : {"sg13_lv_nmos", "sg13_lv_pmos"}) {

@@ -132,6 +132,39 @@ TEST(CellsFitEdge, ScalesWithTheCallersTp0) {
     EXPECT_EQ(evaluate(fit, 2 * tp0, cin, top, load), 2 * evaluate(fit, tp0, cin, top, load));
 }
 
+TEST(CellsFitEdge, SlowerUnitScalesEveryIndexPoint) {
+    // The slew axis stays on the fit's own tp0, so a unit 1.94 times slower must not move the
+    // fastest index slew (10 ps) below the first training slew (7 ps), as 10 / 1.94 would.
+    const EdgeFit fit = fitEdge(gridOf(curved), tp0, cin);
+    const double factor = 1.94;
+    const double slower = factor * tp0;
+    const std::vector<double> slews = indexSlews();
+    const std::vector<double> loads = indexLoads(topLoad);
+    ASSERT_EQ(slews.size(), 8u);
+    ASSERT_EQ(loads.size(), 8u);
+    ASSERT_DOUBLE_EQ(loads.back(), topLoad);
+
+    // compare at every index point
+    double worst = 0;
+    for (double slew : slews)
+        for (double load : loads) {
+            double base = 0, scaled = 0;
+            ASSERT_NO_THROW(base = evaluate(fit, tp0, cin, slew, load)) << slew << " s, " << load << " F";
+            ASSERT_NO_THROW(scaled = evaluate(fit, slower, cin, slew, load)) << slew << " s, " << load << " F";
+            const double deviation = std::abs(scaled / (factor * base) - 1);
+            worst = std::max(worst, deviation);
+            EXPECT_LE(deviation, 1e-12) << "at " << slew * 1e12 << " ps, " << load * 1e15 << " fF";
+        }
+    std::cout << "64 index points at " << factor << " x tp0: worst relative deviation from " << factor << " x "
+              << worst << '\n';
+
+    // keep the fitted span at the slower unit
+    const std::vector<double> trained = trainingSlews();
+    EXPECT_NO_THROW(evaluate(fit, slower, cin, trained.front() * (1 - 1e-10), loads[3]));
+    EXPECT_THROW(evaluate(fit, slower, cin, trained.front() * (1 - 1e-8), loads[3]), imtau::Error);
+    EXPECT_THROW(evaluate(fit, slower, cin, trained.back() * (1 + 1e-8), loads[3]), imtau::Error);
+}
+
 TEST(CellsFitEdge, RefusesAFitWithoutTp0) {
     const EdgeFit good = fitEdge(gridOf(curved), tp0, cin);
     const double slew = 100e-12, load = 20e-15;

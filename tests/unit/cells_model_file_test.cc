@@ -60,7 +60,7 @@ cells::CellModels inverter()
     cell.functions = {{"Y", "!A"}};
     cell.topLoad = topLoad;
     cell.arcs = {model};
-    return {"tt", {cell}};
+    return {"tt", {cell}, test::sampleRecord()};
 }
 
 }  // namespace

@@ -6,6 +6,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 
 namespace fs = std::filesystem;
 using namespace imtau;
@@ -73,4 +74,56 @@ TEST(Config, UnknownCornerFails)
 {
     auto config = readConfig(write("good", good));
     EXPECT_THROW(config.corner("ss"), Error);
+}
+
+TEST(Config, CornerNameMustBeALibertyIdentifier)
+{
+    for (const std::string name : {"tt-hot", "1tt", "", "tt hot"}) {
+        std::string text = good;
+        text.replace(text.find("name = \"tt\""), 11, "name = \"" + name + "\"");
+        auto message = errorOf(write("name", text));
+        std::cout << "corner '" << name << "': " << message << "\n";
+        EXPECT_NE(message.find(":5: corner name"), std::string::npos) << message;
+    }
+    for (const std::string name : {"tt_hot", "_tt", "t1"}) {
+        std::string text = good;
+        text.replace(text.find("name = \"tt\""), 11, "name = \"" + name + "\"");
+        EXPECT_EQ(errorOf(write("name", text)), "") << name;
+    }
+}
+
+TEST(Config, ProcessMustBeASectionName)
+{
+    std::string text = good;
+    text.replace(text.find("process = \"tt\""), 14, "process = \"t t\"");
+    auto message = errorOf(write("process", text));
+    std::cout << message << "\n";
+    EXPECT_NE(message.find(":6: process"), std::string::npos) << message;
+}
+
+TEST(Config, NamedTwiceFails)
+{
+    std::string corners = std::string(good) + "[[corner]]\nname = \"tt\"\nprocess = \"ff\"\nvdd = 1.32\ntemp = -40\n";
+    auto message = errorOf(write("twice", corners));
+    std::cout << message << "\n";
+    EXPECT_NE(message.find(":12: corner tt is named twice"), std::string::npos) << message;
+
+    std::string cells = good;
+    cells.replace(cells.find("[\"sg13g2_inv_2\"]"), 16, "[\"sg13g2_inv_2\",\n \"sg13g2_inv_2\"]");
+    message = errorOf(write("twice", cells));
+    std::cout << message << "\n";
+    EXPECT_NE(message.find(":11: cell sg13g2_inv_2 is named twice"), std::string::npos) << message;
+}
+
+TEST(Config, KeysKeepTheirLines)
+{
+    auto config = readConfig(write("lines", good));
+    const auto& lines = config.corners.front().lines;
+    EXPECT_EQ(lines.at("name"), 5);
+    EXPECT_EQ(lines.at("process"), 6);
+    EXPECT_EQ(lines.at("vdd"), 7);
+    EXPECT_EQ(lines.at("temp"), 8);
+    EXPECT_EQ(config.lines.at("kit"), 1);
+    ASSERT_EQ(config.cellLines.size(), 1u);
+    EXPECT_EQ(config.cellLines.front(), 10);
 }

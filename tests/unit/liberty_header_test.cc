@@ -215,3 +215,62 @@ TEST_F(LibertyHeaderFiles, ConflictingRepeatFails) {
     lines.insert(lines.begin() + at + 1, "  time_unit : \"1ps\";");
     expectFailure("twice", lines, static_cast<int>(at) + 2);
 }
+
+namespace {
+
+// The kit header with backslashes that are kept, escaped and joined:
+// a word holding one, a string with escaped quotes, a string and an attribute carried over a line break.
+std::vector<std::string> backslashLines() {
+    std::vector<std::string> lines = kitHeaderLines();
+    std::size_t at = lineOf(lines, "comment :");
+    lines[at] = "  comment : \"IHP Microelectronics GmbH, \\";
+    lines.insert(lines.begin() + at + 1, {"2025\";", "  ihp\\note : \"C:\\\\pdk\\\\sg13g2, corner \\\"typ\\\"; rev 0.1.4\";"});
+    lines = replaced(lines, "time_unit", "  time_unit : \"10ps\";");
+
+    at = lineOf(lines, "slew_derate_from_library");
+    lines[at] = "  slew_derate_from_library \\";
+    lines.insert(lines.begin() + at + 1, "      : 0.5;");
+    return lines;
+}
+
+}  // namespace
+
+TEST_F(LibertyHeaderFiles, BackslashesThatDoNotEndALine) {
+    const std::vector<std::string> lines = backslashLines();
+    for (const std::string& line : lines)
+        if (line.find('\\') != std::string::npos) std::cout << "with a backslash: " << line << '\n';
+
+    liberty::Header header;
+    try {
+        header = liberty::readHeader(save("backslash", lines));
+    } catch (const imtau::Error& error) {
+        FAIL() << error.what();
+    }
+    std::cout << "time unit " << header.timeUnitText << ", derate " << header.slewDerate << '\n';
+    EXPECT_EQ(header.timeUnitText, "10ps");
+    EXPECT_DOUBLE_EQ(header.timeUnit, 1e-11);
+    EXPECT_DOUBLE_EQ(header.slewDerate, 0.5);
+    EXPECT_EQ(header.capacitanceUnitText, "1,pf");
+    EXPECT_DOUBLE_EQ(header.inputThresholdRise, 0.5);
+    EXPECT_DOUBLE_EQ(header.slewUpperFall, 0.8);
+}
+
+TEST_F(LibertyHeaderFiles, LinesCountAcrossBackslashes) {
+    // garble a value after the joined string and the escaped quotes
+    std::vector<std::string> lines = backslashLines();
+    int line = static_cast<int>(lineOf(lines, "output_threshold_pct_fall")) + 1;
+    expectFailure("after_string",
+                  replaced(lines, "output_threshold_pct_fall", "  output_threshold_pct_fall : 100.5;"), line);
+
+    // garble one after the joined attribute
+    line = static_cast<int>(lineOf(lines, "slew_lower_threshold_pct_fall")) + 1;
+    ASSERT_GT(line, static_cast<int>(lineOf(lines, "slew_derate_from_library")) + 2);
+    expectFailure("after_join",
+                  replaced(lines, "slew_lower_threshold_pct_fall", "  slew_lower_threshold_pct_fall : 100.5;"), line);
+
+    // An escaped last quote leaves the string open up to the date's opening quote on the next
+    // line, so the error names the date line.
+    line = static_cast<int>(lineOf(lines, "date :")) + 1;
+    ASSERT_EQ(line, static_cast<int>(lineOf(lines, "ihp\\note")) + 2);
+    expectFailure("escaped_close", replaced(lines, "ihp\\note", "  ihp\\note : \"rev 0.1.4\\\";"), line);
+}

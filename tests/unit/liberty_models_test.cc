@@ -7,9 +7,12 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iostream>
+#include <vector>
 
 namespace fs = std::filesystem;
 using namespace imtau;
@@ -75,7 +78,7 @@ cells::CellModels twoSides(bool slowFirst)
     auto other = arc("A", 1, 1.0, 1.0);
     other.arc.related = "B";
     cell.arcs.push_back(other);
-    return {"tt", {cell}};
+    return {"tt", {cell}, {}};
 }
 
 }  // namespace
@@ -168,4 +171,86 @@ TEST(LibertyModels, PinOfBothSensesGetsConditionalArcsAndANonUnateDefault)
     EXPECT_EQ(senses[0], "negative_unate when B");
     EXPECT_EQ(senses[1], "positive_unate when !B");
     EXPECT_EQ(senses[2], "non_unate");
+}
+
+namespace {
+
+// twoSides() with a residual that bends in slew and in load, so every table leans on the slew axis of its fit
+cells::CellModels bentSides()
+{
+    auto models = twoSides(true);
+    for (auto& model : models.cells[0].arcs)
+        for (auto& edge : model.edges)
+            for (auto* fit : {&edge.delay, &edge.slew})
+                for (std::size_t i = 0; i < 3; ++i)
+                    for (std::size_t j = 0; j < 3; ++j)
+                        fit->residual[i][j] = 0.4 * double(i * i) + 0.3 * double(j) + 0.2 * double(i * j);
+    return models;
+}
+
+std::vector<double> shared(const std::vector<double>& axis, const std::vector<double>& other)
+{
+    std::vector<double> both;
+    for (double value : axis)
+        if (isAmong(value, other))
+            both.push_back(value);
+    return both;
+}
+
+}  // namespace
+
+TEST(LibertyModels, SlowerSwitchModelScalesEveryTable)
+{
+    const double factor = 1.94;
+    auto slower = unitModel();
+    slower.reqNmos *= factor;
+    slower.reqPmos *= factor;
+    for (auto edge : {switching::Edge::Rise, switching::Edge::Fall}) {
+        std::cout << "tp0 " << switching::tp0(unitModel(), edge) * 1e12 << " ps and " << switching::tp0(slower, edge) * 1e12
+                  << " ps\n";
+        EXPECT_NEAR(switching::tp0(slower, edge), factor * switching::tp0(unitModel(), edge),
+                    1e-12 * switching::tp0(slower, edge));
+    }
+
+    auto base = liberty::evaluateCells(bentSides(), unitModel(), lef());
+    auto scaled = liberty::evaluateCells(bentSides(), slower, lef());
+    ASSERT_EQ(base.cells.size(), 1u);
+    ASSERT_EQ(scaled.cells.size(), 1u);
+    ASSERT_EQ(base.cells[0].outputs.size(), scaled.cells[0].outputs.size());
+
+    // compare only at index points both runs hold
+    const auto slews = shared(base.cells[0].slews, scaled.cells[0].slews);
+    const auto loads = shared(base.cells[0].loads, scaled.cells[0].loads);
+    std::cout << "index " << base.cells[0].slews.size() << " x " << base.cells[0].loads.size() << " and "
+              << scaled.cells[0].slews.size() << " x " << scaled.cells[0].loads.size() << ", shared " << slews.size()
+              << " x " << loads.size() << '\n';
+    for (double slew : cells::indexSlews())
+        EXPECT_TRUE(isAmong(slew, slews)) << slew;
+    for (double load : cells::indexLoads(bentSides().cells[0].topLoad))
+        EXPECT_TRUE(isAmong(load, loads)) << load;
+
+    // scale every table entry
+    int compared = 0;
+    double worst = 0;
+    for (std::size_t o = 0; o < base.cells[0].outputs.size(); ++o) {
+        const auto& baseArcs = base.cells[0].outputs[o].arcs;
+        const auto& scaledArcs = scaled.cells[0].outputs[o].arcs;
+        ASSERT_EQ(baseArcs.size(), scaledArcs.size());
+        for (std::size_t a = 0; a < baseArcs.size(); ++a) {
+            const liberty::Model liberty::TimingArc::*tables[] = {&liberty::TimingArc::cellRise, &liberty::TimingArc::cellFall,
+                                                                  &liberty::TimingArc::riseTransition,
+                                                                  &liberty::TimingArc::fallTransition};
+            for (auto table : tables)
+                for (double slew : slews)
+                    for (double load : loads) {
+                        const double ratio = (scaledArcs[a].*table)(slew, load) / (baseArcs[a].*table)(slew, load);
+                        worst = std::max(worst, std::abs(ratio / factor - 1));
+                        EXPECT_NEAR(ratio, factor, 1e-12 * factor)
+                            << baseArcs[a].relatedPin << " " << baseArcs[a].when << " at " << slew << " s, " << load << " F";
+                        ++compared;
+                    }
+        }
+    }
+    std::cout << compared << " table entries, worst relative deviation from " << factor << " x " << worst << '\n';
+    EXPECT_GE(compared, 4 * 4 * 64);
 }

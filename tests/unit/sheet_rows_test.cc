@@ -38,6 +38,7 @@ sheet::Sheet sampleSheet()
     sample.corner = "tt";
     sample.vdd = 1.2;
     sample.temp = 25;
+    sample.madeFrom = imtau::test::sampleRecord();
     for (auto* rows : {&sample.nmos, &sample.pmos}) {
         rows->idFullPerWidth = 480.124;
         rows->idHalfPerWidth = 429.116;

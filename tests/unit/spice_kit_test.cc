@@ -3,6 +3,7 @@
 
 #include <memory>
 #include "spice/kit.hh"
+#include "util/config.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -13,6 +14,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <functional>
 #include <set>
 #include <sstream>
@@ -253,4 +255,53 @@ TEST_F(SpiceKit, HeaderFollowsEditOfSettledKit)
     editModelKeepingTime(parameters);
     ASSERT_FALSE(HasFatalFailure());
     expectOnlyLineMoved(kit, parameters, before, deckHeader(kit, "ngspice-45", "tt", modelDeck));
+}
+
+TEST_F(SpiceKit, ConfigurationNamesWhatTheKitHas)
+{
+    Kit kit = Kit::locate(installedPdkRoot(), kitName);
+    auto sections = kit.mosSections();
+    for (const char* section : {"mos_tt", "mos_ss", "mos_ff"})
+        EXPECT_NE(std::find(sections.begin(), sections.end(), section), sections.end()) << section;
+    auto cells = kit.cellNames();
+    EXPECT_NE(std::find(cells.begin(), cells.end(), "sg13g2_nand3_1"), cells.end());
+
+    fs::path file = folder_ / "corner.toml";
+    auto configWith = [&](const std::string& process, const std::string& cell) {
+        std::ofstream(file) << "kit = \"ihp-sg13g2\"\nbuild = \"build\"\n[[corner]]\nname = \"tt\"\nprocess = \"" << process
+                            << "\"\nvdd = 1.2\ntemp = 25\n[cells]\nnames = [\"sg13g2_inv_2\",\n  \"" << cell << "\"]\n";
+        auto config = imtau::readConfig(file);
+        return errorOf([&] { imtau::spice::checkConfiguration(config, kit); });
+    };
+    EXPECT_EQ(configWith("ff", "sg13g2_nand3_1"), "");
+
+    std::string message = configWith("xx", "sg13g2_nand3_1");
+    std::cout << "process xx: " << message << "\n";
+    EXPECT_NE(message.find("corner.toml:5: process xx"), std::string::npos) << message;
+    EXPECT_NE(message.find("tt, ss, ff"), std::string::npos) << message;
+
+    message = configWith("tt", "sg13g2_nokit_1");
+    std::cout << "cell sg13g2_nokit_1: " << message << "\n";
+    EXPECT_NE(message.find("corner.toml:10: cell sg13g2_nokit_1"), std::string::npos) << message;
+
+    // a prefix of a cell is not the cell
+    EXPECT_NE(configWith("tt", "sg13g2_nand3"), "");
+}
+
+TEST_F(SpiceKit, KitDigestFollowsEachKitFileAndNotTheRoot)
+{
+    std::string installed = imtau::spice::kitDigest(Kit::locate(installedPdkRoot(), kitName));
+    EXPECT_EQ(installed.size(), 64u);
+    Kit copy = copyKit(folder_ / "pdk");
+    EXPECT_EQ(imtau::spice::kitDigest(copy), installed) << "the digest moved with PDK_ROOT";
+
+    // append a comment to one file at a time
+    std::string last = installed;
+    for (const fs::path& file : {copy.cellLef(), copy.typicalLiberty(), copy.cellNetlist(), copy.models() / "cornerMOSlv.lib"}) {
+        std::ofstream(file, std::ios::app) << "\n* edited\n";
+        std::string now = imtau::spice::kitDigest(copy);
+        std::cout << file.filename().string() << " edited: " << now.substr(0, 16) << "\n";
+        EXPECT_NE(now, last) << file;
+        last = now;
+    }
 }

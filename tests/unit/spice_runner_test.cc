@@ -1,8 +1,8 @@
 // ngspice runner and result cache
 #include "support.hh"
 
-#include <memory>
 #include "spice/runner.hh"
+#include "spice/sha256.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -12,6 +12,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <iostream>
+#include <memory>
 #include <sstream>
 #include <stdlib.h>
 
@@ -24,6 +26,7 @@ using json = nlohmann::json;
 
 using imtau::test::errorOf;
 using imtau::test::readText;
+using imtau::test::replaceInFile;
 
 namespace {
 
@@ -54,6 +57,12 @@ std::string divider(const std::string& title, const std::string& top)
            "echo \"vout = $&v(out)\"\n"
            ".endc\n"
            ".end\n";
+}
+
+// Print what a test checks, with the message it got.
+void report(const std::string& what, const std::string& message)
+{
+    std::cout << "  " << what << ": " << message << std::endl;
 }
 
 // Set an environment variable for one scope.
@@ -117,6 +126,27 @@ protected:
         if (entries.size() != 1)
             ADD_FAILURE() << entries.size() << " cache entries after one run";
         return entries.empty() ? fs::path() : entries.front();
+    }
+
+    // Run one job that must fail, print its message, and check that the message gives the title
+    // line and not the deck body, and that the deck and output were kept.
+    std::string failedRun(const std::string& name, const std::string& deck, const std::vector<std::string>& expected)
+    {
+        Runner runner(installedKit(), "tt", build_, 1);
+        std::string message = errorOf([&] { runner.run({{name, deck, expected}}, "test"); });
+        report(name, message);
+        if (message.empty()) {
+            ADD_FAILURE() << name << " accepted";
+            return message;
+        }
+        std::string title = deck.substr(0, deck.find('\n'));
+        std::string secondLine = deck.substr(title.size() + 1, deck.find('\n', title.size() + 1) - title.size() - 1);
+        EXPECT_NE(message.find(name + " (deck \"" + title + "\")"), std::string::npos) << message;
+        EXPECT_EQ(message.find(secondLine), std::string::npos) << message;
+        EXPECT_TRUE(fs::exists(build_ / "failed" / (name + ".sp"))) << name;
+        EXPECT_TRUE(fs::exists(build_ / "failed" / (name + ".out"))) << name;
+        EXPECT_TRUE(cacheEntries().empty()) << name;
+        return message;
     }
 
     // Point PATH at an empty folder, so that any attempt to start ngspice fails.
@@ -186,6 +216,7 @@ TEST_F(SpiceRunner, MissingMeasureFailsAndIsNotCached)
     fs::path keptOutput = build_ / "failed/divider_unmeasured.out";
 
     std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("divider_unmeasured", message);
     ASSERT_FALSE(message.empty()) << "missing measure accepted";
     EXPECT_NE(message.find("divider_unmeasured"), std::string::npos) << message;
     EXPECT_NE(message.find("vmissing"), std::string::npos) << message;
@@ -216,8 +247,11 @@ TEST_F(SpiceRunner, TruncatedCacheEntryFails)
 
     Runner runner(installedKit(), "tt", build_, 1);
     std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("truncated entry", message);
     ASSERT_FALSE(message.empty()) << "truncated cache entry accepted";
     EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+    EXPECT_NE(message.find("\"divider cut\""), std::string::npos) << message;
+    EXPECT_EQ(message.find("r1 in out"), std::string::npos) << message;
 
     // check the entry was neither replaced nor repaired
     EXPECT_EQ(fs::file_size(entry), half);
@@ -235,6 +269,7 @@ TEST_F(SpiceRunner, CacheEntryOfAnotherDeckFails)
 
     Runner runner(installedKit(), "tt", build_, 1);
     std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("entry of another deck", message);
     ASSERT_FALSE(message.empty()) << "cache entry of another deck accepted";
     EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
 }
@@ -246,10 +281,12 @@ TEST_F(SpiceRunner, CacheEntryWithoutMeasureFails)
     ASSERT_FALSE(entry.empty());
     json stored = json::parse(readText(entry));
     stored["measures"].erase("vout");
+    stored["measures_sha256"] = imtau::spice::measuresDigest({});
     writeText(entry, stored.dump(1));
 
     Runner runner(installedKit(), "tt", build_, 1);
     std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("entry without vout", message);
     ASSERT_FALSE(message.empty()) << "cache entry without vout accepted";
     EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
     EXPECT_NE(message.find("vout"), std::string::npos) << message;
@@ -422,4 +459,281 @@ TEST_F(SpiceRunner, HeaderFollowsTitleLine)
     EXPECT_NE(simulated.find("* corner tt\n"), std::string::npos) << simulated;
     EXPECT_EQ(simulated.substr(simulated.size() - (deck.size() - deck.find('\n') - 1)), deck.substr(deck.find('\n') + 1));
     EXPECT_THROW(runner.withHeader("title only"), Error);
+}
+
+TEST_F(SpiceRunner, MissingLibrarySectionIsNamed)
+{
+    std::string deck = "inverter with no such corner\n"
+                       ".lib cornerMOSlv.lib mos_xx\n"
+                       "vdd vdd 0 1.2\n"
+                       "vin in 0 0.6\n"
+                       "xn out in 0 0 sg13_lv_nmos w=0.5u l=0.13u\n"
+                       "xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(out)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("corner_xx", deck, {"vout"});
+    EXPECT_NE(message.find("ngspice exited with status 1: library file cornerMOSlv.lib, section definition mos_xx not found"),
+              std::string::npos) << message;
+    EXPECT_NE(message.find((build_ / "failed/corner_xx").string() + ".sp/.out"), std::string::npos) << message;
+
+    // check the kept output holds the line the cause came from
+    std::string output = readText(build_ / "failed/corner_xx.out");
+    EXPECT_NE(output.find("section definition mos_xx not found"), std::string::npos) << output;
+}
+
+TEST_F(SpiceRunner, UnknownSubcircuitIsNamed)
+{
+    std::string deck = "no such cell\n"
+                       "v1 in 0 1\n"
+                       "x1 in out sg13g2_nosuchcell\n"
+                       "r1 out 0 1k\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(out)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("no_cell", deck, {"vout"});
+    EXPECT_NE(message.find("ngspice exited with status 1: unknown subckt: x1 in out sg13g2_nosuchcell"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, UnknownModelIsNamed)
+{
+    std::string deck = "diode of no model\n"
+                       "v1 in 0 1\n"
+                       "r1 in out 1k\n"
+                       "d1 out 0 nosuchdiode\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(out)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("no_model", deck, {"vout"});
+    EXPECT_NE(message.find("ngspice exited with status 1: can't find model 'nosuchdiode' from line d1 out 0 nosuchdiode, then line"),
+              std::string::npos) << message;
+    EXPECT_NE(message.find("could not find a valid modelname"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, BadCardIsNamedWithItsReason)
+{
+    std::string deck = "resistor with three values\n"
+                       "v1 in 0 1\n"
+                       "r1 in 0 1k 2k 3k\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(in)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("bad_card", deck, {"vout"});
+    EXPECT_NE(message.find("(r1 in 0 1k 2k 3k): unknown parameter (3k)"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, SingularMatrixComesAheadOfTimestep)
+{
+    // Two sources across one node leave the matrix singular, and ngspice then gives up on the
+    // operating point with a timestep too small. The singular matrix is printed first.
+    std::string deck = "two sources on one node\n"
+                       "v1 in 0 1\n"
+                       "v2 in 0 2\n"
+                       "r1 in 0 1k\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(in)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("source_loop", deck, {"vout"});
+    size_t singular = message.find("singular matrix: check node v1#branch");
+    size_t timestep = message.find(", then Transient op failed, timestep too small");
+    EXPECT_NE(singular, std::string::npos) << message;
+    EXPECT_NE(timestep, std::string::npos) << message;
+    EXPECT_LT(singular, timestep) << message;
+}
+
+TEST_F(SpiceRunner, SingularMatrixWarningAloneDoesNotFail)
+{
+    // A node fed by a current source into a capacitor is singular at the operating point, but
+    // the transient operating point still converges and the run is good.
+    std::string deck = "current into a capacitor\n"
+                       "i1 0 a 1m\n"
+                       "c1 a 0 1p\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"va = $&v(a)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    Runner runner(installedKit(), "tt", build_, 1);
+    auto outcomes = runner.run({{"floating_cap", deck, {"va"}}}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    report("floating_cap va", std::to_string(outcomes[0].measures.at("va")));
+    EXPECT_GT(outcomes[0].measures.at("va"), 0);
+    EXPECT_EQ(cacheEntries().size(), 1u);
+    EXPECT_FALSE(fs::exists(build_ / "failed"));
+}
+
+TEST_F(SpiceRunner, MissingMeasureGivesWarningAhead)
+{
+    std::string deck = "current into a capacitor\n"
+                       "i1 0 a 1m\n"
+                       "c1 a 0 1p\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"va = $&v(a)\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("floating_cap", deck, {"va", "vnone"});
+    EXPECT_NE(message.find("measure vnone missing from ngspice output, after ngspice printed: singular matrix: check node a"),
+              std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, AbortedTransientFailsThoughMeasured)
+{
+    // The source switches on its own output, so the transient stops at the input edge with a
+    // timestep too small. ngspice still prints vmax from the part it ran.
+    std::string deck = "source that flips on its own output\n"
+                       "v1 in 0 pulse(0 1 1n 1p 1p 5n 10n)\n"
+                       "b1 out 0 v = v(in) > 0.5 ? (v(out) < 0.5 ? 1 : 0) : 0\n"
+                       "r1 out 0 1k\n"
+                       ".control\n"
+                       "tran 10p 5n\n"
+                       "meas tran vmax max v(out)\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("flip_flop", deck, {"vmax"});
+    EXPECT_NE(message.find("TRAN: Timestep too small"), std::string::npos) << message;
+    EXPECT_NE(readText(build_ / "failed/flip_flop.out").find("vmax"), std::string::npos);
+}
+
+TEST_F(SpiceRunner, FailedMeasureIsNamed)
+{
+    // ngspice exits with status 0 here, so the runner fails the run on the error line alone.
+    std::string deck = "crossing that never comes\n"
+                       "v1 in 0 pwl(0 0 1n 1)\n"
+                       "r1 in out 1k\n"
+                       "c1 out 0 1p\n"
+                       ".control\n"
+                       "tran 10p 2n\n"
+                       "meas tran tcross when v(out)=5 rise=1\n"
+                       "echo \"tcross = $&tcross\"\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("no_crossing", deck, {"tcross"});
+    EXPECT_NE(message.find("ngspice reported: measure tcross when(WHEN) : out of interval"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, FailureWithoutCauseLineSaysSo)
+{
+    std::string deck = "quits with status three\n"
+                       "v1 in 0 1\n"
+                       "r1 in 0 1k\n"
+                       ".control\n"
+                       "op\n"
+                       "echo \"vout = $&v(in)\"\n"
+                       "quit 3\n"
+                       ".endc\n"
+                       ".end\n";
+    std::string message = failedRun("quit_three", deck, {"vout"});
+    EXPECT_NE(message.find("ngspice exited with status 3 and printed no line that names a cause; read its output in " +
+                           (build_ / "failed/quit_three.out").string()),
+              std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, MissingIncludeFileNamesJob)
+{
+    // The runner follows every load to hash it into the header, so ngspice never runs here.
+    std::string deck = "include of no file\n"
+                       ".include nosuchfile.spice\n"
+                       "v1 in 0 1\n"
+                       "r1 in 0 1k\n"
+                       ".end\n";
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({{"no_include", deck, {"vout"}}}, "test"); });
+    report("no_include", message);
+    EXPECT_NE(message.find("no_include (deck \"include of no file\"): "), std::string::npos) << message;
+    EXPECT_NE(message.find("nosuchfile.spice"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, CacheEntryCarriesMeasuresDigest)
+{
+    Job job{"divider_digit", divider("digit", "0.00960248"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    json stored = json::parse(readText(entry));
+    report("measures_sha256", stored["measures_sha256"].dump());
+    EXPECT_EQ(stored["measures_sha256"], imtau::spice::sha256("vout=0.00480124\n"));
+
+    // read it back where ngspice cannot start
+    ScopedVariable path("PATH", emptyPath().string());
+    Runner runner(installedKit(), "tt", build_, 1);
+    auto outcomes = runner.run({job}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_TRUE(outcomes[0].cached);
+    EXPECT_EQ(outcomes[0].measures.at("vout"), 0.00480124);
+}
+
+TEST_F(SpiceRunner, CacheEntryWithSameValueRewrittenIsRead)
+{
+    Job job{"divider_digit", divider("digit", "0.00960248"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    replaceInFile(entry, "0.00480124", "4.80124e-3");
+
+    ScopedVariable path("PATH", emptyPath().string());
+    Runner runner(installedKit(), "tt", build_, 1);
+    auto outcomes = runner.run({job}, "test");
+    ASSERT_EQ(outcomes.size(), 1u);
+    report("vout written as 4.80124e-3", std::to_string(outcomes[0].measures.at("vout")));
+    EXPECT_TRUE(outcomes[0].cached);
+    EXPECT_EQ(outcomes[0].measures.at("vout"), 0.00480124);
+}
+
+TEST_F(SpiceRunner, CacheEntryWithChangedDigitFails)
+{
+    Job job{"divider_digit", divider("digit", "0.00960248"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    replaceInFile(entry, "0.00480124", "0.00980124");
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("vout changed to 0.00980124", message);
+    ASSERT_FALSE(message.empty()) << "changed measure accepted";
+    EXPECT_NE(message.find(entry.string() + ": cache entry of deck \"divider digit\""), std::string::npos) << message;
+    EXPECT_NE(message.find("do not match its measures_sha256"), std::string::npos) << message;
+    EXPECT_NE(message.find("delete it to simulate again"), std::string::npos) << message;
+    EXPECT_EQ(message.find("r1 in out"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, CacheEntryWithoutDigestFails)
+{
+    Job job{"divider_undigested", divider("undigested", "1.2"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    json stored = json::parse(readText(entry));
+    stored.erase("measures_sha256");
+    writeText(entry, stored.dump(1));
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("entry without measures_sha256", message);
+    ASSERT_FALSE(message.empty()) << "entry without digest accepted";
+    EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+    EXPECT_NE(message.find("has no measures_sha256; delete it to simulate again"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, GarbledCacheEntryFails)
+{
+    Job job{"divider_garbled", divider("garbled", "1.2"), {"vout"}};
+    fs::path entry = cacheOneDivider(job);
+    ASSERT_FALSE(entry.empty());
+    replaceInFile(entry, "\"measures\": {", "\"measures\": {{");
+
+    Runner runner(installedKit(), "tt", build_, 1);
+    std::string message = errorOf([&] { runner.run({job}, "test"); });
+    report("garbled entry", message);
+    ASSERT_FALSE(message.empty()) << "garbled entry accepted";
+    EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
+    EXPECT_NE(message.find("is not valid JSON"), std::string::npos) << message;
+    EXPECT_EQ(message.find("r1 in out"), std::string::npos) << message;
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "util/error.hh"
+#include "util/provenance.hh"
 
 #include <cstdlib>
 #include <filesystem>
@@ -30,6 +31,12 @@ inline std::filesystem::path typicalLiberty() { return kitFile("libs.ref/sg13g2_
 inline std::filesystem::path cellLef() { return kitFile("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"); }
 
 
+
+// A well-formed made_from record for model files written by the tests
+inline Provenance sampleRecord(std::vector<std::string> cells = {})
+{
+    return {{"tt", "tt", 1.2, 25, {}}, std::string(64, '0'), std::move(cells), {}};
+}
 
 // A fresh folder under /tmp, removed with everything in it when the object goes
 class TempFolder {

@@ -33,6 +33,7 @@ sheet::Sheet sampleSheet()
     sheet.corner = "tt";
     sheet.vdd = 1.2;
     sheet.temp = 25;
+    sheet.madeFrom = imtau::test::sampleRecord();
     auto rows = [](sheet::DeviceRows& device, double full, double half, double cox, double cgso) {
         device.idFullPerWidth = full;
         device.idHalfPerWidth = half;
@@ -133,6 +134,7 @@ TEST(SwitchModel, RoundTripAndGarbledFile)
     fs::path folder = fs::temp_directory_path() / "imtau_switch_test";
     fs::create_directories(folder);
     auto model = checkedModel();
+    model.madeFrom = test::sampleRecord({"sg13g2_inv_2"});
     switching::writeSwitchModel(model, folder / "switch.json");
     auto back = switching::readSwitchModel(folder / "switch.json");
     EXPECT_EQ(switching::tp0(back, switching::Edge::Rise), switching::tp0(model, switching::Edge::Rise));

@@ -1,0 +1,209 @@
+// Stage hand-offs: bad inputs on a copy of the built model files
+#include "../unit/support.hh"
+
+#include "util/format.hh"
+
+#include <gtest/gtest.h>
+
+#include <array>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <regex>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace imtau;
+using test::readText;
+using test::replaceInFile;
+
+namespace {
+
+struct Result {
+    int status = -1;       // exit status, or 128 + signal
+    std::string output;    // stdout and stderr
+};
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A copy of the built model files and library in a folder of its own, with the built-in
+// configuration pointed at it.
+class Handoff : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        for (const fs::path file : {"build/model/tt/sheet.json", "build/model/tt/switch.json", "build/model/tt/cells.json",
+                                    "build/model/tt/misses.txt", "build/lib/imtau_tt.lib"})
+            ASSERT_TRUE(fs::exists(file)) << file << " missing (run imtau run first)";
+        fs::create_directories(model());
+        fs::create_directories(library().parent_path());
+        for (const char* name : {"sheet.json", "switch.json", "cells.json", "misses.txt"})
+            fs::copy_file(fs::path("build/model/tt") / name, model() / name);
+        fs::copy_file("build/lib/imtau_tt.lib", library());
+        configText_ = std::regex_replace(readText("config/sg13g2.toml"), std::regex("\nbuild = \"build\""),
+                                         "\nbuild = \"" + (folder_.path() / "build").string() + "\"");
+        ASSERT_TRUE(has(configText_, folder_.path().string())) << "no build key in config/sg13g2.toml";
+        config_ = configWith("", "");
+    }
+
+    fs::path model() const { return folder_.path() / "build/model/tt"; }
+    fs::path library() const { return folder_.path() / "build/lib/imtau_tt.lib"; }
+
+    // the configuration with one text replaced, as its own file
+    fs::path configWith(const std::string& from, const std::string& to)
+    {
+        std::string text = configText_;
+        if (!from.empty()) {
+            size_t at = text.find(from);
+            if (at == std::string::npos)
+                throw Error("config/sg13g2.toml has no '" + from + "'");
+            text.replace(at, from.size(), to);
+        }
+        fs::path file = folder_.path() / ("config" + std::to_string(configs_++) + ".toml");
+        std::ofstream(file) << text;
+        return file;
+    }
+
+    // Run imtau with arguments; limit, when given, caps the size of every file it writes.
+    static Result imtau(const std::vector<std::string>& arguments, rlim_t limit = RLIM_INFINITY)
+    {
+        int pipeEnds[2];
+        if (pipe(pipeEnds) != 0)
+            throw Error("cannot make a pipe");
+        pid_t child = fork();
+        if (child == 0) {
+            dup2(pipeEnds[1], 1);
+            dup2(pipeEnds[1], 2);
+            close(pipeEnds[0]);
+            struct rlimit size {limit, limit};
+            setrlimit(RLIMIT_FSIZE, &size);
+            std::vector<std::string> words{IMTAU_BINARY};
+            words.insert(words.end(), arguments.begin(), arguments.end());
+            std::vector<char*> argv;
+            for (auto& word : words)
+                argv.push_back(word.data());
+            argv.push_back(nullptr);
+            execv(argv[0], argv.data());
+            _exit(127);
+        }
+        close(pipeEnds[1]);
+        Result result;
+        std::array<char, 4096> buffer;
+        for (ssize_t got; (got = read(pipeEnds[0], buffer.data(), buffer.size())) > 0;)
+            result.output.append(buffer.data(), static_cast<size_t>(got));
+        close(pipeEnds[0]);
+        int status = 0;
+        waitpid(child, &status, 0);
+        result.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+        return result;
+    }
+
+    // the line that carries imtau's error
+    static std::string lastLine(const Result& result)
+    {
+        size_t start = result.output.find("imtau: ");
+        if (start == std::string::npos)
+            return "(no error line)";
+        return result.output.substr(start, result.output.find('\n', start) - start);
+    }
+
+    // Expect a failure whose message holds every part, with the library and misses.txt as before.
+    void expectRefused(const Result& result, const std::vector<std::string>& parts)
+    {
+        std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+        EXPECT_NE(result.status, 0);
+        for (const auto& part : parts)
+            EXPECT_TRUE(has(result.output, part)) << "no '" << part << "' in\n" << result.output;
+        EXPECT_EQ(readText(library()), readText("build/lib/imtau_tt.lib")) << "the last library was not kept";
+        EXPECT_EQ(readText(model() / "misses.txt"), readText("build/model/tt/misses.txt")) << "misses.txt was not kept";
+    }
+
+    test::TempFolder folder_{"imtau_handoff"};
+    std::string configText_;
+    fs::path config_;
+    int configs_ = 0;
+};
+
+}  // namespace
+
+TEST_F(Handoff, CopyWritesTheSameLibrary)
+{
+    fs::remove(library());
+    Result result = imtau({"liberty", "-c", config_.string()});
+    std::cout << "  exit " << result.status << "\n";
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_EQ(readText(library()), readText("build/lib/imtau_tt.lib"));
+    Result pending = imtau({"pending", "-c", config_.string()});
+    EXPECT_EQ(pending.status, 0) << pending.output;
+}
+
+TEST_F(Handoff, OtherCornerIsRefused)
+{
+    fs::path ff = configWith("process = \"tt\"\nvdd = 1.2\ntemp = 25", "process = \"ff\"\nvdd = 1.32\ntemp = -40");
+    expectRefused(imtau({"liberty", "-c", ff.string()}),
+                  {"switch.json", ff.string(), "process tt where line", "gives ff", "vdd 1.2 where", "gives 1.32", "temp 25"});
+    expectRefused(imtau({"pending", "-c", ff.string()}), {"sheet.json", "process tt"});
+}
+
+TEST_F(Handoff, FifthCellIsRefused)
+{
+    fs::path five = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nand3_1\", \"sg13g2_xnor2_1\"]");
+    expectRefused(imtau({"liberty", "-c", five.string()}), {"cells.json", "sg13g2_xnor2_1", five.string() + ":"});
+}
+
+TEST_F(Handoff, FailedLibraryKeepsTheLastOne)
+{
+    // a cell whose function is empty fails in the writer
+    replaceInFile(model() / "cells.json", "\"Y\": \"!A\"", "\"Y\": \"\"");
+    expectRefused(imtau({"liberty", "-c", config_.string()}), {"sg13g2_inv_2"});
+
+    // and the misses of the old cells.json are not taken for the new one
+    expectRefused(imtau({"pending", "-c", config_.string()}), {"misses.txt", "another", "cells.json"});
+}
+
+TEST_F(Handoff, InterruptedLibraryKeepsTheLastOne)
+{
+    // let no file grow past 16 kB, so the 130 kB library is cut short
+    Result result = imtau({"liberty", "-c", config_.string()}, 16 * 1024);
+    std::cout << "  status " << result.status << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_EQ(readText(library()), readText("build/lib/imtau_tt.lib"));
+    for (const auto& entry : fs::directory_iterator(library().parent_path()))
+        std::cout << "  left in lib/: " << entry.path().filename().string() << "\n";
+}
+
+TEST_F(Handoff, EmptyOrForeignMissesFail)
+{
+    std::ofstream(model() / "misses.txt", std::ios::trunc).flush();
+    Result result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_TRUE(has(result.output, "misses.txt:1")) << result.output;
+}
+
+TEST_F(Handoff, SwitchModelChangedAfterTheFitIsRefused)
+{
+    // Cg of the reference inverter 1% up
+    std::string text = readText(model() / "switch.json");
+    std::smatch found;
+    ASSERT_TRUE(std::regex_search(text, found, std::regex("\"cg\": ([0-9.e-]+)")));
+    double cg = std::stod(found[1]);
+    replaceInFile(model() / "switch.json", found[0].str(), "\"cg\": " + formatNumber(cg * 1.01));
+    expectRefused(imtau({"liberty", "-c", config_.string()}), {"cells.json", "switch.json", "imtau fit"});
+}
+
+TEST_F(Handoff, BadConfigurationIsRefusedBeforeAnyRun)
+{
+    fs::path hot = configWith("name = \"tt\"", "name = \"tt-hot\"");
+    expectRefused(imtau({"run", "-c", hot.string()}), {hot.string() + ":", "tt-hot"});
+    fs::path xx = configWith("process = \"tt\"", "process = \"xx\"");
+    expectRefused(imtau({"sheet", "-c", xx.string()}), {xx.string() + ":", "process xx", "cornerMOSlv.lib"});
+    fs::path nokit = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nokit_1\"]");
+    expectRefused(imtau({"fit", "-c", nokit.string()}), {nokit.string() + ":", "sg13g2_nokit_1", "sg13g2_stdcell.spice"});
+    for (const char* jobs : {"0", "abc", "1.5", "-1"})
+        expectRefused(imtau({"liberty", "-c", config_.string(), "-j", jobs}), {"-j", std::string("'") + jobs + "'"});
+    EXPECT_FALSE(fs::exists(folder_.path() / "build/cache")) << "a bad configuration reached the simulator";
+}
