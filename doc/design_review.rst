@@ -3,7 +3,8 @@ Design review
 
 This table follows every finding of the review of the architecture (R1 to R8), the cases of the second
 review of the plan (C1 and C2), the findings made while building the first cells (B1 to B6) and those
-made while building the device sheet (D1 to D4) and the switch model (W1 to W5). Figures of the W rows
+made while building the device sheet (D1 to D4) and the switch model (W1 to W5), and the repairs of
+the hand-offs between stages (H1 to H8). Figures of the W rows
 come from the CI run of ``.ci/run`` on a clean clone at commit ``c834278`` unless the row names another
 run. A row whose part is
 not built yet stands in
@@ -235,3 +236,91 @@ not built yet stands in
        requires. In the 2-core CI run at ``72ed2bc`` both faults took 41 s, and the whole run 465 s
        and 859 core-seconds.
      - the ``faults`` seconds in the CI log; ``[[fault]]`` req_swap and junction_unit
+   * - H1
+     - ``imtau liberty`` with a configuration whose tt corner says ff, 1.32 V and -40 C wrote a library
+       labelled with that corner and filled with the 1.2 V, 25 C tables, and with a fifth cell named it
+       wrote the old four, both with exit 0.
+     - high
+     - Every model file holds a ``made_from`` record: corner name, process, vdd and temp, the SHA-256
+       of the kit files it depends on (``.spiceinit``, compiled models, ``cornerMOSlv.lib`` and what it
+       loads, cell netlist, TT Liberty, LEF, named relative to the kit's root), the cells it holds and
+       the digest of the model file it was made from (``switch.json`` records ``sheet.json``,
+       ``cells.json`` records ``switch.json``). Each stage compares the record with its configuration
+       and stops with every key that differs, naming both files and the configuration's line.
+     - unit tests ``Provenance.*`` and ``SpiceKit.KitDigestFollowsEachKitFileAndNotTheRoot``; model
+       tests ``Handoff.OtherCornerIsRefused``, ``Handoff.FifthCellIsRefused`` and
+       ``Handoff.SwitchModelChangedAfterTheFitIsRefused``
+   * - H2
+     - ``imtau liberty`` opened its library for writing before it checked anything, so a cells.json
+       with an empty function left a 0-byte library, and a failed write of ``misses.txt`` left it empty,
+       after which ``imtau pending`` passed.
+     - high
+     - Every output is rendered whole, written to a part file in its own folder and renamed, and a
+       failed write is an error naming the file. ``misses.txt`` begins with the SHA-256 of the
+       ``cells.json`` it was written from, and ``imtau pending`` fails on an empty list or one from
+       another ``cells.json``. The reader of ``cells.json`` checks every output's function.
+     - unit tests ``Files.*`` (an interrupted write in a child process whose file size limit cuts it
+       short); model tests ``Handoff.FailedLibraryKeepsTheLastOne``,
+       ``Handoff.InterruptedLibraryKeepsTheLastOne`` and ``Handoff.EmptyOrForeignMissesFail``
+   * - H3
+     - A corner named ``tt-hot`` was simulated through sheet and switch and failed only in the writer;
+       ``process = "xx"`` gave only an ngspice exit status, ``sg13g2_nokit_1`` failed at the fit, and
+       ``-j 0`` answered with a floating-point range.
+     - medium
+     - The configuration is checked when it is read: the corner name is a plain Liberty identifier,
+       no corner or cell is named twice, the process is a section of ``cornerMOSlv.lib``, every cell
+       is a subcircuit of the kit netlist, and ``-j`` is a whole number from 1 to 4096. Each message
+       names the configuration file and line.
+     - unit tests ``Config.*`` and ``SpiceKit.ConfigurationNamesWhatTheKitHas``; model test
+       ``Handoff.BadConfigurationIsRefusedBeforeAnyRun``
+   * - H4
+     - A failed ngspice run reported only its exit status unless a line held ``Error``.
+     - medium
+     - The message carries the first line of the output that names a cause (missing ``.lib`` section,
+       unknown subcircuit or model, unreadable card, time step too small, failed measure), in the
+       order ngspice printed them. A warning such as a singular matrix is given with the error that
+       follows it. A transient that stopped with a time step too small fails even though ngspice
+       printed measures from the part it ran.
+     - unit tests ``SpiceRunner.MissingLibrarySectionIsNamed`` and the other cause tests of
+       ``SpiceRunner``
+   * - H5
+     - One digit changed in a cache entry (0.00480124 to 0.00980124) gave ID(VDD) 0.98 mA/um with exit
+       0, and a damaged entry's message held the whole deck.
+     - high
+     - An entry holds the SHA-256 of its measures (one ``name=value`` line per measure, in name order,
+       shortest round-trip digits), and an entry whose digest is missing or differs is an error that
+       names the entry and the deck's title line and says to delete it. Entries written before this
+       change carry no digest, so an old ``build/cache`` must be deleted.
+     - unit tests ``SpiceRunner.CacheEntryWithChangedDigitFails`` and
+       ``SpiceRunner.CacheEntryWithoutDigestFails``
+   * - H6
+     - ``imtau study`` only printed, so a change that broke the chosen form could not fail CI, and a
+       mutant that divided the worst point's slew by 1e12 in the table passed every step.
+     - high
+     - The study fails when the chosen form misses the model's share on any of its 8 tables, or judged
+       no point. One table's figures are compared with a hand calculation from two measured points.
+     - unit tests ``CellsFitFormStudy.ChosenFormAtItsShareLimit`` and
+       ``CellsFitFormStudy.TableFiguresMatchAHandCalculation``; ``imtau study`` in CI
+   * - H7
+     - A draw of ten single-site mutants of ``src/`` with seed 20261220, each run through every step of
+       ``scripts/test.sh`` on commit ``03dda80``, left four alive. The continuation test of the Liberty
+       header reader turned from ``==`` to ``!=`` survived because no test held a backslash that does
+       not end a line, and the study's slew divided by 1e12 survived as H6 says. The loop bound of the
+       comment scan (``i < close`` as ``i <= close``) and the digits of a runner progress line change
+       nothing that a user can see.
+     - low
+     - The draw is a score, 6 of 10 killed on ``03dda80``, and gates nothing. The two survivors that
+       change behaviour are killed by the tests named here, each checked by applying the mutant to the source
+       and running the unit tests. The draw itself was not repeated.
+     - unit tests ``LibertyHeaderFiles.BackslashesThatDoNotEndALine`` and
+       ``CellsFitFormStudy.TableFiguresMatchAHandCalculation``
+   * - H8
+     - With sigma = s/tp0 taken from the switch model of the moment, a cells.json read with another
+       time unit moved the Liberty's slews off the knots, up to 1.94 times at the 640 ps index point,
+       where the model refuses to extrapolate.
+     - high
+     - Each edge stores the tp0 of its fit, sigma is normalised by it, and the output is scaled by the
+       tp0 of ``switch.json`` (built with the switch model). ``cells.json`` records the digest of
+       ``switch.json`` (H1).
+     - unit tests ``CellsFitEdge.SlowerUnitScalesEveryIndexPoint`` and
+       ``LibertyModels.SlowerSwitchModelScalesEveryTable``

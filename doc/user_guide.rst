@@ -34,6 +34,38 @@ corners and the cells, and runs the stages below in turn for each corner. You ca
      - tables evaluated from the fits on a refined index
      - ``build/lib/imtau_CORNER.lib``
 
+What the stages check
+---------------------
+
+Each model file holds a ``made_from`` record: the corner's name, process, voltage and temperature, the
+SHA-256 of the kit files it depends on, the cells it holds and the SHA-256 of the model file it was made
+from (``switch.json`` records ``sheet.json``, ``cells.json`` records ``switch.json``). A stage that reads a
+model file compares that record with its configuration and stops on the first file that differs,
+listing every key that differs with the configuration's line, for example::
+
+    imtau: build/model/tt/switch.json: made for another corner than ff.toml gives (process tt where line 8
+    gives ff, vdd 1.2 where line 9 gives 1.32, temp 25 where line 10 gives -40); run imtau switch again, or
+    imtau run for every stage
+
+The kit digest covers ``.spiceinit``, the compiled device models, ``cornerMOSlv.lib`` and every file it
+loads, the cell netlist, the TT Liberty and the LEF, named relative to the kit's root, so the same kit
+under another ``PDK_ROOT`` gives the same digest. ``imtau liberty`` also requires the cells of
+``cells.json`` to be those of the configuration, in any order, and ``imtau pending`` requires
+``misses.txt`` to name the ``cells.json`` it was written from on its first line.
+
+Every output is rendered whole, written to a part file beside it and renamed, so a stage that fails or is
+stopped leaves the last complete file in place. A failed write is an error naming the file. A stage that
+is killed during a write can leave a ``.part`` file, which you can delete.
+
+The configuration is checked before anything runs: a corner name must be a plain Liberty identifier, no
+corner or cell may be named twice, the process must be a section of ``cornerMOSlv.lib`` and every cell a
+subcircuit of ``sg13g2_stdcell.spice``. ``-j`` takes a whole number from 1 to 4096.
+
+A failed ngspice run names its job, the title line of its deck and the first line of ngspice's output
+that gives a cause, and keeps the deck and output in ``build/failed/``. Each cache entry holds the SHA-256
+of its measures, and an entry whose digest is missing or differs stops the run with the entry's name.
+Entries written before that digest existed carry none, so delete an old ``build/cache/`` when you update.
+
 Device sheet
 ------------
 

@@ -45,17 +45,21 @@ to the library.
 | `imtau sheet` | kit models, `decks/device/`, the teaching sheet in `reference/` | `build/model/CORNER/sheet.json`, the sheet table |
 | `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist, `decks/switch/` | `build/model/CORNER/switch.json`, the switch table |
 | `imtau fit` | kit cell netlists, the TT Liberty header, `switch.json`, `decks/cell/` | `build/model/CORNER/cells.json` |
-| `imtau liberty` | the three model files, the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
+| `imtau liberty` | `switch.json`, `cells.json`, the TT Liberty header (units), the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
 | `imtau pending` | `sheet.json`, `switch.json`, `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
-| `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst` |
+| `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst`; fails when the chosen form misses |
 | `imtau run` | | sheet, switch, fit and liberty in turn |
 
-Every command takes `-c CONFIG`, `--corner NAME` and `-j N` (ngspice processes at once, default: every core).
+Every command takes `-c CONFIG`, `--corner NAME` and `-j N` (ngspice processes at once, a whole number from 1
+to 4096, default: every core). Each model file records the corner, the kit digest, its cells and the file it
+was made from, and a stage stops when that record differs from its configuration. Every output is written to
+a part file and renamed, so a failed stage leaves the last complete file.
 Each ngspice run has a folder of its own under `build/run/`, runs single-threaded, and its measures are cached
 in `build/cache/` under the SHA-256 of the deck text. That text carries the kit, the ngspice version, the corner
 and the SHA-256 of every file the deck loads (model libraries, netlists, `.spiceinit` and the compiled device
 models), so an edited model file is simulated again. A failed run is never cached: its deck and output are
-kept in `build/failed/`.
+kept in `build/failed/`. A cache entry holds the SHA-256 of its measures and fails when that does not match;
+entries from before this digest have none, so delete an old `build/cache/` when you update.
 
 See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the design review.
 
