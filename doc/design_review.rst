@@ -245,18 +245,21 @@ not built yet stands in
        of the kit files it depends on (``.spiceinit``, compiled models, ``cornerMOSlv.lib`` and what it
        loads, cell netlist, TT Liberty, LEF, named relative to the kit's root), the cells it holds and
        the digest of the model file it was made from (``switch.json`` records ``sheet.json``,
-       ``cells.json`` records ``switch.json``). Each stage compares the record with its configuration
-       and stops with every key that differs, naming both files and the configuration's line.
+       ``cells.json`` records ``switch.json``). Each stage that reads a model file compares the record
+       with its configuration and with the file it names, and stops with every key that differs,
+       naming both files and the configuration's line. ``imtau liberty`` and ``imtau pending`` also
+       compare the cells, and the record must list the cells that the file holds.
      - unit tests ``Provenance.*`` and ``SpiceKit.KitDigestFollowsEachKitFileAndNotTheRoot``; model
-       tests ``Handoff.OtherCornerIsRefused``, ``Handoff.FifthCellIsRefused`` and
-       ``Handoff.SwitchModelChangedAfterTheFitIsRefused``
+       tests ``Handoff.OtherCornerIsRefused``, ``Handoff.FifthCellIsRefused``,
+       ``Handoff.CellDroppedFromItsModelFileIsRefused``, ``Handoff.SheetChangedAfterTheSwitchModelIsRefused``
+       and ``Handoff.SwitchModelChangedAfterTheFitIsRefused``
    * - H2
      - ``imtau liberty`` opened its library for writing before it checked anything, so a cells.json
        with an empty function left a 0-byte library, and a failed write of ``misses.txt`` left it empty,
        after which ``imtau pending`` passed.
      - high
-     - Every output is rendered whole, written to a part file in its own folder and renamed, and a
-       failed write is an error naming the file. ``misses.txt`` begins with the SHA-256 of the
+     - Every output is rendered whole, written to a part file in its own folder, synced and renamed,
+       and a failed write is an error naming the file. ``misses.txt`` begins with the SHA-256 of the
        ``cells.json`` it was written from, and ``imtau pending`` fails on an empty list or one from
        another ``cells.json``. The reader of ``cells.json`` checks every output's function.
      - unit tests ``Files.*`` (an interrupted write in a child process whose file size limit cuts it
@@ -269,8 +272,8 @@ not built yet stands in
      - medium
      - The configuration is checked when it is read: the corner name is a plain Liberty identifier,
        no corner or cell is named twice, the process is a section of ``cornerMOSlv.lib``, every cell
-       is a subcircuit of the kit netlist, and ``-j`` is a whole number from 1 to 4096. Each message
-       names the configuration file and line.
+       is a subcircuit of the kit netlist, vdd is positive and finite and temp finite, and ``-j`` is a
+       whole number from 1 to 4096. Each message names the configuration file and line.
      - unit tests ``Config.*`` and ``SpiceKit.ConfigurationNamesWhatTheKitHas``; model test
        ``Handoff.BadConfigurationIsRefusedBeforeAnyRun``
    * - H4

@@ -49,9 +49,10 @@ listing every key that differs with the configuration's line, for example::
 
 The kit digest covers ``.spiceinit``, the compiled device models, ``cornerMOSlv.lib`` and every file it
 loads, the cell netlist, the TT Liberty and the LEF, named relative to the kit's root, so the same kit
-under another ``PDK_ROOT`` gives the same digest. ``imtau liberty`` also requires the cells of
-``cells.json`` to be those of the configuration, in any order, and ``imtau pending`` requires
-``misses.txt`` to name the ``cells.json`` it was written from on its first line.
+under another ``PDK_ROOT`` gives the same digest. ``imtau liberty`` and ``imtau pending`` also require
+the cells of ``cells.json`` to be those of the configuration, in any order, and ``imtau pending``
+requires ``misses.txt`` to name the ``cells.json`` it was written from on its first line. It prints the
+sheet and switch misses before it checks the cells, so a stale ``cells.json`` does not hide them.
 
 Every output is rendered whole, written to a part file beside it and renamed, so a stage that fails or is
 stopped leaves the last complete file in place. A failed write is an error naming the file. A stage that

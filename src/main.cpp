@@ -107,10 +107,11 @@ switching::SwitchModel readSwitch(const Context& context, const CornerConfig& co
 {
     auto model = switching::readSwitchModel(file);
     checkProvenance(model.madeFrom, file, context.config, corner, context.kitDigest);
+    checkInput(model.madeFrom, file, file.parent_path() / "sheet.json");
     return model;
 }
 
-// cells.json must also be fitted on the switch.json beside it
+// switch.json and cells.json must also be made from the file beside them
 cells::CellModels readCells(const Context& context, const CornerConfig& corner, const fs::path& file)
 {
     auto models = cells::readCellModels(file);
@@ -233,12 +234,24 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
     auto sheetProblems = liberty::comparePending(sheet::missKeys(sheet), pending, corner.name, "sheet:");
     auto switchModel = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
     auto switchProblems = liberty::comparePending(switching::missKeys(switchModel), pending, corner.name, "switch:");
+
+    // print the device misses before the cells are checked, which may stop the stage
+    size_t problems = 0;
+    for (const auto* list : {&sheetProblems, &switchProblems})
+        for (const auto& problem : *list) {
+            std::printf("  %s\n", problem.c_str());
+            ++problems;
+        }
+    std::fflush(stdout);
+
+    // the arc misses of the cells.json there now
+    fs::path cellsFile = modelFolder(context, corner) / "cells.json";
+    checkCells(readCells(context, corner, cellsFile).madeFrom, cellsFile, context.config);
     fs::path missed = modelFolder(context, corner) / "misses.txt";
     std::ifstream in(missed);
     if (!in)
         throw Error(missed, 0, "cannot read (run imtau liberty first)");
     std::string header;
-    fs::path cellsFile = modelFolder(context, corner) / "cells.json";
     if (!std::getline(in, header) || header.rfind(missesHeader, 0) != 0)
         throw Error(missed, 1, "does not begin with the digest of its cells.json; run imtau liberty again");
     if (header.substr(missesHeader.size()) != spice::sha256File(cellsFile))
@@ -247,14 +260,10 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
     for (std::string line; std::getline(in, line);)
         if (std::istringstream words(line); words >> line)
             keys.push_back(line);
-    auto arcProblems = liberty::comparePending(keys, pending, corner.name, "arc:");
-
-    size_t problems = 0;
-    for (const auto* list : {&sheetProblems, &switchProblems, &arcProblems})
-        for (const auto& problem : *list) {
-            std::printf("  %s\n", problem.c_str());
-            ++problems;
-        }
+    for (const auto& problem : liberty::comparePending(keys, pending, corner.name, "arc:")) {
+        std::printf("  %s\n", problem.c_str());
+        ++problems;
+    }
     std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu switch checks miss, %zu disagreements with %s\n",
                 keys.size(), sheet::missKeys(sheet).size(), switching::missKeys(switchModel).size(), problems, options.pending.c_str());
     return problems == 0;

@@ -118,6 +118,13 @@ CellModels readCellModels(const fs::path& file)
     } catch (const json::exception& error) {
         throw Error(file, 0, std::string("garbled cell model: ") + error.what());
     }
+
+    // the record must list exactly the cells the file holds
+    std::vector<std::string> names;
+    for (const auto& cell : models.cells)
+        names.push_back(cell.name);
+    if (names != models.madeFrom.cells)
+        throw Error(file, 0, "made_from lists other cells than the file holds; run imtau fit again");
     return models;
 }
 

@@ -98,7 +98,7 @@ void checkConfiguration(const Config& config, const Kit& kit)
     auto sections = kit.mosSections();
     std::vector<std::string> processes;
     for (const auto& section : sections)
-        if (section.rfind("mos_", 0) == 0 && section.find('_', 4) == std::string::npos)
+        if (section.rfind("mos_", 0) == 0)
             processes.push_back(section.substr(4));
     for (const auto& corner : config.corners)
         if (std::find(sections.begin(), sections.end(), "mos_" + corner.process) == sections.end())

@@ -18,12 +18,12 @@ std::string titleLine(const std::string& deck);
 std::string measuresDigest(const Measures& measures);
 
 // Take exactly the expected names from ngspice output lines "name = value". A name that is
-// missing, printed twice, printed without a number or as nan is an error naming the deck.
-Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& deck);
+// missing, printed twice, printed without a number or as nan is an error naming the first line of label.
+Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label);
 
 // A measure that must be positive, and the size of one that carries the sign of its ramp (a charge).
-// Zero, or a negative value where a positive one is needed, is an error naming the deck.
-double positiveMeasure(const Measures& measures, const std::string& name, const std::string& deck);
-double measureMagnitude(const Measures& measures, const std::string& name, const std::string& deck);
+// Zero, or a negative value where a positive one is needed, is an error naming the first line of label.
+double positiveMeasure(const Measures& measures, const std::string& name, const std::string& label);
+double measureMagnitude(const Measures& measures, const std::string& name, const std::string& label);
 
 }  // namespace imtau::spice

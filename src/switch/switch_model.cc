@@ -517,6 +517,8 @@ SwitchModel readSwitchModel(const fs::path& file)
     output.gatePmos = jsonNumber(node, "gate_pmos", file);
     output.junctions = readVerdict(node, "junctions", file);
     output.total = readVerdict(node, "total", file);
+    if (model.madeFrom.cells != std::vector<std::string>{model.referenceCell})
+        throw Error(file, 0, "made_from must list the reference inverter " + model.referenceCell + " alone");
     return model;
 }
 

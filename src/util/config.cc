@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <set>
 
@@ -108,8 +109,10 @@ Config readConfig(const std::filesystem::path& file)
                         "corner name '" + corner.name + "' must be a plain Liberty identifier (letters, digits and _, not first a digit)");
         if (!plainIdentifier(corner.process))
             throw Error(file, corner.lines["process"], "process '" + corner.process + "' is not a section name of the kit's corner library");
-        if (corner.vdd <= 0)
-            throw Error(file, corner.lines["vdd"], "corner " + corner.name + " needs a positive vdd");
+        if (!(corner.vdd > 0) || !std::isfinite(corner.vdd))
+            throw Error(file, corner.lines["vdd"], "corner " + corner.name + " needs a positive, finite vdd");
+        if (!std::isfinite(corner.temp))
+            throw Error(file, corner.lines["temp"], "corner " + corner.name + " needs a finite temp");
         for (const auto& earlier : config.corners)
             if (earlier.name == corner.name)
                 throw Error(file, corner.lines["name"], "corner " + corner.name + " is named twice");

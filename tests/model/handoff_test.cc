@@ -3,6 +3,8 @@
 
 #include "util/format.hh"
 
+#include <nlohmann/json.hpp>
+
 #include <gtest/gtest.h>
 
 #include <array>
@@ -152,6 +154,33 @@ TEST_F(Handoff, FifthCellIsRefused)
 {
     fs::path five = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nand3_1\", \"sg13g2_xnor2_1\"]");
     expectRefused(imtau({"liberty", "-c", five.string()}), {"cells.json", "sg13g2_xnor2_1", five.string() + ":"});
+    expectRefused(imtau({"pending", "-c", five.string()}), {"cells.json", "sg13g2_xnor2_1", five.string() + ":"});
+}
+
+TEST_F(Handoff, CellDroppedFromItsModelFileIsRefused)
+{
+    // take buf_8 out of the cells but not out of the record
+    auto root = readJson(model() / "cells.json");
+    auto& cells = root["cells"];
+    size_t before = cells.size();
+    for (size_t i = 0; i < cells.size(); ++i)
+        if (cells[i]["name"] == "sg13g2_buf_8")
+            cells.erase(i);
+    ASSERT_EQ(cells.size(), before - 1);
+    writeJson(model() / "cells.json", root);
+    expectRefused(imtau({"liberty", "-c", config_.string()}), {"cells.json", "made_from"});
+    expectRefused(imtau({"pending", "-c", config_.string()}), {"cells.json", "made_from"});
+}
+
+TEST_F(Handoff, SheetChangedAfterTheSwitchModelIsRefused)
+{
+    // Cox of the nMOS 1% up
+    auto root = readJson(model() / "sheet.json");
+    double cox = root["sg13_lv_nmos"]["cox"].get<double>();
+    root["sg13_lv_nmos"]["cox"] = cox * 1.01;
+    writeJson(model() / "sheet.json", root);
+    expectRefused(imtau({"liberty", "-c", config_.string()}), {"switch.json", "sheet.json", "imtau switch"});
+    expectRefused(imtau({"pending", "-c", config_.string()}), {"switch.json", "sheet.json", "imtau switch"});
 }
 
 TEST_F(Handoff, FailedLibraryKeepsTheLastOne)
@@ -160,8 +189,7 @@ TEST_F(Handoff, FailedLibraryKeepsTheLastOne)
     replaceInFile(model() / "cells.json", "\"Y\": \"!A\"", "\"Y\": \"\"");
     expectRefused(imtau({"liberty", "-c", config_.string()}), {"sg13g2_inv_2"});
 
-    // and the misses of the old cells.json are not taken for the new one
-    expectRefused(imtau({"pending", "-c", config_.string()}), {"misses.txt", "another", "cells.json"});
+    expectRefused(imtau({"pending", "-c", config_.string()}), {"cells.json", "sg13g2_inv_2"});
 }
 
 TEST_F(Handoff, InterruptedLibraryKeepsTheLastOne)
@@ -182,6 +210,16 @@ TEST_F(Handoff, EmptyOrForeignMissesFail)
     std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
     EXPECT_NE(result.status, 0);
     EXPECT_TRUE(has(result.output, "misses.txt:1")) << result.output;
+
+    // a cells.json that still reads, but is not the one the misses came from
+    fs::copy_file("build/model/tt/misses.txt", model() / "misses.txt", fs::copy_options::overwrite_existing);
+    auto root = readJson(model() / "cells.json");
+    root["units"] = root["units"].get<std::string>() + " ";
+    writeJson(model() / "cells.json", root);
+    result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_TRUE(has(result.output, "misses.txt:1") && has(result.output, "another")) << result.output;
 }
 
 TEST_F(Handoff, SwitchModelChangedAfterTheFitIsRefused)
@@ -193,17 +231,26 @@ TEST_F(Handoff, SwitchModelChangedAfterTheFitIsRefused)
     double cg = std::stod(found[1]);
     replaceInFile(model() / "switch.json", found[0].str(), "\"cg\": " + formatNumber(cg * 1.01));
     expectRefused(imtau({"liberty", "-c", config_.string()}), {"cells.json", "switch.json", "imtau fit"});
+    expectRefused(imtau({"pending", "-c", config_.string()}), {"cells.json", "switch.json", "imtau fit"});
 }
 
 TEST_F(Handoff, BadConfigurationIsRefusedBeforeAnyRun)
 {
-    fs::path hot = configWith("name = \"tt\"", "name = \"tt-hot\"");
-    expectRefused(imtau({"run", "-c", hot.string()}), {hot.string() + ":", "tt-hot"});
+    fs::path hyphen = configWith("name = \"tt\"", "name = \"tt-hot\"");
+    expectRefused(imtau({"run", "-c", hyphen.string()}), {hyphen.string() + ":", "tt-hot"});
     fs::path xx = configWith("process = \"tt\"", "process = \"xx\"");
     expectRefused(imtau({"sheet", "-c", xx.string()}), {xx.string() + ":", "process xx", "cornerMOSlv.lib"});
     fs::path nokit = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nokit_1\"]");
     expectRefused(imtau({"fit", "-c", nokit.string()}), {nokit.string() + ":", "sg13g2_nokit_1", "sg13g2_stdcell.spice"});
-    for (const char* jobs : {"0", "abc", "1.5", "-1"})
+    for (const char* jobs : {"0", "abc", "1.5", "-1", "4097"})
         expectRefused(imtau({"liberty", "-c", config_.string(), "-j", jobs}), {"-j", std::string("'") + jobs + "'"});
+    for (const char* jobs : {"1", "4096"}) {
+        Result result = imtau({"liberty", "-c", config_.string(), "-j", jobs});
+        EXPECT_EQ(result.status, 0) << "-j " << jobs << "\n" << result.output;
+    }
+    fs::path nan = configWith("vdd = 1.2", "vdd = nan");
+    expectRefused(imtau({"liberty", "-c", nan.string()}), {nan.string() + ":9:", "vdd"});
+    fs::path hot = configWith("temp = 25", "temp = inf");
+    expectRefused(imtau({"liberty", "-c", hot.string()}), {hot.string() + ":10:", "temp"});
     EXPECT_FALSE(fs::exists(folder_.path() / "build/cache")) << "a bad configuration reached the simulator";
 }

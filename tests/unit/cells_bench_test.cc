@@ -23,7 +23,7 @@ struct Fixture {
     cells::CellLogic logic = cells::evaluate(netlist);
     liberty::Header header = liberty::readHeader(kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"));
     spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
-    CornerConfig corner{"tt", "tt", 1.2, 25};
+    CornerConfig corner{"tt", "tt", 1.2, 25, {}};
     cells::ArcBench bench{netlist, cells::arcsOf(logic).front(), logic, corner, header, deck};
 };
 

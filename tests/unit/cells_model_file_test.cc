@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include <functional>
+
 #include <cmath>
 #include <iostream>
 #include <string>
@@ -116,5 +118,34 @@ TEST(CellsModelFile, MissingOrBadTp0NamesTheFile)
         std::cout << "tp0 " << bad << ": " << message << '\n';
         EXPECT_NE(message.find(wrongFile.string()), std::string::npos);
         EXPECT_NE(message.find("tp0"), std::string::npos);
+    }
+}
+
+TEST(CellsModelFile, RecordAndFunctionsMustMatchTheCells)
+{
+    test::TempFolder folder("imtau_cells_model");
+    const fs::path good = folder.path() / "cells.json";
+    cells::writeCellModels(inverter(), good);
+    const nlohmann::json root = readJson(good);
+    EXPECT_EQ(root["made_from"]["cells"], nlohmann::json::array({"sg13g2_inv_1"}));
+
+    // edits that each must fail, naming the file
+    std::vector<std::pair<std::string, std::function<void(nlohmann::json&)>>> edits{
+        {"made_from", [](nlohmann::json& file) { file["made_from"]["cells"].push_back("sg13g2_buf_8"); }},
+        {"made_from", [](nlohmann::json& file) { file["made_from"]["cells"] = nlohmann::json::array(); }},
+        {"has no function", [](nlohmann::json& file) { file["cells"][0]["functions"]["Y"] = ""; }},
+        {"has no function", [](nlohmann::json& file) { file["cells"][0]["functions"].erase("Y"); }},
+        {"cannot be read", [](nlohmann::json& file) { file["cells"][0]["functions"]["Y"] = "!(A&"; }},
+        {"not its outputs", [](nlohmann::json& file) { file["cells"][0]["functions"]["Z"] = "A"; }},
+    };
+    for (const auto& [expected, edit] : edits) {
+        nlohmann::json changed = root;
+        edit(changed);
+        const fs::path file = folder.path() / "cells_edited.json";
+        writeJson(file, changed);
+        const std::string message = test::errorOf([&] { cells::readCellModels(file); });
+        std::cout << "  " << message << '\n';
+        EXPECT_NE(message.find(file.string()), std::string::npos) << message;
+        EXPECT_NE(message.find(expected), std::string::npos) << message;
     }
 }

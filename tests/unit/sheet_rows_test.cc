@@ -212,7 +212,7 @@ TEST(SheetRows, GarbledOrMissingMeasureFails)
     test::TempFolder folder("imtau_sheet_decks");
     fs::copy(fs::path(IMTAU_SOURCE_DIR) / "decks", folder.path() / "decks", fs::copy_options::recursive);
     auto teaching = sheet::readTeachingSheet(fs::path(IMTAU_SOURCE_DIR) / "reference/technology-parameters-0.13um-cmos.txt");
-    CornerConfig corner{"tt", "tt", 1.2, 25};
+    CornerConfig corner{"tt", "tt", 1.2, 25, {}};
     auto kit = spice::Kit::locate(test::pdkRoot(), "ihp-sg13g2");
     auto garble = [&](const std::string& from, const std::string& to) {
         test::replaceInFile(folder.path() / "decks/device/drive.sp", from, to);

@@ -278,7 +278,7 @@ TEST_F(SpiceKit, ConfigurationNamesWhatTheKitHas)
     std::string message = configWith("xx", "sg13g2_nand3_1");
     std::cout << "process xx: " << message << "\n";
     EXPECT_NE(message.find("corner.toml:5: process xx"), std::string::npos) << message;
-    EXPECT_NE(message.find("tt, ss, ff"), std::string::npos) << message;
+    EXPECT_NE(message.find("tt, tt_mismatch"), std::string::npos) << message;
 
     message = configWith("tt", "sg13g2_nokit_1");
     std::cout << "cell sg13g2_nokit_1: " << message << "\n";
@@ -297,7 +297,8 @@ TEST_F(SpiceKit, KitDigestFollowsEachKitFileAndNotTheRoot)
 
     // append a comment to one file at a time
     std::string last = installed;
-    for (const fs::path& file : {copy.cellLef(), copy.typicalLiberty(), copy.cellNetlist(), copy.models() / "cornerMOSlv.lib"}) {
+    for (const fs::path& file : {copy.cellLef(), copy.typicalLiberty(), copy.cellNetlist(), copy.models() / "cornerMOSlv.lib",
+                                 copy.models() / "sg13g2_moslv_mod.lib", copy.spiceinit(), copy.root / "libs.tech/ngspice/osdi/psp103.osdi"}) {
         std::ofstream(file, std::ios::app) << "\n* edited\n";
         std::string now = imtau::spice::kitDigest(copy);
         std::cout << file.filename().string() << " edited: " << now.substr(0, 16) << "\n";

@@ -164,6 +164,12 @@ TEST(SwitchModel, RoundTripAndGarbledFile)
     std::ofstream(folder / "nomet.json") << root.dump();
     EXPECT_THROW(switching::readSwitchModel(folder / "nomet.json"), Error);
     EXPECT_THROW(switching::readSwitchModel(folder / "missing.json"), Error);
+    root = readJson(folder / "switch.json");
+    root["made_from"]["cells"] = nlohmann::json::array({"sg13g2_inv_1"});
+    std::ofstream(folder / "otherinv.json") << root.dump();
+    std::cout << "switch.json for another inverter: " << test::errorOf([&] { switching::readSwitchModel(folder / "otherinv.json"); })
+              << "\n";
+    EXPECT_THROW(switching::readSwitchModel(folder / "otherinv.json"), Error);
     fs::remove_all(folder);
 }
 
@@ -324,7 +330,7 @@ TEST(SwitchModel, GarbledOrMissingMeasureFails)
 {
     test::TempFolder folder("imtau_switch_decks");
     fs::copy(fs::path(IMTAU_SOURCE_DIR) / "decks", folder.path() / "decks", fs::copy_options::recursive);
-    CornerConfig corner{"tt", "tt", 1.2, 25};
+    CornerConfig corner{"tt", "tt", 1.2, 25, {}};
     auto kit = spice::Kit::locate(test::pdkRoot(), "ihp-sg13g2");
     auto garble = [&](const std::string& from, const std::string& to) {
         test::replaceInFile(folder.path() / "decks/switch/slope_ac.sp", from, to);

@@ -46,7 +46,7 @@ to the library.
 | `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist, `decks/switch/` | `build/model/CORNER/switch.json`, the switch table |
 | `imtau fit` | kit cell netlists, the TT Liberty header, `switch.json`, `decks/cell/` | `build/model/CORNER/cells.json` |
 | `imtau liberty` | `switch.json`, `cells.json`, the TT Liberty header (units), the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
-| `imtau pending` | `sheet.json`, `switch.json`, `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
+| `imtau pending` | `sheet.json`, `switch.json`, `cells.json`, `misses.txt`, `signoff/pending` | nothing; fails when they disagree |
 | `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst`; fails when the chosen form misses |
 | `imtau run` | | sheet, switch, fit and liberty in turn |
 
