@@ -270,22 +270,13 @@ std::string gapText(const Row& row)
     return fixed(row.gap * 1e3, 3) + " mV of " + fixed(row.bar.limit * 1e3, 3) + " mV";
 }
 
-json recordOf(const Sheet& sheet)
-{
-    Provenance record = sheet.madeFrom;
-    record.corner.name = sheet.corner;
-    record.corner.vdd = sheet.vdd;
-    record.corner.temp = sheet.temp;
-    return toJson(record);
-}
-
 }  // namespace
 
 json toJson(const Sheet& sheet)
 {
     return json{{"generator", "imtau sheet"},
                 {"units", "SI (A/m, A/V^2, V, V/m, F/m^2, F/m)"},
-                {"made_from", recordOf(sheet)},
+                {"made_from", toJson(sheet.madeFrom, sheet.corner, sheet.vdd, sheet.temp)},
                 {"sg13_lv_nmos", devicesJson(sheet.nmos)},
                 {"sg13_lv_pmos", devicesJson(sheet.pmos)},
                 {"misses", missKeys(sheet)}};

@@ -439,25 +439,12 @@ std::string formatSwitchModel(const SwitchModel& model)
     return text;
 }
 
-namespace {
-
-json recordOf(const SwitchModel& model)
-{
-    Provenance record = model.madeFrom;
-    record.corner.name = model.corner;
-    record.corner.vdd = model.vdd;
-    record.corner.temp = model.temp;
-    return toJson(record);
-}
-
-}  // namespace
-
 void writeSwitchModel(const SwitchModel& model, const fs::path& file)
 {
     const auto& node = model.outputNode;
     writeJson(file, json{{"generator", "imtau switch"},
                          {"units", "SI (ohm m, A/m, S/m, m, F, F/m2, F/m, V, s)"},
-                         {"made_from", recordOf(model)},
+                         {"made_from", toJson(model.madeFrom, model.corner, model.vdd, model.temp)},
                          {"req_two_point", {{"sg13_lv_nmos", model.reqNmos}, {"sg13_lv_pmos", model.reqPmos}}},
                          {"reference_inverter",
                           {{"cell", model.referenceCell}, {"nmos_width", model.nmosWidth}, {"pmos_width", model.pmosWidth}, {"cg", model.cg}}},

@@ -55,6 +55,14 @@ json toJson(const Provenance& record)
                 {"inputs_sha256", record.inputs}};
 }
 
+json toJson(Provenance record, const std::string& corner, double vdd, double temp)
+{
+    record.corner.name = corner;
+    record.corner.vdd = vdd;
+    record.corner.temp = temp;
+    return toJson(record);
+}
+
 Provenance readProvenance(const json& root, const fs::path& file)
 {
     if (!root.is_object() || !root.contains("made_from") || !root["made_from"].is_object())

@@ -21,6 +21,9 @@ struct Provenance {
 
 nlohmann::json toJson(const Provenance& record);
 
+// The record with the corner's name, vdd and temp of the figures that the file holds
+nlohmann::json toJson(Provenance record, const std::string& corner, double vdd, double temp);
+
 // The made_from record of a model file; a missing or garbled record is an error naming the file.
 Provenance readProvenance(const nlohmann::json& root, const std::filesystem::path& file);
 
