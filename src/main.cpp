@@ -169,7 +169,7 @@ void switchStage(const Context& context, spice::Runner& runner, const CornerConf
     switching::writeSwitchModel(model, modelFolder(context, corner) / "switch.json");
     std::printf("%s", switching::formatSwitchModel(model).c_str());
     std::printf("  Cg of %s %.4g fF; tp0 rise %.4g ps, fall %.4g ps\n", model.referenceCell.c_str(), model.cg * 1e15,
-                switching::tp0(model, switching::Edge::Rise) * 1e12, switching::tp0(model, switching::Edge::Fall) * 1e12);
+                switching::tp0(model, RiseFall::Rise) * 1e12, switching::tp0(model, RiseFall::Fall) * 1e12);
     auto misses = switching::missKeys(model);
     for (const auto& key : misses)
         std::printf("  miss: %s\n", key.c_str());
@@ -179,7 +179,7 @@ void switchStage(const Context& context, spice::Runner& runner, const CornerConf
 void fitStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
 {
     std::printf("== fit %s\n", corner.name.c_str());
-    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto header = kit::readLibertyHeader(context.kit.typicalLiberty());
     fs::path switchFile = modelFolder(context, corner) / "switch.json";
     auto model = readSwitch(context, corner, switchFile);
     std::string switchDigest = spice::sha256File(switchFile);
@@ -194,7 +194,7 @@ const std::string missesHeader = "# arc edges and cells left out of the library,
 void libertyStage(const Context& context, const CornerConfig& corner)
 {
     std::printf("== liberty %s\n", corner.name.c_str());
-    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto header = kit::readLibertyHeader(context.kit.typicalLiberty());
     auto model = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
     fs::path cellsFile = modelFolder(context, corner) / "cells.json";
     auto models = readCells(context, corner, cellsFile);
@@ -273,7 +273,7 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
 void studyStage(const Context& context, spice::Runner& runner, const CornerConfig& corner)
 {
     std::printf("== study %s\n", corner.name.c_str());
-    auto header = liberty::readHeader(context.kit.typicalLiberty());
+    auto header = kit::readLibertyHeader(context.kit.typicalLiberty());
     auto model = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
     auto models = readCells(context, corner, modelFolder(context, corner) / "cells.json");
     auto deck = spice::DeckTemplate::load(context.decks / "cell/arc.sp");
@@ -289,7 +289,7 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
                 fitted = &cell;
         if (!fitted)
             throw Error(name + " is not in cells.json; run imtau fit with it first");
-        auto netlist = cells::readSubcircuit(context.kit.cellNetlist(), name);
+        auto netlist = kit::readSubcircuit(context.kit.cellNetlist(), name);
         auto logic = cells::evaluate(netlist);
         const cells::ArcModel& arcModel = fitted->arcs.front();
         cells::ArcBench bench(netlist, arcModel.arc, logic, corner, header, deck);
@@ -309,7 +309,7 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
                 cells::FormSweep sweep;
                 sweep.slews = slews;
                 sweep.loads = loads;
-                sweep.tp0 = switching::tp0(model, edge == cells::Rise ? switching::Edge::Rise : switching::Edge::Fall);
+                sweep.tp0 = switching::tp0(model, edge == cells::Rise ? RiseFall::Rise : RiseFall::Fall);
                 sweep.cin = arcModel.edges[edge].cin;
                 sweep.topLoad = top;
                 sweep.values.assign(slews.size(), std::vector<double>(loads.size()));

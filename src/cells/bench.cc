@@ -34,7 +34,7 @@ std::string list(const std::vector<double>& values)
 
 }  // namespace
 
-double rampOf(double slew, const liberty::Header& header)
+double rampOf(double slew, const kit::LibertyHeader& header)
 {
     double share = std::min(header.slewUpperRise - header.slewLowerRise, header.slewUpperFall - header.slewLowerFall);
     if (!(share > 0))
@@ -42,8 +42,8 @@ double rampOf(double slew, const liberty::Header& header)
     return slew * header.slewDerate / share;
 }
 
-ArcBench::ArcBench(const Subcircuit& cell, const Arc& arc, const CellLogic& logic, const CornerConfig& corner,
-                   const liberty::Header& header, const spice::DeckTemplate& deck)
+ArcBench::ArcBench(const kit::Subcircuit& cell, const Arc& arc, const CellLogic& logic, const CornerConfig& corner,
+                   const kit::LibertyHeader& header, const spice::DeckTemplate& deck)
     : cell_(cell), arc_(arc), corner_(corner), header_(header), deck_(deck)
 {
     if (header.inputThresholdRise != header.inputThresholdFall)

@@ -2,8 +2,8 @@
 #pragma once
 
 #include "cells/logic.hh"
-#include "cells/netlist.hh"
-#include "liberty/library.hh"
+#include "kit/netlist.hh"
+#include "kit/liberty_header.hh"
 #include "spice/deck_template.hh"
 #include "spice/runner.hh"
 #include "util/config.hh"
@@ -33,8 +33,8 @@ enum { Rise = 0, Fall = 1 };
 
 class ArcBench {
 public:
-    ArcBench(const Subcircuit& cell, const Arc& arc, const CellLogic& logic, const CornerConfig& corner,
-             const liberty::Header& header, const spice::DeckTemplate& deck);
+    ArcBench(const kit::Subcircuit& cell, const Arc& arc, const CellLogic& logic, const CornerConfig& corner,
+             const kit::LibertyHeader& header, const spice::DeckTemplate& deck);
 
     // Decks for these points, in chunks that each sweep up to chunk points in one ngspice process.
     // settle gives the time allowed after each input edge; step, when positive, replaces the
@@ -51,15 +51,15 @@ public:
     std::string name() const;
 
 private:
-    const Subcircuit& cell_;
+    const kit::Subcircuit& cell_;
     Arc arc_;
     CornerConfig corner_;
-    liberty::Header header_;
+    kit::LibertyHeader header_;
     const spice::DeckTemplate& deck_;
     std::string inputs_;
 };
 
 // The ramp's whole duration for a 20 to 80% slew under the header's thresholds.
-double rampOf(double slew, const liberty::Header& header);
+double rampOf(double slew, const kit::LibertyHeader& header);
 
 }  // namespace imtau::cells

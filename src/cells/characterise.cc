@@ -22,7 +22,7 @@ constexpr int topLoadPasses = 4;
 constexpr double cinSlew = 50e-12, cinLoad = 1e-15;
 
 struct CellWork {
-    Subcircuit netlist;
+    kit::Subcircuit netlist;
     CellLogic logic;
     std::vector<std::unique_ptr<ArcBench>> benches;
     double topLoad = 0;
@@ -126,7 +126,7 @@ std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<
     return worst;
 }
 
-CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const liberty::Header& header,
+CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,
                         const switching::SwitchModel& switchModel, const std::vector<std::string>& names, const fs::path& decks)
 {
     auto deck = spice::DeckTemplate::load(decks / "cell/arc.sp");
@@ -134,7 +134,7 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
     std::vector<ArcBench*> benches;
     std::vector<size_t> owner;
     for (size_t c = 0; c < names.size(); ++c) {
-        work[c].netlist = readSubcircuit(runner.kit().cellNetlist(), names[c]);
+        work[c].netlist = kit::readSubcircuit(runner.kit().cellNetlist(), names[c]);
         work[c].logic = evaluate(work[c].netlist);
         for (const auto& arc : arcsOf(work[c].logic)) {
             work[c].benches.push_back(std::make_unique<ArcBench>(work[c].netlist, arc, work[c].logic, corner, header, deck));
@@ -245,7 +245,7 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
         model.cinFall = results[0].cinFall;
         for (int edge = 0; edge < 2; ++edge) {
             EdgeModel& fitted = model.edges[edge];
-            double unit = switching::tp0(switchModel, edge == Rise ? switching::Edge::Rise : switching::Edge::Fall);
+            double unit = switching::tp0(switchModel, edge == Rise ? RiseFall::Rise : RiseFall::Fall);
 
             // the input edge that makes this output edge
             bool inputRises = (edge == Rise) == model.arc.positiveUnate;

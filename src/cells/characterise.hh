@@ -2,7 +2,7 @@
 #pragma once
 
 #include "cells/cell_model.hh"
-#include "liberty/library.hh"
+#include "kit/liberty_header.hh"
 #include "spice/runner.hh"
 #include "switch/switch_model.hh"
 #include "util/config.hh"
@@ -29,7 +29,7 @@ double topLoadGuess(const std::vector<std::vector<std::pair<double, double>>>& a
 std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves);
 
 // Measure, fit and judge every arc of the cells.
-CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const liberty::Header& header,
+CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,
                         const switching::SwitchModel& switchModel, const std::vector<std::string>& cells,
                         const std::filesystem::path& decks);
 

@@ -31,11 +31,11 @@ struct Switch {
 // Channel graph of one cell, with nets numbered in order of first use
 class Network {
 public:
-    explicit Network(const Subcircuit& cell)
+    explicit Network(const kit::Subcircuit& cell)
     {
         for (const std::string& port : cell.ports)
             netOf(port);
-        for (const Transistor& device : cell.devices) {
+        for (const kit::Transistor& device : cell.devices) {
             Switch part;
             part.drain = netOf(device.drain);
             part.gate = netOf(device.gate);
@@ -96,7 +96,7 @@ private:
 };
 
 // Settle every net for one input vector
-std::vector<Level> settle(const Network& network, const Subcircuit& cell, int power, int ground,
+std::vector<Level> settle(const Network& network, const kit::Subcircuit& cell, int power, int ground,
                           const std::vector<std::pair<int, Level>>& driven)
 {
     const int nets = network.netCount();
@@ -476,7 +476,7 @@ private:
 
 }  // namespace
 
-CellLogic evaluate(const Subcircuit& cell)
+CellLogic evaluate(const kit::Subcircuit& cell)
 {
     CellLogic logic;
     Network network(cell);

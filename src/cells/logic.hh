@@ -1,7 +1,7 @@
 // Switch-level logic of a transistor netlist, and the arcs it gives
 #pragma once
 
-#include "cells/netlist.hh"
+#include "kit/netlist.hh"
 
 #include <map>
 #include <string>
@@ -26,7 +26,7 @@ struct CellLogic {
 // Every input vector evaluated by switch-level rules: an nMOS conducts with its gate high, a pMOS
 // with its gate low, and inner nets are settled to a fixed point. A signal port on a transistor
 // channel is an output and one read only by gates is an input; power and ground are found by name.
-CellLogic evaluate(const Subcircuit& cell);
+CellLogic evaluate(const kit::Subcircuit& cell);
 
 // Liberty function of output k, e.g. "!(A&B)", minimised to a sum of products. Vectors where the
 // output is unknown are taken as don't-cares.

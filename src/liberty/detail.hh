@@ -9,10 +9,6 @@
 
 namespace imtau::liberty::detail {
 
-// Seconds, farads, volts and so on per unit text such as "1ns", "10ps" or "1,pf".
-// base is the unit's symbol ("s", "f", "V", "A", "ohm", "W"); a text that does not read is std::invalid_argument.
-double unitScale(const std::string& text, const std::string& base);
-
 // An index axis must hold at least two finite points in strictly increasing order.
 void checkAxis(const std::vector<double>& axis, const std::string& what);
 

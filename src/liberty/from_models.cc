@@ -2,6 +2,7 @@
 #include "liberty/from_models.hh"
 
 #include "cells/grid.hh"
+#include "kit/lef.hh"
 #include "util/error.hh"
 
 #include <algorithm>
@@ -45,12 +46,12 @@ std::string worstText(const cells::EdgeModel& edge)
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef)
 {
     Evaluated result;
-    double unit[2] = {switching::tp0(switchModel, switching::Edge::Rise), switching::tp0(switchModel, switching::Edge::Fall)};
+    double unit[2] = {switching::tp0(switchModel, RiseFall::Rise), switching::tp0(switchModel, RiseFall::Fall)};
 
     for (const auto& model : models.cells) {
         Cell cell;
         cell.name = model.name;
-        cell.area = cellArea(lef, model.name);
+        cell.area = kit::cellArea(lef, model.name);
         cell.slews = cells::indexSlews();
         cell.loads = cells::indexLoads(model.topLoad);
         for (double slew : cell.slews)

@@ -1,6 +1,8 @@
 // Liberty library description and writer
 #pragma once
 
+#include "kit/liberty_header.hh"
+
 #include <cstddef>
 #include <filesystem>
 #include <functional>
@@ -10,30 +12,6 @@
 #include <vector>
 
 namespace imtau::liberty {
-
-// Units and thresholds of the kit's TT header; nothing else of that file is read.
-struct Header {
-    double timeUnit = 0;          // seconds per Liberty time unit (1ns -> 1e-9)
-    double capacitanceUnit = 0;   // farads per capacitive_load_unit ((1,pf) -> 1e-12)
-    std::string timeUnitText;     // "1ns", as written back
-    std::string capacitanceUnitText;  // "1,pf"
-    std::string voltageUnitText;
-    std::string currentUnitText;
-    std::string pullingResistanceUnitText;
-    std::string leakagePowerUnitText;
-    double inputThresholdRise = 0, inputThresholdFall = 0;    // shares of the swing (0.5)
-    double outputThresholdRise = 0, outputThresholdFall = 0;
-    double slewLowerRise = 0, slewLowerFall = 0;              // 0.2
-    double slewUpperRise = 0, slewUpperFall = 0;              // 0.8
-    double slewDerate = 1;
-};
-
-// Read the units and thresholds from the library header (before the first cell group).
-// A missing or garbled attribute is an error naming the file and line.
-Header readHeader(const std::filesystem::path& lib);
-
-// Cell area (width x height, square micrometres) from a LEF MACRO's SIZE.
-double cellArea(const std::filesystem::path& lef, const std::string& cell);
 
 struct Corner {
     std::string name;      // tt
@@ -100,7 +78,7 @@ Index refineIndex(const Cell& cell, const std::vector<double>& avoidSlews, const
                   std::size_t maxPoints = maxIndexPoints);
 
 // Write the whole library; generator names the command that made it, for the comment.
-void write(std::ostream& out, const std::string& libraryName, const Header& header, const Corner& corner,
+void write(std::ostream& out, const std::string& libraryName, const kit::LibertyHeader& header, const Corner& corner,
            const std::vector<Cell>& cells, const std::string& generator);
 
 }  // namespace imtau::liberty

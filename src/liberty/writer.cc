@@ -45,7 +45,7 @@ void checkPositive(double value, const std::string& what) {
 void checkUnit(const std::string& text, const std::string& base, double expected, const std::string& what) {
     double scale = 0;
     try {
-        scale = detail::unitScale(text, base);
+        scale = kit::unitScale(text, base);
     } catch (const std::invalid_argument& problem) {
         throw Error(std::string("header ") + what + ": " + problem.what());
     }
@@ -106,7 +106,7 @@ void checkCell(const Cell& cell) {
 
 }  // namespace
 
-void write(std::ostream& out, const std::string& libraryName, const Header& header, const Corner& corner,
+void write(std::ostream& out, const std::string& libraryName, const kit::LibertyHeader& header, const Corner& corner,
            const std::vector<Cell>& cells, const std::string& generator) {
     // Check everything before writing
     checkName(libraryName, "library");
@@ -130,7 +130,7 @@ void write(std::ostream& out, const std::string& libraryName, const Header& head
 
     double time = header.timeUnit;
     double capacitance = header.capacitanceUnit;
-    double voltage = detail::unitScale(header.voltageUnitText, "V");
+    double voltage = kit::unitScale(header.voltageUnitText, "V");
 
     // Name one template per index
     std::map<std::string, std::string> templates;  // index text -> name

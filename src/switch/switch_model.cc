@@ -1,7 +1,7 @@
 // Switch model and the time unit
 #include "switch/switch_model.hh"
 
-#include "cells/netlist.hh"
+#include "kit/netlist.hh"
 #include "spice/deck_template.hh"
 #include "util/error.hh"
 #include "util/format.hh"
@@ -78,7 +78,7 @@ DeviceSwitch deviceSwitch(const std::string& model, const sheet::DeviceRows& row
     return device;
 }
 
-std::string geometry(const cells::Transistor& device)
+std::string geometry(const kit::Transistor& device)
 {
     return "w=" + number(device.width) + " l=" + number(device.length) + " ng=" + std::to_string(device.fingers) + " ad=" +
            number(device.drainArea) + " as=" + number(device.sourceArea) + " pd=" + number(device.drainPerimeter) +
@@ -274,7 +274,7 @@ SwitchModel buildSwitchModel(const sheet::Sheet& sheet, const fs::path& cellNetl
     model.reqPmos = model.pmos.reqTwoPoint;
 
     // reference inverter geometry
-    auto cell = cells::readSubcircuit(cellNetlist, referenceCell);
+    auto cell = kit::readSubcircuit(cellNetlist, referenceCell);
     model.referenceCell = referenceCell;
     for (const auto& device : cell.devices) {
         double width = device.width * device.multiplier;
@@ -317,9 +317,9 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
     jobs.push_back({"switch/slope_ac", load("slope_ac").render(slope), {"gds_nmos", "gds_pmos"}});
 
     // reference inverter's drains, both channels off
-    auto cell = cells::readSubcircuit(cellNetlist, model.referenceCell);
-    const cells::Transistor* nmos = nullptr;
-    const cells::Transistor* pmos = nullptr;
+    auto cell = kit::readSubcircuit(cellNetlist, model.referenceCell);
+    const kit::Transistor* nmos = nullptr;
+    const kit::Transistor* pmos = nullptr;
     for (const auto& device : cell.devices)
         (device.isPmos() ? pmos : nmos) = &device;
     if (cell.devices.size() != 2 || !nmos || !pmos)
@@ -372,9 +372,9 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
     output.total = judge(output.junctionNmos + output.junctionPmos + output.overlapNmos + output.overlapPmos, simulated, outputNodeBar);
 }
 
-double tp0(const SwitchModel& model, Edge edge)
+double tp0(const SwitchModel& model, RiseFall edge)
 {
-    double req = edge == Edge::Fall ? model.reqNmos / model.nmosWidth : model.reqPmos / model.pmosWidth;
+    double req = edge == RiseFall::Fall ? model.reqNmos / model.nmosWidth : model.reqPmos / model.pmosWidth;
     return 0.69 * req * model.cg;
 }
 

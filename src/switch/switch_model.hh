@@ -5,14 +5,13 @@
 #include "spice/runner.hh"
 #include "util/config.hh"
 #include "util/provenance.hh"
+#include "util/rise_fall.hh"
 
 #include <filesystem>
 #include <string>
 #include <vector>
 
 namespace imtau::switching {
-
-enum class Edge { Rise, Fall };
 
 // Bars of the switch model's second simulations, each a share of the simulated figure
 constexpr double transientBar = 0.10;
@@ -130,7 +129,7 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
 
 // The time unit of an output edge: 0.69 Req Cg, with the falling edge pulled down by the nMOS and
 // the rising edge pulled up by the pMOS of the reference inverter. Every consumer calls this.
-double tp0(const SwitchModel& model, Edge edge);
+double tp0(const SwitchModel& model, RiseFall edge);
 
 // Keys of the checks that miss, as the pending list names them: switch:CORNER/DEVICE/CHECK.
 std::vector<std::string> missKeys(const SwitchModel& model);

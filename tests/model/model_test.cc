@@ -94,7 +94,7 @@ struct Built {
     CornerConfig corner = config.corner("tt");
     spice::Kit kit = spice::Kit::locate(config.pdkRoot, config.kit);
     cells::CellModels models = cells::readCellModels(model / "cells.json");
-    liberty::Header header = liberty::readHeader(kit.typicalLiberty());
+    kit::LibertyHeader header = kit::readLibertyHeader(kit.typicalLiberty());
     spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
 };
 
@@ -124,7 +124,7 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
     const auto& inverter = cellOf(models, "sg13g2_inv_2");
     const auto& fitted = inverter.arcs.front();
 
-    auto netlist = cells::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
+    auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
     auto logic = cells::evaluate(netlist);
     cells::ArcBench bench(netlist, fitted.arc, logic, corner, header, deck);
 
@@ -137,7 +137,7 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
     auto results = bench.results(points, jobs, runner.run(jobs, "hand"));
 
     for (int edge = 0; edge < 2; ++edge) {
-        double unit = switching::tp0(switchModel, edge == cells::Rise ? switching::Edge::Rise : switching::Edge::Fall);
+        double unit = switching::tp0(switchModel, edge == cells::Rise ? RiseFall::Rise : RiseFall::Fall);
         double cin = fitted.edges[edge].cin;
         double h1 = points[0].load / cin, h2 = points[1].load / cin;
         double d1 = results[0].delay[edge], d2 = results[1].delay[edge];
@@ -215,7 +215,7 @@ TEST(ModelTimeStep, FineStepAgrees)
     spice::Runner runner(kit, corner.name, "build/tests/timestep", 4);
 
     for (const auto& cell : models.cells) {
-        auto netlist = cells::readSubcircuit(kit.cellNetlist(), cell.name);
+        auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), cell.name);
         auto logic = cells::evaluate(netlist);
         cells::ArcBench bench(netlist, cell.arcs.front().arc, logic, corner, header, deck);
         double top = cell.topLoad;
@@ -246,7 +246,7 @@ TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
     spice::Runner runner(kit, corner.name, "build/tests/topload", 4);
 
     for (const auto& cell : models.cells) {
-        auto netlist = cells::readSubcircuit(kit.cellNetlist(), cell.name);
+        auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), cell.name);
         auto logic = cells::evaluate(netlist);
         double top = cell.topLoad, worst = 0;
         std::vector<cells::Point> points{{cells::indexSlews().back(), top}};

@@ -19,9 +19,9 @@ fs::path kitFile(const std::string& tail)
 }
 
 struct Fixture {
-    cells::Subcircuit netlist = cells::readSubcircuit(kitFile("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"), "sg13g2_nand2_1");
+    kit::Subcircuit netlist = kit::readSubcircuit(kitFile("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"), "sg13g2_nand2_1");
     cells::CellLogic logic = cells::evaluate(netlist);
-    liberty::Header header = liberty::readHeader(kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"));
+    kit::LibertyHeader header = kit::readLibertyHeader(kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"));
     spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
     CornerConfig corner{"tt", "tt", 1.2, 25, {}};
     cells::ArcBench bench{netlist, cells::arcsOf(logic).front(), logic, corner, header, deck};

@@ -15,6 +15,8 @@
 #include <unistd.h>
 
 using namespace imtau::cells;
+using imtau::kit::readSubcircuit;
+using imtau::kit::Subcircuit;
 
 namespace {
 

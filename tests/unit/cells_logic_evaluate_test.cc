@@ -14,6 +14,8 @@
 #include <unistd.h>
 
 using namespace imtau::cells;
+using imtau::kit::readSubcircuit;
+using imtau::kit::Subcircuit;
 
 namespace {
 

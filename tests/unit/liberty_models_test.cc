@@ -205,7 +205,7 @@ TEST(LibertyModels, SlowerSwitchModelScalesEveryTable)
     auto slower = unitModel();
     slower.reqNmos *= factor;
     slower.reqPmos *= factor;
-    for (auto edge : {switching::Edge::Rise, switching::Edge::Fall}) {
+    for (auto edge : {RiseFall::Rise, RiseFall::Fall}) {
         std::cout << "tp0 " << switching::tp0(unitModel(), edge) * 1e12 << " ps and " << switching::tp0(slower, edge) * 1e12
                   << " ps\n";
         EXPECT_NEAR(switching::tp0(slower, edge), factor * switching::tp0(unitModel(), edge),

@@ -19,6 +19,7 @@
 #include <unistd.h>
 
 namespace liberty = imtau::liberty;
+namespace kit = imtau::kit;
 
 namespace {
 
@@ -87,7 +88,7 @@ std::vector<liberty::Cell> smallLibrary() {
 
 std::string written(const std::vector<liberty::Cell>& cells) {
     std::ostringstream out;
-    liberty::write(out, "nokit_typ", liberty::readHeader(kitLib()), corner, cells, "imtau liberty --corner tt");
+    liberty::write(out, "nokit_typ", kit::readLibertyHeader(kitLib()), corner, cells, "imtau liberty --corner tt");
     return out.str();
 }
 
@@ -185,7 +186,7 @@ protected:
 void expectFailure(const std::vector<liberty::Cell>& cells, const std::vector<std::string>& parts) {
     std::ostringstream out;
     try {
-        liberty::write(out, "nokit_typ", liberty::readHeader(kitLib()), corner, cells, "test");
+        liberty::write(out, "nokit_typ", kit::readLibertyHeader(kitLib()), corner, cells, "test");
         ADD_FAILURE() << "no error raised";
     } catch (const imtau::Error& error) {
         std::cout << "  " << error.what() << '\n';
@@ -246,7 +247,7 @@ TEST(LibertyWriter, DefaultMaxTransitionIsSmallestTopSlew) {
 
 TEST(LibertyWriter, BannerNamesTheCommand) {
     std::ostringstream out;
-    liberty::write(out, "nokit_typ", liberty::readHeader(kitLib()), corner, smallLibrary(),
+    liberty::write(out, "nokit_typ", kit::readLibertyHeader(kitLib()), corner, smallLibrary(),
                    "imtau liberty --note */ closes\ncomments");
     std::string text = out.str();
     std::cout << text.substr(0, text.find("library ("));
@@ -257,9 +258,9 @@ TEST(LibertyWriter, BannerNamesTheCommand) {
 }
 
 TEST_F(LibertyWriterFiles, HeaderReadsBack) {
-    liberty::Header kit = liberty::readHeader(kitLib());
+    kit::LibertyHeader kit = kit::readLibertyHeader(kitLib());
     std::filesystem::path path = save("nokit_typ.lib", written(smallLibrary()));
-    liberty::Header back = liberty::readHeader(path);
+    kit::LibertyHeader back = kit::readLibertyHeader(path);
     std::cout << "header of " << path << " read back\n";
     EXPECT_EQ(back.timeUnitText, kit.timeUnitText);
     EXPECT_EQ(back.capacitanceUnitText, kit.capacitanceUnitText);
@@ -364,14 +365,14 @@ TEST(LibertyWriter, BadCellsFail) {
     expectFailure(cells, {"nokit_inv_1 slew index"});
     cells[0].slews[1] = cells[0].slews[0] * (1 + 1e-6);
     std::ostringstream out;
-    EXPECT_NO_THROW(liberty::write(out, "nokit_typ", liberty::readHeader(kitLib()), corner, cells, "test"));
+    EXPECT_NO_THROW(liberty::write(out, "nokit_typ", kit::readLibertyHeader(kitLib()), corner, cells, "test"));
 
     std::cout << "no cells\n";
     expectFailure({}, {"no cells"});
 }
 
 TEST(LibertyWriter, InconsistentHeaderFails) {
-    liberty::Header header = liberty::readHeader(kitLib());
+    kit::LibertyHeader header = kit::readLibertyHeader(kitLib());
     header.timeUnitText = "1ps";
     std::ostringstream out;
     try {
@@ -382,7 +383,7 @@ TEST(LibertyWriter, InconsistentHeaderFails) {
         EXPECT_NE(std::string(error.what()).find("time_unit"), std::string::npos);
     }
 
-    header = liberty::readHeader(kitLib());
+    header = kit::readLibertyHeader(kitLib());
     header.voltageUnitText = "1nokit";
     EXPECT_THROW(liberty::write(out, "nokit_typ", header, corner, smallLibrary(), "test"), imtau::Error);
 }

@@ -78,8 +78,8 @@ TEST(SwitchModel, TimeUnitByHandAndEdgesNotSwapped)
     model.cg = 10e-15;
 
     // fall: 0.69 x 1949 / 1.48 ohm x 10 fF = 9.0866 ps; rise: 0.69 x 4764 / 2.24 x 10 fF = 14.675 ps
-    EXPECT_NEAR(switching::tp0(model, switching::Edge::Fall), 9.0866e-12, 1e-15);
-    EXPECT_NEAR(switching::tp0(model, switching::Edge::Rise), 14.675e-12, 1e-15);
+    EXPECT_NEAR(switching::tp0(model, RiseFall::Fall), 9.0866e-12, 1e-15);
+    EXPECT_NEAR(switching::tp0(model, RiseFall::Rise), 14.675e-12, 1e-15);
 }
 
 TEST(SwitchModel, ReferenceInverterFromKitNetlist)
@@ -137,7 +137,7 @@ TEST(SwitchModel, RoundTripAndGarbledFile)
     model.madeFrom = test::sampleRecord({"sg13g2_inv_2"});
     switching::writeSwitchModel(model, folder / "switch.json");
     auto back = switching::readSwitchModel(folder / "switch.json");
-    EXPECT_EQ(switching::tp0(back, switching::Edge::Rise), switching::tp0(model, switching::Edge::Rise));
+    EXPECT_EQ(switching::tp0(back, RiseFall::Rise), switching::tp0(model, RiseFall::Rise));
     EXPECT_EQ(back.pmos.reqTransient, model.pmos.reqTransient);
     EXPECT_EQ(back.nmos.junction("gatewall").keq.back().closedForm, model.nmos.junction("gatewall").keq.back().closedForm);
     EXPECT_EQ(back.outputNode.total.gap, model.outputNode.total.gap);

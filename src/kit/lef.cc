@@ -1,5 +1,6 @@
-// LEF cell area
-#include "liberty/library.hh"
+// Kit LEF reader
+#include "kit/lef.hh"
+
 #include "util/error.hh"
 
 #include <cmath>
@@ -8,7 +9,7 @@
 #include <string>
 #include <vector>
 
-namespace imtau::liberty {
+namespace imtau::kit {
 
 namespace {
 
@@ -72,4 +73,4 @@ double cellArea(const std::filesystem::path& lef, const std::string& cell) {
     throw Error(lef, macroLine, "MACRO " + cell + " has no SIZE");
 }
 
-}  // namespace imtau::liberty
+}  // namespace imtau::kit

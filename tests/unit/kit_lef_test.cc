@@ -1,6 +1,6 @@
 // LEF cell area tests
 #include "support.hh"
-#include "liberty/library.hh"
+#include "kit/lef.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -12,7 +12,7 @@
 
 #include <unistd.h>
 
-namespace liberty = imtau::liberty;
+namespace kit = imtau::kit;
 
 namespace {
 
@@ -38,7 +38,7 @@ protected:
     void expectFailure(const std::filesystem::path& lef, const std::string& cell, int line) {
         std::string expected = lef.string() + (line > 0 ? ":" + std::to_string(line) + ":" : std::string());
         try {
-            double area = liberty::cellArea(lef, cell);
+            double area = kit::cellArea(lef, cell);
             ADD_FAILURE() << cell << ": no error, area " << area;
         } catch (const imtau::Error& error) {
             std::cout << cell << ": " << error.what() << '\n';
@@ -66,7 +66,7 @@ std::string macro(const std::string& size) {
 
 TEST(LibertyLef, KitInverterArea) {
     // sg13g2_inv_2 has SIZE 1.92 BY 3.78 in the kit LEF: 1.92 x 3.78 = 7.2576 square micrometres.
-    double area = liberty::cellArea(kitLef(), "sg13g2_inv_2");
+    double area = kit::cellArea(kitLef(), "sg13g2_inv_2");
     std::cout << "sg13g2_inv_2 area " << area << " um2\n";
     EXPECT_NEAR(area, 7.2576, 1e-9);
 }
@@ -74,7 +74,7 @@ TEST(LibertyLef, KitInverterArea) {
 TEST(LibertyLef, UnknownCellFails) {
     std::cout << "looking up nokit_inv_1 in the kit LEF\n";
     try {
-        liberty::cellArea(kitLef(), "nokit_inv_1");
+        kit::cellArea(kitLef(), "nokit_inv_1");
         ADD_FAILURE() << "no error for nokit_inv_1";
     } catch (const imtau::Error& error) {
         std::cout << error.what() << '\n';
@@ -86,7 +86,7 @@ TEST(LibertyLef, UnknownCellFails) {
 TEST_F(LibertyLefFiles, ReadsWrittenMacro) {
     // 0.96 x 3.78 = 3.6288 square micrometres
     std::cout << "reading a made-up macro\n";
-    EXPECT_NEAR(liberty::cellArea(save("good", macro("  SIZE 0.96 BY 3.78 ;\n")), "nokit_inv_1"), 3.6288, 1e-12);
+    EXPECT_NEAR(kit::cellArea(save("good", macro("  SIZE 0.96 BY 3.78 ;\n")), "nokit_inv_1"), 3.6288, 1e-12);
 }
 
 TEST_F(LibertyLefFiles, PrefixDoesNotMatch) {

@@ -1,6 +1,6 @@
 // Kit cell netlists
 
-#include "cells/netlist.hh"
+#include "kit/netlist.hh"
 
 #include "util/error.hh"
 
@@ -12,7 +12,7 @@
 #include <set>
 #include <sstream>
 
-namespace imtau::cells {
+namespace imtau::kit {
 
 namespace {
 
@@ -247,4 +247,4 @@ Subcircuit readSubcircuit(const std::filesystem::path& file, const std::string& 
     throw Error(file, circuit.line, "subcircuit " + cell + " has no .ends");
 }
 
-}  // namespace imtau::cells
+}  // namespace imtau::kit

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace imtau::cells {
+namespace imtau::kit {
 
 struct Transistor {
     std::string name;     // XN0
@@ -32,4 +32,4 @@ struct Subcircuit {
 // A cell that is not there, or a card that cannot be read, is an error naming the file and line.
 Subcircuit readSubcircuit(const std::filesystem::path& file, const std::string& cell);
 
-}  // namespace imtau::cells
+}  // namespace imtau::kit

@@ -1,6 +1,6 @@
-// Liberty header reader
-#include "liberty/detail.hh"
-#include "liberty/library.hh"
+// Kit Liberty header reader
+#include "kit/liberty_header.hh"
+
 #include "util/error.hh"
 
 #include <cctype>
@@ -10,8 +10,9 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <vector>
 
-namespace imtau::liberty {
+namespace imtau::kit {
 
 namespace {
 
@@ -231,8 +232,6 @@ double readNumber(const std::string& text) {
 
 }  // namespace
 
-namespace detail {
-
 double unitScale(const std::string& text, const std::string& base) {
     const char* begin = text.c_str();
     char* end = nullptr;
@@ -263,9 +262,7 @@ double unitScale(const std::string& text, const std::string& base) {
     return multiplier * prefix->second;
 }
 
-}  // namespace detail
-
-Header readHeader(const std::filesystem::path& lib) {
+LibertyHeader readLibertyHeader(const std::filesystem::path& lib) {
     std::ifstream in(lib, std::ios::binary);
     if (!in) throw Error(lib, 0, "cannot open the Liberty file");
     std::ostringstream text;
@@ -289,13 +286,13 @@ Header readHeader(const std::filesystem::path& lib) {
         return first;
     };
 
-    Header header;
+    LibertyHeader header;
 
     // Read the units
     auto unit = [&](const std::string& name, const std::string& base, std::string& textOut) {
         const Attribute& attribute = single(name);
         try {
-            double scale = detail::unitScale(attribute.values[0], base);
+            double scale = unitScale(attribute.values[0], base);
             textOut = attribute.values[0];
             return scale;
         } catch (const std::invalid_argument& problem) {
@@ -311,7 +308,7 @@ Header readHeader(const std::filesystem::path& lib) {
     const Attribute& load = single("capacitive_load_unit", 2);
     try {
         header.capacitanceUnitText = load.values[0] + "," + load.values[1];
-        header.capacitanceUnit = detail::unitScale(header.capacitanceUnitText, "f");
+        header.capacitanceUnit = unitScale(header.capacitanceUnitText, "f");
     } catch (const std::invalid_argument& problem) {
         throw Error(lib, load.line, std::string("capacitive_load_unit: ") + problem.what());
     }
@@ -359,4 +356,4 @@ Header readHeader(const std::filesystem::path& lib) {
     return header;
 }
 
-}  // namespace imtau::liberty
+}  // namespace imtau::kit

@@ -1,7 +1,7 @@
 // Subcircuit reader tests
 
 #include "support.hh"
-#include "cells/netlist.hh"
+#include "kit/netlist.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -12,8 +12,8 @@
 
 #include <unistd.h>
 
-using imtau::cells::readSubcircuit;
-using imtau::cells::Subcircuit;
+using imtau::kit::readSubcircuit;
+using imtau::kit::Subcircuit;
 
 namespace {
 

@@ -1,7 +1,6 @@
 // Liberty header tests
 #include "support.hh"
-#include "liberty/detail.hh"
-#include "liberty/library.hh"
+#include "kit/liberty_header.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -15,7 +14,7 @@
 
 #include <unistd.h>
 
-namespace liberty = imtau::liberty;
+namespace kit = imtau::kit;
 
 namespace {
 
@@ -65,7 +64,7 @@ protected:
         std::filesystem::path path = save(name, lines);
         std::string expected = path.string() + (line > 0 ? ":" + std::to_string(line) + ":" : std::string());
         try {
-            liberty::readHeader(path);
+            kit::readLibertyHeader(path);
             ADD_FAILURE() << name << ": no error raised";
         } catch (const imtau::Error& error) {
             std::cout << name << ": " << error.what() << '\n';
@@ -75,7 +74,7 @@ protected:
 
     void expectSuccess(const std::string& name, const std::vector<std::string>& lines) {
         std::cout << name << ": reads\n";
-        EXPECT_NO_THROW(liberty::readHeader(save(name, lines))) << name;
+        EXPECT_NO_THROW(kit::readLibertyHeader(save(name, lines))) << name;
     }
 
     std::filesystem::path folder_;
@@ -91,7 +90,7 @@ std::vector<std::string> replaced(std::vector<std::string> lines, const std::str
 
 TEST(LibertyHeader, ReadsKitUnitsAndThresholds) {
     std::cout << "reading " << kitLib() << '\n';
-    liberty::Header header = liberty::readHeader(kitLib());
+    kit::LibertyHeader header = kit::readLibertyHeader(kitLib());
     EXPECT_DOUBLE_EQ(header.timeUnit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capacitanceUnit, 1e-12);
     EXPECT_EQ(header.timeUnitText, "1ns");
@@ -112,7 +111,7 @@ TEST(LibertyHeader, ReadsKitUnitsAndThresholds) {
 }
 
 TEST(LibertyHeader, ReadsUnitTexts) {
-    using liberty::detail::unitScale;
+    using kit::unitScale;
     std::cout << "checking unit texts\n";
     EXPECT_DOUBLE_EQ(unitScale("1ns", "s"), 1e-9);
     EXPECT_DOUBLE_EQ(unitScale("10ps", "s"), 1e-11);
@@ -164,7 +163,7 @@ TEST_F(LibertyHeaderFiles, NoCellGroupFails) {
     std::cout << "missing file\n";
     std::filesystem::path missing = folder_ / "nokit.lib";
     try {
-        liberty::readHeader(missing);
+        kit::readLibertyHeader(missing);
         ADD_FAILURE() << "no error for a missing file";
     } catch (const imtau::Error& error) {
         EXPECT_NE(std::string(error.what()).find(missing.string()), std::string::npos) << error.what();
@@ -240,9 +239,9 @@ TEST_F(LibertyHeaderFiles, BackslashesThatDoNotEndALine) {
     for (const std::string& line : lines)
         if (line.find('\\') != std::string::npos) std::cout << "with a backslash: " << line << '\n';
 
-    liberty::Header header;
+    kit::LibertyHeader header;
     try {
-        header = liberty::readHeader(save("backslash", lines));
+        header = kit::readLibertyHeader(save("backslash", lines));
     } catch (const imtau::Error& error) {
         FAIL() << error.what();
     }
