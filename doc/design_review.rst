@@ -1,14 +1,17 @@
 Design review
 =============
 
-This table follows every finding of the review of the architecture (R1 to R8), the cases of the second
-review of the plan (C1 and C2), the findings made while building the first cells (B1 to B6) and those
-made while building the device sheet (D1 to D4) and the switch model (W1 to W5), and the repairs of
-the hand-offs between stages (H1 to H8). Figures of the W rows
-come from the CI run of ``.ci/run`` on a clean clone at commit ``c834278`` unless the row names another
-run. A row whose part is
-not built yet stands in
-``signoff/pending`` under the key that it names.
+Each row of the table is one finding against imtau's design: the case that fails, its severity, the fix
+or the reason for none, and the test or run that covers it. A row whose part is not built yet names its
+key in ``signoff/pending`` instead, and that key stays on the list until the part is built with its test.
+
+The findings come from the review of the architecture (R1 to R8), the second review of the plan (C1 and
+C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
+device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
+the first review of the code (L1 to L4). The W
+rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
+clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
+quotes any other run names it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +29,8 @@ not built yet stands in
      - The slew term is a tensor-product natural cubic spline in log sigma and log h of what a minimax
        g and p leave. Repeated on imtau's own sweep of inv_2 and nand3_1, this form misses by at most
        0.41 of the model's share where the straight line misses by up to 10.02 (``doc/model_form.rst``).
-     - ``imtau study`` in CI; the fitter's hold-out test; ``signoff`` arcs
+     - ``imtau study`` and ``imtau pending`` in CI; ``CellsFitEdge.InterpolatesCurvedTrainingPoints``,
+       ``CellsFitFormStudy.SplinesBeatTheStraightLine``; the arcs check of ``signoff run``
    * - R2
      - Yosys 0.69 with ABC aborts when it maps the adder onto a library without a two-input NAND or
        without a buffer.
@@ -42,7 +46,8 @@ not built yet stands in
        the output's ``max_capacitance``. The RTL drives the carry out of bit 3 from an ``sg13g2_buf_8``
        kept through synthesis (984 fF top load at tt). The wire generator and its check against
        ``max_capacitance`` come with the wire term and the calculator.
-     - ``brief:design:wires``, ``brief:calculator``
+     - ``ModelTopLoad.WorstSlewAtTopLoadIsFiveHundredPicoseconds``; ``synth/map.sh`` in CI (one
+       ``sg13g2_buf_8`` on the carry driver); ``brief:design:wires``, ``brief:calculator``
    * - R4
      - The sheet's pairs compared two definitions of a row instead of one definition by two decks.
      - high
@@ -50,8 +55,8 @@ not built yet stands in
        against an AC run, an AC run against a transient charge). Constant-current thresholds and the
        Cgg(L) intercept are printed beside their rows and judged against nothing. The body-effect pair
        is judged on its two Vt(VSB) curves, and gamma and 2phiF are printed with their standard errors.
-     - ``imtau sheet`` and ``imtau pending`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``;
-       ``SheetRows.*``, ``SheetExtract.*``, ``SheetFit.*``
+     - ``imtau pending`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``; ``SheetRows.*``,
+       ``SheetExtract.*``, ``SheetFit.*``
    * - R5
      - CI did not fit in 60 minutes on 2 cores at a 0.5 ps step.
      - high
@@ -67,7 +72,9 @@ not built yet stands in
      - The bar is split: the model may miss a hold-out point by 3.5% or 1.4 ps, the index is refined until
        bilinear interpolation keeps within 0.5% or 0.2 ps of the model, and the rest is left to time step
        and stimulus.
-     - ``CellsFitEdge.*``, ``LibertyRefine.*``, ``LibertyTable.*``
+     - ``ErrorShares.SumWithinTheArcBar``, ``CellsFitEdge.AllowedErrorAroundTheCrossover``,
+       ``LibertyModels.ArcThatMissesIsLeftOutAndListed``, ``LibertyAllowedError.CrossoverAt40ps``,
+       ``LibertyRefine.*``
    * - R7
      - A fault build in a copied CMake tree built into the original tree and left the copy unpatched.
      - high
@@ -81,7 +88,8 @@ not built yet stands in
      - The switch model predicts the output node of inv_2 from the junction rows and compares it with the
        charge that ngspice delivers into its two off drains. The junction terms are also judged alone
        against the charge at the two bulks, which the pF-for-fF fault misses by about 1000 times (W1).
-     - ``[[fault]]`` junction_unit; ``switch:tt/sg13g2_inv_2/output_node``
+     - ``[[fault]]`` junction_unit in ``signoff run``; ``imtau pending`` in CI on
+       ``switch:tt/sg13g2_inv_2/output_node``
    * - C1
      - A release needs all three corners, and the planned per-corner cost does not fit CI's 60 minutes on
        2 cores with all seven cells.
@@ -94,8 +102,8 @@ not built yet stands in
        about 5,100 core-seconds of fits, which leaves too little of the 7,200 on 2 cores for sign-off, the
        faults and the paths, so the settle windows and the training points per arc remain to be cut
        before ss and ff are built.
-     - ``brief:ci_budget``, ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``; the core-seconds in
-       the CI log
+     - ``DeckRules.EveryDeckRunsOnOneThread``; ``brief:ci_budget``, ``imtau:liberty:ss/present``,
+       ``imtau:liberty:ff/present``; the core-seconds in the CI log
    * - C2
      - The cache returned old results after a kit model file was edited in place, because the key held
        the deck text and the kit version only.
@@ -104,6 +112,64 @@ not built yet stands in
        the compiled device models it names, and each ``.lib`` and ``.include`` followed through the files
        they load.
      - ``SpiceKit.*``
+   * - S1
+     - The revised budget did not add up. At 32 core-seconds an arc, 38 arcs at three corners come to 3,648
+       core-seconds and not the 3,600 it gave, the three fault builds and sign-off at three corners had no
+       line, and 2 cores were counted as fully busy where a 2-core run keeps them about 93% busy. At the
+       40 core-seconds an arc then measured, CI came to 61.7 minutes before any retry.
+     - high
+     - The budget gives lines to the fault builds (the ``imtau`` target only), sign-off at three corners,
+       retries, whole paths and the M3 parts, and turns core-seconds into minutes at 93% busy, which leaves
+       about 6,700 core-seconds for the whole run. ss and ff are built only once the fits at tt cost about
+       32 core-seconds an arc or less.
+     - ``brief:ci_budget``
+   * - S2
+     - A settle window sized by output slews alone ends too early when a slow input drives a light load.
+       inv_2 at 800 ps into 0.5 fF settles only as its 1,333 ps ramp ends, 614 ps after its 50% point,
+       where 3.2 output slews give 272 ps. A retry whose window follows a measured slew renders the same
+       deck again and never ends, and one that takes its window from an earlier run renders another deck
+       from a cold cache than from a warm one.
+     - high
+     - Each point's window is to end at the end of its input ramp plus a multiple of the output slew
+       predicted from the configuration alone (the top-load search and the point's load). A point whose
+       output has not settled is run again with its window doubled, at most twice, and the retry number
+       is written into the deck text, so each retry is a deck and a cache entry of its own, never a
+       default. The windows and retries are not built yet.
+     - ``brief:settle_windows``, until the windows are built with their tests (a slow ramp into a light
+       load, a retry, a point that never settles, and one point rendered alike from a cold and a warm
+       cache)
+   * - S3
+     - At ss and ff the comparison with the shipped library read the kit's typical Liberty. Over the seven
+       cells the kit's slow tables run 1.48 times the typical ones at the median and its fast tables 0.69
+       times, so the corner alone would put the comparison about 48% and 31% off against a 25% bar.
+     - high
+     - OpenSTA reads the kit Liberty whose ``nom_voltage`` and ``nom_temperature`` equal the corner's
+       (1.2 V and 25 C, 1.08 V and 125 C, 1.32 V and -40 C), and a Liberty that differs stops the run
+       with both values. The comparison is not built yet.
+     - ``brief:shipped_library``
+   * - S4
+     - The Req-exchange fault shifted sigma = s/tp0 off the spline's knots, and the 640 ps index point fell
+       at 819 to 1,242 ps on the trained scale, beyond the 800 ps knot. The model refuses to extrapolate,
+       so the fault build stopped in an error, which counts as no catch. A ``cells.json`` read with
+       another ``switch.json`` shifts the axis the same way.
+     - high
+     - Built with the hand-off repairs (H1, H8). Each edge keeps the tp0 of its own fit and normalises
+       sigma by it, ``imtau liberty`` scales the result by the tp0 of ``switch.json``, and ``cells.json``
+       records the digest of ``switch.json``, so a stage that reads it stops when the switch model has
+       changed since the fit.
+     - ``[[fault]]`` req_swap in ``signoff run``; ``CellsFitEdge.SlowerUnitScalesEveryIndexPoint``,
+       ``LibertyModels.SlowerSwitchModelScalesEveryTable``, ``ModelHand.LibertyEntryFromModelFiles``,
+       ``Provenance.InputMustBeTheFileBesideIt``, ``Handoff.SwitchModelChangedAfterTheFitIsRefused``
+   * - S5
+     - The 600 core-seconds planned for whole paths at three corners held only in the best case. A
+       20-stage nand chain deck took 7.3 s at tt and 23 s at a 1 ps step, paths at ss run about
+       1.6 times longer, and the I/O endpoints of M3 had no line in the budget.
+     - medium
+     - The path check takes the 5 worst paths of each output group, rise and fall, counted from the path
+       report (60 decks at three corners), and one flattened path is timed at each corner before the
+       count is fixed. The budget holds 1,200 core-seconds for paths and 400 for M3. Neither part is
+       built yet.
+     - ``brief:paths``, ``brief:io_drivers``
    * - B1
      - The architecture counts 39 side-state arcs in the seven cells, but the per-cell counts it gives add
        up to 38 (21 + 6 + 4 + 3 + 2 + 1 + 1), which is what the switch-level evaluation finds.
@@ -130,13 +196,13 @@ not built yet stands in
      - low
      - Kept for the time unit and as the sheet's Cgso row. The length intercept of Cgg(L) does not split
        it (D2), and is printed beside the row.
-     - ``imtau sheet`` in CI
+     - ``ModelHand.SheetRowsFromTheirMeasures``
    * - B5
      - A reference to a measure at the last time point of a transient fails in ngspice ("out of
        interval"), which would have failed every settle check.
      - low
      - The settle and charge measures stop 1 ps short of the end.
-     - every ``imtau fit`` run
+     - ``SpiceRunner.FailedMeasureIsNamed``, ``CellsBench.LonePointDeckRunsInNgspice``; ``imtau run`` in CI
    * - B6
      - A deck of a single point failed in ngspice, which makes a one-value ``compose`` a scalar that cannot be
        indexed. A chunk of one point arises whenever the points of an arc leave a remainder of one.
@@ -151,7 +217,7 @@ not built yet stands in
      - medium
      - The chord runs from 0.7 to 0.9 V, centred on the tangent's 0.8 V, and takes ID at its middle.
        The pair then agrees within 0.9%. At ss the chord also stays below VDD (1.08 V).
-     - ``imtau sheet`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
+     - ``imtau pending`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
    * - D2
      - The plan's second Cgso deck, the length intercept of Cgg(L), measures another figure than the
        primary's gate-to-drain capacitance with the channel off. In strong inversion over 0.13 to 10 um it
@@ -162,7 +228,7 @@ not built yet stands in
      - medium
      - The second deck takes the charge into the drain over a 100 mV gate ramp about 0 V, the
        primary's definition by a transient. The strong-inversion intercept is printed beside the row.
-     - ``imtau sheet`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
+     - ``imtau pending`` in CI; ``ModelHand.SheetRowsFromTheirMeasures``
    * - D3
      - The pMOS gate-wall part does not follow the junction law. With the channel off at L = 0.13 um the
        part of the drain capacitance that scales with the gate edge rises from 0.0281 to 0.0321 fF/um
@@ -173,16 +239,19 @@ not built yet stands in
      - The rows stay in as measured misses: a fit whose built-in potential runs to the end of its
        search range fails Cj0, phi0 and m of that part. The switch model's output-node check of
        ``sg13g2_inv_2`` judges what the part is worth in a cell.
-     - ``sheet:tt/sg13_lv_pmos/cj_gatewall``, ``phi_gatewall``, ``m_gatewall``; ``SheetFit.JunctionCapacitanceThatTurnsBack``
+     - ``imtau pending`` in CI on ``sheet:tt/sg13_lv_pmos/cj_gatewall``, ``phi_gatewall`` and
+       ``m_gatewall``; ``SheetFit.JunctionCapacitanceThatTurnsBack``
    * - D4
      - ngspice's ``echo`` and ``meas`` print six or seven significant digits, which leaves a 5 mV central
        difference of a drain current at about 0.05%, and a DC sweep of the pMOS with ``abstol=1e-15``
        never converged below threshold.
      - low
-     - The sheet's decks print every sweep point with ``print`` at 12 digits and keep the default
-       ``abstol``. Four drains instead of the plan's three give a least-squares split whose residual
+     - The sheet's decks print every sweep point with ``print`` at 12 digits, and the DC sweeps keep the
+       default ``abstol`` (the operating-point deck of ID(VDD) sets its own). Four drains instead of the plan's three give a least-squares split whose residual
        shows whether the parts are linear in area, perimeter and gate edge.
-     - ``SheetExtract.*``; the shape residual printed by ``imtau sheet``
+     - ``DeckRules.PrintedSweepsCarryTwelveDigits``, ``DeckRules.DcSweepsKeepTheDefaultAbstol``;
+       ``SheetExtract.*``, of which ``SheetExtract.ShapesWorstResidualInBothOrders`` checks the residual
+       of the split
    * - W1
      - The output-node prediction of inv_2 that the plan gives (Keq times the drain junctions plus Cgso
        times each width) is 2.664 fF against the 2.216 fF that ngspice delivers over 0 to 1.2 V, 20.2%
@@ -194,7 +263,7 @@ not built yet stands in
      - The check stays as the plan gives it and stands in the pending list with its measured error. Its
        junction terms are judged alone against the bulk charge, at the same 20% bar, and that item
        catches the fault. The overlap terms and the gate charges are printed beside it.
-     - ``switch:tt/sg13g2_inv_2/output_node``; ``SwitchModel.BarsJustPastEachSide``
+     - ``imtau pending`` in CI on ``switch:tt/sg13g2_inv_2/output_node``; ``SwitchModel.BarsJustPastEachSide``
    * - W2
      - The plan does not say which figure a switch check's gap is a share of, and the two choices decide
        both verdicts at tt: the transient Req gap is 9.2% of the transient and 10.1% of the two-point
@@ -222,7 +291,7 @@ not built yet stands in
      - low
      - The deck keeps the sheet's geometry, so both Req values describe one device, and the 200 fF load
        of the plan. The 9.2% gap of the nMOS at tt is mostly its own capacitance.
-     - ``switch:tt`` transient rows in ``switch.json``; ``ModelHand.SwitchFiguresFromTheirInputs``
+     - ``imtau pending`` in CI (``req_transient`` of each device); ``ModelHand.SwitchFiguresFromTheirInputs``
    * - W5
      - A fault build compiles the whole ``imtau`` target in a fresh tree, 292 core-seconds in a Release
        build and 245 in a Debug build, measured with two jobs outside CI. The two faults of the switch
@@ -284,8 +353,11 @@ not built yet stands in
        order ngspice printed them. A warning such as a singular matrix is given with the error that
        follows it. A transient that stopped with a time step too small fails even though ngspice
        printed measures from the part it ran.
-     - unit tests ``SpiceRunner.MissingLibrarySectionIsNamed`` and the other cause tests of
-       ``SpiceRunner``
+     - unit tests ``SpiceRunner.MissingLibrarySectionIsNamed``, ``SpiceRunner.UnknownSubcircuitIsNamed``,
+       ``SpiceRunner.UnknownModelIsNamed``, ``SpiceRunner.BadCardIsNamedWithItsReason``,
+       ``SpiceRunner.SingularMatrixComesAheadOfTimestep``, ``SpiceRunner.MissingMeasureGivesWarningAhead``,
+       ``SpiceRunner.AbortedTransientFailsThoughMeasured``, ``SpiceRunner.FailedMeasureIsNamed`` and
+       ``SpiceRunner.FailureWithoutCauseLineSaysSo``
    * - H5
      - One digit changed in a cache entry (0.00480124 to 0.00980124) gave ID(VDD) 0.98 mA/um with exit
        0, and a damaged entry's message held the whole deck.
@@ -302,7 +374,8 @@ not built yet stands in
      - high
      - The study fails when the chosen form misses the model's share on any of its 8 tables, or judged
        no point. One table's figures are compared with a hand calculation from two measured points.
-     - unit tests ``CellsFitFormStudy.ChosenFormAtItsShareLimit`` and
+     - unit tests ``CellsFitFormStudy.ChosenFormAtItsShareLimit``,
+       ``CellsFitFormStudy.ChosenFormThatCannotBeJudgedMisses`` and
        ``CellsFitFormStudy.TableFiguresMatchAHandCalculation``; ``imtau study`` in CI
    * - H7
      - A draw of ten single-site mutants of ``src/`` with seed 20261220, each run through every step of
@@ -327,3 +400,46 @@ not built yet stands in
        ``switch.json`` (H1).
      - unit tests ``CellsFitEdge.SlowerUnitScalesEveryIndexPoint`` and
        ``LibertyModels.SlowerSwitchModelScalesEveryTable``
+   * - L1
+     - A Liberty entry could not be followed to the ngspice figures around it. The arc deck echoed
+       ``delay_first_k`` and ``slew_second_k``, the bench turned first and second into rise and fall
+       through the arc's sense, and ``cells.json`` kept each fit without the points it was fitted on.
+     - medium
+     - The deck names each measure as Liberty names the table it feeds (``cell_rise_k``,
+       ``fall_transition_k``, ``rise_capacitance_k``, ...) and writes the arc's sense into the measure.
+       One rise/fall type carries the Liberty names through the bench, the fit, ``cells.json`` and the
+       library. Every arc edge keeps its training and hold-out points in ``cells.json``, each with its
+       deck, cache entry and number in the sweep, and every arc its input capacitance point.
+     - model tests ``ModelTrace.TableEntryToItsFitAndMeasures`` and
+       ``ModelTrace.PinCapacitanceToItsMeasures``; unit tests ``CellsBench.ResultsMapEdgesForAnInvertingArc``
+       and ``CellsModelFile.EdgeWithoutItsMeasuresIsRefused``
+   * - L2
+     - The switch model included the cell code for the kit netlist reader, and the cell code included the
+       Liberty code for the header reader. The characterisation was one function of 147 lines and the
+       Liberty writer one of 168, and training, hold-out and input capacitance points were told apart by
+       their position in one list.
+     - low
+     - The kit's readers (cell netlist, Liberty header, LEF) stand in ``src/kit``. The characterisation is
+       split into preparation, top-load search, point planning and the fit of each arc, and the writer
+       into one member per Liberty group. Each point carries its use. An ``imtau run`` of ``664e5b1``
+       and one of the reshaped code, both outside CI, wrote the same tables, and pin capacitances that
+       differ in the seventh digit, because ngspice now divides the charge by VDD before it prints six
+       digits.
+     - unit tests ``SourceLayout.StagesIncludeOnlyWhatComesBefore``, ``LibertyWriter.*`` and
+       ``CellsModelFile.PointUsesReadBackByName``
+   * - L3
+     - The shares of the per-arc bar were written where each was used (3.5% or 1.4 ps in the fitter, 0.5%
+       or 0.2 ps in the index refinement and in the time-step test), so nothing showed that they fit
+       within the specification's 5% or 2 ps.
+     - low
+     - The bar and its three shares stand in ``src/util/error_shares.hh``, and every user takes them
+       from there.
+     - unit tests ``ErrorShares.SumWithinTheArcBar`` and ``ErrorShares.EachShareJustEitherSideOfFortyPicoseconds``
+   * - L4
+     - The settle time of an arc point, 1 ns and eight predicted output slews, was written out in five
+       places (the top-load search, the arc points, the study and two model tests).
+     - low
+     - One function (``cells::settleTime``) gives it from the predicted output slew, and each caller
+       gives only its prediction. Each point's window still follows its output slew alone, which the
+       settle windows of S2 will change.
+     - unit test ``CellsBench.SettleTimeFollowsThePredictedSlew``; ``brief:settle_windows``

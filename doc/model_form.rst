@@ -43,7 +43,8 @@ straight or square-root in h miss most at slow input slews and mid loads, where 
 The figures come from the ``imtau study`` step of a CI run (``scripts/test.sh`` on a clean clone at commit
 ``f50a6f7``, built-in configuration, tt). ``doc/model_form_tables.rst`` holds every table with the point
 where each form misses most. It was written by ``imtau study`` at a later commit, whose decks run ngspice
-on one thread, and its tables equal those of the CI run.
+on one thread and name each table as Liberty does (``cell_rise``, ``rise_transition`` and so on), and its
+figures equal those of the CI run.
 
 Hold-out results
 ----------------

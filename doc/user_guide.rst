@@ -270,9 +270,10 @@ Time unit
 For each output edge, tp0 = 0.69 Req Cg, where Req is the two-point Req divided by the width of the
 pulling device in ``sg13g2_inv_2`` (the nMOS for a falling output, the pMOS for a rising one) and Cg is
 the input capacitance of ``sg13g2_inv_2`` from the sheet (Cox W L + 2 Cgso W for each transistor). One
-function (``switching::tp0``) gives it, and every consumer calls it. Each fitted arc edge stores the tp0
-it was fitted with and places the slew on its knots by that value, so a new switch model scales the
-delays and keeps the slews on the knots.
+function (``switching::tp0``) gives it. The fit takes it once per output edge from ``switch.json``, and so
+do the study and the Liberty evaluation, which scale every table of that edge by it. Each fitted arc edge
+stores the tp0 it was fitted with and places the slew on its knots by that value, so a new switch model
+scales the delays and keeps the slews on the knots.
 
 =========================  ==============
 Figure                     Value
@@ -291,11 +292,31 @@ measured by ``decks/cell/arc.sp``: the related input is a straight ramp whose 20
 rising and then falling in one transient, while a ``.control`` loop sweeps up to 12 slew and load points
 in one ngspice process. Delay is taken between the 50% crossings and slew between the 20% and 80%
 crossings, as the kit's TT Liberty header gives them. Each run checks that the output settled within 1%
-of its rail before the next edge, and fails otherwise. The maximum time step is 5 ps or a tenth of the
-slew, whichever is smaller.
+of its rail before the next edge, and fails otherwise. Each input edge is given 1 ns and eight output
+slews predicted for its point (from the top-load search, or from the load alone in the search itself).
+The maximum time step is 5 ps or a tenth of the slew, whichever is smaller.
 
 The input capacitance of the related pin is the charge that its source delivers over each edge, divided
 by VDD, at a 50 ps slew and 1 fF load.
+
+The deck names each figure as the Liberty table that it feeds and echoes it with the point's number k
+in the sweep:
+
+===========================  =======================================================
+Echo line                    Figure
+===========================  =======================================================
+``cell_rise_k``              50% of the input to 50% of the rising output
+``cell_fall_k``              50% of the input to 50% of the falling output
+``rise_transition_k``        20% to 80% of the rising output
+``fall_transition_k``        80% to 20% of the falling output
+``rise_capacitance_k``       charge into the related pin while it rises, over VDD
+``fall_capacitance_k``       charge out of the related pin while it falls, over VDD
+``after_input_rise_k``       the output just before the input falls (settle check)
+``after_input_fall_k``       the output at the end of the transient (settle check)
+===========================  =======================================================
+
+Which input edge starts ``cell_rise`` follows from the arc's sense, and the deck writes it into the
+measure itself, so a measure never has to be matched to an edge afterwards.
 
 The grids are:
 
@@ -322,6 +343,40 @@ never placing an index point on a training value.
 
 A pin with more than one sensitising side state gets a conditional arc per state (``when`` and
 ``sdf_cond``) and a default arc at the slowest state.
+
+The specification's bar of 5% or 2 ps per arc is split so that no part spends it twice. The shares stand
+in ``src/util/error_shares.hh``, and ``ErrorShares.SumWithinTheArcBar`` fails when they add up to more.
+
+=====================================  ================  ==========================================
+Share                                  Bar               Judged by
+=====================================  ================  ==========================================
+Model against a measured hold-out      3.5% or 1.4 ps    the fitter, at 20 points of every arc edge
+Bilinear interpolation against model   0.5% or 0.2 ps    the index refinement of ``imtau liberty``
+Time step of the fits against 0.5 ps   0.5% or 0.2 ps    ``ModelTimeStep.FineStepAgrees``
+Stimulus                               the rest          ``signoff`` arcs, against its own ngspice runs
+=====================================  ================  ==========================================
+
+Following a Liberty entry to its measures
+-----------------------------------------
+
+``cells.json`` keeps, beside each fit, every training and hold-out point of that arc edge as it was
+measured, and the input capacitance point of each arc. A point holds its use (``training``,
+``hold-out`` or ``input capacitance``), its slew and load, its figures under their Liberty names, the
+name of its deck, the deck's cache entry and its number k in the sweep. To follow an entry of
+``cell_rise`` of pin Y with ``related_pin`` B:
+
+#. In ``cells.json``, take the arc with ``related`` B and ``output`` Y (and the side state of the
+   ``when``, if the group has one), then ``edges.rise``. Its ``cell_rise`` is the fit that gives the
+   table, evaluated with the tp0 of ``switch.json``.
+#. Among ``edges.rise.samples``, the training points whose slews and loads bracket the entry's index
+   point are the measures around it.
+#. Each point's ``entry`` names ``build/cache/ENTRY.json``, which holds the deck as simulated and its
+   measures. The point's ``cell_rise`` is the measure ``cell_rise_k`` of that deck, where k is its
+   ``index``.
+
+``ModelTrace.TableEntryToItsFitAndMeasures`` does this for one entry of each table of
+``sg13g2_nand3_1`` from pin B and fails when a step does not lead on, and
+``ModelTrace.PinCapacitanceToItsMeasures`` does it for the pin capacitances.
 
 Results at tt
 -------------

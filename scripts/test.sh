@@ -4,14 +4,39 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 started=$SECONDS
 passed=0
+current=""
 step() {
+    current=$1
     echo
     echo "== test: $1"
 }
 done_step() {
     passed=$((passed + 1))
+    current=""
     echo "== test: $1 passed"
 }
+
+# Print the pending list, the wall time and the counts however the run ends. The run stops at
+# the first step that fails (set -e), so this names that step and keeps its exit status.
+finish() {
+    local status=$?
+    local failed=0 which=""
+    if [ "$status" -ne 0 ]; then
+        failed=1
+        which=" (${current:-outside the steps})"
+        echo
+        echo "== test: ${current:-a command outside the steps} failed (exit status $status)"
+    fi
+    echo
+    echo "== signoff/pending: what is not met yet"
+    cat signoff/pending || true
+    echo
+    echo "== test: $((SECONDS - started)) s wall"
+    times
+    echo "checks: $passed passed, $failed failed$which"
+    exit "$status"
+}
+trap finish EXIT
 
 step "set up and build"
 bash scripts/setup.sh
@@ -48,11 +73,3 @@ done_step "Yosys mapping"
 step "signoff run signoff/imtau.toml"
 signoff run signoff/imtau.toml
 done_step "signoff"
-
-echo
-echo "== signoff/pending: what is not met yet"
-cat signoff/pending
-echo
-echo "== test: $((SECONDS - started)) s wall"
-times
-echo "checks: $passed passed, 0 failed"

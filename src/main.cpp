@@ -290,32 +290,31 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
         if (!fitted)
             throw Error(name + " is not in cells.json; run imtau fit with it first");
         auto netlist = kit::readSubcircuit(context.kit.cellNetlist(), name);
-        auto logic = cells::evaluate(netlist);
         const cells::ArcModel& arcModel = fitted->arcs.front();
-        cells::ArcBench bench(netlist, arcModel.arc, logic, corner, header, deck);
+        cells::ArcBench bench(netlist, arcModel.arc, corner, header, deck);
 
         auto slews = cells::geometric(7e-12, 800e-12, 17);
         auto loads = cells::geometric(0.5e-15, 1.25 * fitted->topLoad, 14);
         std::vector<cells::Point> points;
         for (double slew : slews)
             for (double load : loads)
-                points.push_back({slew, load});
+                points.push_back({slew, load, cells::PointUse::Check});
         double top = fitted->topLoad;
-        auto jobs = bench.jobs(points, "study", [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top * 1.2; });
+        auto jobs = bench.jobs(points, "study", [top](const cells::Point& point) { return 1.2 * cells::topLoadSlew * point.load / top; });
         auto results = bench.results(points, jobs, runner.run(jobs, "study"));
 
-        for (int edge = 0; edge < 2; ++edge)
-            for (int quantity = 0; quantity < 2; ++quantity) {
+        for (RiseFall edge : riseAndFall)
+            for (bool transition : {false, true}) {
                 cells::FormSweep sweep;
                 sweep.slews = slews;
                 sweep.loads = loads;
-                sweep.tp0 = switching::tp0(model, edge == cells::Rise ? RiseFall::Rise : RiseFall::Fall);
-                sweep.cin = arcModel.edges[edge].cin;
+                sweep.tp0 = switching::tp0(model, edge);
+                sweep.cin = arcModel.edge(edge).cin;
                 sweep.topLoad = top;
                 sweep.values.assign(slews.size(), std::vector<double>(loads.size()));
                 for (size_t i = 0; i < points.size(); ++i)
-                    sweep.values[i / loads.size()][i % loads.size()] = quantity ? results[i].slew[edge] : results[i].delay[edge];
-                std::string title = name + " " + arcModel.arc.key() + (edge == cells::Rise ? " rise " : " fall ") + (quantity ? "slew" : "delay");
+                    sweep.values[i / loads.size()][i % loads.size()] = (transition ? results[i].transition : results[i].delay)[index(edge)];
+                std::string title = name + " " + arcModel.arc.key() + " " + (transition ? transitionTable(edge) : cellTable(edge));
                 auto scores = cells::studyForms(sweep);
                 ++tables;
                 table += title + "\n" + std::string(title.size(), '~') + "\n\n" + cells::formStudyTable(scores) + "\n";

@@ -1,4 +1,4 @@
-* {cell} {related} to {output} ({side}): delay and output slew of both edges at each slew and load
+* {cell} {related} to {output} ({side}): cell_rise, cell_fall, rise_transition, fall_transition and pin capacitance at each slew and load
 .lib cornerMOSlv.lib mos_{corner}
 .include {netlist}
 .temp {temp}
@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 {side_sources}
 
-* related input: a straight ramp out and back, whose 20 to 80% time is the slew
+* related input: a straight ramp up and back down, whose 20 to 80% time is the slew
 vin {related} 0 pwl(0 {start} {tfirst} {start} '{tfirst}+ramp' {finish} 'tsecond' {finish} 'tsecond+ramp' {start})
 
 xdut {ports} {cell}
@@ -38,22 +38,31 @@ while k < {count}
   let tcheck = seconds[k] - 1p
   let tend = stops[k] - 1p
   tran $&tmax $&tstop 0 $&tmax
-  meas tran delay1 trig v({related}) val={vin_first} {in_first}=1 targ v({output}) val={vout_first} {out_first}=1
-  meas tran delay2 trig v({related}) val={vin_second} {in_second}=1 targ v({output}) val={vout_second} {out_second}=1
-  meas tran slew1 trig v({output}) val={slew_first_from} {out_first}=1 targ v({output}) val={slew_first_to} {out_first}=1
-  meas tran slew2 trig v({output}) val={slew_second_from} {out_second}=1 targ v({output}) val={slew_second_to} {out_second}=1
-  meas tran settled find v({output}) at=$&tcheck
-  meas tran returned find v({output}) at=$&tend
-  meas tran charge1 integ i(vin) from=0 to=$&tcheck
-  meas tran charge2 integ i(vin) from=$&tcheck to=$&tend
-  echo "delay_first_$&k = $&delay1"
-  echo "delay_second_$&k = $&delay2"
-  echo "slew_first_$&k = $&slew1"
-  echo "slew_second_$&k = $&slew2"
-  echo "settled_$&k = $&settled"
-  echo "returned_$&k = $&returned"
-  echo "charge_first_$&k = $&charge1"
-  echo "charge_second_$&k = $&charge2"
+
+  * tables of the output edges, named as in Liberty
+  meas tran cell_rise trig v({related}) val={vin_for_rise} {input_for_rise}=1 targ v({output}) val={vout_rise} rise=1
+  meas tran cell_fall trig v({related}) val={vin_for_fall} {input_for_fall}=1 targ v({output}) val={vout_fall} fall=1
+  meas tran rise_transition trig v({output}) val={rise_from} rise=1 targ v({output}) val={rise_to} rise=1
+  meas tran fall_transition trig v({output}) val={fall_from} fall=1 targ v({output}) val={fall_to} fall=1
+
+  * output level just before the next input edge and at the end
+  meas tran after_input_rise find v({output}) at=$&tcheck
+  meas tran after_input_fall find v({output}) at=$&tend
+
+  * related pin capacitance: the charge its source delivers over each input edge, over the swing
+  meas tran charge_rise integ i(vin) from=0 to=$&tcheck
+  meas tran charge_fall integ i(vin) from=$&tcheck to=$&tend
+  let rise_capacitance = -charge_rise / {vdd}
+  let fall_capacitance = charge_fall / {vdd}
+
+  echo "cell_rise_$&k = $&cell_rise"
+  echo "cell_fall_$&k = $&cell_fall"
+  echo "rise_transition_$&k = $&rise_transition"
+  echo "fall_transition_$&k = $&fall_transition"
+  echo "after_input_rise_$&k = $&after_input_rise"
+  echo "after_input_fall_$&k = $&after_input_fall"
+  echo "rise_capacitance_$&k = $&rise_capacitance"
+  echo "fall_capacitance_$&k = $&fall_capacitance"
   destroy all
   let k = k + 1
 end

@@ -4,6 +4,9 @@
 #include "util/error.hh"
 #include "util/format.hh"
 
+#include <algorithm>
+#include <cmath>
+
 namespace fs = std::filesystem;
 using json = nlohmann::json;
 
@@ -11,7 +14,7 @@ namespace imtau::cells {
 
 namespace {
 
-const char* edgeName(int edge) { return edge == 0 ? "rise" : "fall"; }
+const char* const placeKeys[] = {"use", "slew", "load", "deck", "entry", "index"};
 
 // every output has a function of the inputs that the evaluator reads
 void checkFunctions(const CellModel& cell, const fs::path& file)
@@ -43,6 +46,91 @@ json recordOf(const CellModels& models)
     return toJson(record);
 }
 
+json toJson(const Measured& sample)
+{
+    json node{{"use", nameOf(sample.use)}, {"slew", sample.slew}, {"load", sample.load}};
+    for (const auto& [name, value] : sample.values)
+        node[name] = value;
+    node["deck"] = sample.deck;
+    node["entry"] = sample.entry;
+    node["index"] = sample.index;
+    return node;
+}
+
+Measured measuredFromJson(const json& node, const fs::path& file, const std::string& where)
+{
+    if (!node.is_object())
+        throw Error(file, 0, where + ": a measured point is not an object");
+    Measured sample;
+    try {
+        sample.use = pointUseNamed(jsonString(node, "use", file));
+    } catch (const Error& error) {
+        throw Error(file, 0, where + ": " + error.what());
+    }
+    sample.slew = jsonNumber(node, "slew", file);
+    sample.load = jsonNumber(node, "load", file);
+    sample.deck = jsonString(node, "deck", file);
+    sample.entry = jsonString(node, "entry", file);
+    if (!node.contains("index") || !node["index"].is_number_unsigned())
+        throw Error(file, 0, where + ": a measured point has no whole index");
+    sample.index = node["index"].get<int>();
+
+    // the rest are figures by their Liberty names
+    for (const auto& [name, value] : node.items()) {
+        if (std::find(std::begin(placeKeys), std::end(placeKeys), name) != std::end(placeKeys))
+            continue;
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            throw Error(file, 0, where + ": measured " + name + " is not a finite number");
+        sample.values[name] = value.get<double>();
+    }
+    if (!(sample.slew > 0) || !(sample.load > 0) || sample.values.empty())
+        throw Error(file, 0, where + ": a measured point needs a positive slew and load and at least one figure");
+    return sample;
+}
+
+json toJson(const EdgeModel& fitted, RiseFall edge)
+{
+    std::string cell = cellTable(edge), transition = transitionTable(edge);
+    json samples = json::array();
+    for (const auto& sample : fitted.samples)
+        samples.push_back(toJson(sample));
+    return {{"cin", fitted.cin},
+            {cell, toJson(fitted.delay)},
+            {transition, toJson(fitted.transition)},
+            {"hold_out", {{cell, {{"worst", fitted.delayWorst}, {"where", fitted.delayWhere}}},
+                          {transition, {{"worst", fitted.transitionWorst}, {"where", fitted.transitionWhere}}}}},
+            {"accepted", fitted.accepted()},
+            {"samples", samples}};
+}
+
+EdgeModel edgeModelFromJson(const json& node, RiseFall edge, const fs::path& file, const std::string& where)
+{
+    std::string cell = cellTable(edge), transition = transitionTable(edge);
+    EdgeModel fitted;
+    fitted.delay = edgeFitFromJson(node.at(cell), file.string() + " " + where + " " + cell);
+    fitted.transition = edgeFitFromJson(node.at(transition), file.string() + " " + where + " " + transition);
+    fitted.cin = jsonNumber(node, "cin", file);
+    const json& holdout = node.at("hold_out");
+    fitted.delayWorst = jsonNumber(holdout.at(cell), "worst", file);
+    fitted.delayWhere = jsonString(holdout.at(cell), "where", file);
+    fitted.transitionWorst = jsonNumber(holdout.at(transition), "worst", file);
+    fitted.transitionWhere = jsonString(holdout.at(transition), "where", file);
+
+    // every edge keeps the training and hold-out points it was fitted and judged on
+    bool training = false, heldOut = false;
+    for (const auto& item : node.at("samples")) {
+        Measured sample = measuredFromJson(item, file, where + " " + nameOf(edge));
+        if (!sample.values.count(cell) || !sample.values.count(transition))
+            throw Error(file, 0, where + ": a measured point of the " + nameOf(edge) + " edge lacks " + cell + " or " + transition);
+        training |= sample.use == PointUse::Training;
+        heldOut |= sample.use == PointUse::HoldOut;
+        fitted.samples.push_back(sample);
+    }
+    if (!training || !heldOut)
+        throw Error(file, 0, where + ": the " + nameOf(edge) + " edge keeps no training or no hold-out points");
+    return fitted;
+}
+
 }  // namespace
 
 void writeCellModels(const CellModels& models, const fs::path& file)
@@ -52,23 +140,20 @@ void writeCellModels(const CellModels& models, const fs::path& file)
         json arcs = json::array();
         for (const auto& model : cell.arcs) {
             json edges;
-            for (int edge = 0; edge < 2; ++edge) {
-                const EdgeModel& fitted = model.edges[edge];
-                edges[edgeName(edge)] = {{"delay", toJson(fitted.delay)}, {"slew", toJson(fitted.slew)}, {"cin", fitted.cin},
-                                         {"holdout", {{"delay_worst", fitted.delayWorst}, {"delay_where", fitted.delayWhere},
-                                                      {"slew_worst", fitted.slewWorst}, {"slew_where", fitted.slewWhere}}},
-                                         {"accepted", fitted.accepted()}};
-            }
+            for (RiseFall edge : riseAndFall)
+                edges[nameOf(edge)] = toJson(model.edge(edge), edge);
             arcs.push_back({{"key", model.arc.key()}, {"related", model.arc.related}, {"output", model.arc.output},
                             {"side", model.arc.side}, {"positive_unate", model.arc.positiveUnate},
-                            {"cin_rise", model.cinRise}, {"cin_fall", model.cinFall}, {"edges", edges}});
+                            {"rise_capacitance", model.riseCapacitance}, {"fall_capacitance", model.fallCapacitance},
+                            {"capacitance_point", toJson(model.capacitancePoint)}, {"edges", edges}});
         }
         cells.push_back({{"name", cell.name}, {"inputs", cell.inputs}, {"outputs", cell.outputs}, {"functions", cell.functions},
                          {"top_load", cell.topLoad}, {"arcs", arcs}});
     }
     writeJson(file, {{"generator", "imtau fit"},
                      {"units", "tp0 of each fit in s, log_sigma = log(slew / tp0); g, p and residual in units of tp0 of the output edge; "
-                               "cin and top_load in F"},
+                               "cin, capacitances and top_load in F; measured points in s and F, each from echo line NAME_INDEX of "
+                               "the deck whose cache entry is build/cache/ENTRY.json"},
                      {"made_from", recordOf(models)},
                      {"cells", cells}});
 }
@@ -96,21 +181,12 @@ CellModels readCellModels(const fs::path& file)
                 model.arc.output = jsonString(arcNode, "output", file);
                 model.arc.side = arcNode.at("side").get<std::map<std::string, int>>();
                 model.arc.positiveUnate = arcNode.at("positive_unate").get<bool>();
-                model.cinRise = jsonNumber(arcNode, "cin_rise", file);
-                model.cinFall = jsonNumber(arcNode, "cin_fall", file);
-                std::string where = file.string() + " " + cell.name + " " + model.arc.key();
-                for (int edge = 0; edge < 2; ++edge) {
-                    const json& edgeNode = arcNode.at("edges").at(edgeName(edge));
-                    EdgeModel& fitted = model.edges[edge];
-                    fitted.delay = edgeFitFromJson(edgeNode.at("delay"), where + " delay");
-                    fitted.slew = edgeFitFromJson(edgeNode.at("slew"), where + " slew");
-                    fitted.cin = jsonNumber(edgeNode, "cin", file);
-                    const json& holdout = edgeNode.at("holdout");
-                    fitted.delayWorst = jsonNumber(holdout, "delay_worst", file);
-                    fitted.slewWorst = jsonNumber(holdout, "slew_worst", file);
-                    fitted.delayWhere = jsonString(holdout, "delay_where", file);
-                    fitted.slewWhere = jsonString(holdout, "slew_where", file);
-                }
+                std::string where = cell.name + " " + model.arc.key();
+                model.riseCapacitance = jsonNumber(arcNode, "rise_capacitance", file);
+                model.fallCapacitance = jsonNumber(arcNode, "fall_capacitance", file);
+                model.capacitancePoint = measuredFromJson(arcNode.at("capacitance_point"), file, where + " capacitance_point");
+                for (RiseFall edge : riseAndFall)
+                    model.edge(edge) = edgeModelFromJson(arcNode.at("edges").at(nameOf(edge)), edge, file, where);
                 cell.arcs.push_back(model);
             }
             models.cells.push_back(cell);

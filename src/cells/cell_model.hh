@@ -2,8 +2,10 @@
 #pragma once
 
 #include "cells/edge_fit.hh"
+#include "cells/grid.hh"
 #include "cells/logic.hh"
 #include "util/provenance.hh"
+#include "util/rise_fall.hh"
 
 #include <filesystem>
 #include <map>
@@ -12,23 +14,40 @@
 
 namespace imtau::cells {
 
-// One output edge of an arc: fitted delay and slew, and how they met the hold-out points.
+// A point measured in an arc deck. values holds the figures by their Liberty names (cell_rise,
+// rise_transition, rise_capacitance, ...), in seconds and farads. The deck's job name, its cache
+// entry (build/cache/ENTRY.json) and index k lead to the echo lines cell_rise_k and so on.
+struct Measured {
+    PointUse use = PointUse::Check;
+    double slew = 0;
+    double load = 0;
+    std::map<std::string, double> values;
+    std::string deck;
+    std::string entry;
+    int index = 0;
+};
+
+// One output edge of an arc: the fitted delay and transition, and how they met the hold-out points.
 struct EdgeModel {
-    EdgeFit delay;
-    EdgeFit slew;
+    EdgeFit delay;              // cell_rise or cell_fall
+    EdgeFit transition;         // rise_transition or fall_transition
     double cin = 0;             // capacitance of the related pin on the input edge that causes it
     double delayWorst = 0;      // worst hold-out error as a multiple of the model's share
-    double slewWorst = 0;
+    double transitionWorst = 0;
     std::string delayWhere;     // the point where it lies
-    std::string slewWhere;
-    bool accepted() const { return delayWorst <= 1 && slewWorst <= 1; }
+    std::string transitionWhere;
+    std::vector<Measured> samples;  // the training and hold-out points, as measured
+    bool accepted() const { return delayWorst <= 1 && transitionWorst <= 1; }
 };
 
 struct ArcModel {
     Arc arc;
-    double cinRise = 0;         // related pin, measured in this side state
-    double cinFall = 0;
-    EdgeModel edges[2];         // [0] output rise, [1] output fall
+    double riseCapacitance = 0;    // related pin, measured in this side state
+    double fallCapacitance = 0;
+    Measured capacitancePoint;     // where they were measured
+    EdgeModel edges[2];            // by index(RiseFall) of the output edge
+    EdgeModel& edge(RiseFall output) { return edges[index(output)]; }
+    const EdgeModel& edge(RiseFall output) const { return edges[index(output)]; }
 };
 
 struct CellModel {

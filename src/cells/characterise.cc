@@ -10,7 +10,6 @@
 #include <cmath>
 #include <cstdio>
 #include <memory>
-#include <sstream>
 
 namespace fs = std::filesystem;
 
@@ -21,17 +20,29 @@ namespace {
 constexpr int topLoadPasses = 4;
 constexpr double cinSlew = 50e-12, cinLoad = 1e-15;
 
+// Nothing predicts the output slew before the first top-load pass, which therefore gives each
+// edge 10 ns, far more than any cell needs at 40 fF.
+constexpr double unknownSlew = 1.125e-9;
+
+using Curve = std::vector<std::pair<double, double>>;   // (load, worst output slew)
+
 struct CellWork {
     kit::Subcircuit netlist;
     CellLogic logic;
     std::vector<std::unique_ptr<ArcBench>> benches;
     double topLoad = 0;
-    double slewPerLoad = 0;   // worst output slew against load at the slowest index slew
-    double slewOffset = 0;
+    double slewOffset = 0;     // worst output slew against load at the slowest index slew
+    double slewPerLoad = 0;
+};
+
+// Every bench of every cell, with the cell it belongs to
+struct Benches {
+    std::vector<ArcBench*> all;
+    std::vector<size_t> owner;
 };
 
 // Linear fit of worst slew against load: (offset, slope).
-std::pair<double, double> line(const std::vector<std::pair<double, double>>& points)
+std::pair<double, double> line(const Curve& points)
 {
     double n = points.size(), sx = 0, sy = 0, sxx = 0, sxy = 0;
     for (auto [x, y] : points) {
@@ -57,16 +68,19 @@ std::string describe(const Sample& sample)
     return text;
 }
 
+double worstSlew(const PointResult& result) { return std::max(result.transition[0], result.transition[1]); }
+
 // Run every bench's points as one batch, so that the pool stays full.
 std::vector<std::vector<PointResult>> measure(spice::Runner& runner, const std::vector<ArcBench*>& benches,
                                               const std::vector<std::vector<Point>>& points, const std::string& tag,
-                                              const std::vector<std::function<double(const Point&)>>& settle, const std::string& stage)
+                                              const std::vector<std::function<double(const Point&)>>& outputSlew,
+                                              const std::string& stage)
 {
     std::vector<spice::Job> all;
     std::vector<std::pair<size_t, size_t>> spans;
     std::vector<std::vector<spice::Job>> perBench;
     for (size_t b = 0; b < benches.size(); ++b) {
-        perBench.push_back(benches[b]->jobs(points[b], tag, settle[b]));
+        perBench.push_back(benches[b]->jobs(points[b], tag, outputSlew[b]));
         spans.emplace_back(all.size(), perBench.back().size());
         all.insert(all.end(), perBench.back().begin(), perBench.back().end());
     }
@@ -79,7 +93,176 @@ std::vector<std::vector<PointResult>> measure(spice::Runner& runner, const std::
     return found;
 }
 
-double worstSlew(const PointResult& result) { return std::max(result.slew[Rise], result.slew[Fall]); }
+// Netlist, logic and one bench per arc of each cell
+std::vector<CellWork> prepare(const spice::Runner& runner, const std::vector<std::string>& names, const CornerConfig& corner,
+                              const kit::LibertyHeader& header, const spice::DeckTemplate& deck, Benches& benches)
+{
+    std::vector<CellWork> work(names.size());
+    for (size_t c = 0; c < names.size(); ++c) {
+        work[c].netlist = kit::readSubcircuit(runner.kit().cellNetlist(), names[c]);
+        work[c].logic = evaluate(work[c].netlist);
+        for (const auto& arc : arcsOf(work[c].logic)) {
+            work[c].benches.push_back(std::make_unique<ArcBench>(work[c].netlist, arc, corner, header, deck));
+            benches.all.push_back(work[c].benches.back().get());
+            benches.owner.push_back(c);
+        }
+    }
+    return work;
+}
+
+// First guess of each cell's top load, from every arc's slew at 10 and 40 fF
+std::vector<double> topLoadGuesses(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches)
+{
+    double slowest = indexSlews().back();
+    std::vector<std::vector<Point>> points(benches.all.size(),
+                                           {{slowest, 10e-15, PointUse::TopLoad}, {slowest, 40e-15, PointUse::TopLoad}});
+    std::vector<std::function<double(const Point&)>> unknown(benches.all.size(), [](const Point&) { return unknownSlew; });
+    auto first = measure(runner, benches.all, points, "topload-0", unknown, "fit:top load");
+
+    std::vector<std::vector<Curve>> lines(names.size());
+    for (size_t b = 0; b < benches.all.size(); ++b)
+        lines[benches.owner[b]].push_back(
+            {{first[b][0].point.load, worstSlew(first[b][0])}, {first[b][1].point.load, worstSlew(first[b][1])}});
+    std::vector<double> guess(names.size());
+    for (size_t c = 0; c < names.size(); ++c)
+        guess[c] = topLoadGuess(lines[c], names[c]);
+    return guess;
+}
+
+// Bracket 500 ps around each guess until the worst arc of every cell crosses it
+void findTopLoads(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches, std::vector<CellWork>& work)
+{
+    double slowest = indexSlews().back();
+    std::vector<double> guess = topLoadGuesses(runner, names, benches);
+    std::vector<bool> found(names.size(), false);
+    for (int pass = 1; pass <= topLoadPasses && std::count(found.begin(), found.end(), false); ++pass) {
+        // five loads around the guess, for every arc of a cell still open
+        std::vector<ArcBench*> open;
+        std::vector<size_t> owner;
+        std::vector<std::vector<Point>> around;
+        std::vector<std::function<double(const Point&)>> outputSlew;
+        for (size_t b = 0; b < benches.all.size(); ++b) {
+            size_t c = benches.owner[b];
+            if (found[c])
+                continue;
+            double center = std::max(guess[c], 1e-15);
+            std::vector<Point> loads;
+            for (double scale : {0.8, 0.9, 1.0, 1.1, 1.2})
+                loads.push_back({slowest, center * scale, PointUse::TopLoad});
+            open.push_back(benches.all[b]);
+            owner.push_back(c);
+            around.push_back(loads);
+            outputSlew.push_back([center](const Point& point) { return topLoadSlew * point.load / center; });
+        }
+        auto results = measure(runner, open, around, "topload-" + std::to_string(pass), outputSlew, "fit:top load");
+
+        // the worst arc of each cell sets its top load
+        std::vector<std::vector<Curve>> perArc(names.size());
+        for (size_t i = 0; i < open.size(); ++i) {
+            Curve curve;
+            for (const auto& result : results[i])
+                curve.emplace_back(result.point.load, worstSlew(result));
+            perArc[owner[i]].push_back(curve);
+        }
+        for (size_t c = 0; c < names.size(); ++c) {
+            if (found[c] || perArc[c].empty())
+                continue;
+            auto worst = worstCurve(perArc[c]);
+            auto [offset, slope] = line(worst);
+            if (auto load = crossing(worst, topLoadSlew)) {
+                work[c].topLoad = roundTo3(*load);
+                work[c].slewOffset = std::max(0.0, offset);
+                work[c].slewPerLoad = slope;
+                found[c] = true;
+            } else {
+                guess[c] = (topLoadSlew - offset) / slope;
+            }
+        }
+    }
+    for (size_t c = 0; c < names.size(); ++c)
+        if (!found[c])
+            throw Error(names[c] + ": no top load found in " + std::to_string(topLoadPasses) + " passes (output slew never brackets 500 ps)");
+}
+
+// The input capacitance point, the training grid and the hold-out points of one arc
+std::vector<Point> planPoints(double topLoad)
+{
+    std::vector<Point> points{{cinSlew, cinLoad, PointUse::InputCapacitance}};
+    for (double slew : trainingSlews())
+        for (double load : trainingLoads(topLoad))
+            points.push_back({slew, load, PointUse::Training});
+    for (auto [slew, load] : holdoutPoints(indexSlews(), indexLoads(topLoad)))
+        points.push_back({slew, load, PointUse::HoldOut});
+    return points;
+}
+
+Measured measuredOf(const PointResult& result, std::map<std::string, double> values)
+{
+    return {result.point.use, result.point.slew, result.point.load, std::move(values), result.deck, result.entry, result.index};
+}
+
+// Fit one output edge on its training points and judge it on its hold-out points
+EdgeModel fitOutputEdge(const std::vector<PointResult>& results, RiseFall edge, double unit, double cin)
+{
+    EdgeModel fitted;
+    fitted.cin = cin;
+    std::vector<Sample> delays, transitions, delayCheck, transitionCheck;
+    size_t at = index(edge);
+    for (const auto& result : results) {
+        PointUse use = result.point.use;
+        if (use != PointUse::Training && use != PointUse::HoldOut)
+            continue;
+        Sample delay{result.point.slew, result.point.load, result.delay[at]};
+        Sample transition{result.point.slew, result.point.load, result.transition[at]};
+        (use == PointUse::Training ? delays : delayCheck).push_back(delay);
+        (use == PointUse::Training ? transitions : transitionCheck).push_back(transition);
+        fitted.samples.push_back(measuredOf(result, {{cellTable(edge), result.delay[at]}, {transitionTable(edge), result.transition[at]}}));
+    }
+    fitted.delay = fitEdge(delays, unit, cin);
+    fitted.transition = fitEdge(transitions, unit, cin);
+    auto delayJudged = judge(fitted.delay, unit, cin, delayCheck);
+    auto transitionJudged = judge(fitted.transition, unit, cin, transitionCheck);
+    fitted.delayWorst = delayJudged.worstRatio;
+    fitted.transitionWorst = transitionJudged.worstRatio;
+    fitted.delayWhere = describe(delayJudged.worst);
+    fitted.transitionWhere = describe(transitionJudged.worst);
+    return fitted;
+}
+
+ArcModel fitArc(const ArcBench& bench, const std::vector<PointResult>& results, const switching::SwitchModel& switchModel)
+{
+    ArcModel model;
+    model.arc = bench.arc();
+    auto capacitance = std::find_if(results.begin(), results.end(),
+                                    [](const PointResult& result) { return result.point.use == PointUse::InputCapacitance; });
+    if (capacitance == results.end())
+        throw Error(bench.name() + ": no input capacitance point was measured");
+    model.riseCapacitance = capacitance->riseCapacitance;
+    model.fallCapacitance = capacitance->fallCapacitance;
+    model.capacitancePoint = measuredOf(*capacitance, {{capacitanceName(RiseFall::Rise), model.riseCapacitance},
+                                                       {capacitanceName(RiseFall::Fall), model.fallCapacitance}});
+    for (RiseFall edge : riseAndFall) {
+        double cin = inputEdgeFor(model.arc, edge) == RiseFall::Rise ? model.riseCapacitance : model.fallCapacitance;
+        model.edge(edge) = fitOutputEdge(results, edge, switching::tp0(switchModel, edge), cin);
+        const EdgeModel& fitted = model.edge(edge);
+        std::printf("  %s %s: hold-out worst %.2f (%s, at %s) and %.2f (%s, at %s) of the model's share\n", bench.name().c_str(),
+                    nameOf(edge).c_str(), fitted.delayWorst, cellTable(edge).c_str(), fitted.delayWhere.c_str(), fitted.transitionWorst,
+                    transitionTable(edge).c_str(), fitted.transitionWhere.c_str());
+    }
+    return model;
+}
+
+CellModel describeCell(const std::string& name, const CellWork& work)
+{
+    CellModel cell;
+    cell.name = name;
+    cell.inputs = work.logic.inputs;
+    cell.outputs = work.logic.outputs;
+    for (size_t k = 0; k < cell.outputs.size(); ++k)
+        cell.functions[cell.outputs[k]] = functionOf(work.logic, static_cast<int>(k));
+    cell.topLoad = work.topLoad;
+    return cell;
+}
 
 }  // namespace
 
@@ -130,147 +313,28 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
                         const switching::SwitchModel& switchModel, const std::vector<std::string>& names, const fs::path& decks)
 {
     auto deck = spice::DeckTemplate::load(decks / "cell/arc.sp");
-    std::vector<CellWork> work(names.size());
-    std::vector<ArcBench*> benches;
-    std::vector<size_t> owner;
-    for (size_t c = 0; c < names.size(); ++c) {
-        work[c].netlist = kit::readSubcircuit(runner.kit().cellNetlist(), names[c]);
-        work[c].logic = evaluate(work[c].netlist);
-        for (const auto& arc : arcsOf(work[c].logic)) {
-            work[c].benches.push_back(std::make_unique<ArcBench>(work[c].netlist, arc, work[c].logic, corner, header, deck));
-            benches.push_back(work[c].benches.back().get());
-            owner.push_back(c);
-        }
-    }
-    double slowest = indexSlews().back();
+    Benches benches;
+    auto work = prepare(runner, names, corner, header, deck, benches);
+    findTopLoads(runner, names, benches, work);
 
-    // top load, first pass: the slope of slew against load
-    std::vector<std::vector<Point>> points(benches.size(), {{slowest, 10e-15}, {slowest, 40e-15}});
-    std::vector<std::function<double(const Point&)>> generous(benches.size(), [](const Point&) { return 10e-9; });
-    auto first = measure(runner, benches, points, "topload-0", generous, "fit:top load");
-    std::vector<std::vector<std::vector<std::pair<double, double>>>> lines(names.size());
-    for (size_t b = 0; b < benches.size(); ++b)
-        lines[owner[b]].push_back({{first[b][0].point.load, worstSlew(first[b][0])}, {first[b][1].point.load, worstSlew(first[b][1])}});
-    std::vector<double> guess(names.size());
-    for (size_t c = 0; c < names.size(); ++c)
-        guess[c] = topLoadGuess(lines[c], names[c]);
-
-    // later passes: bracket 500 ps around the guess
-    std::vector<bool> found(names.size(), false);
-    for (int pass = 1; pass <= topLoadPasses && std::count(found.begin(), found.end(), false); ++pass) {
-        std::vector<ArcBench*> open;
-        std::vector<std::vector<Point>> around;
-        std::vector<std::function<double(const Point&)>> settle;
-        std::vector<size_t> index;
-        for (size_t b = 0; b < benches.size(); ++b) {
-            if (found[owner[b]])
-                continue;
-            double center = std::max(guess[owner[b]], 1e-15);
-            std::vector<Point> loads;
-            for (double scale : {0.8, 0.9, 1.0, 1.1, 1.2})
-                loads.push_back({slowest, center * scale});
-            open.push_back(benches[b]);
-            around.push_back(loads);
-            settle.push_back([center](const Point& point) { return 1e-9 + 8 * topLoadSlew * point.load / center; });
-            index.push_back(b);
-        }
-        auto results = measure(runner, open, around, "topload-" + std::to_string(pass), settle, "fit:top load");
-
-        // the worst arc of each cell sets its top load
-        std::vector<std::vector<std::vector<std::pair<double, double>>>> perArc(names.size());
-        for (size_t i = 0; i < open.size(); ++i) {
-            size_t c = owner[index[i]];
-            std::vector<std::pair<double, double>> curve;
-            for (const auto& result : results[i])
-                curve.emplace_back(result.point.load, worstSlew(result));
-            perArc[c].push_back(curve);
-        }
-        for (size_t c = 0; c < names.size(); ++c) {
-            if (found[c] || perArc[c].empty())
-                continue;
-            auto worst = worstCurve(perArc[c]);
-            if (auto load = crossing(worst, topLoadSlew)) {
-                work[c].topLoad = roundTo3(*load);
-                found[c] = true;
-                auto [offset, slope] = line(worst);
-                work[c].slewOffset = std::max(0.0, offset);
-                work[c].slewPerLoad = slope;
-            } else {
-                auto [offset, slope] = line(worst);
-                guess[c] = (topLoadSlew - offset) / slope;
-            }
-        }
-    }
-    for (size_t c = 0; c < names.size(); ++c)
-        if (!found[c])
-            throw Error(names[c] + ": no top load found in " + std::to_string(topLoadPasses) + " passes (output slew never brackets 500 ps)");
-
-    // input capacitance, training and hold-out points of every arc
+    // every arc's points, each settled by its cell's slew line
     std::vector<std::vector<Point>> planned;
-    std::vector<std::function<double(const Point&)>> settle;
-    for (size_t b = 0; b < benches.size(); ++b) {
-        const CellWork& cell = work[owner[b]];
-        std::vector<Point> list{{cinSlew, cinLoad}};
-        for (double slew : trainingSlews())
-            for (double load : trainingLoads(cell.topLoad))
-                list.push_back({slew, load});
-        for (auto [slew, load] : holdoutPoints(indexSlews(), indexLoads(cell.topLoad)))
-            list.push_back({slew, load});
-        planned.push_back(list);
+    std::vector<std::function<double(const Point&)>> outputSlew;
+    for (size_t b = 0; b < benches.all.size(); ++b) {
+        const CellWork& cell = work[benches.owner[b]];
+        planned.push_back(planPoints(cell.topLoad));
         double offset = cell.slewOffset, slope = cell.slewPerLoad;
-        settle.push_back([offset, slope](const Point& point) { return 1e-9 + 8 * (offset + slope * point.load); });
+        outputSlew.push_back([offset, slope](const Point& point) { return offset + slope * point.load; });
     }
-    auto measured = measure(runner, benches, planned, "points", settle, "fit:arcs");
+    auto measured = measure(runner, benches.all, planned, "points", outputSlew, "fit:arcs");
 
-    // fit and judge each edge
+    // fit and judge each arc
     CellModels models;
     models.corner = corner.name;
-    for (size_t c = 0; c < names.size(); ++c) {
-        CellModel cell;
-        cell.name = names[c];
-        cell.inputs = work[c].logic.inputs;
-        cell.outputs = work[c].logic.outputs;
-        for (size_t k = 0; k < cell.outputs.size(); ++k)
-            cell.functions[cell.outputs[k]] = functionOf(work[c].logic, static_cast<int>(k));
-        cell.topLoad = work[c].topLoad;
-        models.cells.push_back(cell);
-    }
-    size_t trainingCount = trainingSlews().size() * trainingLoads(1e-12).size();
-    for (size_t b = 0; b < benches.size(); ++b) {
-        CellModel& cell = models.cells[owner[b]];
-        const auto& results = measured[b];
-        ArcModel model;
-        model.arc = benches[b]->arc();
-        model.cinRise = results[0].cinRise;
-        model.cinFall = results[0].cinFall;
-        for (int edge = 0; edge < 2; ++edge) {
-            EdgeModel& fitted = model.edges[edge];
-            double unit = switching::tp0(switchModel, edge == Rise ? RiseFall::Rise : RiseFall::Fall);
-
-            // the input edge that makes this output edge
-            bool inputRises = (edge == Rise) == model.arc.positiveUnate;
-            fitted.cin = inputRises ? model.cinRise : model.cinFall;
-            std::vector<Sample> delays, slews, delayCheck, slewCheck;
-            for (size_t i = 1; i < results.size(); ++i) {
-                Sample delay{results[i].point.slew, results[i].point.load, results[i].delay[edge]};
-                Sample slew{results[i].point.slew, results[i].point.load, results[i].slew[edge]};
-                (i <= trainingCount ? delays : delayCheck).push_back(delay);
-                (i <= trainingCount ? slews : slewCheck).push_back(slew);
-            }
-            fitted.delay = fitEdge(delays, unit, fitted.cin);
-            fitted.slew = fitEdge(slews, unit, fitted.cin);
-            auto delayJudged = judge(fitted.delay, unit, fitted.cin, delayCheck);
-            auto slewJudged = judge(fitted.slew, unit, fitted.cin, slewCheck);
-            fitted.delayWorst = delayJudged.worstRatio;
-            fitted.slewWorst = slewJudged.worstRatio;
-            fitted.delayWhere = describe(delayJudged.worst);
-            fitted.slewWhere = describe(slewJudged.worst);
-            std::printf("  %s %s %s: hold-out worst %.2f (delay, at %s) and %.2f (slew, at %s) of the model's share\n", cell.name.c_str(),
-                        model.arc.key().c_str(), edge == Rise ? "rise" : "fall", fitted.delayWorst, fitted.delayWhere.c_str(),
-                        fitted.slewWorst, fitted.slewWhere.c_str());
-        }
-        cell.arcs.push_back(model);
-    }
+    for (size_t c = 0; c < names.size(); ++c)
+        models.cells.push_back(describeCell(names[c], work[c]));
+    for (size_t b = 0; b < benches.all.size(); ++b)
+        models.cells[benches.owner[b]].arcs.push_back(fitArc(*benches.all[b], measured[b], switchModel));
     return models;
 }
 

@@ -3,6 +3,7 @@
 
 #include "cells/spline.hh"
 #include "util/error.hh"
+#include "util/error_shares.hh"
 
 #include <Eigen/Dense>
 
@@ -183,7 +184,7 @@ const nlohmann::json& memberOf(const nlohmann::json& node, const char* key, cons
 double allowedModelError(double measured) {
     if (!std::isfinite(measured))
         throw Error("allowed model error: the measured value is not finite");
-    return std::max(0.035 * std::abs(measured), 1.4e-12);
+    return modelShare.of(measured);
 }
 
 EdgeFit fitEdge(const std::vector<Sample>& training, double tp0, double cin) {

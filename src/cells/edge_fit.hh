@@ -34,7 +34,7 @@ double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double 
 // Fit on a full training grid (every slew at every load).
 EdgeFit fitEdge(const std::vector<Sample>& training, double tp0, double cin);
 
-// The model's share of the per-arc bar: 3.5% or 1.4 ps, whichever is larger.
+// The model's share of the per-arc bar (modelShare in util/error_shares.hh)
 double allowedModelError(double measured);
 
 struct HoldoutResult {

@@ -11,6 +11,8 @@ namespace imtau::cells {
 
 namespace {
 
+const char* const pointUses[] = {"top load", "input capacitance", "training", "hold-out", "check"};
+
 double logMidpoint(const std::vector<double>& axis, std::size_t interval) {
     return std::sqrt(axis[interval] * axis[interval + 1]);
 }
@@ -38,6 +40,15 @@ void checkTopLoad(double topLoad) {
 }
 
 }  // namespace
+
+std::string nameOf(PointUse use) { return pointUses[static_cast<int>(use)]; }
+
+PointUse pointUseNamed(const std::string& name) {
+    for (int use = 0; use < 5; ++use)
+        if (name == pointUses[use])
+            return static_cast<PointUse>(use);
+    throw Error("'" + name + "' is not a point use (top load, input capacitance, training, hold-out or check)");
+}
 
 std::vector<double> geometric(double first, double last, int count) {
     if (count < 2)

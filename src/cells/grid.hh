@@ -3,10 +3,18 @@
 
 #include "util/numbers.hh"
 
+#include <string>
 #include <utility>
 #include <vector>
 
 namespace imtau::cells {
+
+// What a point is measured for. A check is a point of a test or of the form study.
+enum class PointUse { TopLoad, InputCapacitance, Training, HoldOut, Check };
+
+// "top load", "input capacitance", "training", "hold-out", "check"; any other name is an error
+std::string nameOf(PointUse use);
+PointUse pointUseNamed(const std::string& name);
 
 std::vector<double> geometric(double first, double last, int count);
 

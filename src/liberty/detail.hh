@@ -3,6 +3,7 @@
 
 #include "liberty/library.hh"
 #include "util/numbers.hh"
+#include "util/rise_fall.hh"
 
 #include <string>
 #include <vector>
@@ -25,7 +26,7 @@ double evaluate(const Model& model, double slew, double load, const std::string&
 
 // The four tables of an arc, in the order they are written
 struct TableModel {
-    const char* name;
+    std::string name;
     const Model* model;
 };
 std::vector<TableModel> tablesOf(const TimingArc& arc);

@@ -36,8 +36,8 @@ Model slowest(std::vector<Model> models)
 std::string worstText(const cells::EdgeModel& edge)
 {
     char text[256];
-    std::snprintf(text, sizeof text, "hold-out worst %.2f of the model's share for delay (at %s), %.2f for slew (at %s)",
-                  edge.delayWorst, edge.delayWhere.c_str(), edge.slewWorst, edge.slewWhere.c_str());
+    std::snprintf(text, sizeof text, "hold-out worst %.2f of the model's share for delay (at %s), %.2f for transition (at %s)",
+                  edge.delayWorst, edge.delayWhere.c_str(), edge.transitionWorst, edge.transitionWhere.c_str());
     return text;
 }
 
@@ -46,6 +46,7 @@ std::string worstText(const cells::EdgeModel& edge)
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef)
 {
     Evaluated result;
+    // each output edge scaled by the time unit of switch.json
     double unit[2] = {switching::tp0(switchModel, RiseFall::Rise), switching::tp0(switchModel, RiseFall::Fall)};
 
     for (const auto& model : models.cells) {
@@ -67,8 +68,8 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
             int count = 0;
             for (const auto& arc : model.arcs)
                 if (arc.arc.related == pin) {
-                    input.riseCapacitance += arc.cinRise;
-                    input.fallCapacitance += arc.cinFall;
+                    input.riseCapacitance += arc.riseCapacitance;
+                    input.fallCapacitance += arc.fallCapacitance;
                     ++count;
                 }
             if (!count)
@@ -90,10 +91,10 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
             for (const auto& arc : model.arcs)
                 if (arc.arc.output == pin) {
                     bool whole = arc.edges[0].accepted() && arc.edges[1].accepted();
-                    for (int edge = 0; edge < 2; ++edge)
+                    for (RiseFall edge : riseAndFall)
                         if (!whole)
-                            result.misses.push_back({model.name, arc.arc.key(), edge == 0 ? "rise" : "fall",
-                                                     arc.edges[edge].accepted() ? "left out with the other edge of its arc" : worstText(arc.edges[edge])});
+                            result.misses.push_back({model.name, arc.arc.key(), nameOf(edge),
+                                                     arc.edge(edge).accepted() ? "left out with the other edge of its arc" : worstText(arc.edge(edge))});
                     if (whole)
                         groups[arc.arc.related].push_back(&arc);
                 }
@@ -107,7 +108,7 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
                     (arc->arc.positiveUnate ? positive : negative) = true;
                     for (int edge = 0; edge < 2; ++edge) {
                         delay[edge].push_back(figure(arc->edges[edge].delay, unit[edge], arc->edges[edge].cin));
-                        slew[edge].push_back(figure(arc->edges[edge].slew, unit[edge], arc->edges[edge].cin));
+                        slew[edge].push_back(figure(arc->edges[edge].transition, unit[edge], arc->edges[edge].cin));
                     }
                     if (arcs.size() > 1)
                         output.arcs.push_back({related, sense, arc->arc.when(), arc->arc.sdfCond(), delay[0].back(), delay[1].back(),

@@ -63,7 +63,7 @@ struct Cell {
     std::vector<double> loads;   // farads
 };
 
-// Interpolation's share of the per-arc bar: 0.5% or 0.2 ps.
+// Interpolation's share of the per-arc bar (interpolationShare in util/error_shares.hh)
 double allowedInterpolationError(double modelled);
 
 // Refine the cell's index until bilinear interpolation between index points keeps to its share

@@ -2,6 +2,7 @@
 #include "liberty/detail.hh"
 #include "liberty/library.hh"
 #include "util/error.hh"
+#include "util/error_shares.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -116,15 +117,15 @@ double evaluate(const Model& model, double slew, double load, const std::string&
 }
 
 std::vector<TableModel> tablesOf(const TimingArc& arc) {
-    return {{"cell_rise", &arc.cellRise},
-            {"cell_fall", &arc.cellFall},
-            {"rise_transition", &arc.riseTransition},
-            {"fall_transition", &arc.fallTransition}};
+    return {{cellTable(RiseFall::Rise), &arc.cellRise},
+            {cellTable(RiseFall::Fall), &arc.cellFall},
+            {transitionTable(RiseFall::Rise), &arc.riseTransition},
+            {transitionTable(RiseFall::Fall), &arc.fallTransition}};
 }
 
 }  // namespace detail
 
-double allowedInterpolationError(double modelled) { return std::max(0.005 * std::fabs(modelled), 0.2e-12); }
+double allowedInterpolationError(double modelled) { return interpolationShare.of(modelled); }
 
 Index refineIndex(const Cell& cell, const std::vector<double>& avoidSlews, const std::vector<double>& avoidLoads,
                   std::size_t maxPoints) {

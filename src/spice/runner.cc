@@ -363,6 +363,7 @@ std::vector<Outcome> Runner::run(const std::vector<Job>& jobs, const std::string
                     outcome = simulate(jobs[i], decks[i], worker);
                     toCache(keys[i], decks[i], outcome);
                 }
+                outcome.entry = keys[i];
                 std::lock_guard<std::mutex> guard(lock);
                 outcomes[i] = outcome;
                 ++done;

@@ -21,6 +21,7 @@ struct Outcome {
     Measures measures;
     bool cached = false;
     double coreSeconds = 0;
+    std::string entry;   // cache entry: build/cache/ENTRY.json holds the deck as simulated and its measures
 };
 
 struct Tally {

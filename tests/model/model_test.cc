@@ -1,6 +1,7 @@
 // Built models against hand calculations and a finer time step
 #include "cells/bench.hh"
 #include "cells/cell_model.hh"
+#include "cells/characterise.hh"
 #include "cells/grid.hh"
 #include "cells/spline.hh"
 #include "sheet/sheet.hh"
@@ -9,6 +10,7 @@
 #include "switch/switch_model.hh"
 #include "util/config.hh"
 #include "util/error.hh"
+#include "util/error_shares.hh"
 #include "util/format.hh"
 
 #include <gtest/gtest.h>
@@ -125,27 +127,26 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
     const auto& fitted = inverter.arcs.front();
 
     auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
-    auto logic = cells::evaluate(netlist);
-    cells::ArcBench bench(netlist, fitted.arc, logic, corner, header, deck);
+    cells::ArcBench bench(netlist, fitted.arc, corner, header, deck);
 
     double slew = cells::trainingSlews().front();
     auto loads = cells::trainingLoads(inverter.topLoad);
     std::vector<cells::Point> points{{slew, loads[2]}, {slew, loads[3]}};
     spice::Runner runner(kit, corner.name, "build/tests/hand", 2);
     double top = inverter.topLoad;
-    auto jobs = bench.jobs(points, "hand", [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top; });
+    auto jobs = bench.jobs(points, "hand", [top](const cells::Point& point) { return cells::topLoadSlew * point.load / top; });
     auto results = bench.results(points, jobs, runner.run(jobs, "hand"));
 
-    for (int edge = 0; edge < 2; ++edge) {
-        double unit = switching::tp0(switchModel, edge == cells::Rise ? RiseFall::Rise : RiseFall::Fall);
-        double cin = fitted.edges[edge].cin;
+    for (RiseFall edge : riseAndFall) {
+        double unit = switching::tp0(switchModel, edge);
+        double cin = fitted.edge(edge).cin;
         double h1 = points[0].load / cin, h2 = points[1].load / cin;
-        double d1 = results[0].delay[edge], d2 = results[1].delay[edge];
+        double d1 = results[0].delay[index(edge)], d2 = results[1].delay[index(edge)];
         double g = (d2 - d1) / (unit * (h2 - h1));
         double p = d1 / unit - g * h1;
-        const auto& fit = fitted.edges[edge].delay;
-        std::printf("  inv_2 %s at %.3g ps: by hand g %.4f p %.4f; fitted g %.4f p %.4f\n", edge == cells::Rise ? "rise" : "fall",
-                    slew * 1e12, g, p, fit.g, fit.p);
+        const auto& fit = fitted.edge(edge).delay;
+        std::printf("  inv_2 %s at %.3g ps: by hand g %.4f p %.4f; fitted g %.4f p %.4f\n", nameOf(edge).c_str(), slew * 1e12, g, p,
+                    fit.g, fit.p);
 
         // the fitted line spans every load at the two fastest slews, so it differs from a two-point line
         // by far less than a factor of two or an exchanged edge
@@ -155,7 +156,7 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
         // the model passes through its training points
         for (int k = 0; k < 2; ++k) {
             double modelled = cells::evaluate(fit, unit, cin, points[k].slew, points[k].load);
-            EXPECT_NEAR(modelled, results[k].delay[edge], 1e-3 * std::abs(results[k].delay[edge]) + 1e-15);
+            EXPECT_NEAR(modelled, results[k].delay[index(edge)], 1e-3 * std::abs(results[k].delay[index(edge)]) + 1e-15);
         }
     }
 }
@@ -176,18 +177,17 @@ TEST(ModelHand, LibertyEntryFromModelFiles)
     struct Case {
         const char* group;
         const char* edge;
-        const char* figure;
         const char* device;
         const char* width;
     };
-    for (const Case& table : {Case{"cell_fall", "fall", "delay", "sg13_lv_nmos", "nmos_width"},
-                              Case{"cell_rise", "rise", "delay", "sg13_lv_pmos", "pmos_width"},
-                              Case{"fall_transition", "fall", "slew", "sg13_lv_nmos", "nmos_width"},
-                              Case{"rise_transition", "rise", "slew", "sg13_lv_pmos", "pmos_width"}}) {
+    for (const Case& table : {Case{"cell_fall", "fall", "sg13_lv_nmos", "nmos_width"},
+                              Case{"cell_rise", "rise", "sg13_lv_pmos", "pmos_width"},
+                              Case{"fall_transition", "fall", "sg13_lv_nmos", "nmos_width"},
+                              Case{"rise_transition", "rise", "sg13_lv_pmos", "pmos_width"}}) {
         // tp0 = 0.69 Req Cg, Req per width over the reference inverter's width
         double tp0 = 0.69 * switchFile["req_two_point"][table.device].get<double>()
                      / switchFile["reference_inverter"][table.width].get<double>() * cg;
-        const json& fit = edges[table.edge][table.figure];
+        const json& fit = edges[table.edge][table.group];
         double cin = edges[table.edge]["cin"].get<double>();
 
         auto read = readTable("sg13g2_inv_2", table.group);
@@ -216,23 +216,23 @@ TEST(ModelTimeStep, FineStepAgrees)
 
     for (const auto& cell : models.cells) {
         auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), cell.name);
-        auto logic = cells::evaluate(netlist);
-        cells::ArcBench bench(netlist, cell.arcs.front().arc, logic, corner, header, deck);
+        cells::ArcBench bench(netlist, cell.arcs.front().arc, corner, header, deck);
         double top = cell.topLoad;
         std::vector<cells::Point> points{{10e-12, 1e-15}, {100e-12, top / 4}, {640e-12, top}};
-        auto settle = [top](const cells::Point& point) { return 1e-9 + 8 * 500e-12 * point.load / top; };
-        auto usual = bench.jobs(points, "step-usual", settle);
-        auto fine = bench.jobs(points, "step-fine", settle, 0.5e-12);
+        auto outputSlew = [top](const cells::Point& point) { return cells::topLoadSlew * point.load / top; };
+        auto usual = bench.jobs(points, "step-usual", outputSlew);
+        auto fine = bench.jobs(points, "step-fine", outputSlew, 0.5e-12);
         auto outcomes = runner.run({usual[0], fine[0]}, "time step");
         auto coarse = bench.results(points, usual, {outcomes[0]});
         auto exact = bench.results(points, fine, {outcomes[1]});
         for (size_t k = 0; k < points.size(); ++k)
-            for (int edge = 0; edge < 2; ++edge)
-                for (auto [name, a, b] : {std::make_tuple("delay", coarse[k].delay[edge], exact[k].delay[edge]),
-                                          std::make_tuple("slew", coarse[k].slew[edge], exact[k].slew[edge])}) {
-                    double allowed = std::max(0.005 * std::abs(b), 0.2e-12);
-                    std::printf("  %s %s %s at %.3g ps, %.3g fF: %.5g ps at the usual step, %.5g ps at 0.5 ps\n", cell.name.c_str(), name,
-                                edge == cells::Rise ? "rise" : "fall", points[k].slew * 1e12, points[k].load * 1e15, a * 1e12, b * 1e12);
+            for (RiseFall edge : riseAndFall)
+                for (auto [name, a, b] : {std::make_tuple(cellTable(edge), coarse[k].delay[index(edge)], exact[k].delay[index(edge)]),
+                                          std::make_tuple(transitionTable(edge), coarse[k].transition[index(edge)],
+                                                          exact[k].transition[index(edge)])}) {
+                    double allowed = timeStepShare.of(b);
+                    std::printf("  %s %s at %.3g ps, %.3g fF: %.5g ps at the usual step, %.5g ps at 0.5 ps\n", cell.name.c_str(),
+                                name.c_str(), points[k].slew * 1e12, points[k].load * 1e15, a * 1e12, b * 1e12);
                     EXPECT_LE(std::abs(a - b), allowed) << cell.name << " " << name;
                 }
     }
@@ -247,14 +247,13 @@ TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
 
     for (const auto& cell : models.cells) {
         auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), cell.name);
-        auto logic = cells::evaluate(netlist);
         double top = cell.topLoad, worst = 0;
         std::vector<cells::Point> points{{cells::indexSlews().back(), top}};
         for (const auto& arc : cell.arcs) {
-            cells::ArcBench bench(netlist, arc.arc, logic, corner, header, deck);
-            auto jobs = bench.jobs(points, "top", [](const cells::Point&) { return 6e-9; });
+            cells::ArcBench bench(netlist, arc.arc, corner, header, deck);
+            auto jobs = bench.jobs(points, "top", [](const cells::Point&) { return 625e-12; });
             auto results = bench.results(points, jobs, runner.run(jobs, "top load"));
-            worst = std::max({worst, results[0].slew[cells::Rise], results[0].slew[cells::Fall]});
+            worst = std::max({worst, results[0].transition[0], results[0].transition[1]});
         }
         std::printf("  %s: worst output slew %.4g ps at %.4g ps and max_capacitance %.4g fF\n", cell.name.c_str(), worst * 1e12,
                     cells::indexSlews().back() * 1e12, top * 1e15);

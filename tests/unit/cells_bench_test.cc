@@ -24,14 +24,19 @@ struct Fixture {
     kit::LibertyHeader header = kit::readLibertyHeader(kitFile("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"));
     spice::DeckTemplate deck = spice::DeckTemplate::load("decks/cell/arc.sp");
     CornerConfig corner{"tt", "tt", 1.2, 25, {}};
-    cells::ArcBench bench{netlist, cells::arcsOf(logic).front(), logic, corner, header, deck};
+    cells::ArcBench bench{netlist, cells::arcsOf(logic).front(), corner, header, deck};
 };
 
-spice::Outcome outcome(double settled, double returned, double chargeFirst)
+// The echo lines of one point of an inverting arc: the rising input makes the falling output.
+// The deck gives the pin capacitance as the charge over the 1.2 V swing, with the sign of the
+// charge that the source delivers.
+spice::Outcome outcome(double afterInputRise, double afterInputFall, double chargeOnRise)
 {
     spice::Outcome found;
-    found.measures = {{"delay_first_0", 20e-12}, {"delay_second_0", 30e-12}, {"slew_first_0", 15e-12}, {"slew_second_0", 25e-12},
-                      {"settled_0", settled},    {"returned_0", returned},    {"charge_first_0", chargeFirst}, {"charge_second_0", 4e-15}};
+    found.measures = {{"cell_fall_0", 20e-12},          {"cell_rise_0", 30e-12},
+                      {"fall_transition_0", 15e-12},    {"rise_transition_0", 25e-12},
+                      {"after_input_rise_0", afterInputRise}, {"after_input_fall_0", afterInputFall},
+                      {"rise_capacitance_0", -chargeOnRise / 1.2}, {"fall_capacitance_0", 4e-15 / 1.2}};
     return found;
 }
 
@@ -56,6 +61,7 @@ TEST(CellsBench, DeckHoldsSideInputsAndSweep)
     EXPECT_NE(deck.find("compose steps values 1e-12 2e-12"), std::string::npos);   // a tenth of each slew
     EXPECT_NE(deck.find("xdut y a b vdd vss sg13g2_nand2_1"), std::string::npos);
     EXPECT_EQ(jobs[0].expected.size(), 16u);
+    EXPECT_EQ(jobs[0].expected.front(), "cell_rise_0");
     EXPECT_EQ(jobs[1].expected.size(), 8u);
 
     // a 0.5 ps step overrides the usual one
@@ -68,12 +74,20 @@ TEST(CellsBench, ResultsMapEdgesForAnInvertingArc)
     Fixture fixture;
     std::vector<cells::Point> points{{10e-12, 1e-15}};
     auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    // the rising input makes the falling output, each measured from the 50% points of the header
+    const std::string& deck = jobs[0].deck;
+    EXPECT_NE(deck.find("meas tran cell_fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("meas tran cell_rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("meas tran fall_transition trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("meas tran rise_transition trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1"), std::string::npos) << deck;
+
     auto results = fixture.bench.results(points, jobs, {outcome(0.0, 1.2, -3e-15)});
-    // the input rises first, so the first output edge is the fall
-    EXPECT_DOUBLE_EQ(results[0].delay[cells::Fall], 20e-12);
-    EXPECT_DOUBLE_EQ(results[0].delay[cells::Rise], 30e-12);
-    EXPECT_NEAR(results[0].cinRise, 2.5e-15, 1e-21);
-    EXPECT_NEAR(results[0].cinFall, 4e-15 / 1.2, 1e-21);
+    EXPECT_DOUBLE_EQ(results[0].delay[index(RiseFall::Fall)], 20e-12);
+    EXPECT_DOUBLE_EQ(results[0].delay[index(RiseFall::Rise)], 30e-12);
+    EXPECT_NEAR(results[0].riseCapacitance, 2.5e-15, 1e-21);
+    EXPECT_NEAR(results[0].fallCapacitance, 4e-15 / 1.2, 1e-21);
+    EXPECT_EQ(results[0].index, 0);
+    EXPECT_EQ(results[0].deck, jobs[0].name);
 }
 
 TEST(CellsBench, UnsettledOutputFails)
@@ -135,7 +149,14 @@ TEST(CellsBench, LonePointDeckRunsInNgspice)
     fs::remove_all(build);
     spice::Runner runner(spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2"), "tt", build, 1);
     auto results = fixture.bench.results(points, jobs, runner.run(jobs, "lone"));
-    EXPECT_GT(results[0].delay[cells::Fall], 0);
+    EXPECT_GT(results[0].delay[index(RiseFall::Fall)], 0);
+
+    // the capacitance of A comes out as a charge over the swing: a few fF, not a few pC or a negative value
+    std::printf("  A of nand2_1: rise_capacitance %.4g fF, fall_capacitance %.4g fF\n", results[0].riseCapacitance * 1e15,
+                results[0].fallCapacitance * 1e15);
+    EXPECT_GT(results[0].riseCapacitance, 0.5e-15);
+    EXPECT_LT(results[0].riseCapacitance, 10e-15);
+    EXPECT_EQ(results[0].entry.size(), 64u);
     fs::remove_all(build);
 }
 
@@ -150,4 +171,19 @@ TEST(CellsTopLoad, GuessTakesTheWeakerArcInBothOrders)
     std::vector<std::pair<double, double>> flat{{10e-15, 200e-12}, {40e-15, 200e-12}};
     EXPECT_THROW(cells::topLoadGuess({strong, flat}, "nokit_nand2"), Error);
     EXPECT_THROW(cells::topLoadGuess({}, "nokit_nand2"), Error);
+}
+
+TEST(CellsBench, SettleTimeFollowsThePredictedSlew)
+{
+    // each input edge waits 1 ns and eight predicted output slews: 1.8 ns for 100 ps, 5 ns for 500 ps
+    EXPECT_NEAR(cells::settleTime(100e-12), 1.8e-9, 1e-21);
+    EXPECT_NEAR(cells::settleTime(500e-12), 5e-9, 1e-21);
+
+    // the falling input edge starts 50 ps plus the ramp plus that wait after time zero
+    Fixture fixture;
+    std::vector<cells::Point> points{{60e-12, 1e-15}, {60e-12, 2e-15}};
+    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point& point) { return point.load * 1e5; });
+    const std::string& deck = jobs[0].deck;
+    EXPECT_NE(deck.find("compose seconds values 1.95e-09 "), std::string::npos) << deck;
+    EXPECT_NE(deck.find("compose stops values 3.85e-09 5.45e-09"), std::string::npos) << deck;
 }

@@ -40,7 +40,8 @@ cells::CellModels inverter()
     model.arc.related = "A";
     model.arc.output = "Y";
     model.arc.positiveUnate = false;
-    model.cinRise = model.cinFall = cin;
+    model.riseCapacitance = model.fallCapacitance = cin;
+    model.capacitancePoint = {cells::PointUse::InputCapacitance, 50e-12, 1e-15, {{"rise_capacitance", cin}, {"fall_capacitance", cin}}, "sg13g2_inv_1/A_Y/points-0", std::string(64, 'a'), 0};
 
     // give each fit a tp0 of its own
     const double rise[2] = {11.3e-12, 12.1e-12}, fall[2] = {7.9e-12, 8.4e-12};
@@ -48,11 +49,17 @@ cells::CellModels inverter()
         const double* units = edge == 0 ? rise : fall;
         cells::EdgeModel& edgeModel = model.edges[edge];
         edgeModel.delay = fitted(units[0], 1.0);
-        edgeModel.slew = fitted(units[1], 1.6);
+        edgeModel.transition = fitted(units[1], 1.6);
         edgeModel.cin = cin;
         edgeModel.delayWorst = 0.4;
-        edgeModel.slewWorst = 0.6;
-        edgeModel.delayWhere = edgeModel.slewWhere = "slew 20 ps, load 3 fF";
+        edgeModel.transitionWorst = 0.6;
+        edgeModel.delayWhere = edgeModel.transitionWhere = "slew 20 ps, load 3 fF";
+
+        // one training and one hold-out point, as measured
+        const RiseFall output = riseAndFall[edge];
+        for (auto [use, index] : {std::pair{cells::PointUse::Training, 1}, std::pair{cells::PointUse::HoldOut, 2}})
+            edgeModel.samples.push_back({use, 20e-12, 3e-15, {{cellTable(output), 30e-12}, {transitionTable(output), 40e-12}},
+                                         "sg13g2_inv_1/A_Y/points-0", std::string(64, 'a'), index});
     }
 
     cells::CellModel cell;
@@ -82,12 +89,12 @@ TEST(CellsModelFile, RoundTripKeepsTp0)
         const cells::EdgeModel& before = written.cells[0].arcs[0].edges[edge];
         const cells::EdgeModel& after = back.cells[0].arcs[0].edges[edge];
         std::cout << (edge == 0 ? "rise" : "fall") << ": delay tp0 " << after.delay.tp0 * 1e12 << " ps, slew tp0 "
-                  << after.slew.tp0 * 1e12 << " ps\n";
+                  << after.transition.tp0 * 1e12 << " ps\n";
         EXPECT_EQ(after.delay.tp0, before.delay.tp0);
-        EXPECT_EQ(after.slew.tp0, before.slew.tp0);
+        EXPECT_EQ(after.transition.tp0, before.transition.tp0);
         EXPECT_EQ(after.delay.residual, before.delay.residual);
         EXPECT_EQ(cells::evaluate(after.delay, 10e-12, cin, slew, load), cells::evaluate(before.delay, 10e-12, cin, slew, load));
-        EXPECT_EQ(cells::evaluate(after.slew, 10e-12, cin, slew, load), cells::evaluate(before.slew, 10e-12, cin, slew, load));
+        EXPECT_EQ(cells::evaluate(after.transition, 10e-12, cin, slew, load), cells::evaluate(before.transition, 10e-12, cin, slew, load));
     }
 }
 
@@ -98,9 +105,9 @@ TEST(CellsModelFile, MissingOrBadTp0NamesTheFile)
     cells::writeCellModels(inverter(), good);
     ASSERT_NO_THROW(cells::readCellModels(good));
 
-    // drop the key from one slew fit
+    // drop the key from one transition fit
     nlohmann::json missing = readJson(good);
-    missing["cells"][0]["arcs"][0]["edges"]["fall"]["slew"].erase("tp0");
+    missing["cells"][0]["arcs"][0]["edges"]["fall"]["fall_transition"].erase("tp0");
     const fs::path missingFile = folder.path() / "cells_no_tp0.json";
     writeJson(missingFile, missing);
     const std::string missingMessage = test::errorOf([&] { cells::readCellModels(missingFile); });
@@ -111,7 +118,7 @@ TEST(CellsModelFile, MissingOrBadTp0NamesTheFile)
     // zero and negative values
     for (double bad : {0.0, -8e-12}) {
         nlohmann::json wrong = readJson(good);
-        wrong["cells"][0]["arcs"][0]["edges"]["rise"]["delay"]["tp0"] = bad;
+        wrong["cells"][0]["arcs"][0]["edges"]["rise"]["cell_rise"]["tp0"] = bad;
         const fs::path wrongFile = folder.path() / "cells_bad_tp0.json";
         writeJson(wrongFile, wrong);
         const std::string message = test::errorOf([&] { cells::readCellModels(wrongFile); });
@@ -148,4 +155,62 @@ TEST(CellsModelFile, RecordAndFunctionsMustMatchTheCells)
         EXPECT_NE(message.find(file.string()), std::string::npos) << message;
         EXPECT_NE(message.find(expected), std::string::npos) << message;
     }
+}
+
+TEST(CellsModelFile, EdgeWithoutItsMeasuresIsRefused)
+{
+    test::TempFolder folder("imtau_cells_model");
+    const fs::path good = folder.path() / "cells.json";
+    cells::writeCellModels(inverter(), good);
+    const auto back = cells::readCellModels(good);
+    const auto& samples = back.cells[0].arcs[0].edge(RiseFall::Fall).samples;
+    ASSERT_EQ(samples.size(), 2u);
+    EXPECT_EQ(samples[1].use, cells::PointUse::HoldOut);
+    EXPECT_EQ(samples[1].values.at("cell_fall"), 30e-12);
+    EXPECT_EQ(samples[1].index, 2);
+    EXPECT_EQ(back.cells[0].arcs[0].capacitancePoint.values.at("rise_capacitance"), cin);
+
+    // each broken in its own copy
+    struct Case {
+        const char* what;
+        std::function<void(nlohmann::json&)> change;
+        const char* part;
+    };
+    const std::vector<Case> cases{
+        {"no hold-out point", [](nlohmann::json& root) { root["cells"][0]["arcs"][0]["edges"]["rise"]["samples"].erase(1); },
+         "hold-out"},
+        {"unknown use", [](nlohmann::json& root) { root["cells"][0]["arcs"][0]["edges"]["rise"]["samples"][0]["use"] = "nokit"; },
+         "nokit"},
+        {"negative index", [](nlohmann::json& root) { root["cells"][0]["arcs"][0]["edges"]["rise"]["samples"][0]["index"] = -1; },
+         "index"},
+        {"figure of the other edge", [](nlohmann::json& root) {
+             auto& sample = root["cells"][0]["arcs"][0]["edges"]["rise"]["samples"][0];
+             sample["cell_fall"] = sample["cell_rise"];
+             sample.erase("cell_rise");
+         },
+         "cell_rise"},
+        {"text for a figure", [](nlohmann::json& root) { root["cells"][0]["arcs"][0]["edges"]["fall"]["samples"][0]["cell_fall"] = "30p"; },
+         "cell_fall"},
+        {"no capacitance point", [](nlohmann::json& root) { root["cells"][0]["arcs"][0].erase("capacitance_point"); },
+         "capacitance_point"},
+    };
+    for (const auto& broken : cases) {
+        nlohmann::json root = readJson(good);
+        broken.change(root);
+        const fs::path file = folder.path() / "cells_broken.json";
+        writeJson(file, root);
+        const std::string message = test::errorOf([&] { cells::readCellModels(file); });
+        std::cout << broken.what << ": " << message << '\n';
+        EXPECT_NE(message.find(file.string()), std::string::npos) << broken.what;
+        EXPECT_NE(message.find(broken.part), std::string::npos) << broken.what;
+    }
+}
+
+TEST(CellsModelFile, PointUsesReadBackByName)
+{
+    for (auto use : {cells::PointUse::TopLoad, cells::PointUse::InputCapacitance, cells::PointUse::Training, cells::PointUse::HoldOut,
+                     cells::PointUse::Check})
+        EXPECT_EQ(cells::pointUseNamed(cells::nameOf(use)), use);
+    EXPECT_EQ(cells::nameOf(cells::PointUse::HoldOut), "hold-out");
+    EXPECT_THROW(cells::pointUseNamed("holdout"), Error);
 }

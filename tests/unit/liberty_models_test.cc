@@ -44,14 +44,14 @@ cells::ArcModel arc(const std::string& side, int level, double g, double p, doub
     model.arc.output = "Y";
     model.arc.side = {{side, level}};
     model.arc.positiveUnate = false;
-    model.cinRise = model.cinFall = 2e-15;
+    model.riseCapacitance = model.fallCapacitance = 2e-15;
     for (auto& edge : model.edges) {
         edge.delay = flat(g, p);
-        edge.slew = flat(g, p);
+        edge.transition = flat(g, p);
         edge.cin = 2e-15;
         edge.delayWorst = worst;
-        edge.slewWorst = 0.3;
-        edge.delayWhere = edge.slewWhere = "slew 10 ps, load 1 fF";
+        edge.transitionWorst = 0.3;
+        edge.delayWhere = edge.transitionWhere = "slew 10 ps, load 1 fF";
     }
     return model;
 }
@@ -123,7 +123,7 @@ TEST(LibertyModels, CellWithNoArcLeftIsLeftOut)
 {
     auto models = twoSides(true);
     for (auto& model : models.cells[0].arcs)
-        model.edges[0].slewWorst = 2;
+        model.edges[0].transitionWorst = 2;
     auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
     EXPECT_TRUE(evaluated.cells.empty());
     EXPECT_EQ(evaluated.misses.back().arc, "");
@@ -181,7 +181,7 @@ cells::CellModels bentSides()
     auto models = twoSides(true);
     for (auto& model : models.cells[0].arcs)
         for (auto& edge : model.edges)
-            for (auto* fit : {&edge.delay, &edge.slew})
+            for (auto* fit : {&edge.delay, &edge.transition})
                 for (std::size_t i = 0; i < 3; ++i)
                     for (std::size_t j = 0; j < 3; ++j)
                         fit->residual[i][j] = 0.4 * double(i * i) + 0.3 * double(j) + 0.2 * double(i * j);

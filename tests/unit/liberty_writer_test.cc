@@ -240,6 +240,7 @@ TEST(LibertyWriter, DefaultMaxTransitionIsSmallestTopSlew) {
     // the first cell stops soonest
     cells = smallLibrary();
     cells[0].slews.back() = 500 * ps;
+    cells[0].outputs[0].maxTransition = 500 * ps;
     text = written(cells);
     std::cout << "first cell to 500 ps: " << text.substr(text.find("default_max_transition"), 32) << '\n';
     EXPECT_NE(text.find("default_max_transition : 0.5;"), std::string::npos);
@@ -386,4 +387,54 @@ TEST(LibertyWriter, InconsistentHeaderFails) {
     header = kit::readLibertyHeader(kitLib());
     header.voltageUnitText = "1nokit";
     EXPECT_THROW(liberty::write(out, "nokit_typ", header, corner, smallLibrary(), "test"), imtau::Error);
+}
+
+TEST(LibertyWriter, TemplateNamesStayDistinct) {
+    // x's pin y_Z and x_y's pin Z both make the name x_y_Z, so the second index takes a suffix;
+    // a cell without arcs needs no template.
+    std::vector<liberty::Cell> cells;
+    cells.push_back(cell("x", {"A"}, "!A", {arc("A", "negative_unate", 1)}));
+    cells[0].outputs[0].name = "y_Z";
+    cells.push_back(cell("x_y", {"A"}, "!A", {arc("A", "negative_unate", 1)}));
+    cells[1].outputs[0].name = "Z";
+    cells[1].slews = {5 * ps, 50 * ps, 500 * ps};
+    cells[1].outputs[0].maxTransition = 500 * ps;
+    cells.push_back(cell("nokit_tie_1", {}, "1", {}));
+    cells[2].slews = {7 * ps, 70 * ps};
+    cells[2].outputs[0].maxTransition = 70 * ps;
+    std::string text = written(cells);
+
+    EXPECT_EQ(count(text, "lu_table_template ("), 2);
+    EXPECT_EQ(readIndex(text, "x_y_Z", "index_1"), (std::vector<double>{0.01, 0.04, 0.16, 0.64}));
+    EXPECT_EQ(readIndex(text, "x_y_Z_2", "index_1"), (std::vector<double>{0.005, 0.05, 0.5}));
+    EXPECT_EQ(count(group(text, text.find("cell (x)")), "(x_y_Z) {"), 4);
+    EXPECT_EQ(count(group(text, text.find("cell (x_y)")), "(x_y_Z_2) {"), 4);
+    EXPECT_EQ(group(text, text.find("cell (nokit_tie_1)")).find("timing ()"), std::string::npos);
+}
+
+TEST(LibertyWriter, LimitsPastTheIndexFail) {
+    // max_capacitance and max_transition may reach the last index point and not a step beyond it
+    std::vector<liberty::Cell> cells = smallLibrary();
+    EXPECT_NO_THROW(written(cells));
+    cells[0].outputs[0].maxCapacitance = 64 * fF * (1 + 1e-6);
+    std::cout << "max_capacitance past the load index\n";
+    expectFailure(cells, {"nokit_inv_1", "max_capacitance", "load index"});
+
+    cells = smallLibrary();
+    cells[0].outputs[0].maxTransition = 640 * ps * (1 + 1e-6);
+    std::cout << "max_transition past the slew index\n";
+    expectFailure(cells, {"nokit_inv_1", "max_transition", "slew index"});
+}
+
+TEST(LibertyWriter, CornerProcessThatCouldCloseTheBannerFails) {
+    // the process name stands in the banner comment, so it must be a plain name
+    for (const std::string process : {"t*/t", "t t", "t\nt"}) {
+        std::ostringstream out;
+        liberty::Corner odd = corner;
+        odd.process = process;
+        EXPECT_THROW(liberty::write(out, "nokit_typ", kit::readLibertyHeader(kitLib()), odd, smallLibrary(), "test"),
+                     imtau::Error)
+            << process;
+        EXPECT_TRUE(out.str().empty());
+    }
 }

@@ -38,7 +38,9 @@ edited.
 ## Stages
 
 Each stage reads the files of the stage before it and writes its own, so you can follow a figure from a deck
-to the library.
+to the library. The arc decks name their measures as Liberty names its tables (`cell_rise`, `rise_transition`,
+`rise_capacitance`, ...), and `cells.json` keeps every measured training and hold-out point beside its fit with
+the deck and cache entry it came from (`doc/user_guide.rst`, "Following a Liberty entry to its measures").
 
 | Command | Reads | Writes |
 | --- | --- | --- |
@@ -67,7 +69,7 @@ See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the desi
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | C++17 sources, one folder per stage (`spice`, `sheet`, `switch`, `cells`, `liberty`) and `main.cpp` |
+| `src/` | C++17 sources: the kit's readers (`kit`: cell netlist, Liberty header, LEF), one folder per stage (`spice`, `sheet`, `switch`, `cells`, `liberty`), shared code (`util`) and `main.cpp` |
 | `decks/` | SPICE deck templates, by stage |
 | `sta/`, `synth/` | OpenSTA and Yosys scripts |
 | `config/` | built-in configuration |
