@@ -1,4 +1,5 @@
 // Built models against hand calculations and a finer time step
+#include "../unit/support.hh"
 #include "cells/bench.hh"
 #include "cells/cell_model.hh"
 #include "cells/characterise.hh"
@@ -37,15 +38,6 @@ const cells::CellModel& cellOf(const cells::CellModels& models, const std::strin
     throw Error(name + " is not in cells.json");
 }
 
-std::vector<double> numbers(const std::string& text)
-{
-    std::vector<double> found;
-    std::regex number("[-+]?[0-9]*\\.?[0-9]+([eE][-+]?[0-9]+)?");
-    for (auto it = std::sregex_iterator(text.begin(), text.end(), number); it != std::sregex_iterator(); ++it)
-        found.push_back(std::stod(it->str()));
-    return found;
-}
-
 // index_1, index_2 and values of one table group of one cell, in library units
 struct ReadTable {
     std::vector<double> slews, loads, values;
@@ -74,7 +66,7 @@ ReadTable readTable(const std::string& cell, const std::string& group)
         if (open == std::string::npos)
             throw Error(library, 0, name + " missing for " + group + " of " + cell);
         size_t close = where.find(");", open);
-        return numbers(where.substr(open + name.size() + 2, close - open - name.size() - 2));
+        return test::numbersIn(where.substr(open + name.size() + 2, close - open - name.size() - 2));
     };
 
     // the index stands in the table's template unless the table gives its own

@@ -1,4 +1,5 @@
 // Liberty entries followed back to their fits and measures
+#include "../unit/support.hh"
 #include "cells/cell_model.hh"
 #include "cells/edge_fit.hh"
 #include "switch/switch_model.hh"
@@ -36,15 +37,6 @@ std::string readAll(const fs::path& file)
     std::stringstream buffer;
     buffer << in.rdbuf();
     return buffer.str();
-}
-
-std::vector<double> numbers(const std::string& text)
-{
-    std::vector<double> found;
-    std::regex number("[-+]?[0-9]*\\.?[0-9]+([eE][-+]?[0-9]+)?");
-    for (auto it = std::sregex_iterator(text.begin(), text.end(), number); it != std::sregex_iterator(); ++it)
-        found.push_back(std::stod(it->str()));
-    return found;
 }
 
 // The text between the braces of the group that begins at or after from
@@ -91,7 +83,7 @@ LibertyTable tableOf(const LibertyCell& cell, const std::string& related, const 
     std::string index = groupAt(cell.libraryText, templateAt);
     auto field = [](const std::string& text, const std::string& key) {
         size_t open = text.find(key + " (");
-        return numbers(text.substr(open + key.size() + 2, text.find(");", open) - open - key.size() - 2));
+        return test::numbersIn(text.substr(open + key.size() + 2, text.find(");", open) - open - key.size() - 2));
     };
 
     // library units are ns and pF

@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -76,6 +77,16 @@ inline std::string readText(const std::filesystem::path& file)
     std::stringstream text;
     text << in.rdbuf();
     return text.str();
+}
+
+// Every number in a text, in order, as Liberty and ngspice write them
+inline std::vector<double> numbersIn(const std::string& text)
+{
+    std::vector<double> found;
+    std::regex number("[-+]?[0-9]*\\.?[0-9]+([eE][-+]?[0-9]+)?");
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), number); it != std::sregex_iterator(); ++it)
+        found.push_back(std::stod(it->str()));
+    return found;
 }
 
 // Replace the first occurrence of from in a file; a text that is not there is an error
