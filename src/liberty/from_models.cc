@@ -101,21 +101,23 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
 
             // a conditional arc per side state where there are several, and a default at the slowest
             for (const auto& [related, arcs] : groups) {
-                std::vector<Model> delay[2], slew[2];
+                std::vector<Model> delay[2], transition[2];   // by index(RiseFall) of the output edge
                 bool positive = false, negative = false;
                 for (const auto* arc : arcs) {
                     std::string sense = arc->arc.positiveUnate ? "positive_unate" : "negative_unate";
                     (arc->arc.positiveUnate ? positive : negative) = true;
-                    for (int edge = 0; edge < 2; ++edge) {
-                        delay[edge].push_back(figure(arc->edges[edge].delay, unit[edge], arc->edges[edge].cin));
-                        slew[edge].push_back(figure(arc->edges[edge].transition, unit[edge], arc->edges[edge].cin));
+                    for (RiseFall edge : riseAndFall) {
+                        const cells::EdgeModel& fitted = arc->edge(edge);
+                        delay[index(edge)].push_back(figure(fitted.delay, unit[index(edge)], fitted.cin));
+                        transition[index(edge)].push_back(figure(fitted.transition, unit[index(edge)], fitted.cin));
                     }
                     if (arcs.size() > 1)
                         output.arcs.push_back({related, sense, arc->arc.when(), arc->arc.sdfCond(), delay[0].back(), delay[1].back(),
-                                               slew[0].back(), slew[1].back()});
+                                               transition[0].back(), transition[1].back()});
                 }
                 std::string sense = positive && negative ? "non_unate" : positive ? "positive_unate" : "negative_unate";
-                output.arcs.push_back({related, sense, "", "", slowest(delay[0]), slowest(delay[1]), slowest(slew[0]), slowest(slew[1])});
+                output.arcs.push_back({related, sense, "", "", slowest(delay[0]), slowest(delay[1]), slowest(transition[0]),
+                                       slowest(transition[1])});
             }
             cell.outputs.push_back(output);
         }
