@@ -8,7 +8,7 @@ key in ``signoff/pending`` instead, and that key stays on the list until the par
 The findings come from the review of the architecture (R1 to R8), the second review of the plan (C1 and
 C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
-the first review of the code (L1 to L4). The W
+the first review of the code (L1 to L4), and the cut in the cost per arc (P1 to P5). The W
 rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -130,14 +130,14 @@ quotes any other run names it.
        deck again and never ends, and one that takes its window from an earlier run renders another deck
        from a cold cache than from a warm one.
      - high
-     - Each point's window is to end at the end of its input ramp plus a multiple of the output slew
-       predicted from the configuration alone (the top-load search and the point's load). A point whose
+     - Each point's window ends at the end of its input ramp plus the output delay and three output
+       slews that the top-load search predicts for the point's slew and load (row P2). A point whose
        output has not settled is run again with its window doubled, at most twice, and the retry number
-       is written into the deck text, so each retry is a deck and a cache entry of its own, never a
-       default. The windows and retries are not built yet.
-     - ``brief:settle_windows``, until the windows are built with their tests (a slow ramp into a light
-       load, a retry, a point that never settles, and one point rendered alike from a cold and a warm
-       cache)
+       is written into the deck's title, so each retry is a deck and a cache entry of its own, never a
+       default.
+     - unit tests ``CellsBench.PointThatSettlesOnItsRetry``, ``CellsBench.PointThatNeverSettlesFailsNamingIt``,
+       ``CellsBench.SlowRampWindowHoldsTheWholeRamp`` and ``CellsBench.ColdAndWarmCachesRenderTheSameDecks``;
+       model test ``ModelSettle.SlowRampIntoLightLoadSettlesInItsFirstWindow``
    * - S3
      - At ss and ff the comparison with the shipped library read the kit's typical Liberty. Over the seven
        cells the kit's slow tables run 1.48 times the typical ones at the median and its fast tables 0.69
@@ -439,7 +439,55 @@ quotes any other run names it.
      - The settle time of an arc point, 1 ns and eight predicted output slews, was written out in five
        places (the top-load search, the arc points, the study and two model tests).
      - low
-     - One function (``cells::settleTime``) gives it from the predicted output slew, and each caller
-       gives only its prediction. Each point's window still follows its output slew alone, which the
-       settle windows of S2 will change.
-     - unit test ``CellsBench.SettleTimeFollowsThePredictedSlew``; ``brief:settle_windows``
+     - One function (``cells::settleWindow``) gives the window from the ramp and the predicted output,
+       and one (``cells::measurePoints``) runs every bench's points with their retries, so each caller
+       gives only its points and prediction.
+     - unit test ``CellsBench.SettleWindowCoversTheRampAndPredictedSlews``
+   * - P1
+     - Under ngspice's default truncation-error tolerance (``trtol`` 7) the arc decks took a light load's
+       output edge in steps up to the 5 ps maximum, although that edge can be several times faster than
+       the input ramp. Every point of the first arc of each cell, run again at a 0.5 ps step, put 195 of
+       1,488 figures beyond the time-step share, up to 5.5 times (inv_2 ``rise_transition`` at 50 ps and
+       1 fF, 16.82 ps against 15.72 ps). The time-step test sampled the grid's corners, where the error
+       stayed small.
+     - high
+     - The arc decks run at ``trtol`` 0.01 and keep the step rule (5 ps or a tenth of the slew). The same
+       comparison then put every figure within the share, the worst at 0.77 of it, and the fits took no
+       more core-seconds than before. Pin capacitances moved by up to 0.7% (inv_2), toward their values
+       at a 0.1 ps step.
+     - model test ``ModelTimeStep.FineStepAgrees``, now at seven points a cell, four of them light loads
+       from middle slews; with ``trtol`` 7 it fails on 30 figures
+   * - P2
+     - Windows of the ramp and four output slews, all predicted from the slews of the top-load search at
+       640 ps, left 19 points of buf_8 unsettled at light loads, where a buffer's delay is several output
+       slews, and gave every fast point a window for a 640 ps input.
+     - medium
+     - The window adds the predicted delay to the ramp and three predicted slews, and the prediction
+       comes from the top-load search at 7 ps as well as at 640 ps, interpolated in input slew. Measured
+       at 640 ps the search also keeps its light-load figures at 10 and 40 fF. No point needed a retry
+       in the CI runs of this change.
+     - unit tests ``CellsSettle.OutputCurveInterpolatesHoldsAndRises``, ``CellsSettle.PredictionInterpolatesInBothAxes``
+       and ``CellsTopLoad.WorstOutputTakesTheLargerFigureInBothOrders``
+   * - P3
+     - A point whose output never crossed its thresholds inside the window failed the whole run on a
+       failed measure ("out of interval") before any retry could run.
+     - medium
+     - The deck measures the edges only when both windows have settled, and prints its output levels in
+       any case. The runner reads the figures as optional measures, and the bench requires them of a
+       settled point.
+     - unit tests ``CellsBench.PointThatNeverSettlesFailsNamingIt`` and ``CellsBench.UnsettledOutputIsMarked``
+   * - P4
+     - Each ngspice process spends about 0.24 s reading the models and the netlist before its first point,
+       which with 12 points a process came to about 13 of the 57 core-seconds of the fits.
+     - low
+     - A process sweeps up to 24 points. A 7 by 6 training grid instead of 9 by 8 was tried outside CI and
+       put inv_2's hold-out slews at 1.09 and 1.17 of the model's share, so the grid stays.
+     - the core-seconds in the CI log
+   * - P5
+     - The cost per arc and the projection for three corners were worked out by hand from the stage lines
+       of a CI log.
+     - low
+     - ``imtau run`` prints the core-seconds of the fits and top-load searches of each corner and their
+       cost per arc, and ``scripts/test.sh`` ends every CI log with the core-seconds of each step, the
+       projection for seven cells at three corners on 2 cores and the plan's figures beside them.
+     - the budget table at the end of the CI log; ``brief:ci_budget``

@@ -289,12 +289,35 @@ Arc measurement
 The function of each output comes from a switch-level evaluation of the kit's transistor netlist over
 every input vector, and an arc is every side state of the other inputs that sensitises a pin. Each arc is
 measured by ``decks/cell/arc.sp``: the related input is a straight ramp whose 20 to 80% time is the slew,
-rising and then falling in one transient, while a ``.control`` loop sweeps up to 12 slew and load points
+rising and then falling in one transient, while a ``.control`` loop sweeps up to 24 slew and load points
 in one ngspice process. Delay is taken between the 50% crossings and slew between the 20% and 80%
-crossings, as the kit's TT Liberty header gives them. Each run checks that the output settled within 1%
-of its rail before the next edge, and fails otherwise. Each input edge is given 1 ns and eight output
-slews predicted for its point (from the top-load search, or from the load alone in the search itself).
-The maximum time step is 5 ps or a tenth of the slew, whichever is smaller.
+crossings, as the kit's TT Liberty header gives them.
+
+Each input edge has a window of its own before the next edge begins: the ramp, then the output delay and
+three output slews as the top-load search predicts them for the point. At the end of each window the
+output must lie within 1% of its rail, and the deck measures the edges only when both windows have
+settled, because an output that never crossed its thresholds would fail its measures. A point that has
+not settled is run again with its window doubled, at most twice. The retry number is in the deck's title,
+so each retry is a deck and a cache entry of its own. A point still unsettled after the second retry
+stops the run with its cell, arc, slew and load. ``imtau run`` counts the retries in its stage lines.
+
+The prediction comes from the top-load search alone and never from a figure measured at the point, so a
+cold and a warm cache render the same decks. The search gives the worst output delay and slew over the
+cell's arcs at the slowest index slew (640 ps), at 10 fF, 40 fF and the five loads around the top load,
+and at the fastest training slew (7 ps), at 10 and 40 fF. Above 40 fF the fast curve takes the slow
+figures, which lie above it. Between loads both figures are interpolated, below 10 fF they stay at
+their 10 fF values, and beyond the last load they rise as the last segment does. Between the two input
+slews they are interpolated linearly in slew. ``cells.json`` keeps the two curves of each cell under
+``settle_prediction``, so the model tests and the form study render their decks from the same figures.
+
+The maximum time step is 5 ps or a tenth of the slew, whichever is smaller, and ngspice's
+truncation-error tolerance ``trtol`` is 0.01 instead of its default of 7. At the default, ngspice took
+the output edge of a light load in steps up to the maximum, although that edge can be several times
+faster than the input ramp. In an ``imtau run`` of ``e07e690``, the last commit before the change,
+inv_2's ``rise_transition`` at a 50 ps slew into 1 fF was 16.90 ps, and its deck gave 15.70 ps when run
+again at a 0.1 ps step. With 0.01 the edges get their own short steps while flat stretches keep the
+maximum. ``ModelTimeStep.FineStepAgrees`` compares every cell's first arc at seven points, four of them
+light loads from middle slews, against a 0.5 ps step, and fails on 30 figures when ``trtol`` is 7.
 
 The input capacitance of the related pin is the charge that its source delivers over each edge, divided
 by VDD, at a 50 ps slew and 1 fF load.
@@ -329,7 +352,9 @@ Hold-out    20 fixed points between index points         same
 ==========  ===========================================  ===============================================
 
 The top load of a cell is the load at which its worst output slew reaches 500 ps at a 640 ps input
-slew. It becomes the output's ``max_capacitance``, and 640 ps its ``max_transition``.
+slew. It becomes the output's ``max_capacitance``, and 640 ps its ``max_transition``. The search starts
+from the slews at 10 and 40 fF, whose windows assume the 500 ps that it looks for, and then brackets the
+crossing with five loads from 0.8 to 1.2 times its guess, settled as if the guess were right.
 
 Fits and acceptance
 -------------------

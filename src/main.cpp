@@ -133,7 +133,8 @@ void printTallies(const spice::Runner& runner)
 {
     double total = 0;
     for (const auto& [stage, tally] : runner.tallies()) {
-        std::printf("stage %-14s %5d runs (%d cached) %9.1f core-seconds\n", stage.c_str(), tally.runs, tally.cached, tally.coreSeconds);
+        std::printf("stage %-14s %5d runs (%d cached, %d retries) %9.1f core-seconds\n", stage.c_str(), tally.runs, tally.cached,
+                    tally.retries, tally.coreSeconds);
         total += tally.coreSeconds;
     }
     std::printf("simulation total %.1f core-seconds\n", total);
@@ -183,9 +184,25 @@ void fitStage(const Context& context, spice::Runner& runner, const CornerConfig&
     fs::path switchFile = modelFolder(context, corner) / "switch.json";
     auto model = readSwitch(context, corner, switchFile);
     std::string switchDigest = spice::sha256File(switchFile);
+    auto spent = [&runner] {
+        double seconds = 0;
+        for (const char* stage : {"fit:arcs", "fit:top load"})
+            if (runner.tallies().count(stage))
+                seconds += runner.tallies().at(stage).coreSeconds;
+        return seconds;
+    };
+    double before = spent();
     auto models = cells::characterise(runner, corner, header, model, context.config.cells, context.decks);
     models.madeFrom = recordFor(context, corner, {}, {{"switch.json", switchDigest}});
     cells::writeCellModels(models, modelFolder(context, corner) / "cells.json");
+
+    // cost per arc, from the runs of this corner that were not in the cache
+    size_t arcs = 0;
+    for (const auto& cell : models.cells)
+        arcs += cell.arcs.size();
+    double seconds = spent() - before;
+    std::printf("  fit %s: %zu arcs, %.1f core-seconds of fits and top-load searches, %.1f an arc\n", corner.name.c_str(), arcs, seconds,
+                arcs ? seconds / arcs : 0.0);
 }
 
 // misses.txt begins with the digest of the cells.json that it was written from
@@ -300,8 +317,7 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
             for (double load : loads)
                 points.push_back({slew, load, cells::PointUse::Check});
         double top = fitted->topLoad;
-        auto jobs = bench.jobs(points, "study", [top](const cells::Point& point) { return 1.2 * cells::topLoadSlew * point.load / top; });
-        auto results = bench.results(points, jobs, runner.run(jobs, "study"));
+        auto results = cells::measurePoints(runner, {&bench}, {points}, {fitted->settle}, "study", "study").front();
 
         for (RiseFall edge : riseAndFall)
             for (bool transition : {false, true}) {

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 
 namespace imtau::cells {
 
@@ -32,19 +33,41 @@ std::string list(const std::vector<double>& values)
     return text;
 }
 
-// the echo names of point k, in Liberty's terms where Liberty has one
-std::vector<std::string> measuresOf(size_t k)
+// the echo names of point k: its output levels, which every point prints, and its figures, in
+// Liberty's terms where Liberty has one, which a point prints once it has settled
+std::vector<std::string> levelsOf(size_t k)
+{
+    return {"after_input_rise_" + std::to_string(k), "after_input_fall_" + std::to_string(k)};
+}
+
+std::vector<std::string> figuresOf(size_t k)
 {
     std::vector<std::string> names;
-    for (const char* measure : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_", "after_input_rise_",
-                                "after_input_fall_", "rise_capacitance_", "fall_capacitance_"})
+    for (const char* measure : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_", "rise_capacitance_", "fall_capacitance_"})
         names.push_back(measure + std::to_string(k));
     return names;
 }
 
+// A settled output lies within 1% of the supply of the level that its input edge leaves.
+constexpr double settleBand = 0.01;
+
 }  // namespace
 
-double settleTime(double outputSlew) { return 1e-9 + 8 * outputSlew; }
+double settleWindow(double ramp, const OutputPoint& predicted, int retry)
+{
+    if (!(ramp > 0) || !std::isfinite(predicted.delay) || !(predicted.slew > 0) || retry < 0 || retry > settleRetries)
+        throw Error("settle window of a " + formatNumber(ramp) + " s ramp, a predicted delay of " + formatNumber(predicted.delay)
+                    + " s and slew of " + formatNumber(predicted.slew) + " s and retry " + std::to_string(retry) + " is not defined");
+    return (ramp + std::max(0.0, predicted.delay) + settleSlews * predicted.slew) * (1 << retry);
+}
+
+// the deck title's word for each attempt
+std::string attemptOf(int retry)
+{
+    if (retry == 0)
+        return "first window";
+    return "retry " + std::to_string(retry) + ", window doubled" + (retry > 1 ? " " + std::to_string(retry) + " times" : "");
+}
 
 RiseFall inputEdgeFor(const Arc& arc, RiseFall output) { return arc.positiveUnate ? output : opposite(output); }
 
@@ -66,8 +89,8 @@ ArcBench::ArcBench(const kit::Subcircuit& cell, const Arc& arc, const CornerConf
 
 std::string ArcBench::name() const { return cell_.name + "/" + arc_.key(); }
 
-std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const std::string& tag,
-                                       const std::function<double(const Point&)>& outputSlew, double step, size_t chunk) const
+std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const std::string& tag, const SettlePrediction& settle, int retry,
+                                       double step, size_t chunk) const
 {
     double vdd = corner_.vdd;
 
@@ -88,7 +111,7 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
         {"netlist", cell_.file.string()},                            {"temp", formatNumber(corner_.temp)},
         {"reltol", "1e-4"},         {"vdd", formatNumber(vdd)},      {"side_sources", sources},
         {"start", "0"},             {"finish", formatNumber(vdd)},   {"tfirst", formatNumber(firstEdge)},
-        {"ports", ports},
+        {"ports", ports},           {"attempt", attemptOf(retry)},   {"trtol", "0.01"},
     };
     for (RiseFall edge : riseAndFall) {
         std::string name = nameOf(edge);
@@ -100,7 +123,9 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
         fields["vout_" + name] = formatNumber(header_.outputThreshold(edge) * vdd);
         fields[name + "_from"] = formatNumber(from * vdd);
         fields[name + "_to"] = formatNumber(to * vdd);
+        fields["level_after_" + name] = formatNumber(levelAfter(edge));
     }
+    fields["settle_band"] = formatNumber(settleBand * vdd);
 
     // one deck per chunk of points
     std::vector<spice::Job> jobs;
@@ -108,18 +133,21 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
         size_t end = std::min(points.size(), begin + chunk);
         std::vector<double> ramps, seconds, stops, steps, loads;
         spice::Job job;
-        job.name = name() + "/" + tag + "-" + std::to_string(begin / chunk);
+        job.name = name() + "/" + tag + (retry ? "-retry" + std::to_string(retry) : "") + "-" + std::to_string(begin / chunk);
+        job.retry = retry;
         for (size_t i = begin; i < end; ++i) {
             const Point& point = points[i];
             double ramp = rampOf(point.slew, header_);
-            double wait = settleTime(outputSlew(point));
+            double window = settleWindow(ramp, settle.at(point.slew, point.load), retry);
             ramps.push_back(ramp);
-            seconds.push_back(firstEdge + ramp + wait);
-            stops.push_back(firstEdge + 2 * (ramp + wait));
+            seconds.push_back(firstEdge + window);
+            stops.push_back(firstEdge + 2 * window);
             steps.push_back(step > 0 ? step : std::min(maximumStep, point.slew / 10));
             loads.push_back(point.load);
-            for (const auto& measure : measuresOf(i - begin))
+            for (const auto& measure : levelsOf(i - begin))
                 job.expected.push_back(measure);
+            for (const auto& measure : figuresOf(i - begin))
+                job.optional.push_back(measure);
         }
         fields["ramps"] = list(ramps);
         fields["seconds"] = list(seconds);
@@ -133,46 +161,56 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
     return jobs;
 }
 
+double ArcBench::levelAfter(RiseFall input) const
+{
+    RiseFall output = arc_.positiveUnate ? input : opposite(input);
+    return output == RiseFall::Rise ? corner_.vdd : 0.0;
+}
+
 std::vector<PointResult> ArcBench::results(const std::vector<Point>& points, const std::vector<spice::Job>& jobs,
                                            const std::vector<spice::Outcome>& outcomes) const
 {
     if (jobs.size() != outcomes.size())
         throw Error(name() + ": " + std::to_string(outcomes.size()) + " outcomes for " + std::to_string(jobs.size()) + " decks");
-    double vdd = corner_.vdd;
-
-    // the output level that each input edge leaves
-    auto levelAfter = [&](RiseFall input) {
-        RiseFall output = arc_.positiveUnate ? input : opposite(input);
-        return output == RiseFall::Rise ? vdd : 0.0;
-    };
 
     std::vector<PointResult> found;
     size_t at = 0;
     for (size_t j = 0; j < jobs.size(); ++j) {
         const auto& measures = outcomes[j].measures;
-        for (size_t k = 0; measures.count("cell_rise_" + std::to_string(k)); ++k, ++at) {
+        for (size_t k = 0; measures.count(levelsOf(k).front()); ++k, ++at) {
             if (at >= points.size())
                 throw Error(jobs[j].name + ": more points measured than asked for");
             std::string n = std::to_string(k);
-            auto get = [&](const std::string& measure) { return measures.at(measure + "_" + n); };
+            auto get = [&](const std::string& measure) {
+                auto value = measures.find(measure + "_" + n);
+                if (value == measures.end())
+                    throw Error(jobs[j].name + ": point " + n + " settled, but its deck printed no " + measure + "_" + n);
+                return value->second;
+            };
 
             // both output edges must have finished before the next input edge
-            double afterRise = get("after_input_rise"), afterFall = get("after_input_fall");
-            if (std::abs(afterRise - levelAfter(RiseFall::Rise)) > 0.01 * vdd || std::abs(afterFall - levelAfter(RiseFall::Fall)) > 0.01 * vdd)
-                throw Error(jobs[j].name + ": point " + n + " (slew " + formatNumber(points[at].slew) + " s, load " + formatNumber(points[at].load)
-                            + " F): the output had not settled, at " + formatNumber(afterRise) + " V and " + formatNumber(afterFall) + " V");
-
             PointResult result;
             result.point = points[at];
+            result.deck = jobs[j].name;
+            result.entry = outcomes[j].entry;
+            result.index = static_cast<int>(k);
+            result.settled = true;
+            for (RiseFall input : riseAndFall) {
+                result.level[index(input)] = get(input == RiseFall::Rise ? "after_input_rise" : "after_input_fall");
+                if (std::abs(result.level[index(input)] - levelAfter(input)) > settleBand * corner_.vdd)
+                    result.settled = false;
+            }
+            if (!result.settled) {
+                found.push_back(result);
+                continue;
+            }
+
             for (RiseFall edge : riseAndFall) {
                 result.delay[index(edge)] = get(cellTable(edge));
                 result.transition[index(edge)] = get(transitionTable(edge));
             }
             result.riseCapacitance = get("rise_capacitance");
             result.fallCapacitance = get("fall_capacitance");
-            result.deck = jobs[j].name;
-            result.entry = outcomes[j].entry;
-            result.index = static_cast<int>(k);
             for (double value : {result.transition[0], result.transition[1], result.riseCapacitance, result.fallCapacitance})
                 if (!(value > 0))
                     throw Error(jobs[j].name + ": point " + n + " gave a transition or a pin capacitance that is not positive");
@@ -181,6 +219,84 @@ std::vector<PointResult> ArcBench::results(const std::vector<Point>& points, con
     }
     if (at != points.size())
         throw Error(name() + ": " + std::to_string(at) + " points measured of " + std::to_string(points.size()));
+    return found;
+}
+
+namespace {
+
+// The message for a point still unsettled after its last retry
+std::string unsettled(const ArcBench& bench, const PointResult& result, const SettlePrediction& settle)
+{
+    double window = settleWindow(rampOf(result.point.slew, bench.header()), settle.at(result.point.slew, result.point.load), settleRetries);
+    char text[320];
+    std::snprintf(text, sizeof text,
+                  ": the output has not settled at slew %.4g ps and load %.4g fF after %d retries (%.4g V and %.4g V at the ends of "
+                  "%.4g ns windows, deck %s)",
+                  result.point.slew * 1e12, result.point.load * 1e15, settleRetries, result.level[0], result.level[1], window * 1e9,
+                  result.deck.c_str());
+    return bench.name() + text;
+}
+
+}  // namespace
+
+std::vector<std::vector<PointResult>> measurePoints(spice::Runner& runner, const std::vector<const ArcBench*>& benches,
+                                                    const std::vector<std::vector<Point>>& points,
+                                                    const std::vector<SettlePrediction>& settle, const std::string& tag,
+                                                    const std::string& stage, double step)
+{
+    if (points.size() != benches.size() || settle.size() != benches.size())
+        throw Error(stage + ": points or settle predictions are not given for every bench");
+    std::vector<std::vector<PointResult>> found(benches.size());
+    std::vector<std::vector<size_t>> open(benches.size());
+    for (size_t b = 0; b < benches.size(); ++b) {
+        found[b].resize(points[b].size());
+        for (size_t i = 0; i < points[b].size(); ++i)
+            open[b].push_back(i);
+    }
+
+    for (int retry = 0; retry <= settleRetries; ++retry) {
+        // decks of the points still open
+        std::vector<spice::Job> all;
+        std::vector<std::vector<Point>> asked(benches.size());
+        std::vector<std::vector<spice::Job>> perBench(benches.size());
+        size_t count = 0, arcs = 0;
+        for (size_t b = 0; b < benches.size(); ++b) {
+            for (size_t i : open[b])
+                asked[b].push_back(points[b][i]);
+            if (asked[b].empty())
+                continue;
+            count += asked[b].size();
+            ++arcs;
+            perBench[b] = benches[b]->jobs(asked[b], tag, settle[b], retry, step);
+            all.insert(all.end(), perBench[b].begin(), perBench[b].end());
+        }
+        if (all.empty())
+            break;
+        if (retry > 0)
+            std::printf("  %s: %zu point%s of %zu arc%s not settled; retry %d with %s windows doubled\n", stage.c_str(), count,
+                        count == 1 ? "" : "s", arcs, arcs == 1 ? "" : "s", retry, count == 1 ? "its" : "their");
+
+        // keep the settled points and reopen the rest
+        auto outcomes = runner.run(all, stage);
+        size_t next = 0;
+        for (size_t b = 0; b < benches.size(); ++b) {
+            if (asked[b].empty())
+                continue;
+            std::vector<spice::Outcome> mine(outcomes.begin() + next, outcomes.begin() + next + perBench[b].size());
+            next += perBench[b].size();
+            auto results = benches[b]->results(asked[b], perBench[b], mine);
+            std::vector<size_t> still;
+            for (size_t k = 0; k < results.size(); ++k) {
+                if (results[k].settled)
+                    found[b][open[b][k]] = results[k];
+                else if (retry < settleRetries)
+                    still.push_back(open[b][k]);
+                else
+                    throw Error(unsettled(*benches[b], results[k], settle[b]));
+            }
+            open[b] = still;
+        }
+    }
     return found;
 }
 

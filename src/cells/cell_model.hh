@@ -56,6 +56,7 @@ struct CellModel {
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;  // output -> Liberty function
     double topLoad = 0;                             // farads
+    SettlePrediction settle;                        // worst output delay and slew, which set the settle windows
     std::vector<ArcModel> arcs;
 };
 

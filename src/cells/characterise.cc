@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <memory>
 
 namespace fs = std::filesystem;
@@ -19,25 +20,27 @@ namespace {
 
 constexpr int topLoadPasses = 4;
 constexpr double cinSlew = 50e-12, cinLoad = 1e-15;
+const char* const pointsTag = "points";
 
-// Nothing predicts the output slew before the first top-load pass, which therefore gives each
-// edge 10 ns, far more than any cell needs at 40 fF.
-constexpr double unknownSlew = 1.125e-9;
+// Nothing predicts the output before the first top-load pass, which therefore takes the slew
+// that the search looks for, and no delay. A cell that is slower at 40 fF gets its retries.
+constexpr double unknownSlew = topLoadSlew;
+constexpr double lightLoads[] = {10e-15, 40e-15};
 
 using Curve = std::vector<std::pair<double, double>>;   // (load, worst output slew)
+using Points = std::vector<OutputPoint>;                // worst delay and slew at each load
 
 struct CellWork {
     kit::Subcircuit netlist;
     CellLogic logic;
     std::vector<std::unique_ptr<ArcBench>> benches;
     double topLoad = 0;
-    double slewOffset = 0;     // worst output slew against load at the slowest index slew
-    double slewPerLoad = 0;
+    SettlePrediction settle;   // worst output against load at the fastest and slowest slews
 };
 
 // Every bench of every cell, with the cell it belongs to
 struct Benches {
-    std::vector<ArcBench*> all;
+    std::vector<const ArcBench*> all;
     std::vector<size_t> owner;
 };
 
@@ -70,27 +73,16 @@ std::string describe(const Sample& sample)
 
 double worstSlew(const PointResult& result) { return std::max(result.transition[0], result.transition[1]); }
 
-// Run every bench's points as one batch, so that the pool stays full.
-std::vector<std::vector<PointResult>> measure(spice::Runner& runner, const std::vector<ArcBench*>& benches,
-                                              const std::vector<std::vector<Point>>& points, const std::string& tag,
-                                              const std::vector<std::function<double(const Point&)>>& outputSlew,
-                                              const std::string& stage)
+// The worst delay and slew of each cell at each load over the results of its arcs at one input slew
+std::vector<Points> worstPerCell(const std::vector<std::vector<PointResult>>& results, const std::vector<size_t>& owner, double slew,
+                                 size_t cells)
 {
-    std::vector<spice::Job> all;
-    std::vector<std::pair<size_t, size_t>> spans;
-    std::vector<std::vector<spice::Job>> perBench;
-    for (size_t b = 0; b < benches.size(); ++b) {
-        perBench.push_back(benches[b]->jobs(points[b], tag, outputSlew[b]));
-        spans.emplace_back(all.size(), perBench.back().size());
-        all.insert(all.end(), perBench.back().begin(), perBench.back().end());
-    }
-    auto outcomes = runner.run(all, stage);
-    std::vector<std::vector<PointResult>> found;
-    for (size_t b = 0; b < benches.size(); ++b) {
-        std::vector<spice::Outcome> mine(outcomes.begin() + spans[b].first, outcomes.begin() + spans[b].first + spans[b].second);
-        found.push_back(benches[b]->results(points[b], perBench[b], mine));
-    }
-    return found;
+    std::vector<Points> worst(cells);
+    for (size_t i = 0; i < results.size(); ++i)
+        for (const auto& result : results[i])
+            if (result.point.slew == slew)
+                worst[owner[i]] = worstOutput(worst[owner[i]], {{result.point.load, std::max(result.delay[0], result.delay[1]), worstSlew(result)}});
+    return worst;
 }
 
 // Netlist, logic and one bench per arc of each cell
@@ -110,14 +102,18 @@ std::vector<CellWork> prepare(const spice::Runner& runner, const std::vector<std
     return work;
 }
 
-// First guess of each cell's top load, from every arc's slew at 10 and 40 fF
-std::vector<double> topLoadGuesses(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches)
+// First guess of each cell's top load, from every arc's slew at 10 and 40 fF; light keeps each
+// cell's worst output at those loads
+std::vector<double> topLoadGuesses(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches,
+                                   std::vector<Points>& light)
 {
     double slowest = indexSlews().back();
-    std::vector<std::vector<Point>> points(benches.all.size(),
-                                           {{slowest, 10e-15, PointUse::TopLoad}, {slowest, 40e-15, PointUse::TopLoad}});
-    std::vector<std::function<double(const Point&)>> unknown(benches.all.size(), [](const Point&) { return unknownSlew; });
-    auto first = measure(runner, benches.all, points, "topload-0", unknown, "fit:top load");
+    std::vector<Point> slow;
+    for (const double load : lightLoads)
+        slow.push_back({slowest, load, PointUse::TopLoad});
+    std::vector<std::vector<Point>> points(benches.all.size(), slow);
+    std::vector<SettlePrediction> unknown(benches.all.size(), SettlePrediction(OutputCurve({{0, 0, unknownSlew}})));
+    auto first = measurePoints(runner, benches.all, points, unknown, "topload-0", "fit:top load");
 
     std::vector<std::vector<Curve>> lines(names.size());
     for (size_t b = 0; b < benches.all.size(); ++b)
@@ -126,53 +122,65 @@ std::vector<double> topLoadGuesses(spice::Runner& runner, const std::vector<std:
     std::vector<double> guess(names.size());
     for (size_t c = 0; c < names.size(); ++c)
         guess[c] = topLoadGuess(lines[c], names[c]);
+    light = worstPerCell(first, benches.owner, slowest, names.size());
     return guess;
 }
 
-// Bracket 500 ps around each guess until the worst arc of every cell crosses it
+// Bracket 500 ps around each guess until the worst arc of every cell crosses it. The first pass
+// also measures the fastest training slew at 10 and 40 fF, so that the settle windows of the fits
+// follow the input slew as well as the load. Around the top load the fast curve takes the slow
+// slews, which lie above it.
 void findTopLoads(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches, std::vector<CellWork>& work)
 {
-    double slowest = indexSlews().back();
-    std::vector<double> guess = topLoadGuesses(runner, names, benches);
+    double slowest = indexSlews().back(), fastest = trainingSlews().front();
+    std::vector<Points> light;
+    std::vector<double> guess = topLoadGuesses(runner, names, benches, light);
+    std::vector<Points> fastLight(names.size());
     std::vector<bool> found(names.size(), false);
     for (int pass = 1; pass <= topLoadPasses && std::count(found.begin(), found.end(), false); ++pass) {
-        // five loads around the guess, for every arc of a cell still open
-        std::vector<ArcBench*> open;
+        // five loads around the guess, for every arc of a cell still open, settled as if the guess
+        // were right; the fast slew at light loads is settled by the slow slew measured there
+        std::vector<const ArcBench*> open;
         std::vector<size_t> owner;
-        std::vector<std::vector<Point>> around;
-        std::vector<std::function<double(const Point&)>> outputSlew;
+        std::vector<std::vector<Point>> points;
+        std::vector<SettlePrediction> settle;
         for (size_t b = 0; b < benches.all.size(); ++b) {
             size_t c = benches.owner[b];
             if (found[c])
                 continue;
             double center = std::max(guess[c], 1e-15);
-            std::vector<Point> loads;
+            Points guessed{{center, topLoadSlew, topLoadSlew}, {2 * center, 2 * topLoadSlew, 2 * topLoadSlew}};
+            std::vector<Point> list;
             for (double scale : {0.8, 0.9, 1.0, 1.1, 1.2})
-                loads.push_back({slowest, center * scale, PointUse::TopLoad});
+                list.push_back({slowest, center * scale, PointUse::TopLoad});
+            Points fastGuessed = guessed;
+            if (pass == 1) {
+                for (const double load : lightLoads)
+                    list.push_back({fastest, load, PointUse::TopLoad});
+                fastGuessed = worstOutput(light[c], guessed);
+            }
             open.push_back(benches.all[b]);
             owner.push_back(c);
-            around.push_back(loads);
-            outputSlew.push_back([center](const Point& point) { return topLoadSlew * point.load / center; });
+            points.push_back(list);
+            settle.push_back(SettlePrediction(fastest, OutputCurve(fastGuessed), slowest, OutputCurve(guessed)));
         }
-        auto results = measure(runner, open, around, "topload-" + std::to_string(pass), outputSlew, "fit:top load");
+        auto results = measurePoints(runner, open, points, settle, "topload-" + std::to_string(pass), "fit:top load");
+        auto around = worstPerCell(results, owner, slowest, names.size());
+        if (pass == 1)
+            fastLight = worstPerCell(results, owner, fastest, names.size());
 
         // the worst arc of each cell sets its top load
-        std::vector<std::vector<Curve>> perArc(names.size());
-        for (size_t i = 0; i < open.size(); ++i) {
-            Curve curve;
-            for (const auto& result : results[i])
-                curve.emplace_back(result.point.load, worstSlew(result));
-            perArc[owner[i]].push_back(curve);
-        }
         for (size_t c = 0; c < names.size(); ++c) {
-            if (found[c] || perArc[c].empty())
+            if (found[c] || around[c].empty())
                 continue;
-            auto worst = worstCurve(perArc[c]);
-            auto [offset, slope] = line(worst);
-            if (auto load = crossing(worst, topLoadSlew)) {
+            Curve curve;
+            for (const OutputPoint& point : around[c])
+                curve.emplace_back(point.load, point.slew);
+            auto [offset, slope] = line(curve);
+            if (auto load = crossing(curve, topLoadSlew)) {
                 work[c].topLoad = roundTo3(*load);
-                work[c].slewOffset = std::max(0.0, offset);
-                work[c].slewPerLoad = slope;
+                work[c].settle = SettlePrediction(fastest, OutputCurve(worstOutput(fastLight[c], around[c])), slowest,
+                                                  OutputCurve(worstOutput(light[c], around[c])));
                 found[c] = true;
             } else {
                 guess[c] = (topLoadSlew - offset) / slope;
@@ -194,6 +202,23 @@ std::vector<Point> planPoints(double topLoad)
     for (auto [slew, load] : holdoutPoints(indexSlews(), indexLoads(topLoad)))
         points.push_back({slew, load, PointUse::HoldOut});
     return points;
+}
+
+// Every arc's points, each settled by its cell's slew line
+struct Planned {
+    std::vector<std::vector<Point>> points;
+    std::vector<SettlePrediction> settle;
+};
+
+Planned planArcs(const Benches& benches, const std::vector<CellWork>& work)
+{
+    Planned planned;
+    for (size_t b = 0; b < benches.all.size(); ++b) {
+        const CellWork& cell = work[benches.owner[b]];
+        planned.points.push_back(planPoints(cell.topLoad));
+        planned.settle.push_back(cell.settle);
+    }
+    return planned;
 }
 
 Measured measuredOf(const PointResult& result, std::map<std::string, double> values)
@@ -261,6 +286,7 @@ CellModel describeCell(const std::string& name, const CellWork& work)
     for (size_t k = 0; k < cell.outputs.size(); ++k)
         cell.functions[cell.outputs[k]] = functionOf(work.logic, static_cast<int>(k));
     cell.topLoad = work.topLoad;
+    cell.settle = work.settle;
     return cell;
 }
 
@@ -292,21 +318,35 @@ double topLoadGuess(const std::vector<std::vector<std::pair<double, double>>>& a
     return guess;
 }
 
-std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves)
+std::vector<OutputPoint> worstOutput(const std::vector<OutputPoint>& first, const std::vector<OutputPoint>& second)
 {
-    if (curves.empty())
-        throw Error("no slew curve to take the worst of");
-    auto worst = curves.front();
-    for (const auto& curve : curves) {
-        if (curve.size() != worst.size())
-            throw Error("slew curves of one cell differ in length");
-        for (size_t k = 0; k < curve.size(); ++k) {
-            if (curve[k].first != worst[k].first)
-                throw Error("slew curves of one cell were measured at different loads");
-            worst[k].second = std::max(worst[k].second, curve[k].second);
+    std::map<double, OutputPoint> points;
+    for (const auto* set : {&first, &second})
+        for (const OutputPoint& point : *set) {
+            auto [at, added] = points.emplace(point.load, point);
+            at->second.delay = std::max(at->second.delay, point.delay);
+            at->second.slew = std::max(at->second.slew, point.slew);
         }
-    }
+    std::vector<OutputPoint> worst;
+    for (const auto& [load, point] : points)
+        worst.push_back(point);
     return worst;
+}
+
+std::vector<spice::Job> pointDecks(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,
+                                   const std::vector<std::string>& names, const fs::path& decks)
+{
+    auto deck = spice::DeckTemplate::load(decks / "cell/arc.sp");
+    Benches benches;
+    auto work = prepare(runner, names, corner, header, deck, benches);
+    findTopLoads(runner, names, benches, work);
+    auto planned = planArcs(benches, work);
+    std::vector<spice::Job> all;
+    for (size_t b = 0; b < benches.all.size(); ++b) {
+        auto jobs = benches.all[b]->jobs(planned.points[b], pointsTag, planned.settle[b]);
+        all.insert(all.end(), jobs.begin(), jobs.end());
+    }
+    return all;
 }
 
 CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,
@@ -316,17 +356,8 @@ CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const
     Benches benches;
     auto work = prepare(runner, names, corner, header, deck, benches);
     findTopLoads(runner, names, benches, work);
-
-    // every arc's points, each settled by its cell's slew line
-    std::vector<std::vector<Point>> planned;
-    std::vector<std::function<double(const Point&)>> outputSlew;
-    for (size_t b = 0; b < benches.all.size(); ++b) {
-        const CellWork& cell = work[benches.owner[b]];
-        planned.push_back(planPoints(cell.topLoad));
-        double offset = cell.slewOffset, slope = cell.slewPerLoad;
-        outputSlew.push_back([offset, slope](const Point& point) { return offset + slope * point.load; });
-    }
-    auto measured = measure(runner, benches.all, planned, "points", outputSlew, "fit:arcs");
+    auto planned = planArcs(benches, work);
+    auto measured = measurePoints(runner, benches.all, planned.points, planned.settle, pointsTag, "fit:arcs");
 
     // fit and judge each arc
     CellModels models;

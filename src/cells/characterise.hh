@@ -25,8 +25,14 @@ std::optional<double> crossing(std::vector<std::pair<double, double>> loadSlew, 
 // The lightest load at which any arc's straight line of slew against load reaches 500 ps.
 double topLoadGuess(const std::vector<std::vector<std::pair<double, double>>>& arcs, const std::string& cell);
 
-// The largest slew at each load over the arcs of one cell, all measured at the same loads.
-std::vector<std::pair<double, double>> worstCurve(const std::vector<std::vector<std::pair<double, double>>>& curves);
+// Two sets of output points in one, load by load. Where both hold a load, the larger delay and
+// the larger slew stand, each on its own.
+std::vector<OutputPoint> worstOutput(const std::vector<OutputPoint>& first, const std::vector<OutputPoint>& second);
+
+// The first decks of every arc's points, rendered as characterise renders them once the top-load
+// search has run. They depend on the configuration and the kit alone, never on the cache.
+std::vector<spice::Job> pointDecks(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,
+                                   const std::vector<std::string>& cells, const std::filesystem::path& decks);
 
 // Measure, fit and judge every arc of the cells.
 CellModels characterise(spice::Runner& runner, const CornerConfig& corner, const kit::LibertyHeader& header,

@@ -50,6 +50,67 @@ PointUse pointUseNamed(const std::string& name) {
     throw Error("'" + name + "' is not a point use (top load, input capacitance, training, hold-out or check)");
 }
 
+OutputCurve::OutputCurve(std::vector<OutputPoint> points) : points_(std::move(points))
+{
+    if (points_.empty())
+        throw Error("output curve: needs at least one point");
+    std::sort(points_.begin(), points_.end(), [](const OutputPoint& a, const OutputPoint& b) { return a.load < b.load; });
+    for (size_t i = 0; i < points_.size(); ++i) {
+        const OutputPoint& point = points_[i];
+        if (!std::isfinite(point.load) || !(point.load >= 0) || !std::isfinite(point.delay) || !std::isfinite(point.slew)
+            || !(point.slew > 0))
+            throw Error("output curve: point " + std::to_string(i) + " needs a load of 0 or more, a finite delay and a positive slew");
+        if (i > 0 && !(point.load > points_[i - 1].load))
+            throw Error("output curve: load " + std::to_string(point.load) + " F is given twice");
+    }
+}
+
+OutputPoint OutputCurve::at(double load) const
+{
+    if (points_.empty())
+        throw Error("output curve: no points");
+    if (points_.size() == 1 || load <= points_.front().load)
+        return {load, points_.front().delay, points_.front().slew};
+
+    // beyond the last load, the last segment's rise and never a fall
+    const OutputPoint& before = points_[points_.size() - 2];
+    const OutputPoint& last = points_.back();
+    if (load > last.load) {
+        double run = (load - last.load) / (last.load - before.load);
+        return {load, last.delay + run * std::max(0.0, last.delay - before.delay), last.slew + run * std::max(0.0, last.slew - before.slew)};
+    }
+
+    // the segment that holds the load
+    size_t i = 1;
+    while (load > points_[i].load)
+        ++i;
+    const OutputPoint& a = points_[i - 1];
+    const OutputPoint& b = points_[i];
+    double share = (load - a.load) / (b.load - a.load);
+    return {load, a.delay + share * (b.delay - a.delay), a.slew + share * (b.slew - a.slew)};
+}
+
+SettlePrediction::SettlePrediction(const OutputCurve& any) : fastInput(0), slowInput(1), fast(any), slow(any) {}
+
+SettlePrediction::SettlePrediction(double fastInput, OutputCurve fast, double slowInput, OutputCurve slow)
+    : fastInput(fastInput), slowInput(slowInput), fast(std::move(fast)), slow(std::move(slow))
+{
+    if (!(fastInput > 0) || !(slowInput > fastInput) || !std::isfinite(slowInput))
+        throw Error("settle prediction: needs 0 < fast slew < slow slew, got " + std::to_string(fastInput) + " and " +
+                    std::to_string(slowInput));
+}
+
+OutputPoint SettlePrediction::at(double inputSlew, double load) const
+{
+    OutputPoint atFast = fast.at(load);
+    if (inputSlew <= fastInput)
+        return atFast;
+    OutputPoint atSlow = slow.at(load);
+    double share = (inputSlew - fastInput) / (slowInput - fastInput);
+    auto between = [share](double a, double b) { return std::max(a + share * (b - a), std::min(a, b)); };
+    return {load, between(atFast.delay, atSlow.delay), between(atFast.slew, atSlow.slew)};
+}
+
 std::vector<double> geometric(double first, double last, int count) {
     if (count < 2)
         throw Error("geometric grid: needs at least 2 points, got " + std::to_string(count));

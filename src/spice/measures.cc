@@ -40,10 +40,12 @@ std::string measuresDigest(const Measures& measures)
     return sha256(text);
 }
 
-Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label)
+Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label,
+                      const std::vector<std::string>& optional)
 {
     std::string deck = titleLine(label);
     std::set<std::string> wanted(expected.begin(), expected.end());
+    wanted.insert(optional.begin(), optional.end());
     Measures found;
     std::istringstream lines(output);
     std::string line;

@@ -17,9 +17,11 @@ std::string titleLine(const std::string& deck);
 // that reads back to the same double (formatNumber). The cache stores it beside the measures.
 std::string measuresDigest(const Measures& measures);
 
-// Take exactly the expected names from ngspice output lines "name = value". A name that is
-// missing, printed twice, printed without a number or as nan is an error naming the first line of label.
-Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label);
+// Take exactly the expected names from ngspice output lines "name = value", and the optional ones
+// that were printed. An expected name that is missing, or any name printed twice, printed without
+// a number or as nan, is an error naming the first line of label.
+Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label,
+                      const std::vector<std::string>& optional = {});
 
 // A measure that must be positive, and the size of one that carries the sign of its ramp (a charge).
 // Zero, or a negative value where a positive one is needed, is an error naming the first line of label.

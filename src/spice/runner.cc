@@ -226,6 +226,9 @@ bool Runner::fromCache(const std::string& key, const std::string& deck, const Jo
             throw damaged("lacks measure " + name);
         outcome.measures[name] = stored[name];
     }
+    for (const auto& name : job.optional)
+        if (stored.count(name))
+            outcome.measures[name] = stored[name];
     outcome.cached = true;
     return true;
 }
@@ -309,7 +312,7 @@ Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) co
         problem = label + ": ngspice reported: " + cause.text;
     } else {
         try {
-            outcome.measures = readMeasures(text, job.expected, label);
+            outcome.measures = readMeasures(text, job.expected, label, job.optional);
         } catch (const Error& error) {
             problem = error.what();
             if (!cause.text.empty())
@@ -369,6 +372,7 @@ std::vector<Outcome> Runner::run(const std::vector<Job>& jobs, const std::string
                 ++done;
                 ++tally.runs;
                 tally.cached += outcome.cached;
+                tally.retries += jobs[i].retry > 0;
                 tally.coreSeconds += outcome.coreSeconds;
                 std::printf("  [%zu/%zu] %s %s%s\n", done, jobs.size(), stage.c_str(), titleLine(jobs[i].name).c_str(),
                             outcome.cached ? " (cached)" : ("  " + std::to_string(outcome.coreSeconds).substr(0, 5) + " s").c_str());

@@ -12,9 +12,11 @@
 namespace imtau::spice {
 
 struct Job {
-    std::string name;                   // printed in progress lines and errors
-    std::string deck;                   // rendered deck, title line first
-    std::vector<std::string> expected;  // measure names to read
+    std::string name;                         // printed in progress lines and errors
+    std::string deck;                         // rendered deck, title line first
+    std::vector<std::string> expected;        // measure names to read
+    std::vector<std::string> optional = {};   // measure names to read where the deck printed them
+    int retry = 0;                            // a deck run again with longer windows, counted apart
 };
 
 struct Outcome {
@@ -27,6 +29,7 @@ struct Outcome {
 struct Tally {
     int runs = 0;
     int cached = 0;
+    int retries = 0;
     double coreSeconds = 0;
 };
 

@@ -125,9 +125,7 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
     auto loads = cells::trainingLoads(inverter.topLoad);
     std::vector<cells::Point> points{{slew, loads[2]}, {slew, loads[3]}};
     spice::Runner runner(kit, corner.name, "build/tests/hand", 2);
-    double top = inverter.topLoad;
-    auto jobs = bench.jobs(points, "hand", [top](const cells::Point& point) { return cells::topLoadSlew * point.load / top; });
-    auto results = bench.results(points, jobs, runner.run(jobs, "hand"));
+    auto results = cells::measurePoints(runner, {&bench}, {points}, {inverter.settle}, "hand", "hand").front();
 
     for (RiseFall edge : riseAndFall) {
         double unit = switching::tp0(switchModel, edge);
@@ -199,7 +197,9 @@ TEST(ModelHand, LibertyEntryFromModelFiles)
     }
 }
 
-// Every cell's first arc at a 0.5 ps step against the 5 ps (or slew/10) step of the fits
+// Every cell's first arc at a 0.5 ps step against the 5 ps (or slew/10) step of the fits, at the
+// corners of the grid and at light loads from middle slews, where the output edge is several
+// times faster than the input and the step
 TEST(ModelTimeStep, FineStepAgrees)
 {
     Built built;
@@ -210,13 +210,10 @@ TEST(ModelTimeStep, FineStepAgrees)
         auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), cell.name);
         cells::ArcBench bench(netlist, cell.arcs.front().arc, corner, header, deck);
         double top = cell.topLoad;
-        std::vector<cells::Point> points{{10e-12, 1e-15}, {100e-12, top / 4}, {640e-12, top}};
-        auto outputSlew = [top](const cells::Point& point) { return cells::topLoadSlew * point.load / top; };
-        auto usual = bench.jobs(points, "step-usual", outputSlew);
-        auto fine = bench.jobs(points, "step-fine", outputSlew, 0.5e-12);
-        auto outcomes = runner.run({usual[0], fine[0]}, "time step");
-        auto coarse = bench.results(points, usual, {outcomes[0]});
-        auto exact = bench.results(points, fine, {outcomes[1]});
+        std::vector<cells::Point> points{{10e-12, 1e-15}, {41.4e-12, 1.24e-15}, {50e-12, 1e-15},    {135e-12, 0.5e-15},
+                                         {245e-12, 4.65e-15}, {100e-12, top / 4}, {640e-12, top}};
+        auto coarse = cells::measurePoints(runner, {&bench}, {points}, {cell.settle}, "step-usual", "time step").front();
+        auto exact = cells::measurePoints(runner, {&bench}, {points}, {cell.settle}, "step-fine", "time step", 0.5e-12).front();
         for (size_t k = 0; k < points.size(); ++k)
             for (RiseFall edge : riseAndFall)
                 for (auto [name, a, b] : {std::make_tuple(cellTable(edge), coarse[k].delay[index(edge)], exact[k].delay[index(edge)]),
@@ -228,6 +225,32 @@ TEST(ModelTimeStep, FineStepAgrees)
                     EXPECT_LE(std::abs(a - b), allowed) << cell.name << " " << name;
                 }
     }
+}
+
+// A slow ramp into a light load settles when the ramp ends, long after the output's 50% point, so
+// its window must hold the whole ramp: inv_2 at 800 ps and 0.5 fF settles in its first window
+TEST(ModelSettle, SlowRampIntoLightLoadSettlesInItsFirstWindow)
+{
+    Built built;
+    auto& [config, corner, kit, models, header, deck] = built;
+    const auto& inverter = cellOf(models, "sg13g2_inv_2");
+    auto netlist = imtau::kit::readSubcircuit(kit.cellNetlist(), "sg13g2_inv_2");
+    cells::ArcBench bench(netlist, inverter.arcs.front().arc, corner, header, deck);
+
+    cells::Point point{800e-12, 0.5e-15};
+    double ramp = cells::rampOf(point.slew, header);
+    auto predicted = inverter.settle.at(point.slew, point.load);
+    double window = cells::settleWindow(ramp, predicted, 0);
+    fs::remove_all("build/tests/settle");
+    spice::Runner runner(kit, corner.name, "build/tests/settle", 1);
+    auto results = cells::measurePoints(runner, {&bench}, {{point}}, {inverter.settle}, "slow ramp", "settle").front();
+    std::printf("  inv_2 at 800 ps and 0.5 fF: %.4g ps ramp, %.4g ps window (predicted delay %.4g ps, slew %.4g ps); cell_rise %.4g ps, "
+                "levels %.4g V and %.4g V\n",
+                ramp * 1e12, window * 1e12, predicted.delay * 1e12, predicted.slew * 1e12, results[0].delay[index(RiseFall::Rise)] * 1e12,
+                results[0].level[0], results[0].level[1]);
+    EXPECT_GE(window, ramp + 3 * predicted.slew);
+    EXPECT_TRUE(results[0].settled);
+    EXPECT_EQ(runner.tallies().at("settle").retries, 0);
 }
 
 // max_capacitance: at the top load and the slowest index slew, the worst output slew of a cell is 500 ps
@@ -243,8 +266,7 @@ TEST(ModelTopLoad, WorstSlewAtTopLoadIsFiveHundredPicoseconds)
         std::vector<cells::Point> points{{cells::indexSlews().back(), top}};
         for (const auto& arc : cell.arcs) {
             cells::ArcBench bench(netlist, arc.arc, corner, header, deck);
-            auto jobs = bench.jobs(points, "top", [](const cells::Point&) { return 625e-12; });
-            auto results = bench.results(points, jobs, runner.run(jobs, "top load"));
+            auto results = cells::measurePoints(runner, {&bench}, {points}, {cell.settle}, "top", "top load").front();
             worst = std::max({worst, results[0].transition[0], results[0].transition[1]});
         }
         std::printf("  %s: worst output slew %.4g ps at %.4g ps and max_capacitance %.4g fF\n", cell.name.c_str(), worst * 1e12,

@@ -40,6 +40,17 @@ spice::Outcome outcome(double afterInputRise, double afterInputFall, double char
     return found;
 }
 
+// The values of one compose line of a deck
+std::string composed(const std::string& deck, const std::string& name)
+{
+    std::string start = "compose " + name + " values ";
+    size_t at = deck.find(start);
+    if (at == std::string::npos)
+        return "";
+    at += start.size();
+    return deck.substr(at, deck.find('\n', at) - at);
+}
+
 }  // namespace
 
 TEST(CellsBench, RampSpansTheSlewThresholds)
@@ -53,19 +64,23 @@ TEST(CellsBench, DeckHoldsSideInputsAndSweep)
 {
     Fixture fixture;
     std::vector<cells::Point> points{{10e-12, 1e-15}, {20e-12, 2e-15}, {40e-12, 4e-15}};
-    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; }, 0, 2);
+    auto jobs = fixture.bench.jobs(points, "t", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})), 0, 0, 2);
     ASSERT_EQ(jobs.size(), 2u);
     const std::string& deck = jobs[0].deck;
     EXPECT_NE(deck.find("vb b 0 1.2"), std::string::npos) << deck;        // B held high for A to Y
     EXPECT_NE(deck.find("compose loads values 1e-15 2e-15"), std::string::npos);
     EXPECT_NE(deck.find("compose steps values 1e-12 2e-12"), std::string::npos);   // a tenth of each slew
     EXPECT_NE(deck.find("xdut y a b vdd vss sg13g2_nand2_1"), std::string::npos);
-    EXPECT_EQ(jobs[0].expected.size(), 16u);
-    EXPECT_EQ(jobs[0].expected.front(), "cell_rise_0");
-    EXPECT_EQ(jobs[1].expected.size(), 8u);
+    EXPECT_NE(deck.find(".option method=gear reltol=1e-4 trtol=0.01\n"), std::string::npos);
+    EXPECT_EQ(jobs[0].expected.size(), 4u);
+    EXPECT_EQ(jobs[0].expected.front(), "after_input_rise_0");
+    EXPECT_EQ(jobs[0].optional.size(), 12u);
+    EXPECT_EQ(jobs[0].optional.front(), "cell_rise_0");
+    EXPECT_EQ(jobs[1].expected.size(), 2u);
+    EXPECT_EQ(jobs[1].optional.size(), 6u);
 
     // a 0.5 ps step overrides the usual one
-    auto fine = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; }, 0.5e-12, 12);
+    auto fine = fixture.bench.jobs(points, "t", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})), 0, 0.5e-12, 12);
     EXPECT_NE(fine[0].deck.find("compose steps values 5e-13 5e-13 5e-13"), std::string::npos);
 }
 
@@ -73,7 +88,7 @@ TEST(CellsBench, ResultsMapEdgesForAnInvertingArc)
 {
     Fixture fixture;
     std::vector<cells::Point> points{{10e-12, 1e-15}};
-    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    auto jobs = fixture.bench.jobs(points, "t", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})));
     // the rising input makes the falling output, each measured from the 50% points of the header
     const std::string& deck = jobs[0].deck;
     EXPECT_NE(deck.find("meas tran cell_fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1"), std::string::npos) << deck;
@@ -90,22 +105,37 @@ TEST(CellsBench, ResultsMapEdgesForAnInvertingArc)
     EXPECT_EQ(results[0].deck, jobs[0].name);
 }
 
-TEST(CellsBench, UnsettledOutputFails)
+TEST(CellsBench, UnsettledOutputIsMarked)
 {
     Fixture fixture;
     std::vector<cells::Point> points{{10e-12, 1e-15}};
-    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
-    // 1% of 1.2 V is 12 mV: 11 mV passes, 13 mV fails, after either edge
-    EXPECT_NO_THROW(fixture.bench.results(points, jobs, {outcome(0.011, 1.189, -3e-15)}));
-    EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.013, 1.2, -3e-15)}), Error);
-    EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.0, 1.187, -3e-15)}), Error);
+    auto jobs = fixture.bench.jobs(points, "t", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})));
+    // 1% of 1.2 V is 12 mV: 11 mV settles, 13 mV does not, after either edge
+    auto settled = fixture.bench.results(points, jobs, {outcome(0.011, 1.189, -3e-15)});
+    EXPECT_TRUE(settled[0].settled);
+    EXPECT_DOUBLE_EQ(settled[0].level[index(RiseFall::Rise)], 0.011);
+    EXPECT_DOUBLE_EQ(settled[0].level[index(RiseFall::Fall)], 1.189);
+    EXPECT_FALSE(fixture.bench.results(points, jobs, {outcome(0.013, 1.2, -3e-15)})[0].settled);
+    EXPECT_FALSE(fixture.bench.results(points, jobs, {outcome(0.0, 1.187, -3e-15)})[0].settled);
+
+    // the deck prints its figures only once both windows have settled, with the same 12 mV band
+    EXPECT_NE(jobs[0].deck.find("let settled = abs(after_input_rise - 0) le 0.012 and abs(after_input_fall - 1.2) le 0.012"),
+              std::string::npos)
+        << jobs[0].deck;
+    EXPECT_EQ(jobs[0].expected, (std::vector<std::string>{"after_input_rise_0", "after_input_fall_0"}));
+    spice::Outcome levelsOnly;
+    levelsOnly.measures = {{"after_input_rise_0", 0.2}, {"after_input_fall_0", 1.2}};
+    EXPECT_FALSE(fixture.bench.results(points, jobs, {levelsOnly})[0].settled);
+    levelsOnly.measures["after_input_rise_0"] = 0.0;
+    std::string message = test::errorOf([&] { fixture.bench.results(points, jobs, {levelsOnly}); });
+    EXPECT_NE(message.find("settled, but its deck printed no cell_rise_0"), std::string::npos) << message;
 }
 
 TEST(CellsBench, WrongSignedChargeOrCountFails)
 {
     Fixture fixture;
     std::vector<cells::Point> points{{10e-12, 1e-15}};
-    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point&) { return 1e-9; });
+    auto jobs = fixture.bench.jobs(points, "t", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})));
     EXPECT_THROW(fixture.bench.results(points, jobs, {outcome(0.0, 1.2, 3e-15)}), Error);
     EXPECT_THROW(fixture.bench.results(points, jobs, {}), Error);
     std::vector<cells::Point> two{{10e-12, 1e-15}, {20e-12, 1e-15}};
@@ -122,25 +152,92 @@ TEST(CellsTopLoad, CrossingInterpolatesInAnyOrder)
     EXPECT_FALSE(cells::crossing(curve, 100e-12).has_value());
 }
 
-TEST(CellsTopLoad, WorstCurveTakesTheLargerSlewInBothOrders)
+TEST(CellsTopLoad, WorstOutputTakesTheLargerFigureInBothOrders)
 {
-    std::vector<std::pair<double, double>> rise{{1e-15, 100e-12}, {2e-15, 300e-12}};
-    std::vector<std::pair<double, double>> fall{{1e-15, 150e-12}, {2e-15, 250e-12}};
-    for (const auto& curves : {std::vector{rise, fall}, std::vector{fall, rise}}) {
-        auto worst = cells::worstCurve(curves);
-        EXPECT_DOUBLE_EQ(worst[0].second, 150e-12);
-        EXPECT_DOUBLE_EQ(worst[1].second, 300e-12);
+    // the rise edge is slower at 1 fF, the fall edge has the larger delay there; 3 fF is the fall's alone
+    std::vector<cells::OutputPoint> rise{{1e-15, 20e-12, 150e-12}, {2e-15, 40e-12, 300e-12}};
+    std::vector<cells::OutputPoint> fall{{1e-15, 30e-12, 100e-12}, {2e-15, 35e-12, 250e-12}, {3e-15, 50e-12, 400e-12}};
+    for (const auto& [first, second] : {std::make_pair(rise, fall), std::make_pair(fall, rise)}) {
+        auto worst = cells::worstOutput(first, second);
+        ASSERT_EQ(worst.size(), 3u);
+        EXPECT_DOUBLE_EQ(worst[0].delay, 30e-12);
+        EXPECT_DOUBLE_EQ(worst[0].slew, 150e-12);
+        EXPECT_DOUBLE_EQ(worst[1].delay, 40e-12);
+        EXPECT_DOUBLE_EQ(worst[1].slew, 300e-12);
+        EXPECT_DOUBLE_EQ(worst[2].load, 3e-15);
+        EXPECT_DOUBLE_EQ(worst[2].slew, 400e-12);
     }
-    std::vector<std::pair<double, double>> elsewhere{{1e-15, 100e-12}, {3e-15, 300e-12}};
-    EXPECT_THROW(cells::worstCurve({rise, elsewhere}), Error);
-    EXPECT_THROW(cells::worstCurve({}), Error);
+    EXPECT_TRUE(cells::worstOutput({}, {}).empty());
+}
+
+TEST(CellsSettle, OutputCurveInterpolatesHoldsAndRises)
+{
+    // given out of order; every point differs in delay and slew
+    cells::OutputCurve curve({{40e-15, 200e-12, 330e-12}, {10e-15, 90e-12, 60e-12}, {60e-15, 260e-12, 500e-12}});
+    ASSERT_EQ(curve.points().front().load, 10e-15);
+
+    // below the first load, the first point
+    EXPECT_NEAR(curve.at(2e-15).delay, 90e-12, 1e-24);
+    EXPECT_NEAR(curve.at(2e-15).slew, 60e-12, 1e-24);
+
+    // off the grid in the first and in the last interval
+    EXPECT_NEAR(curve.at(20e-15).delay, 90e-12 + 110e-12 / 3, 1e-24);
+    EXPECT_NEAR(curve.at(20e-15).slew, 60e-12 + 270e-12 / 3, 1e-24);
+    EXPECT_NEAR(curve.at(55e-15).delay, 200e-12 + 0.75 * 60e-12, 1e-24);
+    EXPECT_NEAR(curve.at(55e-15).slew, 330e-12 + 0.75 * 170e-12, 1e-24);
+
+    // beyond the last load, the last segment's rise
+    EXPECT_NEAR(curve.at(80e-15).delay, 320e-12, 1e-24);
+    EXPECT_NEAR(curve.at(80e-15).slew, 670e-12, 1e-24);
+
+    // a last segment that falls stays level beyond it
+    cells::OutputCurve falling({{10e-15, 90e-12, 300e-12}, {20e-15, 80e-12, 280e-12}});
+    EXPECT_NEAR(falling.at(40e-15).delay, 80e-12, 1e-24);
+    EXPECT_NEAR(falling.at(40e-15).slew, 280e-12, 1e-24);
+
+    // refused points
+    EXPECT_THROW(cells::OutputCurve(std::vector<cells::OutputPoint>{}), Error);
+    EXPECT_THROW(cells::OutputCurve({{10e-15, 90e-12, 0}}), Error);
+    EXPECT_THROW(cells::OutputCurve({{-1e-15, 90e-12, 60e-12}}), Error);
+    EXPECT_THROW(cells::OutputCurve({{10e-15, 90e-12, 60e-12}, {10e-15, 95e-12, 70e-12}}), Error);
+    EXPECT_THROW(cells::OutputCurve({{10e-15, std::nan(""), 60e-12}}), Error);
+    EXPECT_THROW(cells::OutputCurve().at(10e-15), Error);
+}
+
+TEST(CellsSettle, PredictionInterpolatesInBothAxes)
+{
+    // a table whose corners all differ: fast 10 ps and slow 640 ps, at 10 and 40 fF
+    cells::OutputCurve fast({{10e-15, 30e-12, 20e-12}, {40e-15, 140e-12, 250e-12}});
+    cells::OutputCurve slow({{10e-15, 90e-12, 60e-12}, {40e-15, 210e-12, 330e-12}});
+    cells::SettlePrediction settle(10e-12, fast, 640e-12, slow);
+
+    // off the grid in both axes, in the last interval of each: 325 ps is half way, 30 fF two thirds
+    auto middle = settle.at(325e-12, 30e-15);
+    double fastDelay = 30e-12 + 110e-12 * 2 / 3, slowDelay = 90e-12 + 120e-12 * 2 / 3;
+    double fastSlew = 20e-12 + 230e-12 * 2 / 3, slowSlew = 60e-12 + 270e-12 * 2 / 3;
+    EXPECT_NEAR(middle.delay, 0.5 * (fastDelay + slowDelay), 1e-24);
+    EXPECT_NEAR(middle.slew, 0.5 * (fastSlew + slowSlew), 1e-24);
+
+    // at or below the fast slew, the fast curve; above the slow one, on along the same line
+    EXPECT_NEAR(settle.at(7e-12, 30e-15).slew, fastSlew, 1e-24);
+    EXPECT_NEAR(settle.at(955e-12, 30e-15).slew, slowSlew + 0.5 * (slowSlew - fastSlew), 1e-24);
+
+    // never below the lower curve where the fast one lies above the slow one
+    cells::SettlePrediction crossed(10e-12, slow, 640e-12, fast);
+    EXPECT_NEAR(crossed.at(955e-12, 10e-15).slew, 20e-12, 1e-24);
+
+    // one curve for every slew, and the slews must be in order
+    cells::SettlePrediction flat(slow);
+    EXPECT_NEAR(flat.at(100e-12, 25e-15).slew, slow.at(25e-15).slew, 1e-24);
+    EXPECT_THROW(cells::SettlePrediction(640e-12, fast, 10e-12, slow), Error);
+    EXPECT_THROW(cells::SettlePrediction(0, fast, 10e-12, slow), Error);
 }
 
 TEST(CellsBench, LonePointDeckRunsInNgspice)
 {
     Fixture fixture;
     std::vector<cells::Point> points{{20e-12, 2e-15}};
-    auto jobs = fixture.bench.jobs(points, "lone", [](const cells::Point&) { return 1e-9; });
+    auto jobs = fixture.bench.jobs(points, "lone", cells::SettlePrediction(cells::OutputCurve({{0, 0, 1e-9}})));
     EXPECT_NE(jobs[0].deck.find("while k < 1"), std::string::npos);
     EXPECT_NE(jobs[0].deck.find("compose loads values 2e-15 2e-15"), std::string::npos);
 
@@ -173,17 +270,113 @@ TEST(CellsTopLoad, GuessTakesTheWeakerArcInBothOrders)
     EXPECT_THROW(cells::topLoadGuess({}, "nokit_nand2"), Error);
 }
 
-TEST(CellsBench, SettleTimeFollowsThePredictedSlew)
+TEST(CellsBench, SettleWindowCoversTheRampAndPredictedSlews)
 {
-    // each input edge waits 1 ns and eight predicted output slews: 1.8 ns for 100 ps, 5 ns for 500 ps
-    EXPECT_NEAR(cells::settleTime(100e-12), 1.8e-9, 1e-21);
-    EXPECT_NEAR(cells::settleTime(500e-12), 5e-9, 1e-21);
+    // a 100 ps ramp, a 40 ps delay and three slews of 100 ps: 0.44 ns, doubled on each retry
+    cells::OutputPoint predicted{1e-15, 40e-12, 100e-12};
+    EXPECT_NEAR(cells::settleWindow(100e-12, predicted, 0), 0.44e-9, 1e-21);
+    EXPECT_NEAR(cells::settleWindow(100e-12, predicted, 1), 0.88e-9, 1e-21);
+    EXPECT_NEAR(cells::settleWindow(100e-12, predicted, 2), 1.76e-9, 1e-21);
+    EXPECT_THROW(cells::settleWindow(100e-12, predicted, 3), Error);
+    EXPECT_THROW(cells::settleWindow(100e-12, predicted, -1), Error);
+    EXPECT_THROW(cells::settleWindow(100e-12, {1e-15, 40e-12, 0}, 0), Error);
+    EXPECT_THROW(cells::settleWindow(0, predicted, 0), Error);
 
-    // the falling input edge starts 50 ps plus the ramp plus that wait after time zero
+    // a delay below zero, as a slow ramp into no load can give, adds nothing
+    EXPECT_NEAR(cells::settleWindow(100e-12, {1e-15, -20e-12, 100e-12}, 0), 0.4e-9, 1e-21);
+
+    // the falling input edge starts 50 ps plus the window after time zero; 60 ps slews ramp in
+    // 100 ps, so the windows are 450 ps and 800 ps
     Fixture fixture;
     std::vector<cells::Point> points{{60e-12, 1e-15}, {60e-12, 2e-15}};
-    auto jobs = fixture.bench.jobs(points, "t", [](const cells::Point& point) { return point.load * 1e5; });
+    cells::SettlePrediction settle(cells::OutputCurve({{1e-15, 50e-12, 100e-12}, {2e-15, 100e-12, 200e-12}}));
+    auto jobs = fixture.bench.jobs(points, "t", settle);
     const std::string& deck = jobs[0].deck;
-    EXPECT_NE(deck.find("compose seconds values 1.95e-09 "), std::string::npos) << deck;
-    EXPECT_NE(deck.find("compose stops values 3.85e-09 5.45e-09"), std::string::npos) << deck;
+    auto near = [](const std::vector<double>& found, const std::vector<double>& expected) {
+        ASSERT_EQ(found.size(), expected.size());
+        for (size_t i = 0; i < found.size(); ++i)
+            EXPECT_NEAR(found[i], expected[i], 1e-21) << i;
+    };
+    near(test::numbersIn(composed(deck, "seconds")), {0.5e-9, 0.85e-9});
+    near(test::numbersIn(composed(deck, "stops")), {0.95e-9, 1.65e-9});
+    EXPECT_NE(deck.find("at each slew and load, first window\n"), std::string::npos) << deck;
+    EXPECT_EQ(jobs[0].retry, 0);
+
+    // a retry is another deck, so another cache entry
+    auto retry = fixture.bench.jobs(points, "t", settle, 1);
+    near(test::numbersIn(composed(retry[0].deck, "seconds")), {0.95e-9, 1.65e-9});
+    EXPECT_NE(retry[0].deck.find("at each slew and load, retry 1, window doubled\n"), std::string::npos) << retry[0].deck;
+    EXPECT_EQ(retry[0].name, "sg13g2_nand2_1/A_Y/t-retry1-0");
+    EXPECT_EQ(retry[0].retry, 1);
+    auto second = fixture.bench.jobs(points, "t", settle, 2);
+    EXPECT_NE(second[0].deck.find("retry 2, window doubled 2 times\n"), std::string::npos) << second[0].deck;
+}
+
+TEST(CellsBench, PointThatSettlesOnItsRetry)
+{
+    // nand2_1 into 100 fF from a 10 ps ramp needs about 2 ns to come within 1% of its rail. A
+    // predicted slew of 400 ps gives a window of 1.2 ns, and the retry 2.4 ns.
+    Fixture fixture;
+    test::TempFolder build("imtau_bench_retry");
+    spice::Runner runner(spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2"), "tt", build.path(), 1);
+    std::vector<cells::Point> points{{10e-12, 100e-15}, {10e-12, 1e-15}};
+    cells::SettlePrediction settle(cells::OutputCurve({{0, 0, 400e-12}}));
+    auto results = cells::measurePoints(runner, {&fixture.bench}, {points}, {settle}, "retry", "retry").front();
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[0].settled);
+    EXPECT_TRUE(results[1].settled);
+    EXPECT_EQ(results[0].deck, "sg13g2_nand2_1/A_Y/retry-retry1-0");
+    EXPECT_EQ(results[1].deck, "sg13g2_nand2_1/A_Y/retry-0");
+    EXPECT_EQ(runner.tallies().at("retry").runs, 2);
+    EXPECT_EQ(runner.tallies().at("retry").retries, 1);
+    std::printf("  nand2_1 at 10 ps and 100 fF: cell_rise %.4g ps after one retry\n", results[0].delay[index(RiseFall::Rise)] * 1e12);
+}
+
+TEST(CellsBench, PointThatNeverSettlesFailsNamingIt)
+{
+    // a predicted slew of 20 ps leaves windows of 0.08, 0.16 and 0.32 ns for an edge that takes 2 ns
+    Fixture fixture;
+    test::TempFolder build("imtau_bench_unsettled");
+    spice::Runner runner(spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2"), "tt", build.path(), 1);
+    std::vector<cells::Point> points{{10e-12, 100e-15}};
+    cells::SettlePrediction settle(cells::OutputCurve({{0, 0, 20e-12}}));
+    std::string message = test::errorOf([&] { cells::measurePoints(runner, {&fixture.bench}, {points}, {settle}, "never", "never"); });
+    std::printf("  %s\n", message.c_str());
+    EXPECT_NE(message.find("sg13g2_nand2_1/A_Y"), std::string::npos) << message;
+    EXPECT_NE(message.find("slew 10 ps and load 100 fF after 2 retries"), std::string::npos) << message;
+    EXPECT_EQ(runner.tallies().at("never").retries, 2);
+}
+
+TEST(CellsBench, SlowRampWindowHoldsTheWholeRamp)
+{
+    // 800 ps into 0.5 fF: the 1,333 ps ramp ends long after the output has crossed its 50% point,
+    // so even a predicted slew of 1 ps and no delay leaves the whole ramp in the window
+    Fixture fixture;
+    double ramp = cells::rampOf(800e-12, fixture.header);
+    EXPECT_NEAR(ramp, 1333.33e-12, 0.01e-12);
+    EXPECT_NEAR(cells::settleWindow(ramp, {0.5e-15, 0, 1e-12}, 0), ramp + 3e-12, 1e-21);
+}
+
+TEST(CellsBench, ColdAndWarmCachesRenderTheSameDecks)
+{
+    // the top-load search of inv_2 from an empty cache, then again from what it cached
+    Fixture fixture;
+    test::TempFolder build("imtau_bench_cold_warm");
+    auto kit = spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2");
+    spice::Runner cold(kit, "tt", build.path(), 2);
+    auto first = cells::pointDecks(cold, fixture.corner, fixture.header, {"sg13g2_inv_2"}, "decks");
+    EXPECT_EQ(cold.tallies().at("fit:top load").cached, 0);
+
+    spice::Runner warm(kit, "tt", build.path(), 2);
+    auto second = cells::pointDecks(warm, fixture.corner, fixture.header, {"sg13g2_inv_2"}, "decks");
+    const auto& tally = warm.tallies().at("fit:top load");
+    EXPECT_EQ(tally.cached, tally.runs);
+    std::printf("  inv_2: %zu point decks after %d top-load runs, all cached the second time\n", second.size(), tally.runs);
+
+    ASSERT_EQ(first.size(), second.size());
+    ASSERT_FALSE(first.empty());
+    for (size_t i = 0; i < first.size(); ++i) {
+        EXPECT_EQ(first[i].name, second[i].name);
+        EXPECT_EQ(first[i].deck, second[i].deck) << first[i].name;
+    }
 }

@@ -68,6 +68,8 @@ cells::CellModels inverter()
     cell.outputs = {"Y"};
     cell.functions = {{"Y", "!A"}};
     cell.topLoad = topLoad;
+    cell.settle = cells::SettlePrediction(7e-12, cells::OutputCurve({{10e-15, 30e-12, 20e-12}, {40e-15, 140e-12, 250e-12}, {60e-15, 260e-12, 430e-12}}),
+                                          640e-12, cells::OutputCurve({{10e-15, 90e-12, 60e-12}, {40e-15, 210e-12, 330e-12}, {60e-15, 320e-12, 500e-12}}));
     cell.arcs = {model};
     return {"tt", {cell}, test::sampleRecord()};
 }
@@ -84,6 +86,17 @@ TEST(CellsModelFile, RoundTripKeepsTp0)
 
     ASSERT_EQ(back.cells.size(), 1u);
     ASSERT_EQ(back.cells[0].arcs.size(), 1u);
+    for (auto [before, after] : {std::make_pair(&written.cells[0].settle.fast, &back.cells[0].settle.fast),
+                                 std::make_pair(&written.cells[0].settle.slow, &back.cells[0].settle.slow)}) {
+        ASSERT_EQ(after->points().size(), before->points().size());
+        for (size_t i = 0; i < before->points().size(); ++i) {
+            EXPECT_EQ(after->points()[i].load, before->points()[i].load);
+            EXPECT_EQ(after->points()[i].delay, before->points()[i].delay);
+            EXPECT_EQ(after->points()[i].slew, before->points()[i].slew);
+        }
+    }
+    EXPECT_EQ(back.cells[0].settle.fastInput, 7e-12);
+    EXPECT_EQ(back.cells[0].settle.slowInput, 640e-12);
     const double slew = 150e-12, load = 12e-15;
     for (int edge = 0; edge < 2; ++edge) {
         const cells::EdgeModel& before = written.cells[0].arcs[0].edges[edge];
@@ -128,7 +141,7 @@ TEST(CellsModelFile, MissingOrBadTp0NamesTheFile)
     }
 }
 
-TEST(CellsModelFile, RecordAndFunctionsMustMatchTheCells)
+TEST(CellsModelFile, RecordFunctionsAndSettlePredictionMustMatchTheCells)
 {
     test::TempFolder folder("imtau_cells_model");
     const fs::path good = folder.path() / "cells.json";
@@ -144,6 +157,14 @@ TEST(CellsModelFile, RecordAndFunctionsMustMatchTheCells)
         {"has no function", [](nlohmann::json& file) { file["cells"][0]["functions"].erase("Y"); }},
         {"cannot be read", [](nlohmann::json& file) { file["cells"][0]["functions"]["Y"] = "!(A&"; }},
         {"not its outputs", [](nlohmann::json& file) { file["cells"][0]["functions"]["Z"] = "A"; }},
+        {"missing settle_prediction", [](nlohmann::json& file) { file["cells"][0].erase("settle_prediction"); }},
+        {"missing the slow curve", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"].erase("slow"); }},
+        {"slew", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["fast"]["curve"][1].erase("slew"); }},
+        {"delay", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["fast"]["curve"][0]["delay"] = "soon"; }},
+        {"positive slew", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["slow"]["curve"][0]["slew"] = 0.0; }},
+        {"given twice", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["slow"]["curve"][2]["load"] = 10e-15; }},
+        {"at least one point", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["fast"]["curve"] = nlohmann::json::array(); }},
+        {"fast slew < slow slew", [](nlohmann::json& file) { file["cells"][0]["settle_prediction"]["fast"]["input_slew"] = 1e-9; }},
     };
     for (const auto& [expected, edit] : edits) {
         nlohmann::json changed = root;

@@ -22,6 +22,10 @@ Pass the tests (this is what CI runs, from an empty `build/`):
 
     scripts/test.sh
 
+It ends with a budget table (the core-seconds of each step of the run, the cost per arc of the fits, and
+the projection for seven cells at three corners on 2 cores beside the plan's figures), the pending list
+and the count of checks passed.
+
 `scripts/setup.sh` installs the Debian packages the project builds with (CMake, ccache, g++, Eigen, nlohmann-json,
 CLI11, toml++, OpenSSL, GoogleTest) and builds into `build/cmake`.
 
