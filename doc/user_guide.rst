@@ -304,8 +304,8 @@ stops the run with its cell, arc, slew and load. ``imtau run`` counts the retrie
 The prediction comes from the top-load search alone and never from a figure measured at the point, so a
 cold and a warm cache render the same decks. The search gives the worst output delay and slew over the
 cell's arcs at the slowest index slew (640 ps), at 10 fF, 40 fF and the five loads around the top load,
-and at the fastest training slew (7 ps), at 10 and 40 fF. Above 40 fF the fast curve takes the slow
-figures, which lie above it. Between loads both figures are interpolated, below 10 fF they stay at
+and at the fastest training slew (7 ps), at 10 and 40 fF. From the lightest load around the top load
+on, the fast curve takes the slow figures, which lie above it. Between loads both figures are interpolated, below 10 fF they stay at
 their 10 fF values, and beyond the last load they rise as the last segment does. Between the two input
 slews they are interpolated linearly in slew. ``cells.json`` keeps the two curves of each cell under
 ``settle_prediction``, so the model tests and the form study render their decks from the same figures.

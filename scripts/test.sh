@@ -7,18 +7,24 @@ passed=0
 current=""
 declare -A spent
 
-# core-seconds of every finished child process so far, user and system
+# Core-seconds of every finished child process so far, user and system. times runs in this shell,
+# because a subshell has no children of its own, and awk reads what it wrote.
 core_seconds() {
-    times | awk 'NR == 2 { split($1, user, "m"); split($2, system, "m"); printf "%.1f", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
+    mkdir -p build/logs
+    times > build/logs/times.txt
+    core_now=$(awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m"); printf "%.1f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' \
+        build/logs/times.txt)
 }
 step() {
     current=$1
-    step_started=$(core_seconds)
+    core_seconds
+    step_started=$core_now
     echo
     echo "== test: $1"
 }
 done_step() {
-    spent[$current]=$(awk -v now="$(core_seconds)" -v then="$step_started" 'BEGIN { printf "%.1f", now - then }')
+    core_seconds
+    spent[$current]=$(awk -v now="$core_now" -v then="$step_started" 'BEGIN { printf "%.1f", now - then }')
     passed=$((passed + 1))
     current=""
     echo "== test: $1 passed"

@@ -128,8 +128,8 @@ std::vector<double> topLoadGuesses(spice::Runner& runner, const std::vector<std:
 
 // Bracket 500 ps around each guess until the worst arc of every cell crosses it. The first pass
 // also measures the fastest training slew at 10 and 40 fF, so that the settle windows of the fits
-// follow the input slew as well as the load. Around the top load the fast curve takes the slow
-// slews, which lie above it.
+// follow the input slew as well as the load. From the top load's bracket on, the fast curve takes
+// the slow figures, which lie above it.
 void findTopLoads(spice::Runner& runner, const std::vector<std::string>& names, const Benches& benches, std::vector<CellWork>& work)
 {
     double slowest = indexSlews().back(), fastest = trainingSlews().front();
@@ -179,7 +179,11 @@ void findTopLoads(spice::Runner& runner, const std::vector<std::string>& names, 
             auto [offset, slope] = line(curve);
             if (auto load = crossing(curve, topLoadSlew)) {
                 work[c].topLoad = roundTo3(*load);
-                work[c].settle = SettlePrediction(fastest, OutputCurve(worstOutput(fastLight[c], around[c])), slowest,
+                Points fast;
+                for (const OutputPoint& point : fastLight[c])
+                    if (point.load < around[c].front().load)
+                        fast.push_back(point);
+                work[c].settle = SettlePrediction(fastest, OutputCurve(worstOutput(fast, around[c])), slowest,
                                                   OutputCurve(worstOutput(light[c], around[c])));
                 found[c] = true;
             } else {
@@ -204,7 +208,7 @@ std::vector<Point> planPoints(double topLoad)
     return points;
 }
 
-// Every arc's points, each settled by its cell's slew line
+// Every arc's points, each settled by its cell's prediction
 struct Planned {
     std::vector<std::vector<Point>> points;
     std::vector<SettlePrediction> settle;
