@@ -488,6 +488,8 @@ quotes any other run names it.
        of a CI log.
      - low
      - ``imtau run`` prints the core-seconds of the fits and top-load searches of each corner and their
-       cost per arc, and ``scripts/test.sh`` ends every CI log with the core-seconds of each step, the
-       projection for seven cells at three corners on 2 cores and the plan's figures beside them.
-     - the budget table at the end of the CI log; ``brief:ci_budget``
+       cost per arc. ``scripts/test.sh`` records the core-seconds of each of its steps and ends every CI
+       log with ``scripts/budget.sh``, which prints them with the projection for seven cells at three
+       corners on 2 cores and the plan's figures beside them.
+     - unit tests ``Budget.ProjectionMatchesAHandCalculation`` and ``Budget.MissingOrGarbledInputFails``;
+       the budget table at the end of the CI log; ``brief:ci_budget``

@@ -381,6 +381,29 @@ Time step of the fits against 0.5 ps   0.5% or 0.2 ps    ``ModelTimeStep.FineSte
 Stimulus                               the rest          ``signoff`` arcs, against its own ngspice runs
 =====================================  ================  ==========================================
 
+Cost and budget
+---------------
+
+``imtau run`` prints, for each stage, its ngspice runs, how many came from the cache, how many were
+retries and the core-seconds they took, and for each corner the core-seconds of its fits and top-load
+searches with their cost per arc. ``scripts/test.sh`` records the core-seconds of each of its steps and
+ends with ``scripts/budget.sh``, which sets them beside the plan's budget for seven cells at three
+corners on 2 cores:
+
+==========================================  ==============================================
+Row                                         Projected as
+==========================================  ==============================================
+Build and unit tests                        measured
+Device sheet and switch model               measured, times three corners
+Cell fits with top-load search and retries  core-seconds an arc, times 38 arcs and three corners
+Model checks                                measured, times three corners
+Study, pending, OpenSTA, Yosys, signoff     measured
+Whole paths, M3 parts                       the plan's 1,200 and 400 core-seconds
+==========================================  ==============================================
+
+The total is turned into minutes at 93% of two cores, against CI's limit of 60. A run that stops early
+prints the rows of the steps that ran.
+
 Following a Liberty entry to its measures
 -----------------------------------------
 

@@ -168,18 +168,6 @@ protected:
         return path;
     }
 
-    // Run a command, returning its exit status and output
-    int run(const std::string& command, std::string& output) {
-        std::cout << "running " << command << '\n';
-        FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-        if (!pipe) return -1;
-        std::array<char, 4096> buffer;
-        output.clear();
-        while (std::size_t got = std::fread(buffer.data(), 1, buffer.size(), pipe)) output.append(buffer.data(), got);
-        int status = ::pclose(pipe);
-        return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    }
-
     std::filesystem::path folder_;
 };
 
@@ -297,7 +285,7 @@ TEST_F(LibertyWriterFiles, OpenStaReadsWithoutWarning) {
                                                         "report_checks -unconstrained -rise_to [get_ports out] "
                                                         "-format full -digits 4\n");
     std::string output;
-    int status = run("sta -no_init -no_splash -exit " + script.string(), output);
+    int status = imtau::test::runCommand("sta -no_init -no_splash -exit " + script.string(), output);
     std::cout << output;
     ASSERT_NE(status, 127) << "sta is not on PATH; CI installs OpenSTA 3.1";
     EXPECT_EQ(status, 0);
@@ -310,7 +298,7 @@ TEST_F(LibertyWriterFiles, OpenStaReadsWithoutWarning) {
 TEST_F(LibertyWriterFiles, YosysReadsIt) {
     std::filesystem::path lib = save("nokit_typ.lib", written(smallLibrary()));
     std::string output;
-    int status = run("yosys -p \"read_liberty -lib " + lib.string() + "\"", output);
+    int status = imtau::test::runCommand("yosys -p \"read_liberty -lib " + lib.string() + "\"", output);
     ASSERT_NE(status, 127) << "yosys is not on PATH";
     EXPECT_EQ(status, 0) << output;
     EXPECT_EQ(output.find("ERROR"), std::string::npos) << output;

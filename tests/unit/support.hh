@@ -4,6 +4,8 @@
 #include "util/error.hh"
 #include "util/provenance.hh"
 
+#include <array>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -14,6 +16,7 @@
 #include <string>
 #include <system_error>
 
+#include <sys/wait.h>
 #include <unistd.h>
 
 namespace imtau::test {
@@ -109,6 +112,21 @@ inline std::string errorOf(const std::function<void()>& action)
         return error.what();
     }
     return "";
+}
+
+// Run a shell command, returning its exit status (-1 when it did not exit) and its output, both streams
+inline int runCommand(const std::string& command, std::string& output)
+{
+    std::printf("  running %s\n", command.c_str());
+    output.clear();
+    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return -1;
+    std::array<char, 4096> buffer;
+    while (std::size_t got = std::fread(buffer.data(), 1, buffer.size(), pipe))
+        output.append(buffer.data(), got);
+    int status = ::pclose(pipe);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
 }  // namespace imtau::test

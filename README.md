@@ -77,10 +77,11 @@ See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the desi
 | `decks/` | SPICE deck templates, by stage |
 | `sta/`, `synth/` | OpenSTA and Yosys scripts |
 | `config/` | built-in configuration |
+| `scripts/` | set-up, the test run of CI, and the budget table at its end |
 | `tests/unit/` | GoogleTest unit tests (`ctest -L unit`) |
 | `tests/model/` | checks on the built model files (`ctest -L model`, after `imtau run`) |
 | `reference/` | exact copies of the teaching sheet and the formula card, with their digests |
-| `tests/cases/` | test inputs written for this project (the test design) |
+| `tests/cases/` | test inputs written for this project (the test design, a budget case) |
 | `tests/faults/` | planted faults: patches that `signoff run` applies to a copy of the project |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | user guide, design review, model-form study |
