@@ -100,8 +100,10 @@ quotes any other run names it.
        ``set num_threads=1`` in every deck took the fits of the four cells from 395 to 248 core-seconds
        with the same hold-out errors. At 0.34 core-seconds a transient, the seven cells at three corners come to
        about 5,100 core-seconds of fits, which leaves too little of the 7,200 on 2 cores for sign-off, the
-       faults and the paths, so the settle windows and the training points per arc remain to be cut
-       before ss and ff are built.
+       faults and the paths. The settle windows of rows S2 and P1 to P4 then took the fits and top-load
+       searches to 87.1 core-seconds for 7 arcs (12.4 an arc) in the CI run at ``8951db6`` on 2 cores,
+       which projects 1,418 core-seconds of fits for 38 arcs at three corners; the training points per
+       arc stay as they are (row P4).
      - ``DeckRules.EveryDeckRunsOnOneThread``; ``brief:ci_budget``, ``imtau:liberty:ss/present``,
        ``imtau:liberty:ff/present``; the core-seconds in the CI log
    * - C2
@@ -121,7 +123,7 @@ quotes any other run names it.
      - The budget gives lines to the fault builds (the ``imtau`` target only), sign-off at three corners,
        retries, whole paths and the M3 parts, and turns core-seconds into minutes at 93% busy, which leaves
        about 6,700 core-seconds for the whole run. ss and ff are built only once the fits at tt cost about
-       32 core-seconds an arc or less.
+       32 core-seconds an arc or less, which the CI run at ``8951db6`` met at 12.4 (row P5).
      - ``brief:ci_budget``
    * - S2
      - A settle window sized by output slews alone ends too early when a slow input drives a light load.
@@ -446,15 +448,15 @@ quotes any other run names it.
    * - P1
      - Under ngspice's default truncation-error tolerance (``trtol`` 7) the arc decks took a light load's
        output edge in steps up to the 5 ps maximum, although that edge can be several times faster than
-       the input ramp. Every point of the first arc of each cell, run again at a 0.5 ps step, put 195 of
-       1,488 figures beyond the time-step share, up to 5.5 times (inv_2 ``rise_transition`` at 50 ps and
-       1 fF, 16.82 ps against 15.72 ps). The time-step test sampled the grid's corners, where the error
-       stayed small.
+       the input ramp. In an ``imtau run`` of this change outside CI, before ``trtol`` was set, every
+       point of the first arc of each cell, run again at a 0.5 ps step, put 195 of 1,488 figures beyond
+       the time-step share, up to 5.5 times (inv_2 ``rise_transition`` at 50 ps and 1 fF, 16.82 ps
+       against 15.72 ps). The time-step test sampled the grid's corners, where the error stayed small.
      - high
      - The arc decks run at ``trtol`` 0.01 and keep the step rule (5 ps or a tenth of the slew). The same
-       comparison then put every figure within the share, the worst at 0.77 of it, and the fits took no
-       more core-seconds than before. Pin capacitances moved by up to 0.7% (inv_2), toward their values
-       at a 0.1 ps step.
+       comparison then put every figure within the share, the worst at 0.77 of it, and the fits cost
+       about as much (57 and 64 core-seconds in two such runs, against 66 at ``trtol`` 7). Pin
+       capacitances moved by up to 0.7% (inv_2), to within 0.1% of their values at a 0.1 ps step.
      - model test ``ModelTimeStep.FineStepAgrees``, now at seven points a cell, four of them light loads
        from middle slews; with ``trtol`` 7 it fails on 30 figures
    * - P2

@@ -29,10 +29,10 @@ a multiple of the model's share of the per-arc bar (3.5% or 1.4 ps, whichever is
 =====  ===========================================================  ==========================
 Form   Model                                                        Worst error, 8 tables
 =====  ===========================================================  ==========================
-a      straight line in h per slew, coefficients linear in log s    2.08 to 10.02
-b      p, g and a sqrt(h) term per slew, linear in log s            0.87 to 3.50
+a      straight line in h per slew, coefficients linear in log s    2.06 to 10.02
+b      p, g and a sqrt(h) term per slew, linear in log s            0.87 to 3.49
 c      as b with a log h term                                       0.85 to 2.77
-d      natural cubic spline in log h per slew, then in log s        0.27 to 0.74
+d      natural cubic spline in log h per slew, then in log s        0.26 to 0.74
 e      minimax g and p, tensor spline of the residual (chosen)      0.14 to 0.41
 =====  ===========================================================  ==========================
 
@@ -40,11 +40,12 @@ Form e is the one in the fitter (``src/cells/edge_fit.cc``). Taking g and p out 
 flatter surface than the delay itself, which is why it beats form d on every table. The forms that are
 straight or square-root in h miss most at slow input slews and mid loads, where the delay bends in h.
 
-The figures come from the ``imtau study`` step of a CI run (``scripts/test.sh`` on a clean clone at commit
-``f50a6f7``, built-in configuration, tt). ``doc/model_form_tables.rst`` holds every table with the point
-where each form misses most. It was written by ``imtau study`` at a later commit, whose decks run ngspice
-on one thread and name each table as Liberty does (``cell_rise``, ``rise_transition`` and so on), and its
-figures equal those of the CI run.
+The figures come from the ``imtau study`` step of a CI run (``.ci/run`` on a clean clone at commit
+``8951db6``, held to two cores, built-in configuration, tt). ``doc/model_form_tables.rst`` holds every
+table with the point where each form misses most, as that step wrote it. The decks of that run settle each
+point in a window from the top-load search and run at ngspice's ``trtol`` of 0.01
+(``doc/user_guide.rst``, "Arc measurement"), which moved the worst errors of the forms by at most 0.03
+against the tables of ``e07e690``.
 
 Hold-out results
 ----------------
@@ -56,8 +57,8 @@ the model's share were:
 ====================  ==================  ===================
 Cell                  Worst delay error   Worst slew error
 ====================  ==================  ===================
-sg13g2_inv_2          0.18                0.44
-sg13g2_buf_8          0.21                0.15
+sg13g2_inv_2          0.18                0.43
+sg13g2_buf_8          0.22                0.06
 sg13g2_nand2_1        0.12                0.27
 sg13g2_nand3_1        0.10                0.21
 ====================  ==================  ===================

@@ -305,10 +305,11 @@ The prediction comes from the top-load search alone and never from a figure meas
 cold and a warm cache render the same decks. The search gives the worst output delay and slew over the
 cell's arcs at the slowest index slew (640 ps), at 10 fF, 40 fF and the five loads around the top load,
 and at the fastest training slew (7 ps), at 10 and 40 fF. From the lightest load around the top load
-on, the fast curve takes the slow figures, which lie above it. Between loads both figures are interpolated, below 10 fF they stay at
-their 10 fF values, and beyond the last load they rise as the last segment does. Between the two input
-slews they are interpolated linearly in slew. ``cells.json`` keeps the two curves of each cell under
-``settle_prediction``, so the model tests and the form study render their decks from the same figures.
+on, the fast curve takes the slow figures, which lie above it. Between loads both figures are
+interpolated, below 10 fF they stay at their 10 fF values, and beyond the last load they rise as the
+last segment does. Between the two input slews they are interpolated linearly in slew. ``cells.json``
+keeps the two curves of each cell under ``settle_prediction``, so the model tests and the form study
+render their decks from the same figures.
 
 The maximum time step is 5 ps or a tenth of the slew, whichever is smaller, and ngspice's
 truncation-error tolerance ``trtol`` is 0.01 instead of its default of 7. At the default, ngspice took
@@ -429,12 +430,14 @@ name of its deck, the deck's cache entry and its number k in the sweep. To follo
 Results at tt
 -------------
 
-In that same CI run, ``signoff run signoff/imtau.toml`` passed every arcs item (63 of 63: the delays and
-slews at a grid point and between points, and the pin capacitances) and reported a median error against
-the kit's own tables of 5.67% over 8,532 entries, against a limit of 25%. Its verdict was
-``SIGNOFF OPEN``, with only the ss and ff corners failing, both listed in ``signoff/pending``. The fits
-took 210 core-seconds for 7 arcs and 651 transients, 0.32 core-seconds a transient with both edges, and
-the whole CI run took 381 s and 706 core-seconds on two cores.
+In the CI run of ``.ci/run`` on a clean clone at commit ``8951db6``, held to two cores,
+``signoff run signoff/imtau.toml`` passed every arcs item (63 of 63: the delays and slews at a grid point
+and between points, and the pin capacitances) and reported a median error against the kit's own tables
+of 5.58% over 8,916 entries, against a limit of 25%. Its verdict was ``SIGNOFF OPEN``, with only the ss
+and ff corners failing, both listed in ``signoff/pending``. The fits and top-load searches took 87.1
+core-seconds for 7 arcs, 12.4 an arc, with no retries, and the whole CI run took 379 s and 711
+core-seconds. Its budget table projected 3,700 core-seconds for seven cells at three corners, 33.2
+minutes on two cores.
 
 Planted faults
 --------------
