@@ -43,7 +43,8 @@ std::vector<std::string> levelsOf(size_t k)
 std::vector<std::string> figuresOf(size_t k)
 {
     std::vector<std::string> names;
-    for (const char* measure : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_", "rise_capacitance_", "fall_capacitance_"})
+    for (const char* measure :
+         {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_", "rise_capacitance_", "fall_capacitance_"})
         names.push_back(measure + std::to_string(k));
     return names;
 }

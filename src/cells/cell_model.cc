@@ -134,7 +134,8 @@ EdgeModel edgeModelFromJson(const json& node, RiseFall edge, const fs::path& fil
 json settleJson(const SettlePrediction& settle)
 {
     json found;
-    for (auto [name, slew, curve] : {std::make_tuple("fast", settle.fastInput, &settle.fast), std::make_tuple("slow", settle.slowInput, &settle.slow)}) {
+    for (auto [name, slew, curve] :
+         {std::make_tuple("fast", settle.fastInput, &settle.fast), std::make_tuple("slow", settle.slowInput, &settle.slow)}) {
         json points = json::array();
         for (const OutputPoint& point : curve->points())
             points.push_back({{"load", point.load}, {"delay", point.delay}, {"slew", point.slew}});
@@ -154,7 +155,8 @@ SettlePrediction settleFromJson(const json& cell, const std::string& name, const
             throw Error(file, 0, name + ": settle_prediction: missing the " + which + " curve");
         read[which].first = jsonNumber(settle[which], "input_slew", file);
         for (const auto& point : settle[which]["curve"])
-            read[which].second.push_back({jsonNumber(point, "load", file), jsonNumber(point, "delay", file), jsonNumber(point, "slew", file)});
+            read[which].second.push_back(
+                {jsonNumber(point, "load", file), jsonNumber(point, "delay", file), jsonNumber(point, "slew", file)});
     }
     try {
         return SettlePrediction(read["fast"].first, OutputCurve(read["fast"].second), read["slow"].first, OutputCurve(read["slow"].second));
@@ -180,14 +182,13 @@ void writeCellModels(const CellModels& models, const fs::path& file)
                             {"capacitance_point", toJson(model.capacitancePoint)}, {"edges", edges}});
         }
         cells.push_back({{"name", cell.name}, {"inputs", cell.inputs}, {"outputs", cell.outputs}, {"functions", cell.functions},
-                         {"top_load", cell.topLoad},
-                         {"settle_prediction", settleJson(cell.settle)},
-                         {"arcs", arcs}});
+                         {"top_load", cell.topLoad}, {"settle_prediction", settleJson(cell.settle)}, {"arcs", arcs}});
     }
     writeJson(file, {{"generator", "imtau fit"},
                      {"units", "tp0 of each fit in s, log_sigma = log(slew / tp0); g, p and residual in units of tp0 of the output edge; "
-                               "cin, capacitances and top_load in F; settle_prediction input_slew, delay and slew in s and load in F; measured points in s and F, each from echo line NAME_INDEX of "
-                               "the deck whose cache entry is build/cache/ENTRY.json"},
+                               "cin, capacitances and top_load in F; settle_prediction input_slew, delay and slew in s and load in F; "
+                               "measured points in s and F, each from echo line NAME_INDEX of the deck whose cache entry is "
+                               "build/cache/ENTRY.json"},
                      {"made_from", recordOf(models)},
                      {"cells", cells}});
 }

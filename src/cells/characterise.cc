@@ -81,7 +81,8 @@ std::vector<Points> worstPerCell(const std::vector<std::vector<PointResult>>& re
     for (size_t i = 0; i < results.size(); ++i)
         for (const auto& result : results[i])
             if (result.point.slew == slew)
-                worst[owner[i]] = worstOutput(worst[owner[i]], {{result.point.load, std::max(result.delay[0], result.delay[1]), worstSlew(result)}});
+                worst[owner[i]] = worstOutput(worst[owner[i]],
+                                              {{result.point.load, std::max(result.delay[0], result.delay[1]), worstSlew(result)}});
     return worst;
 }
 

@@ -54,6 +54,20 @@ TEST(SpiceMeasures, TakesOnlyExpectedNames)
     EXPECT_EQ(found.count("other"), 0u);
 }
 
+TEST(SpiceMeasures, OptionalNamesAreReadWherePrinted)
+{
+    // a settled point prints its figures, an unsettled one only its levels
+    auto settled = readMeasures("after_0 = 1.2\ncell_rise_0 = 2.5e-11\n", {"after_0"}, "deck", {"cell_rise_0"});
+    EXPECT_DOUBLE_EQ(settled.at("cell_rise_0"), 2.5e-11);
+    auto unsettled = readMeasures("after_0 = 0.9\n", {"after_0"}, "deck", {"cell_rise_0"});
+    EXPECT_EQ(unsettled.count("cell_rise_0"), 0u);
+
+    // an optional name is held to the same rules once printed
+    EXPECT_THROW(readMeasures("after_0 = 1.2\ncell_rise_0 = nan\n", {"after_0"}, "deck", {"cell_rise_0"}), Error);
+    EXPECT_THROW(readMeasures("after_0 = 1.2\ncell_rise_0 = 1e-11\ncell_rise_0 = 2e-11\n", {"after_0"}, "deck", {"cell_rise_0"}), Error);
+    EXPECT_THROW(readMeasures("cell_rise_0 = 2.5e-11\n", {"after_0"}, "deck", {"cell_rise_0"}), Error);
+}
+
 TEST(SpiceMeasures, MissingMeasureNamesDeck)
 {
     try {
