@@ -403,7 +403,9 @@ Whole paths, M3 parts                       the plan's 1,200 and 400 core-second
 ==========================================  ==============================================
 
 The total is turned into minutes at 93% of two cores, against CI's limit of 60. A run that stops early
-prints the rows of the steps that ran.
+prints the rows of the steps that ran. The projection holds for a run on two cores. On more cores the
+same run spends more core-seconds, because ngspice runs slower when more of them run at once: the CI run
+at ``23d4044`` on eight cores spent 106.9 core-seconds on the fits against 87.1 at ``8951db6`` on two.
 
 Following a Liberty entry to its measures
 -----------------------------------------
