@@ -19,19 +19,9 @@ using imtau::kit::Subcircuit;
 
 namespace {
 
-std::filesystem::path kitSpice()
-{
-    return imtau::test::stdcellSpice();
-}
-
-std::filesystem::path writeDeck(const std::string& name, const std::string& text)
-{
-    return imtau::test::writeTempFile("imtau_cells_logic", name + ".spice", text);
-}
-
 CellLogic evaluateDeck(const std::string& name, const std::string& text)
 {
-    const auto path = writeDeck(name, text);
+    const auto path = imtau::test::writeSpiceDeck(name, text);
     const CellLogic logic = evaluate(readSubcircuit(path, name));
     std::filesystem::remove(path);
     return logic;
@@ -114,7 +104,7 @@ TEST(CellsLogicEvaluate, KitCellsMatchHandTruthTables)
 {
     for (const KitCell& kit : kitCells()) {
         SCOPED_TRACE(kit.name);
-        const CellLogic logic = evaluate(readSubcircuit(kitSpice(), kit.name));
+        const CellLogic logic = evaluate(readSubcircuit(imtau::test::stdcellSpice(), kit.name));
         EXPECT_EQ(logic.inputs, kit.inputs);
         ASSERT_EQ(logic.outputs, std::vector<std::string>{kit.output});
         EXPECT_EQ(logic.power, "VDD");
@@ -133,7 +123,7 @@ TEST(CellsLogicEvaluate, KitFunctionsAreMinimalAndExact)
 {
     for (const KitCell& kit : kitCells()) {
         SCOPED_TRACE(kit.name);
-        const CellLogic logic = evaluate(readSubcircuit(kitSpice(), kit.name));
+        const CellLogic logic = evaluate(readSubcircuit(imtau::test::stdcellSpice(), kit.name));
         const std::string function = functionOf(logic, 0);
         EXPECT_EQ(function, kit.function);
 
@@ -150,7 +140,7 @@ TEST(CellsLogicEvaluate, KitFunctionsAreMinimalAndExact)
 
 TEST(CellsLogicEvaluate, PortOrderDoesNotChangeFunction)
 {
-    Subcircuit mux = readSubcircuit(kitSpice(), "sg13g2_mux2_1");
+    Subcircuit mux = readSubcircuit(imtau::test::stdcellSpice(), "sg13g2_mux2_1");
     const std::string function = functionOf(evaluate(mux), 0);
 
     mux.ports = {"VSS", "S", "X", "A1", "VDD", "A0"};

@@ -17,17 +17,6 @@ using imtau::kit::Subcircuit;
 
 namespace {
 
-std::filesystem::path kitSpice()
-{
-    return imtau::test::stdcellSpice();
-}
-
-// Write a deck to its own temporary file
-std::filesystem::path writeDeck(const std::string& name, const std::string& text)
-{
-    return imtau::test::writeTempFile("imtau_cells_logic", name + ".spice", text);
-}
-
 // Expect an error whose message contains every part
 template <typename Call>
 void expectError(Call call, const std::vector<std::string>& parts)
@@ -48,8 +37,8 @@ const std::string kHeader = "* nokit test deck\n";
 
 TEST(CellsLogicNetlist, ReadsInverterFromKit)
 {
-    ASSERT_TRUE(std::filesystem::exists(kitSpice())) << "kit netlist not found at " << kitSpice();
-    const Subcircuit cell = readSubcircuit(kitSpice(), "sg13g2_inv_2");
+    ASSERT_TRUE(std::filesystem::exists(imtau::test::stdcellSpice())) << "kit netlist not found at " << imtau::test::stdcellSpice();
+    const Subcircuit cell = readSubcircuit(imtau::test::stdcellSpice(), "sg13g2_inv_2");
 
     EXPECT_EQ(cell.name, "sg13g2_inv_2");
     EXPECT_EQ(cell.ports, (std::vector<std::string>{"Y", "A", "VDD", "VSS"}));
@@ -83,15 +72,15 @@ TEST(CellsLogicNetlist, ReadsAllSevenKitCells)
     };
     for (const auto& [name, devices] : cells) {
         SCOPED_TRACE(name);
-        const Subcircuit cell = readSubcircuit(kitSpice(), name);
+        const Subcircuit cell = readSubcircuit(imtau::test::stdcellSpice(), name);
         EXPECT_EQ(cell.devices.size(), devices);
-        EXPECT_EQ(cell.file, kitSpice());
+        EXPECT_EQ(cell.file, imtau::test::stdcellSpice());
     }
 }
 
 TEST(CellsLogicNetlist, JoinsContinuationsAndSkipsComments)
 {
-    const auto path = writeDeck("continued", kHeader +
+    const auto path = imtau::test::writeSpiceDeck("continued", kHeader +
                                                  ".SUBCKT Nokit_Inv Y A\n"
                                                  "+ VDD VSS\n"
                                                  "* a comment between cards\n"
@@ -123,7 +112,7 @@ TEST(CellsLogicNetlist, ReadsEveryScaleSuffix)
     };
     for (const auto& [suffix, scale] : suffixes) {
         SCOPED_TRACE(suffix);
-        const auto path = writeDeck("suffix", kHeader + ".subckt nokit_cap Y A VDD VSS\n"
+        const auto path = imtau::test::writeSpiceDeck("suffix", kHeader + ".subckt nokit_cap Y A VDD VSS\n"
                                                         "XN0 Y A VSS VSS sg13_lv_nmos w=2" + suffix +
                                                   " l=1u ad=2.5" + suffix + "\n.ends\n");
         const Subcircuit cell = readSubcircuit(path, "nokit_cap");
@@ -135,7 +124,7 @@ TEST(CellsLogicNetlist, ReadsEveryScaleSuffix)
 
 TEST(CellsLogicNetlist, MissingCellFails)
 {
-    expectError([] { readSubcircuit(kitSpice(), "nokit_inv_1"); }, {kitSpice().string(), "nokit_inv_1"});
+    expectError([] { readSubcircuit(imtau::test::stdcellSpice(), "nokit_inv_1"); }, {imtau::test::stdcellSpice().string(), "nokit_inv_1"});
 }
 
 TEST(CellsLogicNetlist, MissingFileFails)
@@ -164,7 +153,7 @@ TEST(CellsLogicNetlist, GarbledDeviceFails)
     };
     for (const auto& [card, part] : cards) {
         SCOPED_TRACE(card);
-        const auto path = writeDeck("garbled", kHeader + ".subckt nokit_bad Y A VDD VSS\n" + card + "\n.ends\n");
+        const auto path = imtau::test::writeSpiceDeck("garbled", kHeader + ".subckt nokit_bad Y A VDD VSS\n" + card + "\n.ends\n");
         expectError([&] { readSubcircuit(path, "nokit_bad"); }, {path.string() + ":3", part});
         std::filesystem::remove(path);
     }
@@ -172,7 +161,7 @@ TEST(CellsLogicNetlist, GarbledDeviceFails)
 
 TEST(CellsLogicNetlist, MissingEndsFails)
 {
-    const auto path = writeDeck("open", kHeader +
+    const auto path = imtau::test::writeSpiceDeck("open", kHeader +
                                             ".subckt nokit_open Y A VDD VSS\n"
                                             "XN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n"
                                             ".subckt nokit_next Y A VDD VSS\n"
@@ -187,12 +176,12 @@ TEST(CellsLogicNetlist, MissingEndsFails)
 
 TEST(CellsLogicNetlist, StrayContinuationFails)
 {
-    const auto path = writeDeck("stray", "+ VDD VSS\n.subckt nokit_inv Y A VDD VSS\n.ends\n");
+    const auto path = imtau::test::writeSpiceDeck("stray", "+ VDD VSS\n.subckt nokit_inv Y A VDD VSS\n.ends\n");
     expectError([&] { readSubcircuit(path, "nokit_inv"); }, {path.string() + ":1", "continuation"});
     std::filesystem::remove(path);
 }
 
 TEST(CellsLogicNetlist, KitAntennaCellIsNotATransistorNetlist)
 {
-    expectError([] { readSubcircuit(kitSpice(), "sg13g2_antennanp"); }, {kitSpice().string() + ":", "XD"});
+    expectError([] { readSubcircuit(imtau::test::stdcellSpice(), "sg13g2_antennanp"); }, {imtau::test::stdcellSpice().string() + ":", "XD"});
 }

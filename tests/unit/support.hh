@@ -74,6 +74,12 @@ inline std::filesystem::path writeTempFile(const std::string& stem, const std::s
     return path;
 }
 
+// A SPICE deck in a temporary file of its own
+inline std::filesystem::path writeSpiceDeck(const std::string& name, const std::string& text)
+{
+    return writeTempFile("imtau_spice_deck", name + ".spice", text);
+}
+
 inline std::string readText(const std::filesystem::path& file)
 {
     std::ifstream in(file, std::ios::binary);
