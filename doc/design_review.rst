@@ -321,7 +321,7 @@ quotes any other run names it.
        naming both files and the configuration's line. ``imtau liberty`` and ``imtau pending`` also
        compare the cells, and the record must list the cells that the file holds.
      - unit tests ``Provenance.*`` and ``SpiceKit.KitDigestFollowsEachKitFileAndNotTheRoot``; model
-       tests ``Handoff.OtherCornerIsRefused``, ``Handoff.FifthCellIsRefused``,
+       tests ``Handoff.OtherCornerIsRefused``, ``Handoff.EighthCellIsRefused``,
        ``Handoff.CellDroppedFromItsModelFileIsRefused``, ``Handoff.SheetChangedAfterTheSwitchModelIsRefused``
        and ``Handoff.SwitchModelChangedAfterTheFitIsRefused``
    * - H2

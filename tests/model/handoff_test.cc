@@ -150,11 +150,11 @@ TEST_F(Handoff, OtherCornerIsRefused)
     expectRefused(imtau({"pending", "-c", ff.string()}), {"sheet.json", "process tt"});
 }
 
-TEST_F(Handoff, FifthCellIsRefused)
+TEST_F(Handoff, EighthCellIsRefused)
 {
-    fs::path five = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nand3_1\", \"sg13g2_xnor2_1\"]");
-    expectRefused(imtau({"liberty", "-c", five.string()}), {"cells.json", "sg13g2_xnor2_1", five.string() + ":"});
-    expectRefused(imtau({"pending", "-c", five.string()}), {"cells.json", "sg13g2_xnor2_1", five.string() + ":"});
+    fs::path eight = configWith("\"sg13g2_xnor2_1\"]", "\"sg13g2_xnor2_1\", \"sg13g2_nor2_1\"]");
+    expectRefused(imtau({"liberty", "-c", eight.string()}), {"cells.json", "sg13g2_nor2_1", eight.string() + ":"});
+    expectRefused(imtau({"pending", "-c", eight.string()}), {"cells.json", "sg13g2_nor2_1", eight.string() + ":"});
 }
 
 TEST_F(Handoff, CellDroppedFromItsModelFileIsRefused)
@@ -240,7 +240,7 @@ TEST_F(Handoff, BadConfigurationIsRefusedBeforeAnyRun)
     expectRefused(imtau({"run", "-c", hyphen.string()}), {hyphen.string() + ":", "tt-hot"});
     fs::path xx = configWith("process = \"tt\"", "process = \"xx\"");
     expectRefused(imtau({"sheet", "-c", xx.string()}), {xx.string() + ":", "process xx", "cornerMOSlv.lib"});
-    fs::path nokit = configWith("\"sg13g2_nand3_1\"]", "\"sg13g2_nokit_1\"]");
+    fs::path nokit = configWith("\"sg13g2_xnor2_1\"]", "\"sg13g2_nokit_1\"]");
     expectRefused(imtau({"fit", "-c", nokit.string()}), {nokit.string() + ":", "sg13g2_nokit_1", "sg13g2_stdcell.spice"});
     for (const char* jobs : {"0", "abc", "1.5", "-1", "4097"})
         expectRefused(imtau({"liberty", "-c", config_.string(), "-j", jobs}), {"-j", std::string("'") + jobs + "'"});
