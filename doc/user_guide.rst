@@ -368,7 +368,14 @@ writer then refines the index until bilinear interpolation stays within 0.5% or 
 never placing an index point on a training value.
 
 A pin with more than one sensitising side state gets a conditional arc per state (``when`` and
-``sdf_cond``) and a default arc at the slowest state.
+``sdf_cond``) and a default arc at the slowest state. Each entry of each of the default's four tables is
+the largest of the states' entries at that index point, taken for each output edge, and for delay and
+slew apart, so the slowest rise and the slowest fall can come from different states. Where a pin's states
+give opposite senses (S of ``sg13g2_mux2_1``, A and B of ``sg13g2_xnor2_1``), each conditional arc
+has its own ``positive_unate`` or ``negative_unate`` and the default is ``non_unate``. An input's
+``rise_capacitance`` and ``fall_capacitance`` are the means over its sensitising side states. The
+inverters inside ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1`` are part of the kit netlist that each arc
+deck simulates; nothing models them apart.
 
 The specification's bar of 5% or 2 ps per arc is split so that no part spends it twice. The shares stand
 in ``src/util/error_shares.hh``, and ``ErrorShares.SumWithinTheArcBar`` fails when they add up to more.

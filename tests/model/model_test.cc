@@ -43,24 +43,65 @@ struct ReadTable {
     std::vector<double> slews, loads, values;
 };
 
-ReadTable readTable(const std::string& cell, const std::string& group)
+// The text of one timing group of a cell: the one from related with that when, or the default
+// (no when) where when is empty. Without related, the first table group of the cell.
+std::string timingGroup(const std::string& text, size_t cell, const std::string& related, const std::string& when)
+{
+    size_t next = text.find("\n  cell (", cell + 1);
+    for (size_t at = text.find("timing () {", cell); at < next; at = text.find("timing () {", at + 1)) {
+        size_t end = std::min(text.find("timing () {", at + 1), next);
+        std::string group = text.substr(at, end - at);
+        bool conditional = group.find("when : ") != std::string::npos;
+        if (group.find("related_pin : \"" + related + "\";") == std::string::npos)
+            continue;
+        if (when.empty() ? !conditional : group.find("when : \"" + when + "\";") != std::string::npos)
+            return group;
+    }
+    throw Error(library, 0, "no timing group from " + related + (when.empty() ? " without when" : " when " + when));
+}
+
+std::string libraryText()
 {
     std::ifstream in(library);
     if (!in)
         throw Error(library, 0, "no library (run imtau run first)");
     std::stringstream buffer;
     buffer << in.rdbuf();
-    std::string text = buffer.str();
+    return buffer.str();
+}
+
+size_t cellStart(const std::string& text, const std::string& cell)
+{
     size_t start = text.find("cell (" + cell + ")");
     if (start == std::string::npos)
         start = text.find("cell (\"" + cell + "\")");
     if (start == std::string::npos)
         throw Error(library, 0, cell + " not in the library");
-    size_t at = text.find(group + " (", start);
+    return start;
+}
+
+// timing_sense of one timing group
+std::string senseOf(const std::string& cell, const std::string& related, const std::string& when)
+{
+    std::string text = libraryText();
+    std::string group = timingGroup(text, cellStart(text, cell), related, when);
+    size_t at = group.find("timing_sense : ");
+    if (at == std::string::npos)
+        throw Error(library, 0, cell + ": no timing_sense from " + related + " when '" + when + "'");
+    at += std::string("timing_sense : ").size();
+    return group.substr(at, group.find(';', at) - at);
+}
+
+ReadTable readTable(const std::string& cell, const std::string& group, const std::string& related = "", const std::string& when = "")
+{
+    std::string text = libraryText();
+    size_t start = cellStart(text, cell);
+    std::string timing = related.empty() ? text.substr(start) : timingGroup(text, start, related, when);
+    size_t at = timing.find(group + " (");
     if (at == std::string::npos)
         throw Error(library, 0, group + " of " + cell + " not found");
-    size_t end = text.find("}", at);
-    std::string body = text.substr(at, end - at);
+    size_t end = timing.find("}", at);
+    std::string body = timing.substr(at, end - at);
     auto field = [&](const std::string& where, const std::string& name) {
         size_t open = where.find(name + " (");
         if (open == std::string::npos)
@@ -151,49 +192,121 @@ TEST(ModelHand, InverterEffortFromTwoDelays)
     }
 }
 
+namespace {
+
+// One table kind, its output edge, and the device and width of the reference inverter that set its time unit
+struct TableCase {
+    const char* group;
+    const char* edge;
+    const char* device;
+    const char* width;
+};
+const TableCase tableCases[] = {{"cell_fall", "fall", "sg13_lv_nmos", "nmos_width"},
+                                {"cell_rise", "rise", "sg13_lv_pmos", "pmos_width"},
+                                {"fall_transition", "fall", "sg13_lv_nmos", "nmos_width"},
+                                {"rise_transition", "rise", "sg13_lv_pmos", "pmos_width"}};
+
+const json& cellNode(const json& cellsFile, const std::string& name)
+{
+    for (const auto& cell : cellsFile["cells"])
+        if (cell["name"] == name)
+            return cell;
+    throw Error(model / "cells.json", 0, name + " is not in cells.json");
+}
+
+// A table entry by hand from one arc's edges in cells.json and switch.json: tp0 = 0.69 Req Cg, Req
+// per width over the reference inverter's width; the slew normalised by the fit's own tp0
+double byHand(const json& switchFile, const json& edges, const TableCase& table, double slew, double load)
+{
+    double cg = switchFile["reference_inverter"]["cg"].get<double>();
+    double tp0 = 0.69 * switchFile["req_two_point"][table.device].get<double>()
+                 / switchFile["reference_inverter"][table.width].get<double>() * cg;
+    const json& fit = edges[table.edge][table.group];
+    double cin = edges[table.edge]["cin"].get<double>();
+    double h = load / cin;
+    double sigma = slew / fit["tp0"].get<double>();
+    cells::TensorSpline spline(fit["log_sigma"].get<std::vector<double>>(), fit["log_effort"].get<std::vector<double>>(),
+                               fit["residual"].get<std::vector<std::vector<double>>>());
+    return tp0 * (fit["p"].get<double>() + fit["g"].get<double>() * h + spline(std::log(sigma), std::log(h)));
+}
+
+}  // namespace
+
 // One Liberty entry of each table of inv_2, rebuilt by hand from the model files
 TEST(ModelHand, LibertyEntryFromModelFiles)
 {
     json switchFile = readJson(model / "switch.json");
     json cellsFile = readJson(model / "cells.json");
-    const json* inverter = nullptr;
-    for (const auto& cell : cellsFile["cells"])
-        if (cell["name"] == "sg13g2_inv_2")
-            inverter = &cell;
-    ASSERT_NE(inverter, nullptr);
-    const json& edges = (*inverter)["arcs"][0]["edges"];
-    double cg = switchFile["reference_inverter"]["cg"].get<double>();
-
-    struct Case {
-        const char* group;
-        const char* edge;
-        const char* device;
-        const char* width;
-    };
-    for (const Case& table : {Case{"cell_fall", "fall", "sg13_lv_nmos", "nmos_width"},
-                              Case{"cell_rise", "rise", "sg13_lv_pmos", "pmos_width"},
-                              Case{"fall_transition", "fall", "sg13_lv_nmos", "nmos_width"},
-                              Case{"rise_transition", "rise", "sg13_lv_pmos", "pmos_width"}}) {
-        // tp0 = 0.69 Req Cg, Req per width over the reference inverter's width
-        double tp0 = 0.69 * switchFile["req_two_point"][table.device].get<double>()
-                     / switchFile["reference_inverter"][table.width].get<double>() * cg;
-        const json& fit = edges[table.edge][table.group];
-        double cin = edges[table.edge]["cin"].get<double>();
-
+    const json& edges = cellNode(cellsFile, "sg13g2_inv_2")["arcs"][0]["edges"];
+    for (const TableCase& table : tableCases) {
         auto read = readTable("sg13g2_inv_2", table.group);
         size_t i = 2, j = 3;
         double slew = read.slews[i] * 1e-9, load = read.loads[j] * 1e-12;
         double liberty = read.values[i * read.loads.size() + j] * 1e-9;
-
-        // normalise the slew by the fit's own tp0, and scale the result by the switch model's
-        double h = load / cin;
-        double sigma = slew / fit["tp0"].get<double>();
-        cells::TensorSpline spline(fit["log_sigma"].get<std::vector<double>>(), fit["log_effort"].get<std::vector<double>>(),
-                                   fit["residual"].get<std::vector<std::vector<double>>>());
-        double hand = tp0 * (fit["p"].get<double>() + fit["g"].get<double>() * h + spline(std::log(sigma), std::log(h)));
+        double hand = byHand(switchFile, edges, table, slew, load);
         std::printf("  inv_2 %s at %.4g ps, %.4g fF: %.6g ps by hand, %.6g ps in the library\n", table.group, slew * 1e12, load * 1e15,
                     hand * 1e12, liberty * 1e12);
         EXPECT_NEAR(liberty, hand, 1e-6 * hand + 1e-17) << table.group;
+    }
+}
+
+// One entry of each table of a conditional timing group, a221oi_1 from C1 with A2 and B2 high and
+// A1 and B1 low, rebuilt by hand from that side state's arc in cells.json and the time unit of
+// switch.json; the entries lie in the last slew and load intervals' ends and in the middle
+TEST(ModelHand, ConditionalEntryFromModelFiles)
+{
+    json switchFile = readJson(model / "switch.json");
+    json cellsFile = readJson(model / "cells.json");
+    const json* arc = nullptr;
+    for (const auto& node : cellNode(cellsFile, "sg13g2_a221oi_1")["arcs"])
+        if (node["related"] == "C1" && node["side"] == json{{"A1", 0}, {"A2", 1}, {"B1", 0}, {"B2", 1}})
+            arc = &node;
+    ASSERT_NE(arc, nullptr) << "no arc from C1 with A2 and B2 high in cells.json";
+    EXPECT_FALSE((*arc)["positive_unate"].get<bool>());
+
+    for (const TableCase& table : tableCases) {
+        auto read = readTable("sg13g2_a221oi_1", table.group, "C1", "!A1&A2&!B1&B2");
+        auto standing = readTable("sg13g2_a221oi_1", table.group, "C1");
+        for (auto [i, j] : {std::pair<size_t, size_t>{2, 3}, {read.slews.size() - 1, read.loads.size() - 1}}) {
+            double slew = read.slews[i] * 1e-9, load = read.loads[j] * 1e-12;
+            double liberty = read.values[i * read.loads.size() + j] * 1e-9;
+            double hand = byHand(switchFile, (*arc)["edges"], table, slew, load);
+            std::printf("  a221oi_1 C1 when !A1&A2&!B1&B2 %s at %.4g ps, %.4g fF: %.6g ps by hand, %.6g ps in the library, "
+                        "%.6g ps in the default group\n",
+                        table.group, slew * 1e12, load * 1e15, hand * 1e12, liberty * 1e12,
+                        standing.values[i * standing.loads.size() + j] * 1e3);
+            EXPECT_NEAR(liberty, hand, 1e-6 * hand + 1e-17) << table.group;
+            // the default group is the slowest state, so it is never faster than this one
+            EXPECT_GE(standing.values[i * standing.loads.size() + j], read.values[i * read.loads.size() + j]) << table.group;
+        }
+    }
+}
+
+// xnor2_1's A as the library holds it: the two conditional groups have opposite senses, and each
+// entry of the non-unate default is the larger of theirs, for all four tables
+TEST(ModelHand, NonUnateDefaultIsTheSlowerStateInTheLibrary)
+{
+    for (const char* pin : {"A", "B"}) {
+        std::string other = std::string(pin) == "A" ? "B" : "A";
+        EXPECT_EQ(senseOf("sg13g2_xnor2_1", pin, "!" + other), "negative_unate") << pin;
+        EXPECT_EQ(senseOf("sg13g2_xnor2_1", pin, other), "positive_unate") << pin;
+        EXPECT_EQ(senseOf("sg13g2_xnor2_1", pin, ""), "non_unate") << pin;
+        int entries = 0, lowSlower = 0, highSlower = 0;
+        for (const TableCase& table : tableCases) {
+            auto low = readTable("sg13g2_xnor2_1", table.group, pin, "!" + other);
+            auto high = readTable("sg13g2_xnor2_1", table.group, pin, other);
+            auto standing = readTable("sg13g2_xnor2_1", table.group, pin);
+            ASSERT_EQ(low.values.size(), standing.values.size());
+            ASSERT_EQ(high.values.size(), standing.values.size());
+            for (size_t k = 0; k < standing.values.size(); ++k) {
+                EXPECT_EQ(standing.values[k], std::max(low.values[k], high.values[k])) << pin << " " << table.group << " entry " << k;
+                lowSlower += low.values[k] > high.values[k];
+                highSlower += high.values[k] > low.values[k];
+                ++entries;
+            }
+        }
+        std::printf("  xnor2_1 %s: %d entries, the state with %s low slower at %d, high at %d\n", pin, entries, other.c_str(), lowSlower,
+                    highSlower);
     }
 }
 

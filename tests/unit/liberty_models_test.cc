@@ -103,6 +103,108 @@ TEST(LibertyModels, DefaultArcTakesTheSlowestSideStateInBothOrders)
     }
 }
 
+namespace {
+
+// Delay and slew of a flat fit, tp0 (p + g h), as the writer would give them, for one edge of an arc
+void setEdge(cells::ArcModel& model, RiseFall edge, double g, double p)
+{
+    model.edge(edge).delay = flat(g, p);
+    model.edge(edge).transition = flat(g, p);
+}
+
+const liberty::TimingArc* timingOf(const liberty::Cell& cell, const std::string& related, const std::string& when)
+{
+    for (const auto& timing : cell.outputs[0].arcs)
+        if (timing.relatedPin == related && timing.when == when)
+            return &timing;
+    return nullptr;
+}
+
+}  // namespace
+
+// The slowest state can differ by edge: with B high A is slower to a rising Y, with B low to a
+// falling one, so the default takes its rise from one state and its fall from the other
+TEST(LibertyModels, DefaultArcTakesEachEdgesSlowestStateInBothOrders)
+{
+    for (bool highFirst : {true, false}) {
+        auto models = twoSides(true);
+        auto& high = models.cells[0].arcs[0];   // B high
+        auto& low = models.cells[0].arcs[1];    // B low
+        setEdge(high, RiseFall::Rise, 2.0, 3.0);
+        setEdge(high, RiseFall::Fall, 1.0, 1.0);
+        setEdge(low, RiseFall::Rise, 1.0, 2.0);
+        setEdge(low, RiseFall::Fall, 1.5, 2.5);
+        if (!highFirst)
+            std::swap(models.cells[0].arcs[0], models.cells[0].arcs[1]);
+        auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
+        ASSERT_EQ(evaluated.cells.size(), 1u);
+        const auto* standing = timingOf(evaluated.cells[0], "A", "");
+        ASSERT_NE(standing, nullptr);
+
+        // h = 10 fF / 2 fF = 5; rise from B high: 6.9 x (3 + 2 x 5) = 89.7 ps against 6.9 x (2 + 5) = 48.3 ps;
+        // fall from B low: 6.9 x (2.5 + 1.5 x 5) = 69 ps against 6.9 x (1 + 5) = 41.4 ps
+        EXPECT_NEAR(standing->cellRise(50e-12, 10e-15), 89.7e-12, 1e-16) << "B high first: " << highFirst;
+        EXPECT_NEAR(standing->riseTransition(50e-12, 10e-15), 89.7e-12, 1e-16) << "B high first: " << highFirst;
+        EXPECT_NEAR(standing->cellFall(50e-12, 10e-15), 69.0e-12, 1e-16) << "B high first: " << highFirst;
+        EXPECT_NEAR(standing->fallTransition(50e-12, 10e-15), 69.0e-12, 1e-16) << "B high first: " << highFirst;
+    }
+}
+
+// A pin of both senses, as xnor2_1's A: the two states' delays cross within the index (at h = 2,
+// 4 fF, for delay and at h = 4, 8 fF, for slew), so each state is the slower one somewhere, and
+// every entry of the non-unate default's four tables must be the larger of the two states' entries
+TEST(LibertyModels, NonUnateDefaultIsTheSlowerStateAtEveryEntryInBothOrders)
+{
+    for (bool negativeFirst : {true, false}) {
+        auto models = twoSides(true);
+        auto& negative = models.cells[0].arcs[0];   // B high: Y falls as A rises
+        auto& positive = models.cells[0].arcs[1];   // B low: Y follows A
+        positive.arc.positiveUnate = true;
+        for (RiseFall edge : riseAndFall) {
+            negative.edge(edge).delay = flat(2.0, 1.0);
+            positive.edge(edge).delay = flat(1.0, 3.0);
+            negative.edge(edge).transition = flat(1.0, 1.0);
+            positive.edge(edge).transition = flat(0.5, 3.0);
+        }
+        if (!negativeFirst)
+            std::swap(models.cells[0].arcs[0], models.cells[0].arcs[1]);
+        auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
+        ASSERT_EQ(evaluated.cells.size(), 1u);
+        const liberty::Cell& cell = evaluated.cells[0];
+        const auto* standing = timingOf(cell, "A", "");
+        const auto* high = timingOf(cell, "A", "B");
+        const auto* low = timingOf(cell, "A", "!B");
+        ASSERT_TRUE(standing && high && low);
+        EXPECT_EQ(standing->sense, "non_unate");
+        EXPECT_EQ(high->sense, "negative_unate");
+        EXPECT_EQ(low->sense, "positive_unate");
+        EXPECT_EQ(high->sdfCond, "B == 1'b1");
+        EXPECT_EQ(low->sdfCond, "B == 1'b0");
+        EXPECT_TRUE(standing->sdfCond.empty());
+
+        const liberty::Model liberty::TimingArc::*tables[] = {&liberty::TimingArc::cellRise, &liberty::TimingArc::cellFall,
+                                                              &liberty::TimingArc::riseTransition, &liberty::TimingArc::fallTransition};
+        int entries = 0, highWins = 0, lowWins = 0;
+        for (auto table : tables)
+            for (double slew : cell.slews)
+                for (double load : cell.loads) {
+                    double a = (high->*table)(slew, load), b = (low->*table)(slew, load);
+                    EXPECT_EQ((standing->*table)(slew, load), std::max(a, b)) << slew << " s, " << load << " F";
+                    highWins += a > b;
+                    lowWins += b > a;
+                    ++entries;
+                }
+        std::cout << entries << " entries; the negative state is slower at " << highWins << ", the positive at " << lowWins << '\n';
+        EXPECT_GT(highWins, 0);
+        EXPECT_GT(lowWins, 0);
+
+        // by hand at 20 fF (h = 10): delay 6.9 x (1 + 2 x 10) = 144.9 ps against 6.9 x (3 + 10) = 89.7 ps;
+        // at 2 fF (h = 1): 6.9 x (1 + 2) = 20.7 ps against 6.9 x (3 + 1) = 27.6 ps
+        EXPECT_NEAR(standing->cellRise(50e-12, 20e-15), 144.9e-12, 1e-16);
+        EXPECT_NEAR(standing->cellFall(50e-12, 2e-15), 27.6e-12, 1e-16);
+    }
+}
+
 TEST(LibertyModels, ArcThatMissesIsLeftOutAndListed)
 {
     auto models = twoSides(true);
@@ -156,21 +258,6 @@ TEST(LibertyPending, MissesAndArcRowsMustAgree)
     EXPECT_TRUE(liberty::comparePending({}, other, "tt").empty());
     std::vector<liberty::PendingRow> garbled{{"arc:sg13g2_inv_2", "worst", 1}};
     EXPECT_EQ(liberty::comparePending({}, garbled, "tt").size(), 1u);
-}
-
-TEST(LibertyModels, PinOfBothSensesGetsConditionalArcsAndANonUnateDefault)
-{
-    auto models = twoSides(true);
-    models.cells[0].arcs[1].arc.positiveUnate = true;   // as xnor2_1's A with B high
-    auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
-    std::vector<std::string> senses;
-    for (const auto& timing : evaluated.cells[0].outputs[0].arcs)
-        if (timing.relatedPin == "A")
-            senses.push_back(timing.sense + (timing.when.empty() ? "" : " when " + timing.when));
-    ASSERT_EQ(senses.size(), 3u);
-    EXPECT_EQ(senses[0], "negative_unate when B");
-    EXPECT_EQ(senses[1], "positive_unate when !B");
-    EXPECT_EQ(senses[2], "non_unate");
 }
 
 namespace {
