@@ -8,7 +8,8 @@ key in ``signoff/pending`` instead, and that key stays on the list until the par
 The findings come from the review of the architecture (R1 to R8), the second review of the plan (C1 and
 C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
-the first review of the code (L1 to L4), and the cut in the cost per arc (P1 to P5). The W
+the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5) and the last three
+cells (M1 to M3). The W
 rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -103,9 +104,11 @@ quotes any other run names it.
        faults and the paths. The settle windows of rows S2 and P1 to P4 then took the fits and top-load
        searches to 87.1 core-seconds for 7 arcs (12.4 an arc) in the CI run at ``8951db6`` on 2 cores,
        which projects 1,418 core-seconds of fits for 38 arcs at three corners; the training points per
-       arc stay as they are (row P4).
-     - ``DeckRules.EveryDeckRunsOnOneThread``; ``brief:ci_budget``, ``imtau:liberty:ss/present``,
-       ``imtau:liberty:ff/present``; the core-seconds in the CI log
+       arc stay as they are (row P4). With all seven cells the CI run at ``c5f8b57`` on 2 cores spent
+       1,073.9 core-seconds on 38 arcs (28.3 an arc), which projects 51.7 minutes for the whole run at
+       three corners (row M3).
+     - ``DeckRules.EveryDeckRunsOnOneThread``; ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``;
+       the budget table at the end of the CI log
    * - C2
      - The cache returned old results after a kit model file was edited in place, because the key held
        the deck text and the kit version only.
@@ -123,8 +126,9 @@ quotes any other run names it.
      - The budget gives lines to the fault builds (the ``imtau`` target only), sign-off at three corners,
        retries, whole paths and the M3 parts, and turns core-seconds into minutes at 93% busy, which leaves
        about 6,700 core-seconds for the whole run. ss and ff are built only once the fits at tt cost about
-       32 core-seconds an arc or less, which the CI run at ``8951db6`` met at 12.4 (row P5).
-     - ``brief:ci_budget``
+       32 core-seconds an arc or less, which the CI run at ``8951db6`` met at 12.4 for the first four cells
+       (row P5) and the CI run at ``c5f8b57`` at 28.3 for all seven (row M3).
+     - the budget table at the end of the CI log
    * - S2
      - A settle window sized by output slews alone ends too early when a slow input drives a light load.
        inv_2 at 800 ps into 0.5 fF settles only as its 1,333 ps ramp ends, 614 ps after its 50% point,
@@ -494,4 +498,40 @@ quotes any other run names it.
        log with ``scripts/budget.sh``, which prints them with the projection for seven cells at three
        corners on 2 cores and the plan's figures beside them.
      - unit tests ``Budget.ProjectionMatchesAHandCalculation`` and ``Budget.MissingOrGarbledInputFails``;
-       the budget table at the end of the CI log; ``brief:ci_budget``
+       the budget table at the end of the CI log
+   * - M1
+     - ABC leaves ``sg13g2_a221oi_1`` out of the test design. Mapped onto the library of the seven cells,
+       the adder and the multiplexer tree take 83 cells: 34 nand2_1, 19 inv_2, 16 xnor2_1, 9 mux2_1,
+       4 nand3_1, 1 buf_8 and no a221oi_1 (the Yosys step of the CI run at ``c5f8b57``). ABC does use
+       the cell: a module of the one expression ``!((a&b)|(c&d)|e)`` maps onto a single a221oi_1 with the
+       same library and the same Yosys. The test design holds no AND-OR-invert of that shape.
+     - low
+     - The cell stays in the library and in every check of ``signoff run``; the test design is the
+       specification's and is not changed to use it. No path of the test design runs through the cell,
+       so its arcs are judged by ``signoff`` alone.
+     - the cell counts that ``synth/map.sh`` prints in the CI log
+   * - M2
+     - The data inputs of ``sg13g2_mux2_1`` load their driver less when S selects the other input. In the
+       ``signoff`` arcs check of the CI run at ``c5f8b57``, the charge over swing of A0 over the states
+       it simulates runs from 2.095 to 3.523 fF, of A1 from 1.986 to 3.523 fF, and the library gives
+       3.525 fF for both, the mean over the states that sensitise the pin.
+     - low
+     - None yet. The library gives one capacitance for each edge of a pin, and for A0 and A1 the
+       sensitising states' figure is the largest, so a driver's load is not under-counted there.
+       ``signoff`` passes it within its factor of 1.35. Liberty's ``rise_capacitance_range`` and
+       ``fall_capacitance_range``, which the kit's library gives, could carry the spread.
+     - ``signoff`` arcs items ``sg13g2_mux2_1/tt/capacitance/*``
+   * - M3
+     - The three new cells cost more an arc than the first four. In the CI run at ``c5f8b57`` on 2 cores
+       the fits and top-load searches of a221oi_1 took 664.1 core-seconds for 21 arcs (31.6 an arc),
+       of mux2_1 197.5 for 6 (32.9), of xnor2_1 113.4 for 4 (28.4), against 54.9 for the 3 arcs of nand3_1
+       (18.3), so the seven cells took 1,073.9 core-seconds at tt (28.3 an arc).
+     - medium
+     - Within the 1,200 core-seconds that the seven cells may spend at tt and the 32 an arc at which ss and
+       ff may be built. Its budget table projects 3,222 core-seconds of fits at three corners and 5,771
+       for the whole run, 51.7 minutes on 2 cores at 93% busy, with the whole paths and the M3 parts at
+       the plan's 1,200 and 400. The projection takes each corner at tt's cost; ss, whose edges are
+       slower, will cost more, and the 8.3 minutes left hold about 930 core-seconds for that. The
+       ``brief:ci_budget`` row is removed; the corners stand in ``signoff/pending`` until they are built,
+       and CI then measures them.
+     - the budget table at the end of the CI log; ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``

@@ -45,22 +45,28 @@ The figures come from the ``imtau study`` step of a CI run (``.ci/run`` on a cle
 table with the point where each form misses most, as that step wrote it. The decks of that run settle each
 point in a window from the top-load search and run at ngspice's ``trtol`` of 0.01
 (``doc/user_guide.rst``, "Arc measurement"), which moved the worst errors of the forms by at most 0.03
-against the tables of ``e07e690``.
+against the tables of ``e07e690``. The study step of the CI run at ``c5f8b57``, with all seven cells in
+the configuration, wrote the same tables.
 
 Hold-out results
 ----------------
 
 The fitter's own accept test judges every arc edge at 20 fixed points that are neither training nor
-index points, for delay and slew. In the ``imtau run`` of that CI run, the worst errors as multiples of
-the model's share were:
+index points, for delay and slew. In the ``imtau run`` of the CI run at ``c5f8b57`` (``.ci/run`` on a
+clean clone, held to two cores), the worst errors over every side-state arc of a cell, as multiples of
+the model's share, were:
 
-====================  ==================  ===================
-Cell                  Worst delay error   Worst slew error
-====================  ==================  ===================
-sg13g2_inv_2          0.18                0.43
-sg13g2_buf_8          0.22                0.06
-sg13g2_nand2_1        0.12                0.27
-sg13g2_nand3_1        0.10                0.21
-====================  ==================  ===================
+====================  ====  ==================  ===================
+Cell                  Arcs  Worst delay error   Worst slew error
+====================  ====  ==================  ===================
+sg13g2_inv_2          1     0.18                0.43
+sg13g2_buf_8          1     0.22                0.06
+sg13g2_nand2_1        2     0.12                0.27
+sg13g2_nand3_1        3     0.10                0.21
+sg13g2_a221oi_1       21    0.09                0.17
+sg13g2_mux2_1         6     0.13                0.05
+sg13g2_xnor2_1        4     0.08                0.18
+====================  ====  ==================  ===================
 
-Every arc edge of the four cells met its share, so none was left out of the library.
+Every arc edge of the seven cells met its share, so none was left out of the library. The first four
+cells' figures equal those of the CI run at ``8951db6``.

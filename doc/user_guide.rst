@@ -375,7 +375,10 @@ give opposite senses (S of ``sg13g2_mux2_1``, A and B of ``sg13g2_xnor2_1``), ea
 has its own ``positive_unate`` or ``negative_unate`` and the default is ``non_unate``. An input's
 ``rise_capacitance`` and ``fall_capacitance`` are the means over its sensitising side states. The
 inverters inside ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1`` are part of the kit netlist that each arc
-deck simulates; nothing models them apart.
+deck simulates; nothing models them apart. ``ModelHand.ConditionalEntryFromModelFiles`` rebuilds two
+entries of each table of one conditional group of ``sg13g2_a221oi_1`` by hand from ``cells.json`` and
+``switch.json``, and ``ModelHand.NonUnateDefaultIsTheSlowerStateInTheLibrary`` compares every entry of
+the non-unate defaults of ``sg13g2_xnor2_1`` with its two states' entries in the written library.
 
 The specification's bar of 5% or 2 ps per arc is split so that no part spends it twice. The shares stand
 in ``src/util/error_shares.hh``, and ``ErrorShares.SumWithinTheArcBar`` fails when they add up to more.
@@ -410,9 +413,12 @@ Whole paths, M3 parts                       the plan's 1,200 and 400 core-second
 ==========================================  ==============================================
 
 The total is turned into minutes at 93% of two cores, against CI's limit of 60. A run that stops early
-prints the rows of the steps that ran. The projection holds for a run on two cores. On more cores the
-same run spends more core-seconds, because ngspice runs slower when more of them run at once: the CI run
-at ``23d4044`` on eight cores spent 106.9 core-seconds on the fits against 87.1 at ``8951db6`` on two.
+prints the rows of the steps that ran. The projection holds for a run on two cores. The same fits
+spend different core-seconds from run to run and with the number of cores, by more than a tenth, and
+the cause was not measured: the CI run at ``23d4044`` on eight cores spent 106.9 core-seconds on the
+fits of the first four cells against 87.1 at ``8951db6`` on two, while for the seven cells an
+``imtau run -j 6`` of the same configuration and decks on eight cores, outside CI, spent 938.2 against
+1,073.9 in the CI run at ``c5f8b57`` on two.
 
 Following a Liberty entry to its measures
 -----------------------------------------
@@ -439,14 +445,37 @@ name of its deck, the deck's cache entry and its number k in the sweep. To follo
 Results at tt
 -------------
 
-In the CI run of ``.ci/run`` on a clean clone at commit ``8951db6``, held to two cores,
-``signoff run signoff/imtau.toml`` passed every arcs item (63 of 63: the delays and slews at a grid point
-and between points, and the pin capacitances) and reported a median error against the kit's own tables
-of 5.58% over 8,916 entries, against a limit of 25%. Its verdict was ``SIGNOFF OPEN``, with only the ss
-and ff corners failing, both listed in ``signoff/pending``. The fits and top-load searches took 87.1
-core-seconds for 7 arcs, 12.4 an arc, with no retries, and the whole CI run took 379 s and 711
-core-seconds. Its budget table projected 3,700 core-seconds for seven cells at three corners, 33.2
-minutes on two cores.
+In the CI run of ``.ci/run`` on a clean clone at commit ``c5f8b57``, held to two cores, with the seven
+cells and their 38 side-state arcs, ``signoff run signoff/imtau.toml`` passed every logic item (7 of 7)
+and every arcs item (401 of 401: the delays and slews of each conditional and default group at a grid
+point and between points, and the pin capacitances) and reported a median error against the kit's own
+tables of 3.67% over 61,668 entries, against a limit of 25%. Its verdict was ``SIGNOFF OPEN``, with only
+the ss and ff corners failing, both listed in ``signoff/pending``. No arc edge missed its hold-out share
+(``doc/model_form.rst``).
+
+The fits and top-load searches took 1,073.9 core-seconds for 38 arcs, 28.3 an arc, with no retries:
+
+====================  ====  ===================  ============
+Cell                  Arcs  Core-seconds         An arc
+====================  ====  ===================  ============
+sg13g2_inv_2          1     7.2                  7.2
+sg13g2_buf_8          1     12.7                 12.7
+sg13g2_nand2_1        2     24.0                 12.0
+sg13g2_nand3_1        3     54.9                 18.3
+sg13g2_a221oi_1       21    664.1                31.6
+sg13g2_mux2_1         6     197.5                32.9
+sg13g2_xnor2_1        4     113.4                28.4
+====================  ====  ===================  ============
+
+Each cell's figure is the sum of the core-seconds that the run printed for its decks of the fits and
+the top-load search. The whole CI run took 987 s and 1,791 core-seconds. Its budget table projected
+3,222 core-seconds of fits and 5,771 for the whole run at three corners, 51.7 minutes on two cores,
+with each corner at tt's cost (design review, row M3).
+
+Yosys maps the test design onto the library of that run with 83 cells: 34 ``sg13g2_nand2_1``, 19
+``sg13g2_inv_2``, 16 ``sg13g2_xnor2_1``, 9 ``sg13g2_mux2_1``, 4 ``sg13g2_nand3_1`` and the one
+``sg13g2_buf_8`` that the RTL keeps. ABC uses no ``sg13g2_a221oi_1`` there, although it maps a lone
+AND-OR-invert of that shape onto one (design review, row M1).
 
 Planted faults
 --------------
@@ -470,6 +499,6 @@ What is not built yet
 ---------------------
 
 ``signoff/pending`` lists every part of the specification that is not built, each with its reason: the
-cells ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and ``sg13g2_xnor2_1``, the ss and ff corners, the wire
+ss and ff corners, the wire
 term and its planted fault, the calculator and SDF, the whole-path and shipped-library comparisons, the
 ``npn13G2`` sheet and the I/O drivers.
