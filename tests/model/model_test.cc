@@ -1,5 +1,5 @@
 // Built models against hand calculations and a finer time step
-#include "../unit/support.hh"
+#include "built_files.hh"
 #include "cells/bench.hh"
 #include "cells/cell_model.hh"
 #include "cells/characterise.hh"
@@ -24,11 +24,13 @@
 namespace fs = std::filesystem;
 using namespace imtau;
 using json = nlohmann::json;
+using test::cellNode;
+using test::library;
+using test::model;
+using test::readTable;
+using test::senseOf;
 
 namespace {
-
-const fs::path model = "build/model/tt";
-const fs::path library = "build/lib/imtau_tt.lib";
 
 const cells::CellModel& cellOf(const cells::CellModels& models, const std::string& name)
 {
@@ -36,91 +38,6 @@ const cells::CellModel& cellOf(const cells::CellModels& models, const std::strin
         if (cell.name == name)
             return cell;
     throw Error(name + " is not in cells.json");
-}
-
-// index_1, index_2 and values of one table group of one cell, in library units
-struct ReadTable {
-    std::vector<double> slews, loads, values;
-};
-
-// The text of one timing group of a cell: the one from related with that when, or the default
-// (no when) where when is empty. Without related, the first table group of the cell.
-std::string timingGroup(const std::string& text, size_t cell, const std::string& related, const std::string& when)
-{
-    size_t next = text.find("\n  cell (", cell + 1);
-    for (size_t at = text.find("timing () {", cell); at < next; at = text.find("timing () {", at + 1)) {
-        size_t end = std::min(text.find("timing () {", at + 1), next);
-        std::string group = text.substr(at, end - at);
-        bool conditional = group.find("when : ") != std::string::npos;
-        if (group.find("related_pin : \"" + related + "\";") == std::string::npos)
-            continue;
-        if (when.empty() ? !conditional : group.find("when : \"" + when + "\";") != std::string::npos)
-            return group;
-    }
-    throw Error(library, 0, "no timing group from " + related + (when.empty() ? " without when" : " when " + when));
-}
-
-std::string libraryText()
-{
-    std::ifstream in(library);
-    if (!in)
-        throw Error(library, 0, "no library (run imtau run first)");
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
-
-size_t cellStart(const std::string& text, const std::string& cell)
-{
-    size_t start = text.find("cell (" + cell + ")");
-    if (start == std::string::npos)
-        start = text.find("cell (\"" + cell + "\")");
-    if (start == std::string::npos)
-        throw Error(library, 0, cell + " not in the library");
-    return start;
-}
-
-// timing_sense of one timing group
-std::string senseOf(const std::string& cell, const std::string& related, const std::string& when)
-{
-    std::string text = libraryText();
-    std::string group = timingGroup(text, cellStart(text, cell), related, when);
-    size_t at = group.find("timing_sense : ");
-    if (at == std::string::npos)
-        throw Error(library, 0, cell + ": no timing_sense from " + related + " when '" + when + "'");
-    at += std::string("timing_sense : ").size();
-    return group.substr(at, group.find(';', at) - at);
-}
-
-ReadTable readTable(const std::string& cell, const std::string& group, const std::string& related = "", const std::string& when = "")
-{
-    std::string text = libraryText();
-    size_t start = cellStart(text, cell);
-    std::string timing = related.empty() ? text.substr(start) : timingGroup(text, start, related, when);
-    size_t at = timing.find(group + " (");
-    if (at == std::string::npos)
-        throw Error(library, 0, group + " of " + cell + " not found");
-    size_t end = timing.find("}", at);
-    std::string body = timing.substr(at, end - at);
-    auto field = [&](const std::string& where, const std::string& name) {
-        size_t open = where.find(name + " (");
-        if (open == std::string::npos)
-            throw Error(library, 0, name + " missing for " + group + " of " + cell);
-        size_t close = where.find(");", open);
-        return test::numbersIn(where.substr(open + name.size() + 2, close - open - name.size() - 2));
-    };
-
-    // the index stands in the table's template unless the table gives its own
-    std::string indices = body;
-    if (body.find("index_1") == std::string::npos) {
-        size_t open = body.find('('), close = body.find(')');
-        std::string name = body.substr(open + 1, close - open - 1);
-        size_t group = text.find("lu_table_template (" + name + ")");
-        if (group == std::string::npos)
-            throw Error(library, 0, "template " + name + " not found");
-        indices = text.substr(group, text.find("}", group) - group);
-    }
-    return {field(indices, "index_1"), field(indices, "index_2"), field(body, "values")};
 }
 
 // What the checks that simulate again read: the configuration, the kit and the built cell models
@@ -205,14 +122,6 @@ const TableCase tableCases[] = {{"cell_fall", "fall", "sg13_lv_nmos", "nmos_widt
                                 {"cell_rise", "rise", "sg13_lv_pmos", "pmos_width"},
                                 {"fall_transition", "fall", "sg13_lv_nmos", "nmos_width"},
                                 {"rise_transition", "rise", "sg13_lv_pmos", "pmos_width"}};
-
-const json& cellNode(const json& cellsFile, const std::string& name)
-{
-    for (const auto& cell : cellsFile["cells"])
-        if (cell["name"] == name)
-            return cell;
-    throw Error(model / "cells.json", 0, name + " is not in cells.json");
-}
 
 // A table entry by hand from one arc's edges in cells.json and switch.json: tp0 = 0.69 Req Cg, Req
 // per width over the reference inverter's width; the slew normalised by the fit's own tp0

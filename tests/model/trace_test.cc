@@ -1,5 +1,5 @@
 // Liberty entries followed back to their fits and measures
-#include "../unit/support.hh"
+#include "built_files.hh"
 #include "cells/cell_model.hh"
 #include "cells/edge_fit.hh"
 #include "switch/switch_model.hh"
@@ -18,26 +18,17 @@
 namespace fs = std::filesystem;
 using namespace imtau;
 using json = nlohmann::json;
+using test::cache;
+using test::cellNode;
+using test::library;
+using test::model;
+using test::readAll;
 
 namespace {
-
-const fs::path model = "build/model/tt";
-const fs::path library = "build/lib/imtau_tt.lib";
-const fs::path cache = "build/cache";
 
 // The traced entry: nand3_1, output Y, related pin B (one side state, so one timing group)
 const std::string traced = "sg13g2_nand3_1";
 const std::string tracedPin = "B";
-
-std::string readAll(const fs::path& file)
-{
-    std::ifstream in(file);
-    if (!in)
-        throw Error(file, 0, "cannot read (run imtau run first)");
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
 
 // The text between the braces of the group that begins at or after from
 std::string groupAt(const std::string& text, size_t from)
@@ -52,49 +43,11 @@ std::string groupAt(const std::string& text, size_t from)
     throw Error(library, 0, "unclosed group");
 }
 
-// One table of the timing group of a related pin, its index taken from its template
-struct LibertyTable {
-    std::vector<double> slews, loads, values;   // seconds, farads, seconds
-};
-
-struct LibertyCell {
-    std::string text;       // the whole cell group
-    std::string libraryText;
-};
-
-LibertyCell cellGroup(const std::string& cell)
+// The whole group of a cell
+std::string cellGroup(const std::string& cell)
 {
     std::string text = readAll(library);
-    size_t start = text.find("cell (" + cell + ")");
-    if (start == std::string::npos)
-        throw Error(library, 0, cell + " is not in the library");
-    return {groupAt(text, start), text};
-}
-
-LibertyTable tableOf(const LibertyCell& cell, const std::string& related, const std::string& name)
-{
-    size_t timing = cell.text.find("related_pin : \"" + related + "\"");
-    if (timing == std::string::npos)
-        throw Error(library, 0, "no timing group with related_pin " + related);
-    size_t at = cell.text.find(name + " (", timing);
-    std::string table = groupAt(cell.text, at);
-    std::string templateName = table.substr(name.size() + 2, table.find(')') - name.size() - 2);
-    size_t templateAt = cell.libraryText.find("lu_table_template (" + templateName + ")");
-    std::string index = groupAt(cell.libraryText, templateAt);
-    auto field = [](const std::string& text, const std::string& key) {
-        size_t open = text.find(key + " (");
-        return test::numbersIn(text.substr(open + key.size() + 2, text.find(");", open) - open - key.size() - 2));
-    };
-
-    // library units are ns and pF
-    LibertyTable found{field(index, "index_1"), field(index, "index_2"), field(table, "values")};
-    for (double& slew : found.slews)
-        slew *= 1e-9;
-    for (double& load : found.loads)
-        load *= 1e-12;
-    for (double& value : found.values)
-        value *= 1e-9;
-    return found;
+    return groupAt(text, test::cellStart(text, cell));
 }
 
 double attribute(const std::string& group, const std::string& name)
@@ -103,14 +56,6 @@ double attribute(const std::string& group, const std::string& name)
     if (at == std::string::npos)
         throw Error(library, 0, name + " not found");
     return std::stod(group.substr(at + name.size() + 3));
-}
-
-const json& cellNode(const json& cells, const std::string& name)
-{
-    for (const auto& cell : cells["cells"])
-        if (cell["name"] == name)
-            return cell;
-    throw Error(model / "cells.json", 0, name + " is not in cells.json");
 }
 
 // The measure behind a sample: echo line NAME_INDEX of the deck in its cache entry
@@ -142,15 +87,14 @@ TEST(ModelTrace, TableEntryToItsFitAndMeasures)
         if (node["related"] == tracedPin)
             arc = &node;
     ASSERT_NE(arc, nullptr);
-    LibertyCell group = cellGroup(traced);
-
     for (RiseFall edge : riseAndFall)
         for (const std::string& name : {cellTable(edge), transitionTable(edge)}) {
             // an entry off the ends of both axes
-            LibertyTable table = tableOf(group, tracedPin, name);
+            // library units are ns and pF
+            auto table = test::readTable(traced, name, tracedPin);
             size_t i = table.slews.size() / 2, j = table.loads.size() / 2;
-            double slew = table.slews[i], load = table.loads[j];
-            double entry = table.values[i * table.loads.size() + j];
+            double slew = table.slews[i] * 1e-9, load = table.loads[j] * 1e-12;
+            double entry = table.values[i * table.loads.size() + j] * 1e-9;
 
             // the fit of that name gives the entry
             const json& edgeNode = (*arc)["edges"][nameOf(edge)];
@@ -199,8 +143,8 @@ TEST(ModelTrace, PinCapacitanceToItsMeasures)
 {
     json cells = json::parse(readAll(model / "cells.json"));
     const json& cell = cellNode(cells, traced);
-    LibertyCell group = cellGroup(traced);
-    std::string pin = groupAt(group.text, group.text.find("pin (" + tracedPin + ")"));
+    std::string group = cellGroup(traced);
+    std::string pin = groupAt(group, group.find("pin (" + tracedPin + ")"));
 
     for (RiseFall edge : riseAndFall) {
         std::string name = capacitanceName(edge);
