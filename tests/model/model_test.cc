@@ -159,9 +159,9 @@ TEST(ModelHand, LibertyEntryFromModelFiles)
     }
 }
 
-// One entry of each table of a conditional timing group, a221oi_1 from C1 with A2 and B2 high and
+// Two entries of each table of a conditional timing group, a221oi_1 from C1 with A2 and B2 high and
 // A1 and B1 low, rebuilt by hand from that side state's arc in cells.json and the time unit of
-// switch.json; the entries lie in the last slew and load intervals' ends and in the middle
+// switch.json: one inside the index, and the last, at the slowest slew and the top load
 TEST(ModelHand, ConditionalEntryFromModelFiles)
 {
     json switchFile = readJson(model / "switch.json");
@@ -191,7 +191,7 @@ TEST(ModelHand, ConditionalEntryFromModelFiles)
     }
 }
 
-// xnor2_1's A as the library holds it: the two conditional groups have opposite senses, and each
+// xnor2_1's A and B as the library holds them: each pin's two conditional groups have opposite senses, and each
 // entry of the non-unate default is the larger of theirs, for all four tables
 TEST(ModelHand, NonUnateDefaultIsTheSlowerStateInTheLibrary)
 {

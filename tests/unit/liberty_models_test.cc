@@ -105,7 +105,7 @@ TEST(LibertyModels, DefaultArcTakesTheSlowestSideStateInBothOrders)
 
 namespace {
 
-// Delay and slew of a flat fit, tp0 (p + g h), as the writer would give them, for one edge of an arc
+// One edge of an arc with a flat fit, tp0 (p + g h), for its delay and its slew
 void setEdge(cells::ArcModel& model, RiseFall edge, double g, double p)
 {
     model.edge(edge).delay = flat(g, p);
@@ -155,10 +155,10 @@ TEST(LibertyModels, DefaultArcTakesEachEdgesSlowestStateInBothOrders)
 // every entry of the non-unate default's four tables must be the larger of the two states' entries
 TEST(LibertyModels, NonUnateDefaultIsTheSlowerStateAtEveryEntryInBothOrders)
 {
-    for (bool negativeFirst : {true, false}) {
+    for (bool positiveFirst : {true, false}) {
         auto models = twoSides(true);
-        auto& negative = models.cells[0].arcs[0];   // B high: Y falls as A rises
-        auto& positive = models.cells[0].arcs[1];   // B low: Y follows A
+        auto& positive = models.cells[0].arcs[0];   // B high: Y follows A
+        auto& negative = models.cells[0].arcs[1];   // B low: Y falls as A rises
         positive.arc.positiveUnate = true;
         for (RiseFall edge : riseAndFall) {
             negative.edge(edge).delay = flat(2.0, 1.0);
@@ -166,7 +166,7 @@ TEST(LibertyModels, NonUnateDefaultIsTheSlowerStateAtEveryEntryInBothOrders)
             negative.edge(edge).transition = flat(1.0, 1.0);
             positive.edge(edge).transition = flat(0.5, 3.0);
         }
-        if (!negativeFirst)
+        if (!positiveFirst)
             std::swap(models.cells[0].arcs[0], models.cells[0].arcs[1]);
         auto evaluated = liberty::evaluateCells(models, unitModel(), lef());
         ASSERT_EQ(evaluated.cells.size(), 1u);
@@ -176,8 +176,8 @@ TEST(LibertyModels, NonUnateDefaultIsTheSlowerStateAtEveryEntryInBothOrders)
         const auto* low = timingOf(cell, "A", "!B");
         ASSERT_TRUE(standing && high && low);
         EXPECT_EQ(standing->sense, "non_unate");
-        EXPECT_EQ(high->sense, "negative_unate");
-        EXPECT_EQ(low->sense, "positive_unate");
+        EXPECT_EQ(high->sense, "positive_unate");
+        EXPECT_EQ(low->sense, "negative_unate");
         EXPECT_EQ(high->sdfCond, "B == 1'b1");
         EXPECT_EQ(low->sdfCond, "B == 1'b0");
         EXPECT_TRUE(standing->sdfCond.empty());
@@ -194,7 +194,7 @@ TEST(LibertyModels, NonUnateDefaultIsTheSlowerStateAtEveryEntryInBothOrders)
                     lowWins += b > a;
                     ++entries;
                 }
-        std::cout << entries << " entries; the negative state is slower at " << highWins << ", the positive at " << lowWins << '\n';
+        std::cout << entries << " entries; the positive state is slower at " << highWins << ", the negative at " << lowWins << '\n';
         EXPECT_GT(highWins, 0);
         EXPECT_GT(lowWins, 0);
 
