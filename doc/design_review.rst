@@ -8,8 +8,8 @@ key in ``signoff/pending`` instead, and that key stays on the list until the par
 The findings come from the review of the architecture (R1 to R8), the second review of the plan (C1 and
 C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
-the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5) and the last three
-cells (M1 to M3). The W
+the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5), the last three
+cells (M1 to M3) and the wire term (E1 and E2). The W
 rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -535,3 +535,43 @@ quotes any other run names it.
        ``brief:ci_budget`` row is removed; the corners stand in ``signoff/pending`` until they are built,
        and CI then measures them.
      - the budget table at the end of the CI log; ``imtau:liberty:ss/present``, ``imtau:liberty:ff/present``
+   * - E1
+     - The 20 to 80% slew at a sink as ln 4 times the Elmore constant is that of a single pole, and an RC
+       line is not one. Against ngspice runs of the same trees from an ideal step (``imtau wire --check``
+       on the test design and on ``tests/cases/wire/chains.wires``, before this fix) it was 22.6% high at
+       the end of 773 ohm and 140 fF distributed, 13.3% with 100 fF at the end, 9.2% behind a 1 kohm
+       driver, 14.2% at the end of three lumped sections of 100, 200 and 300 ohm into 10, 20 and 30 fF,
+       21.4% at the far sink of the chains' tree, and 22.0% at both sinks of the test design's 1.5 mm net.
+     - medium
+     - The step slew is ln 4 times the standard deviation of the sink's impulse response,
+       the square root of 2 m2 - m1 squared, where m1 is the Elmore constant and m2 the second moment of
+       the tree. For a single pole it equals ln 4 times the Elmore constant. For an open RC line it gives
+       0.566 RC against 0.693 RC, and for the three lumped sections 30.34 ps. The second moment sums each
+       lumped capacitance times its node's Elmore constant times the resistance shared with the sink's
+       path, and integrates a distributed segment in closed form. The slew at a sink stays the root sum
+       of squares of the driver's slew and this step slew. The 0.38 and 0.69 delay is unchanged. A second
+       derivation for this review, outside the project (exact rational integrals, and the same trees cut
+       into 2,000 sections and solved by eigen-decomposition), agreed with the closed forms to 5e-8 in m2
+       and with ngspice to 4 digits. After
+       the fix every far sink of the chains and every sink of the test design is within 0.2% of ngspice
+       in slew. The near sink of the chains' tree is not (E2).
+     - ``WireFiles`` unit tests of m2 by hand and against 2,000 sections; the wire check of ``imtau wire --check``
+   * - E2
+     - A near sink of a tree whose trunk also feeds a long branch is far off in both figures. In
+       ``tests/cases/wire/chains.wires`` (net ``near_far``: 200 ohm and 20 fF distributed to a branch point,
+       20 ohm and 2 fF to the near sink with 2 fF there, 773 ohm and 140 fF to the far sink) the 0.38 and
+       0.69 delay is 22.83 ps against 7.14 ps in ngspice (+220%), because the far branch has not charged
+       when the near sink crosses 50%, and the slew of E1 is 82.2 ps against 48.1 ps (+70.9%), because
+       the near sink's impulse response has a long tail. With ln 4 times the Elmore constant the slew was
+       5.3% low. Two further limits hold for the calculator: the root sum of squares with the driver's
+       slew is exact for the standard deviation but not for a 20 to 80% time (for a 20 to 60 ps ramp
+       at the far sinks of these trees, +1 to +7%), and the 0.38 and 0.69 delay is a step's, so a slow
+       driver moves the wire delay toward the Elmore constant (773 ohm and 140 fF under a 60 ps ramp:
+       48.2 ps against 41.1 ps).
+     - medium
+     - None yet. The delay is the formula card's and stays. The test design's nets end in short
+       branches, so none of its sinks is such a near sink, and the wire check passes there. A two-pole
+       fit with the third moment gave the near sink's 20 to 80% time within 0.6% and the delay within
+       0.45 ps in the same second derivation; it would be a change to the plan. The four misses
+       stand in ``signoff/pending`` with their figures, and the path check will show the ramp's effect.
+     - ``wire:tt/near_far/near_far_near/A/*`` in ``signoff/pending``

@@ -7,8 +7,8 @@
 # core-seconds, a tab and its name. Every step must be there, unless --partial is given for a run
 # that stopped early. The projection is for seven cells at three corners on 2 cores,
 # beside the plan's figures (imtau architecture, "Budget"). The fits scale with the arcs, 38 at each
-# corner, and the device sheet, switch model and model checks with the corners; every other step is
-# taken as measured.
+# corner, and the device sheet, switch model, model checks and wire steps with the corners; every
+# other step is taken as measured.
 set -euo pipefail
 partial=0
 if [ "${1:-}" = --partial ]; then
@@ -45,8 +45,10 @@ awk -F '\t' -v partial="$partial" '
             printf "budget: %s holds no stage lines or no fit lines of imtau run\n", FILENAME > "/dev/stderr"
             exit 1
         }
-        split("set up and build|unit tests|imtau run on config/sg13g2.toml|model-form study|arc edges left out against signoff/pending|" \
+        split("set up and build|unit tests|imtau run on config/sg13g2.toml|model-form study|misses against signoff/pending|" \
               "checks on the built models|OpenSTA reads the library|Yosys maps the test design onto the library|" \
+              "wire description of the test design|wire term of the test design against ngspice|" \
+              "wire term of the single chains against ngspice|OpenSTA reads the SPEF|" \
               "signoff run signoff/imtau.toml", needed, "|")
         for (i in needed)
             if (!(needed[i] in spent) && !partial) {
@@ -56,8 +58,10 @@ awk -F '\t' -v partial="$partial" '
         build = spent["set up and build"] + spent["unit tests"]
         run = spent["imtau run on config/sg13g2.toml"]
         checks = spent["checks on the built models"]
-        others = spent["arc edges left out against signoff/pending"] + spent["OpenSTA reads the library"] \
+        others = spent["misses against signoff/pending"] + spent["OpenSTA reads the library"] \
                  + spent["Yosys maps the test design onto the library"]
+        wires = spent["wire description of the test design"] + spent["wire term of the test design against ngspice"] \
+                + spent["wire term of the single chains against ngspice"] + spent["OpenSTA reads the SPEF"]
         allCorners = 3; allArcs = 38; cores = 2; busy = 0.93
         perArc = fits / arcs
 
@@ -69,6 +73,7 @@ awk -F '\t' -v partial="$partial" '
         row("model-form study", spent["model-form study"], spent["model-form study"], 150)
         row("model checks", checks, checks * allCorners, 0)
         row("pending, OpenSTA, Yosys", others, others, 0)
+        row("wire term, its checks and the SPEF read", wires, wires * allCorners, 0)
         row("signoff run with its fault builds", spent["signoff run signoff/imtau.toml"], spent["signoff run signoff/imtau.toml"], 650)
         row("whole paths (not built yet)", 0, 1200, 1200)
         row("M3 HBT sheet and I/O paths (not built yet)", 0, 400, 400)

@@ -74,14 +74,6 @@ step "model-form study"
 build/cmake/imtau study
 done_step "model-form study"
 
-step "arc edges left out against signoff/pending"
-build/cmake/imtau pending
-done_step "pending list"
-
-step "checks on the built models"
-(cd build/cmake && ctest -L model --output-on-failure)
-done_step "model checks"
-
 step "OpenSTA reads the library"
 sta/read_liberty.sh build/lib/imtau_tt.lib
 done_step "OpenSTA read"
@@ -89,6 +81,31 @@ done_step "OpenSTA read"
 step "Yosys maps the test design onto the library"
 synth/map.sh build/lib/imtau_tt.lib
 done_step "Yosys mapping"
+
+# The committed description must equal this one; signoff's rebuilt check compares them.
+step "wire description of the test design"
+build/cmake/design_wires config/sg13g2.toml build/synth/imtau_test.v build/wire/imtau_test.wires
+done_step "wire description"
+
+step "wire term of the test design against ngspice"
+build/cmake/imtau wire --check
+done_step "wire term of the test design"
+
+step "wire term of the single chains against ngspice"
+build/cmake/imtau wire --wires tests/cases/wire/chains.wires --netlist none --check
+done_step "wire term of the single chains"
+
+step "OpenSTA reads the SPEF"
+sta/read_spef.sh
+done_step "OpenSTA SPEF read"
+
+step "misses against signoff/pending"
+build/cmake/imtau pending
+done_step "pending list"
+
+step "checks on the built models"
+(cd build/cmake && ctest -L model --output-on-failure)
+done_step "model checks"
 
 step "signoff run signoff/imtau.toml"
 signoff run signoff/imtau.toml

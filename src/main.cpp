@@ -6,6 +6,7 @@
 #include "liberty/from_models.hh"
 #include "liberty/library.hh"
 #include "liberty/pending.hh"
+#include "netlist/verilog.hh"
 #include "spice/sha256.hh"
 #include "sheet/sheet.hh"
 #include "spice/runner.hh"
@@ -15,10 +16,16 @@
 #include "util/files.hh"
 #include "util/format.hh"
 #include "util/provenance.hh"
+#include "wire/check.hh"
+#include "wire/design.hh"
+#include "wire/elmore.hh"
+#include "wire/spef.hh"
 
 #include <CLI/CLI.hpp>
 
 #include <chrono>
+#include <cmath>
+#include <functional>
 #include <sched.h>
 #include <cstdio>
 #include <fstream>
@@ -47,6 +54,10 @@ struct Options {
     std::string pending = "signoff/pending";
     std::string teaching = "reference/technology-parameters-0.13um-cmos.txt";
     std::string jobs = std::to_string(usableCores());
+    std::string wires;              // default: [design] wires
+    std::string netlist;            // default: [design] netlist; "none" for a description alone
+    bool check = false;
+    std::vector<std::string> nets;  // nets to check; default: every net
 };
 
 struct Context {
@@ -281,8 +292,43 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
         std::printf("  %s\n", problem.c_str());
         ++problems;
     }
-    std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu switch checks miss, %zu disagreements with %s\n",
-                keys.size(), sheet::missKeys(sheet).size(), switching::missKeys(switchModel).size(), problems, options.pending.c_str());
+
+    // wire checks of this corner; the design's own must be there
+    std::vector<wire::CheckFile> checks;
+    fs::path wireFolder = context.config.build / "wire" / corner.name;
+    std::vector<fs::path> checkFiles;
+    if (fs::is_directory(wireFolder))
+        for (const auto& entry : fs::directory_iterator(wireFolder))
+            if (entry.path().extension() == ".check")
+                checkFiles.push_back(entry.path());
+    std::sort(checkFiles.begin(), checkFiles.end());
+    if (context.config.design.given()) {
+        fs::path designCheck = wireFolder / (context.config.design.wires.stem().string() + ".check");
+        if (std::find(checkFiles.begin(), checkFiles.end(), designCheck) == checkFiles.end())
+            throw Error(designCheck, 0, "cannot read the design's wire check (run imtau wire --check)");
+    }
+    size_t wireMisses = 0;
+    for (const auto& file : checkFiles) {
+        auto check = wire::readCheckFile(file);
+        if (check.corner != corner.name)
+            throw Error(file, 1, "was written at corner " + check.corner + ", not " + corner.name);
+        if (!fs::exists(check.description) || spice::sha256File(check.description) != check.digest)
+            throw Error(file, 1, "was written from another " + check.description.string() + " than the one there now; run imtau wire --check again");
+        wireMisses += check.misses.size();
+        checks.push_back(check);
+    }
+    std::vector<std::pair<std::string, int>> rows;
+    for (const auto& row : pending)
+        rows.push_back({row.key, row.line});
+    for (const auto& problem : wire::comparePending(checks, rows, corner.name)) {
+        std::printf("  %s\n", problem.c_str());
+        ++problems;
+    }
+
+    std::printf("  %zu arc edges or cells left out, %zu sheet rows miss, %zu switch checks miss, %zu wire figures miss in %zu checks, "
+                "%zu disagreements with %s\n",
+                keys.size(), sheet::missKeys(sheet).size(), switching::missKeys(switchModel).size(), wireMisses, checks.size(), problems,
+                options.pending.c_str());
     return problems == 0;
 }
 
@@ -351,6 +397,108 @@ void studyStage(const Context& context, spice::Runner& runner, const CornerConfi
     std::printf("  the chosen form meets the model's share on all %d tables\n", tables);
 }
 
+// Wire term of every sink, the SPEF and, with --check, ngspice runs of the same RC trees.
+void wireStage(const Context& context, const Options& options, const std::function<spice::Runner&()>& runner, const CornerConfig& corner)
+{
+    std::printf("== wire %s\n", corner.name.c_str());
+    const DesignConfig& design = context.config.design;
+    fs::path wires = options.wires.empty() ? design.wires : fs::path(options.wires);
+    if (wires.empty())
+        throw Error(context.config.file, 0, "no wire description: give --wires, or [design] wires");
+    auto description = wire::readDescription(wires);
+    std::string name = wires.stem().string();
+
+    // pin loads from the netlist and the model files
+    wire::PinLoads loads;
+    fs::path netlistFile = options.netlist.empty() ? design.netlist : fs::path(options.netlist);
+    if (options.netlist == "none")
+        netlistFile.clear();
+    if (!netlistFile.empty()) {
+        if (!design.given())
+            throw Error(context.config.file, 0, "a netlist needs [design] top, the module to read");
+        auto module = netlist::readVerilog(netlistFile, design.top);
+        auto models = readCells(context, corner, modelFolder(context, corner) / "cells.json");
+        loads = wire::designLoads(description, module, models);
+        auto over = wire::overloadedNets(description, module, models, loads);
+        for (const auto& message : over)
+            std::printf("  %s\n", message.c_str());
+        if (!over.empty())
+            throw Error(wires, 0, std::to_string(over.size()) + " nets load their drivers past max_capacitance");
+        std::printf("  %s: %zu nets of %s, pin loads from %s\n", wires.c_str(), description.nets.size(), netlistFile.c_str(),
+                    (modelFolder(context, corner) / "cells.json").c_str());
+    } else {
+        std::printf("  %s: %zu nets, no netlist, so no pin loads but the description's own\n", wires.c_str(), description.nets.size());
+    }
+
+    // the term at every sink
+    std::string terms = "# imtau wire: the wire term of " + wires.string() + " at " + corner.name
+                        + "; Elmore constant, 50% delay and 20 to 80% slew in ps for a step at the driver\n"
+                          "# net sink edge elmore delay slew\n";
+    size_t sinks = 0;
+    double capacitance = 0, slowest = 0;
+    std::string slowestAt;
+    for (const auto& net : description.nets) {
+        capacitance += net.wireCapacitance();
+        for (RiseFall edge : riseAndFall)
+            for (const auto& term : wire::sinkTerms(net, wire::loadsOf(loads, edge), wires)) {
+                char line[400];
+                std::snprintf(line, sizeof line, "%s %s %s %.4f %.4f %.4f\n", net.name.c_str(), term.sink.c_str(), nameOf(edge).c_str(),
+                              term.elmore * 1e12, term.delay * 1e12, term.slew * 1e12);
+                terms += line;
+                sinks += edge == RiseFall::Rise;
+                if (term.delay > slowest) {
+                    slowest = term.delay;
+                    slowestAt = net.name + " " + term.sink + " " + nameOf(edge);
+                }
+            }
+    }
+    fs::path termsFile = context.config.build / "wire" / corner.name / (name + ".terms");
+    writeFileAtomically(termsFile, terms);
+    std::printf("  %zu sinks, %.4g fF of wire; slowest %.4g ps at %s\n", sinks, capacitance * 1e15, slowest * 1e12, slowestAt.c_str());
+
+    // SPEF, the same at every corner
+    std::ostringstream spef;
+    wire::writeSpef(spef, description, design.given() ? design.top : name);
+    fs::path spefFile = context.config.build / "wire" / (name + ".spef");
+    writeFileAtomically(spefFile, spef.str());
+    std::printf("  wrote %s and %s\n", termsFile.c_str(), spefFile.c_str());
+    if (!options.check)
+        return;
+
+    // ngspice runs of the same trees
+    auto deck = spice::DeckTemplate::load(context.decks / "wire/rc_tree.sp");
+    auto checks = wire::checkNets(runner(), description, options.nets, loads, deck);
+    wire::CheckFile header{wires, spice::sha256File(wires), corner.name, {}, {}};
+    fs::path checkFile = context.config.build / "wire" / corner.name / (name + ".check");
+    writeFileAtomically(checkFile, wire::formatCheckFile(header, checks));
+
+    // worst errors as shares of the bar, and misses
+    size_t missing = 0;
+    for (const auto& check : checks)
+        for (const auto& key : wire::missKeys(check, corner.name)) {
+            std::printf("  miss: %s\n", key.c_str());
+            ++missing;
+        }
+    for (bool delay : {true, false}) {
+        const wire::SinkCheck* worst = nullptr;
+        double share = -1;
+        for (const auto& check : checks) {
+            double modelled = delay ? check.delay : check.slew, measured = delay ? check.measuredDelay : check.measuredSlew;
+            double used = std::abs(modelled - measured) / wireBar.of(measured);
+            if (used > share) {
+                share = used;
+                worst = &check;
+            }
+        }
+        double modelled = delay ? worst->delay : worst->slew, measured = delay ? worst->measuredDelay : worst->measuredSlew;
+        std::printf("  check: worst %s %.2f of the bar at %s %s %s, %.4g ps against %.4g ps from ngspice (%+.2f%%)\n",
+                    delay ? "delay" : "slew", share, worst->net.c_str(), worst->sink.c_str(), nameOf(worst->edge).c_str(), modelled * 1e12,
+                    measured * 1e12, 100 * (modelled - measured) / measured);
+    }
+    std::printf("  check: %zu sink edges against ngspice, %zu figures miss 5%% or 2 ps\n", checks.size(), missing);
+    std::printf("  wrote %s\n", checkFile.c_str());
+}
+
 int runStages(const Options& options, const std::vector<std::string>& stages)
 {
     auto started = std::chrono::steady_clock::now();
@@ -377,6 +525,8 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
                 agreed &= pendingStage(context, options, corner);
             else if (stage == "study")
                 studyStage(context, runner(), corner);
+            else if (stage == "wire")
+                wireStage(context, options, runner, corner);
         }
         std::printf("== corner %s done\n", corner.name.c_str());
         if (pool)
@@ -410,6 +560,7 @@ int main(int argc, char** argv)
         {"liberty", {"liberty"}},
         {"study", {"study"}},
         {"pending", {"pending"}},
+        {"wire", {"wire"}},
     };
     std::map<std::string, std::string> help{
         {"run", "every stage for the configuration"},
@@ -418,12 +569,19 @@ int main(int argc, char** argv)
         {"fit", "measure, fit and judge every arc of the cells"},
         {"liberty", "Liberty library evaluated from the models"},
         {"study", "model-form study on inv_2 and nand3_1"},
-        {"pending", "compare the arc edges left out and the sheet and switch misses with the pending list"},
+        {"pending", "compare the arc edges left out, the sheet and switch misses and the wire misses with the pending list"},
+        {"wire", "Elmore wire term of every sink, SPEF, and with --check the same trees in ngspice"},
     };
     std::vector<std::string> chosen;
     for (const auto& [name, stages] : commands) {
         auto* command = app.add_subcommand(name, help[name]);
         common(command);
+        if (name == "wire") {
+            command->add_option("--wires", options.wires, "wire description (default: [design] wires)");
+            command->add_option("--netlist", options.netlist, "gate-level netlist (default: [design] netlist; none for the description alone)");
+            command->add_flag("--check", options.check, "run every sink's tree in ngspice and compare");
+            command->add_option("--net", options.nets, "check only this net (repeat for more)");
+        }
         command->callback([&chosen, stages = stages] { chosen = stages; });
     }
     CLI11_PARSE(app, argc, argv);

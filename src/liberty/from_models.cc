@@ -43,6 +43,23 @@ std::string worstText(const cells::EdgeModel& edge)
 
 }  // namespace
 
+InputPin inputPin(const cells::CellModel& model, const std::string& pin)
+{
+    InputPin input{pin, 0, 0};
+    int count = 0;
+    for (const auto& arc : model.arcs)
+        if (arc.arc.related == pin) {
+            input.riseCapacitance += arc.riseCapacitance;
+            input.fallCapacitance += arc.fallCapacitance;
+            ++count;
+        }
+    if (!count)
+        throw Error(model.name + ": input " + pin + " has no arc, so no measured capacitance");
+    input.riseCapacitance /= count;
+    input.fallCapacitance /= count;
+    return input;
+}
+
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef)
 {
     Evaluated result;
@@ -62,22 +79,8 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
             if (cells::isAmong(load, cells::trainingLoads(model.topLoad)))
                 throw Error(model.name + ": index load " + std::to_string(load) + " F is a training value");
 
-        // input pins: mean over the side states measured
-        for (const auto& pin : model.inputs) {
-            InputPin input{pin, 0, 0};
-            int count = 0;
-            for (const auto& arc : model.arcs)
-                if (arc.arc.related == pin) {
-                    input.riseCapacitance += arc.riseCapacitance;
-                    input.fallCapacitance += arc.fallCapacitance;
-                    ++count;
-                }
-            if (!count)
-                throw Error(model.name + ": input " + pin + " has no arc, so no measured capacitance");
-            input.riseCapacitance /= count;
-            input.fallCapacitance /= count;
-            cell.inputs.push_back(input);
-        }
+        for (const auto& pin : model.inputs)
+            cell.inputs.push_back(inputPin(model, pin));
 
         for (const auto& pin : model.outputs) {
             OutputPin output;

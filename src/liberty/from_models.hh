@@ -27,6 +27,10 @@ struct Evaluated {
     std::vector<Miss> misses;
 };
 
+// An input pin's rise and fall capacitance: the mean over the side states of its arcs. A pin with
+// no arc is an error naming the cell.
+InputPin inputPin(const cells::CellModel& model, const std::string& pin);
+
 // Build the library's cells. Every figure goes through switching::tp0 of the output edge.
 // An arc with an edge that missed its hold-out share is left out whole, and listed.
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel,

@@ -28,6 +28,7 @@ fs::path Kit::models() const { return root / "libs.tech/ngspice/models"; }
 fs::path Kit::cellNetlist() const { return root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; }
 fs::path Kit::typicalLiberty() const { return root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"; }
 fs::path Kit::cellLef() const { return root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"; }
+fs::path Kit::techLef() const { return root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"; }
 
 Kit Kit::locate(const fs::path& pdkRoot, const std::string& name)
 {

@@ -20,6 +20,7 @@ struct Kit {
     std::filesystem::path cellNetlist() const;   // sg13g2_stdcell.spice
     std::filesystem::path typicalLiberty() const;
     std::filesystem::path cellLef() const;
+    std::filesystem::path techLef() const;
 
     // Section names of cornerMOSlv.lib (mos_tt, mos_ss, ...) and subcircuits of the cell netlist
     std::vector<std::string> mosSections() const;

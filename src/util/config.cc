@@ -76,7 +76,7 @@ Config readConfig(const std::filesystem::path& file)
 
     Config config;
     config.file = file;
-    onlyKeys(root, {"kit", "pdk_root", "build", "corner", "cells"}, file);
+    onlyKeys(root, {"kit", "pdk_root", "build", "corner", "cells", "design"}, file);
     config.kit = required<std::string>(root, "kit", file);
     config.build = required<std::string>(root, "build", file);
     for (const char* key : {"kit", "build", "cells"})
@@ -136,6 +136,21 @@ Config readConfig(const std::filesystem::path& file)
                 throw Error(file, lineOf(name), "cell " + *text + " is named twice");
         config.cells.push_back(*text);
         config.cellLines.push_back(lineOf(name));
+    }
+
+    // test design, optional
+    if (const toml::node* node = root.get("design")) {
+        const toml::table* design = node->as_table();
+        if (!design)
+            throw Error(file, lineOf(*node), "[design] must be a table");
+        onlyKeys(*design, {"top", "netlist", "wires"}, file);
+        config.design.top = required<std::string>(*design, "top", file);
+        config.design.netlist = required<std::string>(*design, "netlist", file);
+        config.design.wires = required<std::string>(*design, "wires", file);
+        for (const char* key : {"top", "netlist", "wires"})
+            config.design.lines[key] = lineOfKey(*design, key);
+        if (config.design.top.empty() || config.design.netlist.empty() || config.design.wires.empty())
+            throw Error(file, lineOf(*design), "[design] top, netlist and wires must not be empty");
     }
     return config;
 }

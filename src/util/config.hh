@@ -16,6 +16,15 @@ struct CornerConfig {
     std::map<std::string, int> lines;  // line of each key in the configuration file
 };
 
+// The gate-level design whose wires imtau times
+struct DesignConfig {
+    std::string top;                      // module name
+    std::filesystem::path netlist;        // mapped Verilog
+    std::filesystem::path wires;          // wire description
+    std::map<std::string, int> lines;     // line of each key
+    bool given() const { return !top.empty(); }
+};
+
 struct Config {
     std::filesystem::path file;
     std::string kit;
@@ -25,6 +34,7 @@ struct Config {
     std::vector<std::string> cells;
     std::map<std::string, int> lines;     // kit, build, cells
     std::vector<int> cellLines;           // line of each cell name
+    DesignConfig design;                  // [design], when given
 
     const CornerConfig& corner(const std::string& name) const;
 };

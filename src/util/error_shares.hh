@@ -20,4 +20,7 @@ constexpr ErrorShare modelShare{0.035, 1.4e-12};          // the fit against a m
 constexpr ErrorShare interpolationShare{0.005, 0.2e-12};  // bilinear interpolation of a table against the fit
 constexpr ErrorShare timeStepShare{0.005, 0.2e-12};       // the fits' time step against a 0.5 ps step
 
+// The wire term at each sink against an ngspice run of the same RC network
+constexpr ErrorShare wireBar{0.05, 2e-12};
+
 }  // namespace imtau

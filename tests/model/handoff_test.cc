@@ -38,13 +38,19 @@ protected:
     void SetUp() override
     {
         for (const fs::path file : {"build/model/tt/sheet.json", "build/model/tt/switch.json", "build/model/tt/cells.json",
-                                    "build/model/tt/misses.txt", "build/lib/imtau_tt.lib"})
-            ASSERT_TRUE(fs::exists(file)) << file << " missing (run imtau run first)";
+                                    "build/model/tt/misses.txt", "build/lib/imtau_tt.lib", "build/wire/tt/imtau_test.check"})
+            ASSERT_TRUE(fs::exists(file)) << file << " missing (run imtau run and imtau wire --check first)";
         fs::create_directories(model());
         fs::create_directories(library().parent_path());
         for (const char* name : {"sheet.json", "switch.json", "cells.json", "misses.txt"})
             fs::copy_file(fs::path("build/model/tt") / name, model() / name);
         fs::copy_file("build/lib/imtau_tt.lib", library());
+
+        // the wire checks that the pending list is compared with
+        fs::create_directories(folder_.path() / "build/wire/tt");
+        for (const auto& entry : fs::directory_iterator("build/wire/tt"))
+            if (entry.path().extension() == ".check")
+                fs::copy_file(entry.path(), folder_.path() / "build/wire/tt" / entry.path().filename());
         configText_ = std::regex_replace(readText("config/sg13g2.toml"), std::regex("\nbuild = \"build\""),
                                          "\nbuild = \"" + (folder_.path() / "build").string() + "\"");
         ASSERT_TRUE(has(configText_, folder_.path().string())) << "no build key in config/sg13g2.toml";
@@ -253,4 +259,36 @@ TEST_F(Handoff, BadConfigurationIsRefusedBeforeAnyRun)
     fs::path hot = configWith("temp = 25", "temp = inf");
     expectRefused(imtau({"liberty", "-c", hot.string()}), {hot.string() + ":10:", "temp"});
     EXPECT_FALSE(fs::exists(folder_.path() / "build/cache")) << "a bad configuration reached the simulator";
+}
+
+TEST_F(Handoff, MissingOrForeignWireCheckFails)
+{
+    fs::path check = folder_.path() / "build/wire/tt/imtau_test.check";
+    fs::remove(check);
+    Result result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_TRUE(has(result.output, "imtau_test.check") && has(result.output, "imtau wire --check")) << result.output;
+
+    // a check of another description than the committed one
+    fs::copy_file("build/wire/tt/imtau_test.check", check);
+    std::string text = readText(check);
+    std::smatch found;
+    ASSERT_TRUE(std::regex_search(text, found, std::regex("sha256 ([0-9a-f]{64})")));
+    replaceInFile(check, found[1].str(), std::string(64, '0'));
+    result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_TRUE(has(result.output, "imtau_test.check:1") && has(result.output, "another")) << result.output;
+}
+
+TEST_F(Handoff, WireMissOffThePendingListFails)
+{
+    // a sink of the test design written as a miss that the list does not hold
+    fs::path check = folder_.path() / "build/wire/tt/imtau_test.check";
+    std::ofstream(check, std::ios::app) << "miss wire:tt/adder.carry4/nokit/A/delay/rise  delay 90 ps against 48 ps from ngspice\n";
+    Result result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_NE(result.status, 0);
+    EXPECT_TRUE(has(result.output, "wire:tt/adder.carry4/nokit/A/delay/rise misses but is not listed")) << result.output;
 }

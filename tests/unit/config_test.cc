@@ -127,3 +127,26 @@ TEST(Config, KeysKeepTheirLines)
     ASSERT_EQ(config.cellLines.size(), 1u);
     EXPECT_EQ(config.cellLines.front(), 10);
 }
+
+TEST(Config, DesignSection)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    ASSERT_TRUE(config.design.given());
+    EXPECT_EQ(config.design.top, "imtau_test");
+    EXPECT_EQ(config.design.wires, "tests/cases/design/imtau_test.wires");
+    EXPECT_FALSE(readConfig(write("nodesign", good)).design.given());
+
+    // a missing key, an unknown one and an empty one name their lines
+    std::string design = std::string(good) + "[design]\ntop = \"imtau_test\"\nnetlist = \"a.v\"\n";
+    auto text = errorOf(write("nowires", design));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":11: missing key wires"), std::string::npos) << text;
+    text = errorOf(write("colour", design + "wires = \"a.wires\"\ncolour = 1\n"));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":15: unknown key colour"), std::string::npos) << text;
+    text = errorOf(write("empty", design + "wires = \"\"\n"));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":11: [design] top, netlist and wires must not be empty"), std::string::npos) << text;
+    text = errorOf(write("notable", "design = 3\n" + std::string(good)));
+    EXPECT_NE(text.find("[design] must be a table"), std::string::npos) << text;
+}
