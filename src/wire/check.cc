@@ -4,6 +4,7 @@
 #include "util/error.hh"
 #include "util/format.hh"
 #include "wire/elmore.hh"
+#include "wire/ladder.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -16,73 +17,25 @@ namespace imtau::wire {
 
 namespace {
 
-// SPICE nodes of a net: the driver is n0, and a segment of no resistance joins its two ends
-class SpiceNodes {
-public:
-    std::string of(const std::string& node)
-    {
-        auto [at, added] = names_.emplace(node, "");
-        if (added)
-            at->second = fresh();
-        return at->second;
-    }
-    void join(const std::string& node, const std::string& spiceNode) { names_[node] = spiceNode; }
-    std::string fresh() { return "n" + std::to_string(count_++); }
-
-private:
-    std::map<std::string, std::string> names_;
-    int count_ = 0;
-};
-
-std::string network(const Net& net, RiseFall edge, const PinLoads& loads, SpiceNodes& nodes)
+// The net's ladder as SPICE cards, the driver as n0, with the pin loads of one edge at the sinks
+std::string network(const Net& net, RiseFall edge, const PinLoads& loads, Ladder& ladder)
 {
-    std::map<std::string, double> capacitance;
-    std::vector<std::string> order;
-    auto add = [&](const std::string& node, double farads) {
-        if (!capacitance.count(node))
-            order.push_back(node);
-        capacitance[node] += farads;
-    };
-    std::string text;
-    int resistors = 0;
-    auto resistor = [&](const std::string& from, const std::string& to, double ohms) {
-        text += "r" + std::to_string(++resistors) + " " + from + " " + to + " " + formatNumber(ohms) + "\n";
-    };
-
-    nodes.of(net.driver);
-    for (const auto& segment : net.segments) {
-        std::string from = nodes.of(segment.from);
-        if (segment.resistance == 0) {
-            nodes.join(segment.to, from);
-            add(from, segment.capacitance);
-            continue;
-        }
-        std::string to = nodes.of(segment.to);
-        if (segment.kind == Kind::Lumped) {
-            resistor(from, to, segment.resistance);
-            add(to, segment.capacitance);
-            continue;
-        }
-
-        // a ladder of π sections
-        double ohms = segment.resistance / checkSections, farads = segment.capacitance / checkSections;
-        std::string at = from;
-        for (int section = 1; section <= checkSections; ++section) {
-            std::string next = section == checkSections ? to : nodes.fresh();
-            resistor(at, next, ohms);
-            add(at, farads / 2);
-            add(next, farads / 2);
-            at = next;
-        }
-    }
+    int count = 0;
+    ladder = ladderOf(
+        net, checkSections, [&](const std::string&) { return "n" + std::to_string(count++); },
+        [&] { return "n" + std::to_string(count++); }, true);
     for (const auto& sink : net.sinks)
         if (auto at = loads.find(sink); at != loads.end())
-            add(nodes.of(sink), at->second[index(edge)]);
+            ladder.addCapacitance(ladder.nodes.at(sink), at->second[index(edge)]);
 
-    int capacitors = 0;
-    for (const auto& node : order)
-        if (capacitance[node] > 0)
-            text += "c" + std::to_string(++capacitors) + " " + node + " 0 " + formatNumber(capacitance[node]) + "\n";
+    std::string text;
+    int number = 0;
+    for (const auto& resistor : ladder.resistors)
+        text += "r" + std::to_string(++number) + " " + resistor.from + " " + resistor.to + " " + formatNumber(resistor.ohms) + "\n";
+    number = 0;
+    for (const auto& [node, farads] : ladder.capacitors)
+        if (farads > 0)
+            text += "c" + std::to_string(++number) + " " + node + " 0 " + formatNumber(farads) + "\n";
     return text;
 }
 
@@ -103,8 +56,8 @@ std::map<std::string, double> loadsOf(const PinLoads& loads, RiseFall edge)
 
 spice::Job checkJob(const Net& net, RiseFall edge, const PinLoads& loads, const spice::DeckTemplate& deck)
 {
-    SpiceNodes nodes;
-    std::string body = network(net, edge, loads, nodes);
+    Ladder ladder;
+    std::string body = network(net, edge, loads, ladder);
 
     // a step short against the nearest sink and a window long against the farthest
     auto terms = sinkTerms(net, loadsOf(loads, edge), "");
@@ -119,9 +72,9 @@ spice::Job checkJob(const Net& net, RiseFall edge, const PinLoads& loads, const 
     std::string rising = edge == RiseFall::Rise ? "rise" : "fall";
     std::string measures;
     std::vector<std::string> expected;
-    std::string driver = nodes.of(net.driver);
+    std::string driver = ladder.nodes.at(net.driver);
     for (size_t i = 0; i < net.sinks.size(); ++i) {
-        std::string sink = nodes.of(net.sinks[i]), n = std::to_string(i);
+        std::string sink = ladder.nodes.at(net.sinks[i]), n = std::to_string(i);
         std::string first = edge == RiseFall::Rise ? "0.2" : "0.8", last = edge == RiseFall::Rise ? "0.8" : "0.2";
         measures += "* " + net.sinks[i] + "\n";
         measures += "meas tran delay_" + n + " trig v(" + driver + ") val=0.5 " + rising + "=1 targ v(" + sink + ") val=0.5 " + rising + "=1\n";

@@ -2,6 +2,7 @@
 #include "wire/spef.hh"
 
 #include "util/format.hh"
+#include "wire/ladder.hh"
 
 #include <cctype>
 #include <map>
@@ -10,11 +11,6 @@
 namespace imtau::wire {
 
 namespace {
-
-struct Resistor {
-    std::string from, to;
-    double ohms = 0;
-};
 
 // SPEF name of a node: INSTANCE:PIN, PORT, or NET:N for points along the wire
 class NodeNames {
@@ -56,42 +52,17 @@ std::string femtofarads(double farads) { return formatNumber(farads * 1e15); }
 void writeNet(std::ostream& out, const Net& net)
 {
     NodeNames names(net.name);
-    std::vector<std::pair<std::string, double>> capacitors;
-    std::map<std::string, size_t> capacitorOf;
-    auto addCapacitance = [&](const std::string& node, double farads) {
-        auto [at, fresh] = capacitorOf.emplace(node, capacitors.size());
-        if (fresh)
-            capacitors.push_back({node, 0});
-        capacitors[at->second].second += farads;
-    };
-    std::vector<Resistor> resistors;
-
-    // cut each segment into its sections
-    for (const auto& segment : net.segments) {
-        std::string from = names.of(segment.from), to = names.of(segment.to);
-        if (segment.kind == Kind::Lumped) {
-            resistors.push_back({from, to, segment.resistance});
-            addCapacitance(to, segment.capacitance);
-            continue;
-        }
-        double ohms = segment.resistance / spefSections, farads = segment.capacitance / spefSections;
-        std::string at = from;
-        for (int section = 1; section <= spefSections; ++section) {
-            std::string next = section == spefSections ? to : names.fresh();
-            resistors.push_back({at, next, ohms});
-            addCapacitance(at, farads / 2);
-            addCapacitance(next, farads / 2);
-            at = next;
-        }
-    }
+    Ladder ladder = ladderOf(
+        net, spefSections, [&](const std::string& node) { return names.of(node); }, [&] { return names.fresh(); }, false);
 
     out << "\n*D_NET " << spefName(net.name) << " " << femtofarads(net.wireCapacitance()) << "\n";
 
-    // connections: the driver drives, every other pin and port is driven
+    // A pin's direction is the cell's, a port's the module's, so an input port drives its net.
     out << "*CONN\n";
     auto connection = [&](const std::string& node, bool driver) {
         bool pin = nodeKind(node) == NodeKind::Pin;
-        out << (pin ? "*I " : "*P ") << names.of(node) << " " << ((driver == pin) ? "O" : "I") << "\n";
+        std::string direction = pin == driver ? "O" : "I";
+        out << (pin ? "*I " : "*P ") << names.of(node) << " " << direction << "\n";
     };
     connection(net.driver, true);
     for (const auto& sink : net.sinks)
@@ -99,12 +70,12 @@ void writeNet(std::ostream& out, const Net& net)
 
     out << "*CAP\n";
     int count = 0;
-    for (const auto& [node, farads] : capacitors)
+    for (const auto& [node, farads] : ladder.capacitors)
         if (farads > 0)
             out << ++count << " " << node << " " << femtofarads(farads) << "\n";
     out << "*RES\n";
     count = 0;
-    for (const auto& resistor : resistors)
+    for (const auto& resistor : ladder.resistors)
         out << ++count << " " << resistor.from << " " << resistor.to << " " << formatNumber(resistor.ohms) << "\n";
     out << "*END\n";
 }
