@@ -538,7 +538,8 @@ quotes any other run names it.
    * - E1
      - The 20 to 80% slew at a sink as ln 4 times the Elmore constant is that of a single pole, and an RC
        line is not one. Against ngspice runs of the same trees from an ideal step (``imtau wire --check``
-       on the test design and on ``tests/cases/wire/chains.wires``, before this fix) it was 22.6% high at
+       on the test design and on ``tests/cases/wire/chains.wires``, before this fix, in a work tree on the
+       library of ``e385536``) it was 22.6% high at
        the end of 773 ohm and 140 fF distributed, 13.3% with 100 fF at the end, 9.2% behind a 1 kohm
        driver, 14.2% at the end of three lumped sections of 100, 200 and 300 ohm into 10, 20 and 30 fF,
        21.4% at the far sink of the chains' tree, and 22.0% at both sinks of the test design's 1.5 mm net.
@@ -552,18 +553,19 @@ quotes any other run names it.
        of squares of the driver's slew and this step slew. The 0.38 and 0.69 delay is unchanged. A second
        derivation for this review, outside the project (exact rational integrals, and the same trees cut
        into 2,000 sections and solved by eigen-decomposition), agreed with the closed forms to 5e-8 in m2
-       and with ngspice to 4 digits. After
-       the fix every far sink of the chains and every sink of the test design is within 0.2% of ngspice
+       and with ngspice to 4 digits. In the CI run at ``7f7efb0``, after
+       the fix, every far sink of the chains and every sink of the test design was within 0.17% of ngspice
        in slew. The near sink of the chains' tree is not (E2).
      - ``WireFiles`` unit tests of m2 by hand and against 2,000 sections; the wire check of ``imtau wire --check``
    * - E2
      - A near sink of a tree whose trunk also feeds a long branch is far off in both figures. In
-       ``tests/cases/wire/chains.wires`` (net ``near_far``: 200 ohm and 20 fF distributed to a branch point,
+       ``tests/cases/wire/chains.wires`` at ``7f7efb0`` (net ``near_far``: 200 ohm and 20 fF distributed to a branch point,
        20 ohm and 2 fF to the near sink with 2 fF there, 773 ohm and 140 fF to the far sink) the 0.38 and
        0.69 delay is 22.83 ps against 7.14 ps in ngspice (+220%), because the far branch has not charged
        when the near sink crosses 50%, and the slew of E1 is 82.2 ps against 48.1 ps (+70.9%), because
        the near sink's impulse response has a long tail. With ln 4 times the Elmore constant the slew was
-       5.3% low. Two further limits hold for the calculator: the root sum of squares with the driver's
+       5.3% low. The second derivation of row E1 found two further limits for the calculator: the root
+       sum of squares with the driver's
        slew is exact for the standard deviation but not for a 20 to 80% time (for a 20 to 60 ps ramp
        at the far sinks of these trees, +1 to +7%), and the 0.38 and 0.69 delay is a step's, so a slow
        driver moves the wire delay toward the Elmore constant (773 ohm and 140 fF under a 60 ps ramp:
@@ -572,6 +574,6 @@ quotes any other run names it.
      - None yet. The delay is the formula card's and stays. The test design's nets end in short
        branches, so none of its sinks is such a near sink, and the wire check passes there. A two-pole
        fit with the third moment gave the near sink's 20 to 80% time within 0.6% and the delay within
-       0.45 ps in the same second derivation; it would be a change to the plan. The four misses
+       0.45 ps in that second derivation; it would be a change to the plan. The four misses
        stand in ``signoff/pending`` with their figures, and the path check will show the ramp's effect.
      - ``wire:tt/near_far/near_far_near/A/*`` in ``signoff/pending``

@@ -392,6 +392,57 @@ Time step of the fits against 0.5 ps   0.5% or 0.2 ps    ``ModelTimeStep.FineSte
 Stimulus                               the rest          ``signoff`` arcs, against its own ngspice runs
 =====================================  ================  ==========================================
 
+Wire term
+---------
+
+``imtau wire`` times the wires of a gate-level netlist from a wire description, a text file of one
+segment a line::
+
+    # net from to ohms fF kind
+    adder.carry4 adder.carry4_driver/X adder.carry4:1 772.5 139.53 distributed
+    adder.carry4 adder.carry4:1 _077_/A 5.15 0.9302 lumped
+
+A node is a pin (``INSTANCE/PIN``), a port of the top module, or a point along the wire
+(``NET:N``). Segments run from the driver outwards, in any order of lines. A lumped segment is its
+resistance followed by its capacitance. A distributed segment is a uniform RC line. Each net must be a
+tree from one driver: a node reached twice (a loop), a node with no path to the driver, a net that
+starts at a point along the wire, a negative or garbled value or an unknown kind is an error naming the
+file and line. With a netlist, every pin and port must be on its net there, the driver must be an
+output pin or an input port, every sink an input pin or an output port, and every pin of the net must
+be in the description. Each sink pin carries its rise or fall capacitance from ``cells.json``, the
+mean over its arcs as in the Liberty; an output port carries none.
+
+For each sink and edge the Elmore constant is summed in both orders of the formula card's RC chain,
+each resistance on the path times the capacitance beyond it, and each capacitance times the resistance
+its path shares with the sink's. A distributed segment counts half its capacitance at each end. The two
+sums must agree to 1e-9 of the constant, or the run stops. The 50% delay takes 0.38 R C on the own
+capacitance of a distributed segment and 0.69 on every lumped term, including the pins and the
+capacitance beyond a segment. The 20 to 80% slew for a step at the driver is ln 4 times the standard
+deviation of the sink's impulse response, the square root of 2 m2 - m1 squared, where m1 is the Elmore
+constant and m2 the tree's second moment (design review, row E1). For a single RC this is ln 4 R C.
+The calculator will take the root sum of squares of this slew and the driver's.
+
+``imtau wire`` writes ``build/wire/CORNER/NAME.terms`` with every sink's figures and
+``build/wire/NAME.spef`` (IEEE 1481, ohms and femtofarads), where each distributed segment is ten pi
+sections and pin capacitances are left to the Liberty (``*DESIGN_FLOW "PIN_CAP NONE"``).
+``sta/read_spef.sh`` reads the Liberty, the mapped netlist and the SPEF into OpenSTA and fails on any
+warning, on a driver that the SPEF leaves unannotated, or on a net whose wire capacitance in OpenSTA
+differs from the description's sum by more than 0.1%.
+
+With ``--check``, every net and edge is run in ngspice (``decks/wire/rc_tree.sp``): an ideal 1 V step at
+the driver, each distributed segment cut into 50 pi sections, the pin loads as capacitors, and the delay
+and 20 to 80% slew measured at every sink. A figure misses when it differs from ngspice by more than 5%
+or 2 ps, whichever is larger. ``build/wire/CORNER/NAME.check`` holds every sink's figures and each
+miss under its key ``wire:CORNER/NET/SINK/delay|slew/rise|fall``, and ``imtau pending`` requires every
+miss to stand in ``signoff/pending`` and every such row to miss still. CI checks the test design and
+``tests/cases/wire/chains.wires``, a set of single chains (50 um and 1.5 mm of Metal2, open and loaded,
+behind a driver resistance, three lumped sections) and one tree with a near sink on the trunk of a
+long branch.
+
+The test design's description is written by ``tests/cases/design/design_wires`` from the mapped
+netlist and the Metal2 layer of the kit's technology LEF (``tests/cases/design/README.rst``) and
+committed. ``signoff run`` compares it with the one that CI writes again.
+
 Cost and budget
 ---------------
 
@@ -408,6 +459,7 @@ Build and unit tests                        measured
 Device sheet and switch model               measured, times three corners
 Cell fits with top-load search and retries  core-seconds an arc, times 38 arcs and three corners
 Model checks                                measured, times three corners
+Wire term, its checks and the SPEF read     measured, times three corners
 Study, pending, OpenSTA, Yosys, signoff     measured
 Whole paths, M3 parts                       the plan's 1,200 and 400 core-seconds
 ==========================================  ==============================================
@@ -477,6 +529,17 @@ Yosys maps the test design onto the library of that run with 83 cells: 34 ``sg13
 ``sg13g2_buf_8`` that the RTL keeps. ABC uses no ``sg13g2_a221oi_1`` there, although it maps a lone
 AND-OR-invert of that shape onto one (design review, row M1).
 
+The wire check of the CI run of ``.ci/run`` on a clean clone at commit ``7f7efb0`` (six cores) ran the
+test design's 120 nets and 169 sinks, both edges, in 240 ngspice runs of 13.9 core-seconds, and no
+figure missed. The worst delay was 0.18 of the bar, 47.56 ps against 47.99 ps (-0.88%) at ``_077_/A``
+at the end of the 1.5 mm net ``adder.carry4``, and the worst slew 0.02 of the bar there (72.20 ps
+against 72.13 ps, +0.10%). Every other sink of the design lies under 2 ps. Of the single chains (16 runs,
+0.5 core-seconds) every far sink was within 1.9% in delay and 0.17% in slew where it lay above the
+2 ps floor; the three lumped sections gave 17.25 ps against 18.52 ps (-6.8%) and passed on the floor.
+The near sink of the tree missed in both figures and stands in ``signoff/pending`` (design review,
+row E2). OpenSTA read the SPEF with no warning and gave every net's wire capacitance as the
+description does, to the digits it prints.
+
 Planted faults
 --------------
 
@@ -490,15 +553,19 @@ req_swap       nMOS and pMOS Req exchanged in ``tp0``; the     ``signoff`` arcs 
                Liberty is rewritten from the model files        (rise)
 junction_unit  Cj0 of the sheet read in pF where it is fF;     the junction terms of the inv_2 output-node
                the switch model is rerun                        check, through ``imtau pending``
+lumped_wire    0.69 on a distributed segment's own RC; the     the wire check of ``adder.carry4``,
+               wire check of the 1.5 mm net is rerun            through ``imtau pending``
 =============  ==============================================  ==========================================
 
 In the CI run at ``c834278`` the rewritten nand3_1 rise delay was 72.91 ps against 117.8 ps in ngspice
 (-38.1%), and the junction terms of the output node came to 682.3 fF against 0.6781 fF of bulk charge.
+In the CI run at ``7f7efb0`` the lumped-wire fault gave the sinks of ``adder.carry4`` 80.96 ps against
+47.96 ps in ngspice (+68.8%).
 
 What is not built yet
 ---------------------
 
 ``signoff/pending`` lists every part of the specification that is not built, each with its reason: the
-ss and ff corners, the wire
-term and its planted fault, the calculator and SDF, the whole-path and shipped-library comparisons, the
-``npn13G2`` sheet and the I/O drivers.
+ss and ff corners (and with them the test design's max_capacitance check there), the calculator and
+SDF, the whole-path and shipped-library comparisons, the report, the ``npn13G2`` sheet and the I/O
+drivers.
