@@ -148,8 +148,8 @@ int generate(const fs::path& configFile, const fs::path& netlistFile, const fs::
         }
     }
     if (over) {
-        fs::remove(part);
-        std::printf("design_wires: FAIL: %zu nets over max_capacitance; %s not written\n", over, out.c_str());
+        std::printf("design_wires: FAIL: %zu nets over max_capacitance; %s not written, the description is left in %s\n", over,
+                    out.c_str(), part.c_str());
         return 1;
     }
     fs::rename(part, out);
