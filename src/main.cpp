@@ -468,6 +468,8 @@ void wireStage(const Context& context, const Options& options, const std::functi
     // ngspice runs of the same trees
     auto deck = spice::DeckTemplate::load(context.decks / "wire/rc_tree.sp");
     auto checks = wire::checkNets(runner(), description, options.nets, loads, deck);
+    if (checks.empty())
+        throw Error(wires, 0, "no net to check has a sink");
     wire::CheckFile header{wires, spice::sha256File(wires), corner.name, {}, {}};
     fs::path checkFile = context.config.build / "wire" / corner.name / (name + ".check");
     writeFileAtomically(checkFile, wire::formatCheckFile(header, checks));

@@ -115,6 +115,9 @@ std::vector<SinkCheck> checkNets(spice::Runner& runner, const Description& descr
         for (const auto& net : description.nets)
             chosen.push_back(&net);
 
+    // a net that ends only in points along the wire has nothing to measure
+    chosen.erase(std::remove_if(chosen.begin(), chosen.end(), [](const Net* net) { return net->sinks.empty(); }), chosen.end());
+
     std::vector<spice::Job> jobs;
     for (const auto* net : chosen)
         for (RiseFall edge : riseAndFall)

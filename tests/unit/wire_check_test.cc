@@ -368,3 +368,14 @@ TEST(WirePending, SinkWithSlashIsMatchedWhole)
     EXPECT_NE(problems[0].find("_077_/B"), std::string::npos);
     EXPECT_NE(problems[0].find("no longer misses"), std::string::npos);
 }
+
+// A net whose leaves are all points along the wire gives no deck, so no step is set from an empty net.
+TEST_F(WireCheck, NetWithoutSinksIsLeftOut)
+{
+    auto description = describe("stub drv/Y stub:1 10 1 lumped\nw drv2/Y far/A 1000 10 lumped\n");
+    spice::Runner runner(spice::Kit::locate(imtau::test::pdkRoot(), "ihp-sg13g2"), "tt", folder_.path() / "build", 1);
+    auto checks = wire::checkNets(runner, description, {}, {}, deck_);
+    std::printf("  %zu sink edges checked\n", checks.size());
+    ASSERT_EQ(checks.size(), 2u);
+    EXPECT_EQ(checks[0].net, "w");
+}
