@@ -150,10 +150,6 @@ std::vector<std::string> missKeys(const SinkCheck& check, const std::string& cor
     return keys;
 }
 
-}  // namespace imtau::wire
-
-namespace imtau::wire {
-
 namespace {
 
 const std::string checkTitle = "# imtau wire check of ";

@@ -45,10 +45,6 @@ std::vector<SinkCheck> checkNets(spice::Runner& runner, const Description& descr
 // Pending-list keys of a check's misses: wire:CORNER/NET/SINK/delay|slew/rise|fall
 std::vector<std::string> missKeys(const SinkCheck& check, const std::string& corner);
 
-}  // namespace imtau::wire
-
-namespace imtau::wire {
-
 // A check's results as written to build/wire/CORNER/NAME.check: the description and its digest,
 // one line a sink and edge, and a line for each miss with its pending-list key.
 struct CheckFile {
