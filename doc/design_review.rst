@@ -9,7 +9,7 @@ The findings come from the review of the architecture (R1 to R8), the second rev
 C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
 the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5), the last three
-cells (M1 to M3) and the wire term (E1 and E2). The W
+cells (M1 to M3), the wire term (E1 and E2) and the calculator (K1 to K3). The W
 rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -577,3 +577,38 @@ quotes any other run names it.
        0.45 ps in that second derivation; it would be a change to the plan. The four misses
        stand in ``signoff/pending`` with their figures, and the path check will show the ramp's effect.
      - ``wire:tt/near_far/near_far_near/A/*`` in ``signoff/pending``
+   * - K1
+     - OpenSTA 3.1.0 applies an IOPATH without COND to every arc of its pin pair, the conditional ones
+       too. With OpenSTA's own SDF of the mapped test design (library and SPEF of the work tree at
+       ``bf3f2a3``) edited so that the default IOPATH of xnor2_1 ``_084_`` A to Y, set to 0.5 and 0.6 ns,
+       follows its two COND entries, ``report_dcalc`` gave both conditional arcs 0.5 and 0.6 ns instead of
+       their own 0.111 and 0.122 ns.
+     - high
+     - Each pin pair's default IOPATH is written before its COND entries, so each conditional arc keeps
+       its own delay.
+     - ``CalcDelays.DefaultComesBeforeItsConditions``; the read-back of a COND IOPATH in ``sta/paths.tcl``
+   * - K2
+     - A non-unate default arc (xnor2_1 A and B, mux2_1 S) has one table per output edge, the slowest
+       side state of either sense, which OpenSTA evaluates at the slew of each input edge. On xnor2_1
+       ``_084_`` of the mapped test design (library of the work tree at ``bf3f2a3``), A rising to Y
+       rising then takes the 125.1 ps of the state B = 0, in which A rising makes Y fall. The one state
+       in which A rising makes Y rise, B = 1, gives 111.5 ps. A single SDF value per output edge would
+       also have to take one of the two input slews.
+     - medium
+     - A non-unate default arc is written as two IOPATHs, ``(posedge A)`` and ``(negedge A)``. Each
+       output edge of each is the slowest side state in which that input edge moves the output that
+       way, at that input edge's slew, so each equals one COND entry. A unate default arc is the
+       slowest state at the same slew, which is also what its Liberty table gives.
+     - ``CalcDelays.NonUnateDefaultPerInputEdge``
+   * - K3
+     - The calculator loads a driver with the whole capacitance of its net, so resistive shielding is
+       ignored. On the 1.5 mm carry net, OpenSTA's own calculation with the SPEF reduces the 151.8 fF net
+       to an effective 76.1 fF (rise) and 68.7 fF (fall), and its buf_8 delay to 94.7 and 104.8 ps,
+       where the Liberty at 150.5 fF gives 117.2 and 123.6 ps with slews of 83.1 and 66.2 ps against 46.5
+       and 37.2 ps.
+     - medium
+     - None in the calculator: the plan loads each driver with its wire and pin capacitances. The
+       extra driver delay is partly offset by the wire term, which takes the step's 0.38 and 0.69 of
+       the Elmore constant (row E2). The whole-path check against ngspice measures both on the carry
+       chain.
+     - ``brief:paths`` in ``signoff/pending``

@@ -7,8 +7,8 @@
 # core-seconds, a tab and its name. Every step must be there, unless --partial is given for a run
 # that stopped early. The projection is for seven cells at three corners on 2 cores,
 # beside the plan's figures (imtau architecture, "Budget"). The fits scale with the arcs, 38 at each
-# corner, and the device sheet, switch model, model checks and wire steps with the corners; every
-# other step is taken as measured.
+# corner, and the device sheet, switch model, model checks, wire steps and SDF steps with the
+# corners; every other step is taken as measured.
 set -euo pipefail
 partial=0
 if [ "${1:-}" = --partial ]; then
@@ -49,7 +49,7 @@ awk -F '\t' -v partial="$partial" '
               "checks on the built models|OpenSTA reads the library|Yosys maps the test design onto the library|" \
               "wire description of the test design|wire term of the test design against ngspice|" \
               "wire term of the single chains against ngspice|OpenSTA reads the SPEF|" \
-              "signoff run signoff/imtau.toml", needed, "|")
+              "SDF of the test design|OpenSTA times the SDF|signoff run signoff/imtau.toml", needed, "|")
         for (i in needed)
             if (!(needed[i] in spent) && !partial) {
                 printf "budget: no core-seconds for step \"%s\"\n", needed[i] > "/dev/stderr"
@@ -62,6 +62,7 @@ awk -F '\t' -v partial="$partial" '
                  + spent["Yosys maps the test design onto the library"]
         wires = spent["wire description of the test design"] + spent["wire term of the test design against ngspice"] \
                 + spent["wire term of the single chains against ngspice"] + spent["OpenSTA reads the SPEF"]
+        calculator = spent["SDF of the test design"] + spent["OpenSTA times the SDF"]
         allCorners = 3; allArcs = 38; cores = 2; busy = 0.93
         perArc = fits / arcs
 
@@ -74,6 +75,7 @@ awk -F '\t' -v partial="$partial" '
         row("model checks", checks, checks * allCorners, 0)
         row("pending, OpenSTA, Yosys", others, others, 0)
         row("wire term, its checks and the SPEF read", wires, wires * allCorners, 0)
+        row("SDF and OpenSTA'"'"'s paths on it", calculator, calculator * allCorners, 0)
         row("signoff run with its fault builds", spent["signoff run signoff/imtau.toml"], spent["signoff run signoff/imtau.toml"], 650)
         row("whole paths (not built yet)", 0, 1200, 1200)
         row("M3 HBT sheet and I/O paths (not built yet)", 0, 400, 400)

@@ -99,6 +99,14 @@ step "OpenSTA reads the SPEF"
 sta/read_spef.sh
 done_step "OpenSTA SPEF read"
 
+step "SDF of the test design"
+build/cmake/imtau sdf
+done_step "SDF"
+
+step "OpenSTA times the SDF"
+sta/paths.sh
+done_step "OpenSTA paths"
+
 step "misses against signoff/pending"
 build/cmake/imtau pending
 done_step "pending list"

@@ -1,4 +1,6 @@
 // imtau command line
+#include "calc/calculator.hh"
+#include "calc/sdf.hh"
 #include "cells/characterise.hh"
 #include "cells/bench.hh"
 #include "cells/form_study.hh"
@@ -56,6 +58,7 @@ struct Options {
     std::string jobs = std::to_string(usableCores());
     std::string wires;              // default: [design] wires
     std::string netlist;            // default: [design] netlist; "none" for a description alone
+    std::string top;                // default: [design] top
     bool check = false;
     std::vector<std::string> nets;  // nets to check; default: every net
 };
@@ -413,12 +416,13 @@ void wireStage(const Context& context, const Options& options, const std::functi
     fs::path netlistFile = options.netlist.empty() ? design.netlist : fs::path(options.netlist);
     if (options.netlist == "none")
         netlistFile.clear();
+    std::string top = options.top.empty() ? design.top : options.top;
     if (!netlistFile.empty()) {
-        if (!design.given())
-            throw Error(context.config.file, 0, "a netlist needs [design] top, the module to read");
-        auto module = netlist::readVerilog(netlistFile, design.top);
+        if (top.empty())
+            throw Error(context.config.file, 0, "a netlist needs [design] top or --top, the module to read");
+        auto module = netlist::readVerilog(netlistFile, top);
         auto models = readCells(context, corner, modelFolder(context, corner) / "cells.json");
-        loads = wire::designLoads(description, module, models);
+        loads = wire::designLoads(description, module, models, design.outputLoad);
         auto over = wire::overloadedNets(description, module, models, loads);
         for (const auto& message : over)
             std::printf("  %s\n", message.c_str());
@@ -458,7 +462,7 @@ void wireStage(const Context& context, const Options& options, const std::functi
 
     // SPEF, the same at every corner
     std::ostringstream spef;
-    wire::writeSpef(spef, description, design.given() ? design.top : name);
+    wire::writeSpef(spef, description, top.empty() ? name : top);
     fs::path spefFile = context.config.build / "wire" / (name + ".spef");
     writeFileAtomically(spefFile, spef.str());
     std::printf("  wrote %s and %s\n", termsFile.c_str(), spefFile.c_str());
@@ -501,6 +505,94 @@ void wireStage(const Context& context, const Options& options, const std::functi
     std::printf("  wrote %s\n", checkFile.c_str());
 }
 
+// The calculator: SDF of the design from the cell models and the wire term, and the SDC that
+// gives OpenSTA the same input slew and output load.
+void sdfStage(const Context& context, const Options& options, const CornerConfig& corner)
+{
+    std::printf("== sdf %s\n", corner.name.c_str());
+    auto started = std::chrono::steady_clock::now();
+    const DesignConfig& design = context.config.design;
+    if (!design.given())
+        throw Error(context.config.file, 0, "imtau sdf needs [design], with its input slew and output load");
+    fs::path netlistFile = options.netlist.empty() ? design.netlist : fs::path(options.netlist);
+    fs::path wires = options.wires.empty() ? design.wires : fs::path(options.wires);
+    std::string top = options.top.empty() ? design.top : options.top;
+    if (options.netlist == "none")
+        throw Error("imtau sdf needs a netlist, not none");
+
+    // the netlist, its wires and the models
+    auto module = netlist::readVerilog(netlistFile, top);
+    auto description = wire::readDescription(wires);
+    fs::path cellsFile = modelFolder(context, corner) / "cells.json";
+    auto models = readCells(context, corner, cellsFile);
+    checkCells(models.madeFrom, cellsFile, context.config);
+    auto switchModel = readSwitch(context, corner, modelFolder(context, corner) / "switch.json");
+    wire::designLoads(description, module, models, design.outputLoad);
+    auto evaluated = liberty::evaluateCells(models, switchModel, context.kit.cellLef(), false);
+    std::printf("  %s: %zu instances of %s; %s: %zu nets; %zu cells in the library\n", netlistFile.c_str(), module.instances.size(),
+                top.c_str(), wires.c_str(), description.nets.size(), evaluated.cells.size());
+
+    // delays and slews
+    calc::Settings settings{design.inputSlew, design.outputLoad};
+    auto timing = calc::calculate(module, description, evaluated.cells, settings);
+    size_t paths = 0;
+    for (const auto& instance : timing.instances)
+        paths += instance.paths.size();
+    std::printf("  %zu levels, %zu IOPATH and %zu INTERCONNECT entries; %zu nets with a wire, %zu without\n", timing.levels, paths,
+                timing.interconnects.size(), timing.wiredNets, timing.unwiredNets);
+
+    // the slews and loads nearest the edges of the index
+    double slowest = 0, fastest = INFINITY, heaviest = 0;
+    std::string slowestAt, fastestAt, heaviestAt;
+    for (const auto& [node, slew] : timing.slews)
+        for (RiseFall edge : riseAndFall) {
+            if (slew[index(edge)] > slowest)
+                slowest = slew[index(edge)], slowestAt = node + " " + nameOf(edge);
+            if (slew[index(edge)] < fastest)
+                fastest = slew[index(edge)], fastestAt = node + " " + nameOf(edge);
+        }
+    std::map<std::string, double> topLoad;
+    for (const auto& cell : evaluated.cells)
+        topLoad[cell.name] = cell.loads.back();
+    for (const auto& [node, load] : timing.loads) {
+        const auto* instance = module.instance(node.substr(0, node.rfind('/')));
+        double share = std::max(load[0], load[1]) / topLoad.at(instance->cell);
+        if (share > heaviest)
+            heaviest = share, heaviestAt = node;
+    }
+    std::printf("  slews from %.4g ps (%s) to %.4g ps (%s); heaviest load %.2f of its max_capacitance (%s)\n", fastest * 1e12,
+                fastestAt.c_str(), slowest * 1e12, slowestAt.c_str(), heaviest, heaviestAt.c_str());
+
+    // SDF, slews and SDC
+    std::ostringstream sdf;
+    calc::writeSdf(sdf, timing, {top, "imtau sdf", corner.process, corner.vdd, corner.temp});
+    fs::path sdfFile = context.config.build / "sdf" / corner.name / (top + ".sdf");
+    std::string slews = "# imtau sdf: slew of every pin and port at " + corner.name + " and load of every output pin\n"
+                        "# node rise_ps fall_ps [rise_fF fall_fF]\n";
+    for (const auto& [node, slew] : timing.slews) {
+        char line[400];
+        std::snprintf(line, sizeof line, "%s %.6f %.6f", node.c_str(), slew[0] * 1e12, slew[1] * 1e12);
+        slews += line;
+        if (auto load = timing.loads.find(node); load != timing.loads.end()) {
+            std::snprintf(line, sizeof line, " %.6f %.6f", load->second[0] * 1e15, load->second[1] * 1e15);
+            slews += line;
+        }
+        slews += "\n";
+    }
+    char sdc[400];
+    std::snprintf(sdc, sizeof sdc,
+                  "# Written by imtau sdf from %s [design]: the calculator's input slew (ns) and output load (pF).\n"
+                  "set_input_transition %.6g [all_inputs]\nset_load %.6g [all_outputs]\n",
+                  context.config.file.c_str(), design.inputSlew * 1e9, design.outputLoad * 1e12);
+    fs::path slewFile = context.config.build / "sdf" / corner.name / (top + ".slews");
+    fs::path sdcFile = context.config.build / "sdf" / (top + ".sdc");
+    writeFileAtomically(sdfFile, sdf.str());
+    writeFileAtomically(slewFile, slews);
+    writeFileAtomically(sdcFile, sdc);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::printf("  wrote %s, %s and %s in %.2f s\n", sdfFile.c_str(), slewFile.c_str(), sdcFile.c_str(), seconds);
+}
+
 int runStages(const Options& options, const std::vector<std::string>& stages)
 {
     auto started = std::chrono::steady_clock::now();
@@ -529,6 +621,8 @@ int runStages(const Options& options, const std::vector<std::string>& stages)
                 studyStage(context, runner(), corner);
             else if (stage == "wire")
                 wireStage(context, options, runner, corner);
+            else if (stage == "sdf")
+                sdfStage(context, options, corner);
         }
         std::printf("== corner %s done\n", corner.name.c_str());
         if (pool)
@@ -563,6 +657,7 @@ int main(int argc, char** argv)
         {"study", {"study"}},
         {"pending", {"pending"}},
         {"wire", {"wire"}},
+        {"sdf", {"sdf"}},
     };
     std::map<std::string, std::string> help{
         {"run", "every stage for the configuration"},
@@ -573,14 +668,20 @@ int main(int argc, char** argv)
         {"study", "model-form study on inv_2 and nand3_1"},
         {"pending", "compare the arc edges left out, the sheet and switch misses and the wire misses with the pending list"},
         {"wire", "Elmore wire term of every sink, SPEF, and with --check the same trees in ngspice"},
+        {"sdf", "SDF of the design's netlist and wires from the models, and the SDC of its input slew and output load"},
     };
     std::vector<std::string> chosen;
     for (const auto& [name, stages] : commands) {
         auto* command = app.add_subcommand(name, help[name]);
         common(command);
-        if (name == "wire") {
+        if (name == "wire" || name == "sdf") {
             command->add_option("--wires", options.wires, "wire description (default: [design] wires)");
-            command->add_option("--netlist", options.netlist, "gate-level netlist (default: [design] netlist; none for the description alone)");
+            command->add_option("--netlist", options.netlist,
+                                name == "wire" ? "gate-level netlist (default: [design] netlist; none for the description alone)"
+                                               : "gate-level netlist (default: [design] netlist)");
+            command->add_option("--top", options.top, "module of the netlist (default: [design] top)");
+        }
+        if (name == "wire") {
             command->add_flag("--check", options.check, "run every sink's tree in ngspice and compare");
             command->add_option("--net", options.nets, "check only this net (repeat for more)");
         }

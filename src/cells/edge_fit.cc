@@ -243,22 +243,36 @@ EdgeFit fitEdge(const std::vector<Sample>& training, double tp0, double cin) {
     return fit;
 }
 
-double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double load) {
+namespace {
+
+const EdgeFit& checkedFit(const EdgeFit& fit, double tp0, double cin) {
     checkScales(tp0, cin, "edge fit");
+    checkShape(fit, "edge fit");
+    return fit;
+}
+
+}  // namespace
+
+EdgeEvaluator::EdgeEvaluator(const EdgeFit& fit, double tp0, double cin)
+    : fit_(checkedFit(fit, tp0, cin)), tp0_(tp0), cin_(cin), spline_(fit.logSigma, fit.logEffort, fit.residual) {}
+
+double EdgeEvaluator::operator()(double slew, double load) const {
     if (!std::isfinite(slew) || slew <= 0 || !std::isfinite(load) || load <= 0)
         throw Error("edge fit: evaluation needs a positive slew and load, got " + figure(slew) + " s and " +
                     figure(load) + " F");
-    checkShape(fit, "edge fit");
 
     // place the point in the knot span
-    const double effort = load / cin;
-    const double sigma = slew / fit.tp0;
-    const double x = clampToSpan(std::log(sigma), fit.logSigma, "slew", fit.tp0 * 1e12, "ps");
-    const double y = clampToSpan(std::log(effort), fit.logEffort, "load", cin * 1e15, "fF");
+    const double effort = load / cin_;
+    const double sigma = slew / fit_.tp0;
+    const double x = clampToSpan(std::log(sigma), fit_.logSigma, "slew", fit_.tp0 * 1e12, "ps");
+    const double y = clampToSpan(std::log(effort), fit_.logEffort, "load", cin_ * 1e15, "fF");
 
     // add the spline to the effort line
-    const TensorSpline spline(fit.logSigma, fit.logEffort, fit.residual);
-    return tp0 * (fit.p + fit.g * effort + spline(x, y));
+    return tp0_ * (fit_.p + fit_.g * effort + spline_(x, y));
+}
+
+double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double load) {
+    return EdgeEvaluator(fit, tp0, cin)(slew, load);
 }
 
 HoldoutResult judge(const EdgeFit& fit, double tp0, double cin, const std::vector<Sample>& holdout) {

@@ -1,6 +1,8 @@
 // Fitted delay or slew of one arc edge
 #pragma once
 
+#include "cells/spline.hh"
+
 #include <nlohmann/json.hpp>
 
 #include <string>
@@ -30,6 +32,19 @@ struct EdgeFit {
 
 // Evaluate in seconds, scaled by tp0. Outside the knot span is an error: nothing is extrapolated.
 double evaluate(const EdgeFit& fit, double tp0, double cin, double slew, double load);
+
+// The same evaluation with the spline built once, for callers that evaluate one fit many times
+class EdgeEvaluator {
+public:
+    EdgeEvaluator(const EdgeFit& fit, double tp0, double cin);
+    double operator()(double slew, double load) const;
+
+private:
+    EdgeFit fit_;
+    double tp0_;
+    double cin_;
+    TensorSpline spline_;
+};
 
 // Fit on a full training grid (every slew at every load).
 EdgeFit fitEdge(const std::vector<Sample>& training, double tp0, double cin);

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <map>
+#include <memory>
 
 namespace imtau::liberty {
 
@@ -17,7 +18,8 @@ using cells::EdgeFit;
 
 Model figure(const EdgeFit& fit, double unit, double cin)
 {
-    return [fit, unit, cin](double slew, double load) { return cells::evaluate(fit, unit, cin, slew, load); };
+    auto evaluator = std::make_shared<const cells::EdgeEvaluator>(fit, unit, cin);
+    return [evaluator](double slew, double load) { return (*evaluator)(slew, load); };
 }
 
 // The default arc of a pin pair takes the slowest side state at each point.
@@ -60,7 +62,8 @@ InputPin inputPin(const cells::CellModel& model, const std::string& pin)
     return input;
 }
 
-Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef)
+Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel, const std::filesystem::path& lef,
+                        bool refine)
 {
     Evaluated result;
     // each output edge scaled by the time unit of switch.json
@@ -132,9 +135,11 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
         }
 
         // refine the index, keeping clear of the training grid
-        Index index = refineIndex(cell, cells::trainingSlews(), cells::trainingLoads(model.topLoad));
-        cell.slews = index.slews;
-        cell.loads = index.loads;
+        if (refine) {
+            Index index = refineIndex(cell, cells::trainingSlews(), cells::trainingLoads(model.topLoad));
+            cell.slews = index.slews;
+            cell.loads = index.loads;
+        }
         result.cells.push_back(cell);
     }
     return result;

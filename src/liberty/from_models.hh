@@ -32,8 +32,9 @@ struct Evaluated {
 InputPin inputPin(const cells::CellModel& model, const std::string& pin);
 
 // Build the library's cells. Every figure goes through switching::tp0 of the output edge.
-// An arc with an edge that missed its hold-out share is left out whole, and listed.
+// An arc with an edge that missed its hold-out share is left out whole, and listed. Without refine
+// each cell keeps its starting index, which has the same first and last points.
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel,
-                        const std::filesystem::path& lef);
+                        const std::filesystem::path& lef, bool refine = true);
 
 }  // namespace imtau::liberty

@@ -143,14 +143,22 @@ Config readConfig(const std::filesystem::path& file)
         const toml::table* design = node->as_table();
         if (!design)
             throw Error(file, lineOf(*node), "[design] must be a table");
-        onlyKeys(*design, {"top", "netlist", "wires"}, file);
+        onlyKeys(*design, {"top", "netlist", "wires", "input_slew_ps", "output_load_ff"}, file);
         config.design.top = required<std::string>(*design, "top", file);
         config.design.netlist = required<std::string>(*design, "netlist", file);
         config.design.wires = required<std::string>(*design, "wires", file);
-        for (const char* key : {"top", "netlist", "wires"})
+        double slew = required<double>(*design, "input_slew_ps", file);
+        double load = required<double>(*design, "output_load_ff", file);
+        for (const char* key : {"top", "netlist", "wires", "input_slew_ps", "output_load_ff"})
             config.design.lines[key] = lineOfKey(*design, key);
         if (config.design.top.empty() || config.design.netlist.empty() || config.design.wires.empty())
             throw Error(file, lineOf(*design), "[design] top, netlist and wires must not be empty");
+        if (!(slew > 0) || !std::isfinite(slew))
+            throw Error(file, config.design.lines["input_slew_ps"], "input_slew_ps must be a positive, finite number of picoseconds");
+        if (!(load >= 0) || !std::isfinite(load))
+            throw Error(file, config.design.lines["output_load_ff"], "output_load_ff must be a finite number of femtofarads, not negative");
+        config.design.inputSlew = slew * 1e-12;
+        config.design.outputLoad = load * 1e-15;
     }
     return config;
 }

@@ -21,6 +21,8 @@ struct DesignConfig {
     std::string top;                      // module name
     std::filesystem::path netlist;        // mapped Verilog
     std::filesystem::path wires;          // wire description
+    double inputSlew = 0;                 // seconds, 20 to 80% at every input port
+    double outputLoad = 0;                // farads on every output port
     std::map<std::string, int> lines;     // line of each key
     bool given() const { return !top.empty(); }
 };

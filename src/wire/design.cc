@@ -2,6 +2,7 @@
 #include "wire/design.hh"
 
 #include "liberty/from_models.hh"
+#include "netlist/connectivity.hh"
 #include "util/error.hh"
 
 #include <algorithm>
@@ -12,27 +13,6 @@
 namespace imtau::wire {
 
 namespace {
-
-// Nets joined by assign statements, each named by one member
-class Aliases {
-public:
-    explicit Aliases(const netlist::Module& module)
-    {
-        for (const auto& assign : module.assigns)
-            if (assign.source.find('\'') == std::string::npos)
-                parent_[find(assign.target)] = find(assign.source);
-    }
-    std::string find(const std::string& net)
-    {
-        auto at = parent_.find(net);
-        if (at == parent_.end() || at->second == net)
-            return net;
-        return at->second = find(at->second);
-    }
-
-private:
-    std::map<std::string, std::string> parent_;
-};
 
 const cells::CellModel* modelOf(const cells::CellModels& models, const std::string& cell)
 {
@@ -61,17 +41,18 @@ std::vector<std::pair<std::string, int>> nodeLines(const Net& net)
 
 }  // namespace
 
-PinLoads designLoads(const Description& description, const netlist::Module& module, const cells::CellModels& models)
+PinLoads designLoads(const Description& description, const netlist::Module& module, const cells::CellModels& models,
+                     double outputLoad)
 {
     const auto& file = description.file;
-    Aliases aliases(module);
+    netlist::Connectivity aliases(module);
     std::set<std::string> declared(module.nets.begin(), module.nets.end());
     PinLoads loads;
 
     for (const auto& net : description.nets) {
         if (!declared.count(net.name))
             throw Error(file, net.line, "net " + net.name + " is not in " + module.file.string());
-        std::string electrical = aliases.find(net.name);
+        std::string electrical = aliases.net(net.name);
         auto lines = nodeLines(net);
         std::set<std::string> described;
 
@@ -86,21 +67,21 @@ PinLoads designLoads(const Description& description, const netlist::Module& modu
                 const netlist::Port* port = module.port(node);
                 if (!port)
                     throw Error(file, line, "port " + node + " is not a port of " + module.name + " in " + module.file.string());
-                if (aliases.find(node) != electrical)
+                if (aliases.net(node) != electrical)
                     throw Error(file, line, "port " + node + " is not on net " + net.name + " in " + module.file.string());
                 auto wanted = driver ? netlist::Direction::Input : netlist::Direction::Output;
                 if (port->direction != wanted)
                     throw Error(file, line, std::string(driver ? "driver " : "sink ") + node + " is not an " + (driver ? "input" : "output")
                                                 + " port of " + module.name);
                 if (!driver)
-                    loads[node] = {0, 0};
+                    loads[node] = {outputLoad, outputLoad};
                 continue;
             }
 
             // an instance pin
             size_t slash = node.rfind('/');
             std::string name = node.substr(0, slash), pin = node.substr(slash + 1);
-            const netlist::Instance* instance = module.instance(name);
+            const netlist::Instance* instance = aliases.instance(name);
             if (!instance)
                 throw Error(file, line, "no instance " + name + " in " + module.file.string());
             const cells::CellModel* model = modelOf(models, instance->cell);
@@ -111,7 +92,7 @@ PinLoads designLoads(const Description& description, const netlist::Module& modu
             if (!output && !among(model->inputs, pin))
                 throw Error(file, line, instance->cell + " has no pin " + pin);
             auto connected = instance->pins.find(pin);
-            if (connected == instance->pins.end() || aliases.find(connected->second) != electrical)
+            if (connected == instance->pins.end() || aliases.net(connected->second) != electrical)
                 throw Error(file, line, node + " is connected to "
                                             + (connected == instance->pins.end() ? std::string("nothing") : "net " + connected->second)
                                             + " in " + module.file.string() + ":" + std::to_string(instance->line) + ", not to net "
@@ -126,14 +107,14 @@ PinLoads designLoads(const Description& description, const netlist::Module& modu
         }
 
         // every pin and port of the net must be in the description
-        for (const auto& instance : module.instances)
-            for (const auto& [pin, connected] : instance.pins)
-                if (aliases.find(connected) == electrical && !described.count(instance.name + "/" + pin))
-                    throw Error(file, net.line, "net " + net.name + " leaves out " + instance.name + "/" + pin + ", which "
-                                                    + module.file.string() + ":" + std::to_string(instance.line) + " connects to it");
-        for (const auto& port : module.ports)
-            if (aliases.find(port.name) == electrical && !described.count(port.name))
-                throw Error(file, net.line, "net " + net.name + " leaves out port " + port.name);
+        for (const auto& terminal : aliases.terminals(electrical)) {
+            if (described.count(terminal.node()))
+                continue;
+            if (terminal.port)
+                throw Error(file, net.line, "net " + net.name + " leaves out port " + terminal.port->name);
+            throw Error(file, net.line, "net " + net.name + " leaves out " + terminal.node() + ", which " + module.file.string() + ":"
+                                            + std::to_string(terminal.instance->line) + " connects to it");
+        }
     }
     return loads;
 }

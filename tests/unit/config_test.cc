@@ -137,16 +137,47 @@ TEST(Config, DesignSection)
     EXPECT_FALSE(readConfig(write("nodesign", good)).design.given());
 
     // a missing key, an unknown one and an empty one name their lines
-    std::string design = std::string(good) + "[design]\ntop = \"imtau_test\"\nnetlist = \"a.v\"\n";
+    std::string header = std::string(good) + "[design]\ntop = \"imtau_test\"\nnetlist = \"a.v\"\n";
+    std::string design = header + "input_slew_ps = 40\noutput_load_ff = 5\n";
     auto text = errorOf(write("nowires", design));
     std::cout << "  " << text << "\n";
     EXPECT_NE(text.find(":11: missing key wires"), std::string::npos) << text;
     text = errorOf(write("colour", design + "wires = \"a.wires\"\ncolour = 1\n"));
     std::cout << "  " << text << "\n";
-    EXPECT_NE(text.find(":15: unknown key colour"), std::string::npos) << text;
+    EXPECT_NE(text.find(":17: unknown key colour"), std::string::npos) << text;
     text = errorOf(write("empty", design + "wires = \"\"\n"));
     std::cout << "  " << text << "\n";
     EXPECT_NE(text.find(":11: [design] top, netlist and wires must not be empty"), std::string::npos) << text;
+    text = errorOf(write("noslew", header + "wires = \"a.wires\"\noutput_load_ff = 5\n"));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":11: missing key input_slew_ps"), std::string::npos) << text;
+}
+
+TEST(Config, DesignSlewAndLoad)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    EXPECT_GT(config.design.inputSlew, 0);
+    EXPECT_GT(config.design.outputLoad, 0);
+
+    // read in picoseconds and femtofarads
+    std::string header = std::string(good) + "[design]\ntop = \"t\"\nnetlist = \"a.v\"\nwires = \"a.wires\"\n";
+    auto given = [&](const std::string& slew, const std::string& load) {
+        return header + "input_slew_ps = " + slew + "\noutput_load_ff = " + load + "\n";
+    };
+    auto read = readConfig(write("units", given("40", "5")));
+    EXPECT_DOUBLE_EQ(read.design.inputSlew, 40e-12);
+    EXPECT_DOUBLE_EQ(read.design.outputLoad, 5e-15);
+
+    // a slew just above zero and no load pass; a zero slew and a load just below zero fail on their lines
+    EXPECT_DOUBLE_EQ(readConfig(write("least", given("0.001", "0"))).design.inputSlew, 1e-15);
+    auto text = errorOf(write("zeroslew", given("0", "5")));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":15: input_slew_ps must be a positive"), std::string::npos) << text;
+    text = errorOf(write("negativeload", given("40", "-0.001")));
+    std::cout << "  " << text << "\n";
+    EXPECT_NE(text.find(":16: output_load_ff must be a finite number"), std::string::npos) << text;
+    text = errorOf(write("textslew", given("\"fast\"", "5")));
+    EXPECT_NE(text.find(":15: key input_slew_ps has a value of the wrong kind"), std::string::npos) << text;
     text = errorOf(write("notable", "design = 3\n" + std::string(good)));
     EXPECT_NE(text.find("[design] must be a table"), std::string::npos) << text;
 }

@@ -77,7 +77,7 @@ protected:
     void expectError(const wire::Description& description, int line, const std::string& part, const cells::CellModels& models = modelsOf(),
                      const imtau::netlist::Module* module = nullptr)
     {
-        std::string message = errorOf([&] { wire::designLoads(description, module ? *module : module_, models); });
+        std::string message = errorOf([&] { wire::designLoads(description, module ? *module : module_, models, 0); });
         std::printf("  %s\n", message.c_str());
         std::string where = description.file.string() + ":" + std::to_string(line) + ": ";
         EXPECT_EQ(message.rfind(where, 0), 0u) << message;
@@ -107,7 +107,7 @@ TEST_F(WireDesign, LoadsOfEverySink)
 {
     std::printf("  wire_unit.wires against wire_unit.v\n");
     auto description = wire::readDescription(caseFolder / "wire_unit.wires");
-    auto loads = wire::designLoads(description, module_, modelsOf());
+    auto loads = wire::designLoads(description, module_, modelsOf(), 0);
     for (const auto& [node, pair] : loads)
         std::printf("    %-14s rise %.3f fF, fall %.3f fF\n", node.c_str(), pair[0] / fF, pair[1] / fF);
 
@@ -185,10 +185,10 @@ TEST_F(WireDesign, AssignMakesThePortASink)
     std::printf("  bus_out[1] is assigned from bus.trunk, so the trunk must reach it\n");
     expectError("# trunk without bus_out[1]\n" + trunkToB + trunkDriver + trunkToA, 2, "net bus.trunk leaves out port bus_out[1]");
 
-    auto loads = wire::designLoads(describe(trunkDriver + trunkToA + trunkToB + trunkToPort), module_, modelsOf());
+    auto loads = wire::designLoads(describe(trunkDriver + trunkToA + trunkToB + trunkToPort), module_, modelsOf(), 5e-15);
     ASSERT_EQ(loads.count("bus_out[1]"), 1u);
-    EXPECT_EQ(loads.at("bus_out[1]")[0], 0);
-    EXPECT_EQ(loads.at("bus_out[1]")[1], 0);
+    EXPECT_EQ(loads.at("bus_out[1]")[0], 5e-15);
+    EXPECT_EQ(loads.at("bus_out[1]")[1], 5e-15);
 }
 
 // Overloaded drivers
@@ -197,7 +197,7 @@ TEST_F(WireDesign, JustOverTheTopLoadIsNamed)
 {
     std::printf("  _10_/Y may carry 60 fF; its sinks take 6.2 fF on the falling edge\n");
     auto over = describe(nandNet(53.9));
-    auto messages = wire::overloadedNets(over, module_, modelsOf(), wire::designLoads(over, module_, modelsOf()));
+    auto messages = wire::overloadedNets(over, module_, modelsOf(), wire::designLoads(over, module_, modelsOf(), 0));
     for (const auto& message : messages)
         std::printf("  %s\n", message.c_str());
     ASSERT_EQ(messages.size(), 1u);
@@ -205,7 +205,7 @@ TEST_F(WireDesign, JustOverTheTopLoadIsNamed)
     EXPECT_NE(messages[0].find("60.1 fF"), std::string::npos) << messages[0];
 
     auto under = describe(nandNet(53.7));
-    messages = wire::overloadedNets(under, module_, modelsOf(), wire::designLoads(under, module_, modelsOf()));
+    messages = wire::overloadedNets(under, module_, modelsOf(), wire::designLoads(under, module_, modelsOf(), 0));
     std::printf("  53.7 fF of wire: %zu nets named\n", messages.size());
     EXPECT_TRUE(messages.empty());
 }
@@ -214,7 +214,7 @@ TEST_F(WireDesign, JustOverTheTopLoadIsNamed)
 TEST_F(WireDesign, HeavierEdgeDecides)
 {
     auto description = describe(nandNet(54.5));
-    auto loads = wire::designLoads(description, module_, modelsOf());
+    auto loads = wire::designLoads(description, module_, modelsOf(), 0);
     wire::PinLoads swapped;
     for (const auto& [node, pair] : loads)
         swapped[node] = {pair[1], pair[0]};
@@ -237,7 +237,7 @@ TEST_F(WireDesign, TwoNetsEachByItsHeavierEdge)
     std::printf("  _05_ over on its falling edge, bus.trunk over on its rising edge\n");
     auto description = describe(nandNet(54.5) + "bus.trunk bus.driver/X bus.trunk:1 120 285.7 distributed\n" + trunkToA + trunkToB
                                 + trunkToPort);
-    auto loads = wire::designLoads(description, module_, modelsOf());
+    auto loads = wire::designLoads(description, module_, modelsOf(), 0);
     auto messages = wire::overloadedNets(description, module_, modelsOf(), loads);
     for (const auto& message : messages)
         std::printf("  %s\n", message.c_str());

@@ -141,7 +141,7 @@ int generate(const fs::path& configFile, const fs::path& netlistFile, const fs::
     auto description = wire::readDescription(part);
     size_t over = 0;
     for (const auto& models : corners) {
-        auto loads = wire::designLoads(description, module, models);
+        auto loads = wire::designLoads(description, module, models, config.design.outputLoad);
         for (const auto& message : wire::overloadedNets(description, module, models, loads)) {
             std::printf("design_wires: %s\n", message.c_str());
             ++over;
