@@ -34,6 +34,7 @@
 #include <optional>
 #include <sstream>
 #include <thread>
+#include <unordered_map>
 
 namespace fs = std::filesystem;
 using namespace imtau;
@@ -444,7 +445,7 @@ void wireStage(const Context& context, const Options& options, const std::functi
     for (const auto& net : description.nets) {
         capacitance += net.wireCapacitance();
         for (RiseFall edge : riseAndFall)
-            for (const auto& term : wire::sinkTerms(net, wire::loadsOf(loads, edge), wires)) {
+            for (const auto& term : wire::sinkTerms(net, wire::loadsOf(loads, edge, net), wires)) {
                 char line[400];
                 std::snprintf(line, sizeof line, "%s %s %s %.4f %.4f %.4f\n", net.name.c_str(), term.sink.c_str(), nameOf(edge).c_str(),
                               term.elmore * 1e12, term.delay * 1e12, term.slew * 1e12);
@@ -554,9 +555,11 @@ void sdfStage(const Context& context, const Options& options, const CornerConfig
     std::map<std::string, double> topLoad;
     for (const auto& cell : evaluated.cells)
         topLoad[cell.name] = cell.loads.back();
+    std::unordered_map<std::string, std::string> cellOf;
+    for (const auto& instance : timing.instances)
+        cellOf[instance.name] = instance.cell;
     for (const auto& [node, load] : timing.loads) {
-        const auto* instance = module.instance(node.substr(0, node.rfind('/')));
-        double share = std::max(load[0], load[1]) / topLoad.at(instance->cell);
+        double share = std::max(load[0], load[1]) / topLoad.at(cellOf.at(node.substr(0, node.rfind('/'))));
         if (share > heaviest)
             heaviest = share, heaviestAt = node;
     }

@@ -228,7 +228,7 @@ private:
                 for (const auto& [node, load] : pins)
                     net.load[index(edge)] += load[index(edge)];
                 if (net.wire)
-                    for (auto& term : wire::sinkTerms(*net.wire, wire::loadsOf(pins, edge), description_.file))
+                    for (auto& term : wire::sinkTerms(*net.wire, wire::loadsOf(pins, edge, *net.wire), description_.file))
                         net.term[index(edge)].emplace(term.sink, term);
             }
             if (net.driven && !net.sinks.empty())

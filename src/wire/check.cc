@@ -46,11 +46,12 @@ bool withinWireBar(double modelled, double measured)
     return std::abs(modelled - measured) <= wireBar.of(measured);
 }
 
-std::map<std::string, double> loadsOf(const PinLoads& loads, RiseFall edge)
+std::map<std::string, double> loadsOf(const PinLoads& loads, RiseFall edge, const Net& net)
 {
     std::map<std::string, double> farads;
-    for (const auto& [node, pair] : loads)
-        farads[node] = pair[index(edge)];
+    for (const auto& sink : net.sinks)
+        if (auto at = loads.find(sink); at != loads.end())
+            farads[sink] = at->second[index(edge)];
     return farads;
 }
 
@@ -60,7 +61,7 @@ spice::Job checkJob(const Net& net, RiseFall edge, const PinLoads& loads, const 
     std::string body = network(net, edge, loads, ladder);
 
     // a step short against the nearest sink and a window long against the farthest
-    auto terms = sinkTerms(net, loadsOf(loads, edge), "");
+    auto terms = sinkTerms(net, loadsOf(loads, edge, net), "");
     double nearest = INFINITY, farthest = 0;
     for (const auto& term : terms) {
         nearest = std::min(nearest, term.elmore);
@@ -129,7 +130,7 @@ std::vector<SinkCheck> checkNets(spice::Runner& runner, const Description& descr
     for (const auto* net : chosen)
         for (RiseFall edge : riseAndFall) {
             const auto& outcome = outcomes[job++];
-            auto terms = sinkTerms(*net, loadsOf(loads, edge), description.file);
+            auto terms = sinkTerms(*net, loadsOf(loads, edge, *net), description.file);
             for (size_t i = 0; i < terms.size(); ++i) {
                 std::string n = std::to_string(i);
                 checks.push_back({net->name, terms[i].sink, edge, terms[i].delay, outcome.measures.at("delay_" + n), terms[i].slew,

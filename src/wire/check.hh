@@ -30,8 +30,8 @@ struct SinkCheck {
 // 5% or 2 ps of the ngspice figure, whichever is larger
 bool withinWireBar(double modelled, double measured);
 
-// The pin loads of one edge, as the Elmore term takes them
-std::map<std::string, double> loadsOf(const PinLoads& loads, RiseFall edge);
+// The pin loads of one edge on the net's sinks, as the Elmore term takes them
+std::map<std::string, double> loadsOf(const PinLoads& loads, RiseFall edge, const Net& net);
 
 // The deck of one net and edge: an ideal 1 V step at the driver, each distributed segment cut into
 // checkSections π sections, each sink's pin load as a capacitor, and a delay and slew measure for

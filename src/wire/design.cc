@@ -122,12 +122,13 @@ PinLoads designLoads(const Description& description, const netlist::Module& modu
 std::vector<std::string> overloadedNets(const Description& description, const netlist::Module& module,
                                         const cells::CellModels& models, const PinLoads& loads)
 {
+    netlist::Connectivity connectivity(module);
     std::vector<std::string> messages;
     for (const auto& net : description.nets) {
         if (nodeKind(net.driver) != NodeKind::Pin)
             continue;
         size_t slash = net.driver.rfind('/');
-        const netlist::Instance* instance = module.instance(net.driver.substr(0, slash));
+        const netlist::Instance* instance = connectivity.instance(net.driver.substr(0, slash));
         const cells::CellModel* model = instance ? modelOf(models, instance->cell) : nullptr;
         if (!model)
             throw Error(description.file, net.line, "driver " + net.driver + " has no cell model at " + models.corner);
