@@ -602,13 +602,15 @@ quotes any other run names it.
      - ``CalcDelays.NonUnateDefaultPerInputEdge``
    * - K3
      - The calculator loads a driver with the whole capacitance of its net, so resistive shielding is
-       ignored. On the 1.5 mm carry net, OpenSTA's own calculation with the SPEF reduces the 151.8 fF net
-       to an effective 76.1 fF (rise) and 68.7 fF (fall), and its buf_8 delay to 94.7 and 104.8 ps,
-       where the Liberty at 150.5 fF gives 117.2 and 123.6 ps with slews of 83.1 and 66.2 ps against 46.5
-       and 37.2 ps.
+       ignored. On the 1.5 mm carry net, the SDF of the CI run at ``dbfa91a`` gives
+       ``adder.carry4_driver`` (buf_8) 122.7 ps rising and 130.4 ps falling at 151.9 fF, with output
+       slews of 83.7 and 66.6 ps. OpenSTA's own calculation with the SPEF, on the library and SPEF of the work
+       tree at ``bf3f2a3`` (the same bytes as at ``dbfa91a``), reduces the
+       net to an effective 76.1 fF (rise) and 68.7 fF (fall), and gives 94.7 and 104.8 ps with slews of
+       46.5 and 37.2 ps, at input slews of 62.3 and 80.0 ps where imtau has 64.5 and 81.7.
      - medium
      - None in the calculator: the plan loads each driver with its wire and pin capacitances. The
        extra driver delay is partly offset by the wire term, which takes the step's 0.38 and 0.69 of
-       the Elmore constant (row E2). The whole-path check against ngspice measures both on the carry
-       chain.
+       the Elmore constant (row E2): 47.6 ps to ``_077_/A`` against OpenSTA's 57 ps. The whole-path
+       check against ngspice measures both on the carry chain.
      - ``brief:paths`` in ``signoff/pending``

@@ -34,6 +34,10 @@ corners and the cells, and runs the stages below in turn for each corner. You ca
      - tables evaluated from the fits on a refined index
      - ``build/lib/imtau_CORNER.lib``
 
+``imtau wire`` and ``imtau sdf`` are not part of ``imtau run``. They time the wires and the cells of the
+test design, or of a netlist you give, from the model files of each corner (sections "Wire term" and
+"Delay calculator").
+
 What the stages check
 ---------------------
 
@@ -410,7 +414,7 @@ starts at a point along the wire, a negative or garbled value or an unknown kind
 file and line. With a netlist, every pin and port must be on its net there, the driver must be an
 output pin or an input port, every sink an input pin or an output port, and every pin of the net must
 be in the description. Each sink pin carries its rise or fall capacitance from ``cells.json``, the
-mean over its arcs as in the Liberty; an output port carries none.
+mean over its arcs as in the Liberty, and each output port the output load of ``[design]``.
 
 For each sink and edge the Elmore constant is summed in both orders of the formula card's RC chain,
 each resistance on the path times the capacitance beyond it, and each capacitance times the resistance
@@ -420,7 +424,7 @@ capacitance of a distributed segment and 0.69 on every lumped term, including th
 capacitance beyond a segment. The 20 to 80% slew for a step at the driver is ln 4 times the standard
 deviation of the sink's impulse response, the square root of 2 m2 - m1 squared, where m1 is the Elmore
 constant and m2 the tree's second moment (design review, row E1). For a single RC this is ln 4 R C.
-The calculator will take the root sum of squares of this slew and the driver's.
+The calculator takes the root sum of squares of this slew and the driver's.
 
 ``imtau wire`` writes ``build/wire/CORNER/NAME.terms`` with every sink's figures and
 ``build/wire/NAME.spef`` (IEEE 1481, ohms and femtofarads), where each distributed segment is ten pi
@@ -443,6 +447,107 @@ The test design's description is written by ``tests/cases/design/design_wires`` 
 netlist and the Metal2 layer of the kit's technology LEF (``tests/cases/design/README.rst``) and
 committed. ``signoff run`` compares it with the one that CI writes again.
 
+Delay calculator
+----------------
+
+``imtau sdf`` times a gate-level netlist from the cell models and the wire term, and writes SDF that
+OpenSTA and other readers annotate onto the same netlist. It reads the structural Verilog that Yosys
+writes (ports, wires, named-port instances, ``assign`` and constants), the wire description and the
+model files of each corner. The input slew at every input port and the load on every output port come
+from ``[design]`` of the configuration:
+
+===================  ================================  =========
+Key                  Meaning                           Built-in
+===================  ================================  =========
+``input_slew_ps``    20 to 80% slew at every input     40
+``output_load_ff``   load on every output port         5
+===================  ================================  =========
+
+The netlist is levelised from its inputs. Each driver carries the capacitance of its wire and the rise
+or fall capacitance of its sinks' pins, edge by edge, as in the wire term. Instances are then timed in
+level order. Every arc is the fitted model of its side state, evaluated at the slew of the input edge
+that moves the output and at the driver's load, and scaled by the time unit of ``switch.json``. It is
+not read from the Liberty's tables. The slew of a net is the largest that any arc into it gives for
+that edge, and the slew at each sink is the root sum of squares with the wire's step slew.
+
+Each pin pair gets its default IOPATH first and then one IOPATH under ``COND`` for each side state,
+with the condition of the Liberty's ``sdf_cond``. The order matters, because OpenSTA applies an IOPATH
+without a condition to every arc of the pin pair (design review, row K1). A default is the slowest
+side state for each output edge. A non-unate default (xnor2_1 A and B, mux2_1 S) is written once for
+each input edge, ``(posedge A)`` and ``(negedge A)``, so each output edge comes from the side states in
+which that input edge moves the output that way, at that edge's slew (row K2). Every driver and sink
+pair gets an INTERCONNECT with the wire term's rise and fall delays. The file is SDF 3.0 with
+``(TIMESCALE 1ps)``, one value to 0.001 ps for each of rise and fall (it stands for min, typ and max),
+``/`` as the divider, and special characters of instance names escaped with a backslash
+(``adder\.carry4_driver``).
+
+The run stops with a message naming the netlist's file and line and the instance on any of these:
+
+* a cell that is not in the library of the corner (left out, or never characterised)
+* a pin that the cell does not have, or an input or output left unconnected
+* a net with two drivers, or a net that an input reads and nothing drives
+* a combinational loop, listed instance by instance
+* an input slew or an output load outside the cell's Liberty index (10 to 640 ps, 1 fF to
+  ``max_capacitance``)
+
+Nothing is extrapolated. ``imtau sdf`` writes three files:
+
+=========================================  =====================================================
+File                                       Contents
+=========================================  =====================================================
+``build/sdf/CORNER/TOP.sdf``               the SDF
+``build/sdf/CORNER/TOP.slews``             the slew of every pin and port and the load of every
+                                           output, rise and fall
+``build/sdf/TOP.sdc``                      ``set_input_transition`` and ``set_load`` of
+                                           ``[design]``, in ns and pF
+=========================================  =====================================================
+
+``--netlist``, ``--wires`` and ``--top`` time another netlist with the same settings.
+
+``sta/paths.sh`` reads imtau's Liberty, the mapped netlist, the SDC and the SDF into OpenSTA, with no
+SPEF, so that every delay comes from the SDF. It fails on any warning or error, on any arc that
+``report_annotated_delay`` counts as not annotated, and when the first COND IOPATH or the first
+INTERCONNECT of the SDF does not read back from OpenSTA's ``report_dcalc`` to within half the last
+written digit. It then reports the 5 worst paths of each output group (``adder_*`` and ``mux_*``),
+rising and falling at the endpoint, as JSON, as text and as a list of each point's edge, in
+``build/sta/paths_CORNER/`` (``tests/cases/sta/README.rst``).
+
+Calculator results at tt
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run at ``dbfa91a``, ``imtau sdf`` timed the 83 instances of the mapped test design in 19
+levels in 0.17 s and wrote 318 IOPATH and 169 INTERCONNECT entries. Slews ran from 18.5 to 134.7 ps,
+and the heaviest load was 0.23 of its driver's ``max_capacitance``. OpenSTA annotated all 446 arcs
+from the SDF with no warning, and gave these worst paths:
+
+=========  ====  ==================  ====================================
+Group      Edge  Arrival (ps)        Path
+=========  ====  ==================  ====================================
+adder      rise  1678.1              ``adder_a[0]`` to ``adder_sum[7]``
+adder      fall  1664.4              ``adder_a[0]`` to ``adder_carry_out``
+mux        rise  556.4               ``mux_select[2]`` to ``mux_out``
+mux        fall  561.3               ``mux_select[0]`` to ``mux_out``
+=========  ====  ==================  ====================================
+
+The ripple path passes the 1.5 mm carry net, on which the calculator loads ``adder.carry4_driver``
+with all 151.9 fF of the net (design review, row K3). These arrivals are not yet compared with
+ngspice. ``-unique_paths_to_endpoint`` still reports, as separate paths, the same pins and edges
+through two conditional arcs of one xnor2_1 or mux2_1, so a group can list one path twice.
+
+``tests/cases/bench/run_bench.sh`` times ``imtau sdf`` against OpenSTA's own delay calculation of the
+same netlist and SPEF on imtau's Liberty (an unconstrained ``report_checks``), each on one core, on
+1,205 copies of the test design (``tests/cases/bench/README.rst``). One run at ``e956a61`` gave:
+
+==============  ======  ============  ===============
+Run             Wall s  Core-seconds  Peak RSS (MiB)
+==============  ======  ============  ===============
+``imtau sdf``   14.09   13.98         538.6
+OpenSTA         23.51   23.50         735.0
+==============  ======  ============  ===============
+
+imtau took 0.60 of OpenSTA's wall time and 0.73 of its memory on 100,015 instances. OpenSTA's time
+includes 10.3 s to read the SPEF.
+
 Cost and budget
 ---------------
 
@@ -460,6 +565,7 @@ Device sheet and switch model               measured, times three corners
 Cell fits with top-load search and retries  core-seconds an arc, times 38 arcs and three corners
 Model checks                                measured, times three corners
 Wire term, its checks and the SPEF read     measured, times three corners
+SDF and OpenSTA's paths on it               measured, times three corners
 Study, pending, OpenSTA, Yosys, signoff     measured
 Whole paths, M3 parts                       the plan's 1,200 and 400 core-seconds
 ==========================================  ==============================================
@@ -555,17 +661,20 @@ junction_unit  Cj0 of the sheet read in pF where it is fF;     the junction term
                the switch model is rerun                        check, through ``imtau pending``
 lumped_wire    0.69 on a distributed segment's own RC; the     the wire check of ``adder.carry4``,
                wire check of the 1.5 mm net is rerun            through ``imtau pending``
+iopath_edge    each side-state arc evaluated at the slew of    ``CalcSdf.IopathByHand``, the hand
+               the input edge equal to its output edge; the     calculation of every nand2_1 IOPATH
+               SDF is written again
 =============  ==============================================  ==========================================
 
 In the CI run at ``c834278`` the rewritten nand3_1 rise delay was 72.91 ps against 117.8 ps in ngspice
 (-38.1%), and the junction terms of the output node came to 682.3 fF against 0.6781 fF of bulk charge.
 In the CI run at ``7f7efb0`` the lumped-wire fault gave the sinks of ``adder.carry4`` 80.96 ps against
-47.96 ps in ngspice (+68.8%).
+47.96 ps in ngspice (+68.8%). In a patched copy of ``dbfa91a``, run outside CI, the iopath_edge fault
+moved the nand2_1 entries of the SDF by up to 14.76 ps from the hand calculation, which allows 0.0015 ps.
 
 What is not built yet
 ---------------------
 
 ``signoff/pending`` lists every part of the specification that is not built, each with its reason: the
-ss and ff corners (and with them the test design's max_capacitance check there), the calculator and
-SDF, the whole-path and shipped-library comparisons, the report, the ``npn13G2`` sheet and the I/O
-drivers.
+ss and ff corners (and with them the test design's max_capacitance check there), the whole-path and
+shipped-library comparisons, the report, the ``npn13G2`` sheet and the I/O drivers.

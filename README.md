@@ -54,7 +54,8 @@ the deck and cache entry it came from (`doc/user_guide.rst`, "Following a Libert
 | `imtau liberty` | `switch.json`, `cells.json`, the TT Liberty header (units), the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
 | `imtau pending` | `sheet.json`, `switch.json`, `cells.json`, `misses.txt`, the wire checks, `signoff/pending` | nothing; fails when they disagree |
 | `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst`; fails when the chosen form misses |
-| `imtau wire` | a wire description, the mapped netlist and `cells.json` (`[design]` of the configuration, or `--wires` and `--netlist`) | `build/wire/CORNER/NAME.terms` (Elmore constant, delay and slew of every sink), `build/wire/NAME.spef`; with `--check`, `build/wire/CORNER/NAME.check` from ngspice runs of the same RC trees |
+| `imtau wire` | a wire description, the mapped netlist and `cells.json` (`[design]` of the configuration, or `--wires`, `--netlist` and `--top`) | `build/wire/CORNER/NAME.terms` (Elmore constant, delay and slew of every sink), `build/wire/NAME.spef`; with `--check`, `build/wire/CORNER/NAME.check` from ngspice runs of the same RC trees |
+| `imtau sdf` | the mapped netlist, the wire description, `switch.json` and `cells.json` (`[design]`, or `--netlist`, `--wires` and `--top`) | `build/sdf/CORNER/TOP.sdf` (SDF 3.0), `build/sdf/CORNER/TOP.slews`, `build/sdf/TOP.sdc` (the input slew and output load of `[design]`) |
 | `imtau run` | | sheet, switch, fit and liberty in turn |
 
 Every command takes `-c CONFIG`, `--corner NAME` and `-j N` (ngspice processes at once, a whole number from 1
@@ -74,7 +75,7 @@ See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the desi
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | C++17 sources: the kit's readers (`kit`: cell netlist, Liberty header, LEF), the gate-level Verilog reader (`netlist`), one folder per stage (`spice`, `sheet`, `switch`, `cells`, `liberty`, `wire`), shared code (`util`) and `main.cpp` |
+| `src/` | C++17 sources: the kit's readers (`kit`: cell netlist, Liberty header, LEF), the gate-level Verilog reader (`netlist`), one folder per stage (`spice`, `sheet`, `switch`, `cells`, `liberty`, `wire`, `calc` for the delay calculator and its SDF writer), shared code (`util`) and `main.cpp` |
 | `decks/` | SPICE deck templates, by stage |
 | `sta/`, `synth/` | OpenSTA and Yosys scripts |
 | `config/` | built-in configuration |
@@ -82,7 +83,7 @@ See `doc/user_guide.rst` for the method and `doc/design_review.rst` for the desi
 | `tests/unit/` | GoogleTest unit tests (`ctest -L unit`) |
 | `tests/model/` | checks on the built model files (`ctest -L model`, after `imtau run`) |
 | `reference/` | exact copies of the teaching sheet and the formula card, with their digests |
-| `tests/cases/` | test inputs written for this project (the test design with its wire description and generator, wire chains, small netlists, a budget case) |
+| `tests/cases/` | test inputs written for this project (the test design with its wire description and generator, wire chains, small netlists, the calculator's cases and benchmark, OpenSTA read-back cases, a budget case) |
 | `tests/faults/` | planted faults: patches that `signoff run` applies to a copy of the project |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | user guide, design review, model-form study |
