@@ -89,9 +89,12 @@ public:
                 timing_.slews[port.name] = {settings_.inputSlew, settings_.inputSlew};
         for (const Instance* instance : order)
             evaluate(*instance);
-        for (const auto& port : module_.ports)
-            if (port.direction == netlist::Direction::Output)
-                sinkSlew(port.name, connectivity_.net(port.name));
+        for (const auto& port : module_.ports) {
+            std::string electrical = connectivity_.net(port.name);
+            if (port.direction == netlist::Direction::Output && !netlist::isConstant(electrical)
+                && !steady_.count(nets_.at(electrical).driver.node()))
+                sinkSlew(port.name, electrical);
+        }
         interconnects();
         return std::move(timing_);
     }
@@ -426,8 +429,16 @@ private:
         std::map<std::string, Pair> inputSlews;
         for (const auto& input : cell.inputs) {
             std::string electrical = connectivity_.net(instance.pins.at(input.name));
-            if (!netlist::isConstant(electrical))
+            if (!netlist::isConstant(electrical) && !steady_.count(nets_.at(electrical).driver.node()))
                 inputSlews[input.name] = sinkSlew(instance.name + "/" + input.name, electrical);
+        }
+
+        // an instance whose inputs never switch has steady outputs and no arc to time
+        if (inputSlews.empty()) {
+            for (const auto& output : cell.outputs)
+                steady_.insert(instance.name + "/" + output.name);
+            timing_.instances.push_back({instance.name, instance.cell, {}});
+            return;
         }
 
         InstanceDelays delays{instance.name, instance.cell, {}};
@@ -491,6 +502,7 @@ private:
     std::unordered_map<std::string, const liberty::Cell*> cells_;
     std::unordered_map<std::string, NetTiming> nets_;
     std::vector<std::string> netOrder_;
+    std::set<std::string> steady_;   // outputs of instances whose inputs are all constant
     Timing timing_;
 };
 

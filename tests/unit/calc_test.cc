@@ -230,6 +230,20 @@ TEST(CalcDelays, UnateDefaultIsTheSlowerState)
     }
 }
 
+// A constant input times nothing, and neither does a net that only constants drive
+
+TEST(CalcDelays, TiedInputsAreSteady)
+{
+    auto timing = timingOf("tied.v", "", library());
+    ASSERT_EQ(timing.instances.size(), 2u);
+    EXPECT_TRUE(timing.instances[0].paths.empty());
+    ASSERT_EQ(timing.instances[1].paths.size(), 1u);
+    EXPECT_EQ(timing.instances[1].paths[0].from, "B");
+    EXPECT_EQ(timing.slews.count("u2/A"), 0u);
+    EXPECT_EQ(timing.slews.count("u1/Y"), 0u);
+    EXPECT_NEAR(timing.slews.at("y")[0], 5 * ps + 0.1 * 40 * ps + 2 * psPerFf * 5 * fF, 1e-18);
+}
+
 // Netlists that cannot be timed name the instance
 
 TEST(CalcErrors, UnknownCell)
