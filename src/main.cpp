@@ -572,21 +572,26 @@ void sdfStage(const Context& context, const Options& options, const CornerConfig
     fs::path sdfFile = context.config.build / "sdf" / corner.name / (top + ".sdf");
     std::string slews = "# imtau sdf: slew of every pin and port at " + corner.name + " and load of every output pin\n"
                         "# node rise_ps fall_ps [rise_fF fall_fF]\n";
+    auto figures = [](double first, double second) {
+        char text[80];
+        std::snprintf(text, sizeof text, " %.6f %.6f", first, second);
+        return std::string(text);
+    };
     for (const auto& [node, slew] : timing.slews) {
-        char line[400];
-        std::snprintf(line, sizeof line, "%s %.6f %.6f", node.c_str(), slew[0] * 1e12, slew[1] * 1e12);
-        slews += line;
-        if (auto load = timing.loads.find(node); load != timing.loads.end()) {
-            std::snprintf(line, sizeof line, " %.6f %.6f", load->second[0] * 1e15, load->second[1] * 1e15);
-            slews += line;
-        }
+        slews += node + figures(slew[0] * 1e12, slew[1] * 1e12);
+        if (auto load = timing.loads.find(node); load != timing.loads.end())
+            slews += figures(load->second[0] * 1e15, load->second[1] * 1e15);
         slews += "\n";
     }
-    char sdc[400];
-    std::snprintf(sdc, sizeof sdc,
-                  "# Written by imtau sdf from %s [design]: the calculator's input slew (ns) and output load (pF).\n"
-                  "set_input_transition %.6g [all_inputs]\nset_load %.6g [all_outputs]\n",
-                  context.config.file.c_str(), design.inputSlew * 1e9, design.outputLoad * 1e12);
+    auto setting = [](double value) {
+        char text[40];
+        std::snprintf(text, sizeof text, "%.9g", value);
+        return std::string(text);
+    };
+    std::string sdc = "# Written by imtau sdf from " + context.config.file.string()
+                      + " [design]: the calculator's input slew (ns) and output load (pF).\n"
+                      + "set_input_transition " + setting(design.inputSlew * 1e9) + " [all_inputs]\n"
+                      + "set_load " + setting(design.outputLoad * 1e12) + " [all_outputs]\n";
     fs::path slewFile = context.config.build / "sdf" / corner.name / (top + ".slews");
     fs::path sdcFile = context.config.build / "sdf" / (top + ".sdc");
     writeFileAtomically(sdfFile, sdf.str());

@@ -4,6 +4,7 @@
 #include "cells/cell_model.hh"
 #include "liberty/from_models.hh"
 #include "switch/switch_model.hh"
+#include "util/config.hh"
 #include "wire/description.hh"
 
 #include <Eigen/Dense>
@@ -224,4 +225,22 @@ TEST_F(CalcSdf, ConditionsAreTheLibrarys)
     }
     std::printf("  %zu COND entries, each an sdf_cond of its cell\n", conditions);
     EXPECT_GT(conditions, 0u);
+}
+
+// OpenSTA's input slew and output load are those of the configuration
+TEST_F(CalcSdf, SdcCarriesTheConfiguration)
+{
+    auto config = readConfig("config/sg13g2.toml");
+    std::string sdc = readAll("build/sdf/imtau_test.sdc");
+    std::smatch found;
+    ASSERT_TRUE(std::regex_search(sdc, found, std::regex("\\nset_input_transition ([0-9.e+-]+) \\[all_inputs\\]\\n"))) << sdc;
+    EXPECT_NEAR(std::stod(found[1]) * 1e-9, config.design.inputSlew, 1e-9 * config.design.inputSlew);
+    ASSERT_TRUE(std::regex_search(sdc, found, std::regex("\\nset_load ([0-9.e+-]+) \\[all_outputs\\]\\n"))) << sdc;
+    EXPECT_NEAR(std::stod(found[1]) * 1e-12, config.design.outputLoad, 1e-9 * config.design.outputLoad);
+
+    // and the calculator's slew at every input port
+    for (const auto& port : {"adder_a[0]", "mux_select[3]"}) {
+        ASSERT_TRUE(slews_.count(port)) << port;
+        EXPECT_NEAR(slews_.at(port)[0] * 1e-12, config.design.inputSlew, 1e-18);
+    }
 }
