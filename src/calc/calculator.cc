@@ -100,6 +100,9 @@ public:
     }
 
 private:
+    // "instance NAME (CELL)" after an error's own file and line, and with its line in a list
+    static std::string label(const Instance& instance) { return "instance " + instance.name + " (" + instance.cell + ")"; }
+
     std::string where(const Instance& instance) const
     {
         return "instance " + instance.name + " (" + instance.cell + ", " + module_.file.string() + ":" + std::to_string(instance.line) + ")";
@@ -315,7 +318,7 @@ private:
                 }
             }
             if (!previous)
-                throw Error(module_.file, at->line, where(*at) + " waits on no unfinished driver, yet was never reached");
+                throw Error(module_.file, at->line, label(*at) + " waits on no unfinished driver, yet was never reached");
             at = previous;
         }
         std::string text = "combinational loop:";
@@ -344,7 +347,7 @@ private:
     void checkSlew(const Instance& instance, const liberty::Cell& cell, const std::string& pin, RiseFall edge, double slew) const
     {
         if (slew < cell.slews.front() || slew > cell.slews.back())
-            throw Error(module_.file, instance.line, where(instance) + ": input " + pin + " has a " + nameOf(edge) + " slew of "
+            throw Error(module_.file, instance.line, label(instance) + ": input " + pin + " has a " + nameOf(edge) + " slew of "
                                                          + picoseconds(slew) + ", outside the cell's index of " + picoseconds(cell.slews.front())
                                                          + " to " + picoseconds(cell.slews.back()));
     }
@@ -352,7 +355,7 @@ private:
     void checkLoad(const Instance& instance, const liberty::Cell& cell, const std::string& pin, RiseFall edge, double load) const
     {
         if (load < cell.loads.front() || load > cell.loads.back())
-            throw Error(module_.file, instance.line, where(instance) + ": output " + pin + " carries " + femtofarads(load) + " on its "
+            throw Error(module_.file, instance.line, label(instance) + ": output " + pin + " carries " + femtofarads(load) + " on its "
                                                          + nameOf(edge) + " edge, outside the cell's index of " + femtofarads(cell.loads.front())
                                                          + " to " + femtofarads(cell.loads.back()));
     }
@@ -374,7 +377,7 @@ private:
                 states.push_back(&arc);
         }
         if (!fallback)
-            throw Error(module_.file, instance.line, where(instance) + ": the library has no default arc from " + pin + " to " + output.name);
+            throw Error(module_.file, instance.line, label(instance) + ": the library has no default arc from " + pin + " to " + output.name);
         if (states.empty())
             states.push_back(fallback);
 
@@ -387,7 +390,7 @@ private:
             for (RiseFall out : riseAndFall) {
                 std::vector<RiseFall> ins = inputEdges(arc->sense, out);
                 if (ins.size() != 1)
-                    throw Error(module_.file, instance.line, where(instance) + ": the side-state arc from " + pin + " to " + output.name
+                    throw Error(module_.file, instance.line, label(instance) + ": the side-state arc from " + pin + " to " + output.name
                                                                  + " is " + arc->sense + ", not unate");
                 RiseFall in = ins.front();
                 double inputSlewOfEdge = inputSlew[index(in)];
@@ -408,7 +411,7 @@ private:
             for (RiseFall in : riseAndFall) {
                 for (RiseFall out : riseAndFall)
                     if (!given[index(in)][index(out)])
-                        throw Error(module_.file, instance.line, where(instance) + ": no side state of the non-unate arc from " + pin + " to "
+                        throw Error(module_.file, instance.line, label(instance) + ": no side state of the non-unate arc from " + pin + " to "
                                                                      + output.name + " gives a " + nameOf(out) + " output for a " + nameOf(in) + " input");
                 delays.paths.push_back({pin, output.name, "", in, slowest[index(in)]});
             }

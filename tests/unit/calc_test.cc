@@ -290,7 +290,7 @@ TEST(CalcErrors, LoadPastTheIndex)
     EXPECT_NO_THROW(timingOf("chain.v", "chain.wires", cells, {40 * ps, 5 * fF}));
     std::string message = errorOf([&] { timingOf("chain.v", "chain.wires", cells, {40 * ps, 5.001 * fF}); });
     std::printf("  %s\n", message.c_str());
-    EXPECT_TRUE(has(message, "chain.v:15: instance top.u2 (sg13g2_nand2_1, tests/cases/calc/chain.v:15): output Y carries 11.001 fF on its rise edge"))
+    EXPECT_TRUE(has(message, "chain.v:15: instance top.u2 (sg13g2_nand2_1): output Y carries 11.001 fF on its rise edge"))
         << message;
     EXPECT_TRUE(has(message, "outside the cell's index of 1 fF to 11 fF")) << message;
 }
@@ -304,7 +304,7 @@ TEST(CalcErrors, SlewPastTheIndex)
     for (double slew : {39.99 * ps, 100.01 * ps}) {
         std::string message = errorOf([&] { timingOf("chain.v", "chain.wires", cells, {slew, 5 * fF}); });
         std::printf("  %s\n", message.c_str());
-        EXPECT_TRUE(has(message, "chain.v:11: instance u1 (sg13g2_inv_2, tests/cases/calc/chain.v:11): input A has a fall slew of")) << message;
+        EXPECT_TRUE(has(message, "chain.v:11: instance u1 (sg13g2_inv_2): input A has a fall slew of")) << message;
     }
 }
 
