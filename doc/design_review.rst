@@ -590,10 +590,11 @@ quotes any other run names it.
    * - K2
      - A non-unate default arc (xnor2_1 A and B, mux2_1 S) has one table per output edge, the slowest
        side state of either sense, which OpenSTA evaluates at the slew of each input edge. On xnor2_1
-       ``_084_`` of the mapped test design (library of the work tree at ``bf3f2a3``), A rising to Y
-       rising then takes the 125.1 ps of the state B = 0, in which A rising makes Y fall. The one state
-       in which A rising makes Y rise, B = 1, gives 111.5 ps. A single SDF value per output edge would
-       also have to take one of the two input slews.
+       ``_084_`` of the mapped test design (models of the work tree at ``bf3f2a3``), that model for Y
+       rising, at the slew of A rising and the load that ``imtau sdf`` gives the instance, is the
+       125.1 ps of the state B = 0, in which A rising makes Y fall. The one state in which A rising
+       makes Y rise, B = 1, gives 111.5 ps. A single SDF value per output edge would also have to take
+       one of the two input slews.
      - medium
      - A non-unate default arc is written as two IOPATHs, ``(posedge A)`` and ``(negedge A)``. Each
        output edge of each is the slowest side state in which that input edge moves the output that
