@@ -3,17 +3,8 @@
 # paths kept per group and edge
 set path_limit 5
 
-proc setting {name fallback} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $fallback
-}
-
-proc give_up {message} {
-  puts "paths: $message"
-  exit 1
-}
+set check_name paths
+source sta/common.tcl
 
 proc fail {message} {
   puts "paths: failed: $message"

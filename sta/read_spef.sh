@@ -16,30 +16,13 @@ IMTAU_TOP=${IMTAU_TOP:-imtau_test}
 log=$(absolute "${IMTAU_SPEF_LOG:-$root/build/sta/read_spef.log}")
 export IMTAU_LIB IMTAU_NETLIST IMTAU_SPEF IMTAU_WIRES IMTAU_TOP
 cd "$root"
-
-fail() {
-    echo "read_spef: FAIL: $*"
-    exit 1
-}
+. sta/run_sta.sh
+check_name=read_spef
 
 # check inputs
 [ -f "$IMTAU_LIB" ] || fail "no Liberty at $IMTAU_LIB"
 [ -f "$IMTAU_NETLIST" ] || fail "no netlist at $IMTAU_NETLIST"
 [ -f "$IMTAU_SPEF" ] || fail "no SPEF at $IMTAU_SPEF"
 [ -f "$IMTAU_WIRES" ] || fail "no wire description at $IMTAU_WIRES"
-command -v sta >/dev/null || fail "sta not found"
-mkdir -p "$(dirname "$log")"
-rm -f "$log"
 
-# OpenSTA prints its warnings to stdout, so the whole output is kept and
-# searched. A crash leaves no closing line, so it can never pass.
-sta -no_init -no_splash -exit sta/read_spef.tcl 2>&1 | tee "$log"
-status=${PIPESTATUS[0]}
-
-# judge the run
-messages=$(grep -v '^read_spef' "$log" | grep -c -E 'Warning|Error')
-echo "read_spef: sta exit $status, $messages warnings and errors (log in $log)"
-[ "$status" -eq 0 ] || fail "sta exited with status $status ($(tail -n 1 "$log" | sed 's/^read_spef: //'))"
-[ "$messages" -eq 0 ] || fail "OpenSTA reported warnings or errors"
-grep -q -E '^read_spef done: [0-9]+ nets within [0-9.]+%$' "$log" || fail "read_spef.tcl did not finish"
-echo "read_spef: PASS"
+run_sta read_spef "$log" '^read_spef done: [0-9]+ nets within [0-9.]+%$'

@@ -3,17 +3,8 @@
 # largest relative difference allowed between OpenSTA and the description
 set limit_percent 0.1
 
-proc setting {name fallback} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $fallback
-}
-
-proc give_up {message} {
-  puts "read_spef: $message"
-  exit 1
-}
+set check_name read_spef
+source sta/common.tcl
 
 set liberty [setting IMTAU_LIB build/lib/imtau_tt.lib]
 set netlist [setting IMTAU_NETLIST build/synth/imtau_test.v]

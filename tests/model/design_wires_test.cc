@@ -13,9 +13,9 @@ using imtau::test::replaceInFile;
 using imtau::test::runCommand;
 using imtau::test::TempFolder;
 
-namespace {
+using imtau::test::has;
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+namespace {
 
 }  // namespace
 

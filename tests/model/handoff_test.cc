@@ -22,14 +22,14 @@ using namespace imtau;
 using test::readText;
 using test::replaceInFile;
 
+using imtau::test::has;
+
 namespace {
 
 struct Result {
     int status = -1;       // exit status, or 128 + signal
     std::string output;    // stdout and stderr
 };
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // A copy of the built model files and library in a folder of its own, with the built-in
 // configuration pointed at it.

@@ -18,6 +18,9 @@ namespace fs = std::filesystem;
 using imtau::test::readText;
 using imtau::test::runCommand;
 
+using imtau::test::has;
+using imtau::test::lastLines;
+
 namespace {
 
 const fs::path liberty = "build/lib/imtau_tt.lib";
@@ -25,20 +28,6 @@ const fs::path netlist = "build/synth/imtau_test.v";
 const fs::path sdf = "build/sdf/tt/imtau_test.sdf";
 const fs::path sdc = "build/sdf/imtau_test.sdc";
 const fs::path cases = "tests/cases/sta";
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-std::string lastLines(const std::string& output, size_t count)
-{
-    std::vector<std::string> lines;
-    std::istringstream in(output);
-    for (std::string line; std::getline(in, line);)
-        lines.push_back(line);
-    std::string tail;
-    for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
-        tail += lines[i] + "\n";
-    return tail;
-}
 
 // find the end of the entry opened at open
 size_t closing(const std::string& text, size_t open)

@@ -17,6 +17,9 @@ namespace fs = std::filesystem;
 using imtau::test::readText;
 using imtau::test::runCommand;
 
+using imtau::test::has;
+using imtau::test::lastLines;
+
 namespace {
 
 const fs::path liberty = "build/lib/imtau_tt.lib";
@@ -24,8 +27,6 @@ const fs::path netlist = "build/synth/imtau_test.v";
 const fs::path spef = "build/wire/imtau_test.spef";
 const fs::path wires = "tests/cases/design/imtau_test.wires";
 const std::string longNet = "adder.carry4";
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 std::vector<std::string> linesOf(const std::string& text)
 {
@@ -44,15 +45,6 @@ std::vector<std::string> fieldsOf(const std::string& line)
     for (std::string field; in >> field;)
         fields.push_back(field);
     return fields;
-}
-
-std::string lastLines(const std::string& output, size_t count)
-{
-    std::vector<std::string> lines = linesOf(output);
-    std::string tail;
-    for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
-        tail += lines[i] + "\n";
-    return tail;
 }
 
 class WireSpef : public ::testing::Test {

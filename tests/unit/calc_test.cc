@@ -15,6 +15,8 @@
 using namespace imtau;
 using imtau::test::errorOf;
 
+using imtau::test::has;
+
 namespace {
 
 const std::string cases = "tests/cases/calc/";
@@ -104,8 +106,6 @@ std::string sdfOf(const calc::Timing& timing)
     calc::writeSdf(out, timing, {"calc_chain", "imtau sdf", "tt", 1.2, 25});
     return out.str();
 }
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 

@@ -18,9 +18,9 @@ using namespace imtau;
 using test::errorOf;
 using test::readText;
 
-namespace {
+using imtau::test::has;
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+namespace {
 
 // files in folder whose names contain part
 int partFiles(const fs::path& folder)

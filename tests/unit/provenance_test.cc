@@ -17,6 +17,8 @@ using namespace imtau;
 using json = nlohmann::json;
 using test::errorOf;
 
+using imtau::test::has;
+
 namespace {
 
 const char* configText = R"(kit = "ihp-sg13g2"
@@ -54,8 +56,6 @@ struct Records {
         return errorOf([&] { checkProvenance(changed, file, config, config.corners.front(), std::string(64, 'a')); });
     }
 };
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 

@@ -1,16 +1,7 @@
 # OpenSTA benchmark run
 
-proc setting {name fallback} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $fallback
-}
-
-proc give_up {message} {
-  puts "sta_bench: $message"
-  exit 1
-}
+set check_name sta_bench
+source sta/common.tcl
 
 # print the wall time of the step that just ended
 set step_start [clock milliseconds]
