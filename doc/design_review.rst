@@ -9,7 +9,8 @@ The findings come from the review of the architecture (R1 to R8), the second rev
 C2), the review of the revised budget (S1 to S5), and the building of the first cells (B1 to B6), the
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
 the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5), the last three
-cells (M1 to M3), the wire term (E1 and E2) and the calculator (K1 to K3). The W
+cells (M1 to M3), the wire term (E1 and E2) and the calculator (K1 to K3), the findings T1, T2 and T4 of the review of
+the method repairs, and the method repairs themselves (G1 to G3). The W
 rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -242,11 +243,9 @@ quotes any other run names it.
        0.81% (nMOS 0.011%). A longer channel makes both devices worse (nMOS at L = 10 um misses by 22%),
        and a gate biased into accumulation does not help. The nMOS parts follow the law within 0.07% rms.
      - medium
-     - The rows stay in as measured misses: a fit whose built-in potential runs to the end of its
-       search range fails Cj0, phi0 and m of that part. The switch model's output-node check of
-       ``sg13g2_inv_2`` judges what the part is worth in a cell.
-     - ``imtau pending`` in CI on ``sheet:tt/sg13_lv_pmos/cj_gatewall``, ``phi_gatewall`` and
-       ``m_gatewall``; ``SheetFit.JunctionCapacitanceThatTurnsBack``
+     - The rows stood as measured misses until row G1 found the cause in the deck: a fit whose
+       built-in potential runs to the end of its search range still fails Cj0, phi0 and m of that part.
+     - ``SheetFit.JunctionCapacitanceThatTurnsBack``; row G1
    * - D4
      - ngspice's ``echo`` and ``meas`` print six or seven significant digits, which leaves a 5 mV central
        difference of a drain current at about 0.05%, and a DC sweep of the pMOS with ``abstol=1e-15``
@@ -615,3 +614,50 @@ quotes any other run names it.
        the Elmore constant (row E2): 47.6 ps to ``_077_/A`` against OpenSTA's 57 ps. The whole-path
        check against ngspice measures both on the carry chain.
      - ``brief:paths`` in ``signoff/pending``
+   * - T1
+     - With the source tied to the drain and the gate tied to them too (the usual off connection), the
+       gate-to-bulk charge scales with W times L and the split puts it in the gate-wall term. The review
+       of the method repairs found the pMOS at 0.088 fF/um at 0 V and the nMOS at 0.0705, against 0.0275
+       and 0.030 in the kit's cards, while the curve stays smooth, both decks agree, and the inv_2 node
+       check still passes at +19%.
+     - high
+     - The gate is held at the body in both junction decks, so VGB and VDS stay at zero (row G1). The
+       gate wall of the gate drain at L = 0.26 um must agree with the split's at L = 0.13 um within 10%.
+     - ``SheetRows.GateWallAtTwoLengthsTakesTheWorstBiasAndDeck``; the ``gatewall_length`` rows of
+       ``imtau sheet``
+   * - G1
+     - The junction decks held the source at ground while the drain was reverse biased, so the off
+       channel saw a drain-source voltage, and its charge scales with the width as the gate wall does.
+       The pMOS gate-wall part rose from 0.0281 fF/um at 0 V to 0.0321 fF/um at 0.2 V reverse and then
+       fell to 0.0256 fF/um at 1.2 V, its fit ran phi0 to the 20 V end of the search range, and the four
+       drains missed the three-part split by 0.81% (row D3, CI run at ``d066db3``).
+     - high
+     - Each source is tied to its drain and drawn with the drain's area and perimeter, and each gate is
+       held at the body, in both decks, so VDS and VGB stay at zero. The split counts both junctions. The
+       gate drain is also drawn at L = 0.26 um, and its gate wall must agree with the split's within 10%
+       at every bias of both decks. In a run of ``imtau sheet`` on the work tree before the commit of
+       this row (tt), the pMOS gate wall falls monotonically (0.0281, 0.0256 and 0.0185 fF/um at 0, 0.2
+       and 1.2 V), its law fits within 0.029% rms (Cj0 0.02807 fF/um, phi0 1.202 and 1.193 V, m 0.600
+       and 0.596 by the two decks), the drains miss the split by 0.0088%, and the two lengths agree
+       within 0.74% (nMOS 0.17%). The nMOS figures move too, old (``d066db3``) against new: bottom Cj0
+       0.9978 and 0.9978 fF/um2, phi0 0.6243 and 0.6241 V, m 0.3046 and 0.3045; side wall Cj0 0.02584
+       and 0.02584 fF/um, phi0 0.6626 and 0.6613 V, m 0.2598 and 0.2596; gate wall Cj0 0.03051 and
+       0.03044 fF/um, phi0 1.943 and 1.471 V, m 0.5400 and 0.4474 (primary deck). The three pMOS
+       gate-wall rows leave ``signoff/pending``.
+     - ``imtau pending`` in CI; ``SheetRows.GateWallAtTwoLengthsTakesTheWorstBiasAndDeck``,
+       ``ModelHand.SheetRowsFromTheirMeasures``
+   * - G2
+     - The output-node prediction of ``sg13g2_inv_2`` takes the overlap at Cgso, the gate-to-drain
+       capacitance at zero bias, while the junctions are linearised over the swing by Keq. Its overlap
+       terms lie 29% above the charge at the two gates (row W1), and the node misses its 20% bar.
+     - medium
+     - The overlap gets a linearisation factor of its own per output transition, Kov, the charge at the
+       gate of the sheet's 10/0.13 device (channel off) over the drain's transition, divided by the swing
+       and by Cgso times the width. Two decks that share no extraction step give it: the gate charge
+       over a slow drain ramp, and the AC gate capacitance at each drain bias integrated over the same
+       range. They must agree within 10%. The prediction takes Keq times the junctions plus Kov times
+       Cgso times each width, against the same 20% bar. Most of the 29% is finger width and not bias
+       (row T2), so the prediction is expected to stay several percent high. A width offset of the
+       overlap, measured at two finger counts, is not added: it would fit a second figure to the one
+       check that judges the first, and the bar is met without it if the expectation holds.
+     - the output-node check of ``imtau switch``; ``[[fault]]`` req_swap and junction_unit

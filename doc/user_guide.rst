@@ -122,11 +122,16 @@ measured figures. ``imtau pending`` fails when those rows and the misses of ``sh
      - charge into the drain over a 100 mV gate ramp about 0 V, over W
    * - Cj0, phi0 and m of the bottom, sidewall and gate-wall junctions
      - four drains
-     - ``junction_ac.sp``: AC body current of four drains over a reverse sweep to VDD in VDD/12 steps,
+     - ``junction_ac.sp``: AC body current of four devices over a reverse sweep to VDD in VDD/12 steps,
        split into the three parts by least squares at each bias, each part fitted to
        Cj0 / (1 - V/phi0)^m
      - ``junction_tran.sp``: body charge over a 20 mV window of a 100 ns drain ramp at each bias, split
        and fitted alike
+   * - gate wall at two lengths
+     - gate drain at L = 0.26 um
+     - the gate wall of the split at L = 0.13 um, from either deck
+     - what the split's bottom and side wall leave of the gate drain drawn at L = 0.26 um, in the same
+       deck; the two must agree within 10% at every bias of both decks
 
 The Early decks bias the gate at half of VDD, where both devices are in saturation from 0.7 V. The
 drains of the junction decks are the model's inputs, chosen so that each part leads in one of them:
@@ -140,10 +145,17 @@ gate        100 um      15 um2         100.3 um         gate-wall
 plain       10 um       3.4 um2        20.68 um         none, a single-finger drain
 ==========  ==========  =============  ===============  =====================================
 
-Each transistor has L = 0.13 um and its gate, source and body at ground, so the channel is off as in a
-cell, and only the body current is measured, which keeps the gate overlap out of the junctions. The
-sheet reports how far the four drains miss the three-part split and the rms residual of each fit. A fit
-whose built-in potential runs to either end of its search range (0.05 to 20 V) fails its three rows.
+Each transistor has L = 0.13 um, its source tied to its drain and drawn with the same area and
+perimeter, and its gate held at the body. VDS and VGB then stay at zero while both junctions move, so
+the off channel adds no charge of its own, and only the body current is measured, which keeps the gate
+overlap out of the junctions. The split counts both junctions of each device. With the source held at
+ground instead, the drain's reverse bias sets a drain-source voltage across the off channel, whose
+charge scales with the width as the gate wall does: the pMOS gate wall then rose from 0.0281 to
+0.0321 fF/um between 0 and 0.2 V reverse before it fell, and no junction law could follow it. The gate
+drain is drawn a second time at L = 0.26 um, and its gate wall must match the split's, so that no charge
+under the gate hides in that term. The sheet reports how far the four drains miss the three-part split
+and the rms residual of each fit. A fit whose built-in potential runs to either end of its search range
+(0.05 to 20 V) fails its three rows.
 
 Two other common definitions are printed beside their rows and judged against nothing: a
 constant-current threshold at 100 nA per square (ID = 100 nA W/L at VDS = 50 mV), and the length

@@ -42,13 +42,16 @@ constexpr double idsatLoad = 100e-12, idsatDrop = 0.05;
 constexpr double gateSwing = 0.1, gateRamp = 1e-9;
 
 // Junction shapes: a 20 um square pad, a long strip, a drain dominated by its gate edge and a plain 10 um drain.
-// The source is given a small explicit area, because the kit's subcircuit ignores every given area when AS is 0.
+// The source is tied to the drain and drawn alike, so each device holds two equal junctions. The gate-edge
+// shape is drawn again at twice the length, where no charge under the gate may hide in its gate wall.
 struct JunctionShape {
     double width, area, perimeter;
 };
 constexpr JunctionShape junctionShapes[] = {
     {10e-6, 400e-12, 80e-6}, {10e-6, 15e-12, 210.3e-6}, {100e-6, 15e-12, 100.3e-6}, {10e-6, 3.4e-12, 20.68e-6}};
-constexpr double junctionLength = 0.13e-6, sourceArea = 1e-12, sourcePerimeter = 4e-6;
+constexpr int junctionsPerDevice = 2;
+constexpr size_t gateEdgeShape = 2;
+constexpr double junctionLength = 0.13e-6, junctionLongLength = 0.26e-6;
 constexpr int junctionSteps = 12;
 constexpr double junctionHalfWindow = 0.01, junctionRamp = 100e-9;
 
@@ -158,7 +161,7 @@ JunctionSweep junctionSweep(const spice::Measures& measures, int points, const s
 {
     std::vector<Shape> shapes;
     for (const auto& shape : junctionShapes)
-        shapes.push_back({shape.area, shape.perimeter, shape.width});
+        shapes.push_back({junctionsPerDevice * shape.area, junctionsPerDevice * shape.perimeter, junctionsPerDevice * shape.width});
 
     JunctionSweep sweep;
     for (int k = 0; k < points; ++k) {
@@ -176,6 +179,16 @@ JunctionSweep junctionSweep(const spice::Measures& measures, int points, const s
         sweep.sidewall.push_back(parts.sidewall);
         sweep.gatewall.push_back(parts.gatewall);
         sweep.shapeResidual = std::max(sweep.shapeResidual, parts.residual);
+
+        // gate wall of the long gate-edge drain, its bottom and side wall taken from the split
+        std::string name = "c5[" + std::to_string(k) + "]";
+        double longCapacitance = measures.at(name);
+        if (!(longCapacitance > 0))
+            throw Error(deck + ": " + name + " must be positive, got " + formatNumber(longCapacitance));
+        const Shape& shape = shapes[gateEdgeShape];
+        sweep.longCapacitance.push_back(longCapacitance);
+        sweep.gatewallLong.push_back(
+            (longCapacitance - shape.area * parts.bottom - (shape.perimeter - shape.gateEdge) * parts.sidewall) / shape.gateEdge);
     }
     sweep.bottomFit = inDeck(deck + " bottom", [&] { return fitJunction(sweep.voltage, sweep.bottom); });
     sweep.sidewallFit = inDeck(deck + " sidewall", [&] { return fitJunction(sweep.voltage, sweep.sidewall); });
@@ -184,6 +197,37 @@ JunctionSweep junctionSweep(const spice::Measures& measures, int points, const s
 }
 
 }  // namespace
+
+Row gatewallLength(const DeviceRows& rows)
+{
+    Row worst;
+    bool found = false;
+    for (auto [deck, sweep] : {std::make_pair(0, &rows.junctionPrimary), std::make_pair(1, &rows.junctionSecond)}) {
+        if (sweep->gatewall.size() != sweep->voltage.size() || sweep->gatewallLong.size() != sweep->voltage.size()
+            || sweep->longCapacitance.size() != sweep->voltage.size())
+            throw Error("sheet row gatewall_length: the junction sweeps differ in length");
+        for (size_t k = 0; k < sweep->voltage.size(); ++k) {
+            Row row = judge("gatewall_length", sweep->gatewall[k], sweep->gatewallLong[k], shareBar);
+            if (found && !(row.gap > worst.gap))
+                continue;
+            const auto& shape = junctionShapes[gateEdgeShape];
+            row.inputs = {{"bias", sweep->voltage[k]},
+                          {"deck", deck},
+                          {"index", static_cast<double>(k)},
+                          {"long_capacitance", sweep->longCapacitance[k]},
+                          {"area", junctionsPerDevice * shape.area},
+                          {"perimeter", junctionsPerDevice * shape.perimeter},
+                          {"gate_edge", junctionsPerDevice * shape.width},
+                          {"length", junctionLength},
+                          {"long_length", junctionLongLength}};
+            worst = row;
+            found = true;
+        }
+    }
+    if (!found)
+        throw Error("sheet row gatewall_length: the junction sweeps hold no bias");
+    return worst;
+}
 
 Row judge(const std::string& key, double primary, double second, Bar bar)
 {
@@ -353,8 +397,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         junction["model"] = device;
         junction["sign"] = number(sign);
         junction["length"] = number(junctionLength);
-        junction["source_area"] = number(sourceArea);
-        junction["source_perimeter"] = number(sourcePerimeter);
+        junction["long_length"] = number(junctionLongLength);
         junction["points"] = std::to_string(junctionSteps + 1);
         junction["reverse_stop"] = number(corner.vdd);
         junction["reverse_step"] = number(corner.vdd / junctionSteps);
@@ -364,7 +407,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
             junction["area" + index] = number(junctionShapes[shape].area);
             junction["perimeter" + index] = number(junctionShapes[shape].perimeter);
         }
-        auto names = indexed({"vr", "c1", "c2", "c3", "c4"}, junctionSteps + 1);
+        auto names = indexed({"vr", "c1", "c2", "c3", "c4", "c5"}, junctionSteps + 1);
         auto ac = junction;
         ac["frequency"] = number(capFrequency);
         junctionJobs[shortName(device) + "_ac"] =
@@ -523,7 +566,9 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
         junctionRows(rows, teaching, isPmos);
         for (auto& row : rows.rows)
             if (row.key == "cj_bottom")
-                row.inputs = {{"pad_capacitance", measures(junctionJobs[name + "_ac"]).at("c1[0]")}, {"pad_area", junctionShapes[0].area}};
+                row.inputs = {{"pad_capacitance", measures(junctionJobs[name + "_ac"]).at("c1[0]")},
+                              {"pad_area", junctionsPerDevice * junctionShapes[0].area}};
+        rows.rows.push_back(gatewallLength(rows));
     }
     return sheet;
 }

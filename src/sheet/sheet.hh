@@ -56,6 +56,8 @@ struct BodyEffect {
 struct JunctionSweep {
     std::vector<double> voltage;      // V, forward bias of the junction (zero or negative)
     std::vector<double> bottom, sidewall, gatewall;   // F/m^2, F/m, F/m
+    std::vector<double> longCapacitance;              // F, the gate-edge device at twice the length
+    std::vector<double> gatewallLong;                 // F/m, its gate wall, with the bottom and side wall of the split
     double shapeResidual = 0;         // worst share by which the shapes miss the three-part split
     JunctionFit bottomFit, sidewallFit, gatewallFit;
 };
@@ -81,6 +83,10 @@ struct Sheet {
     DeviceRows nmos, pmos;
     Provenance madeFrom;  // process and kit; the writer takes corner, vdd and temp from above
 };
+
+// The gate wall of the split at L = 0.13 um against that of the gate-edge drain at 0.26 um, at the
+// bias and deck where they differ most; the first of equal gaps stands.
+Row gatewallLength(const DeviceRows& rows);
 
 // Oxide capacitance from the gate capacitance at two lengths of one width.
 double oxideCapacitance(double cggLong, double cggShort, double width, double longLength, double shortLength);

@@ -36,6 +36,8 @@ json sweepJson(const JunctionSweep& sweep)
                 {"bottom", sweep.bottom},
                 {"sidewall", sweep.sidewall},
                 {"gatewall", sweep.gatewall},
+                {"long_capacitance", sweep.longCapacitance},
+                {"gatewall_long", sweep.gatewallLong},
                 {"shape_residual", sweep.shapeResidual},
                 {"fits",
                  {{"bottom", junctionFitJson(sweep.bottomFit)},
@@ -131,8 +133,11 @@ JunctionSweep readSweep(const json& node, const fs::path& file)
     sweep.bottom = numbers(node, "bottom", file);
     sweep.sidewall = numbers(node, "sidewall", file);
     sweep.gatewall = numbers(node, "gatewall", file);
+    sweep.longCapacitance = numbers(node, "long_capacitance", file);
+    sweep.gatewallLong = numbers(node, "gatewall_long", file);
     if (sweep.bottom.size() != sweep.voltage.size() || sweep.sidewall.size() != sweep.voltage.size()
-        || sweep.gatewall.size() != sweep.voltage.size())
+        || sweep.gatewall.size() != sweep.voltage.size() || sweep.gatewallLong.size() != sweep.voltage.size()
+        || sweep.longCapacitance.size() != sweep.voltage.size())
         throw Error(file, 0, "junction sweeps differ in length");
     sweep.shapeResidual = jsonNumber(node, "shape_residual", file);
     const json& fits = member(node, "fits", file);
@@ -241,6 +246,7 @@ constexpr Unit units[] = {
     {"cj_gatewall", "Cj0 gate-wall", "fF/um", 1e9},
     {"phi_gatewall", "phi0 gate-wall", "V", 1},
     {"m_gatewall", "m gate-wall", "", 1},
+    {"gatewall_length", "gate wall, L and 2L", "fF/um", 1e9},
 };
 
 const Unit& unitOf(const std::string& key)

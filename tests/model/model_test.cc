@@ -349,6 +349,15 @@ TEST(ModelHand, SheetRowsFromTheirMeasures)
         // the 20 um pad is nearly all bottom: its sidewall adds under 1% at these densities
         const auto& pad = rows->row("cj_bottom").inputs;
         near(rows->row("cj_bottom").primary, pad.at("pad_capacitance") / pad.at("pad_area"), 0.02, "Cj0 bottom (pad)");
+
+        // gate wall at twice the length: what the split's bottom and side wall leave of the long drain
+        const auto& length = rows->row("gatewall_length").inputs;
+        const auto& sweep = length.at("deck") == 0 ? rows->junctionPrimary : rows->junctionSecond;
+        auto k = static_cast<size_t>(length.at("index"));
+        double rest = length.at("long_capacitance") - length.at("area") * sweep.bottom.at(k)
+                      - (length.at("perimeter") - length.at("gate_edge")) * sweep.sidewall.at(k);
+        near(rows->row("gatewall_length").second, rest / length.at("gate_edge"), 1e-9, "gate wall at 2L");
+        near(rows->row("gatewall_length").primary, sweep.gatewall.at(k), 1e-12, "gate wall at L");
     }
 }
 

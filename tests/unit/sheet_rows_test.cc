@@ -25,6 +25,8 @@ sheet::JunctionSweep sampleSweep()
     sweep.bottom = {1.0e-3, 0.81e-3, 0.72e-3};
     sweep.sidewall = {2.6e-11, 2.2e-11, 2.0e-11};
     sweep.gatewall = {3.0e-11, 2.6e-11, 2.4e-11};
+    sweep.longCapacitance = {1.0e-11, 0.9e-11, 0.8e-11};
+    sweep.gatewallLong = {2.9e-11, 2.5e-11, 2.3e-11};
     sweep.shapeResidual = 1e-4;
     sweep.bottomFit = {1.0e-3, 0.62, 0.30, 1e-7, 1e-3, 1e-3, 1e-4, false};
     sweep.sidewallFit = {2.6e-11, 0.66, 0.26, 1e-15, 1e-3, 1e-3, 1e-4, false};
@@ -135,6 +137,8 @@ TEST(SheetRows, FileReadsBackWhatWasWritten)
     EXPECT_FALSE(back.nmos.body.teachingTwoPhiF.has_value());
     EXPECT_TRUE(back.nmos.junctionSecond.gatewallFit.atLimit);
     EXPECT_DOUBLE_EQ(back.pmos.junctionPrimary.sidewallFit.phi0, 0.66);
+    EXPECT_DOUBLE_EQ(back.pmos.junctionSecond.gatewallLong[1], 2.5e-11);
+    EXPECT_DOUBLE_EQ(back.pmos.junctionSecond.longCapacitance[2], 0.8e-11);
     EXPECT_EQ(sheet::missKeys(back), sheet::missKeys(sample));
 }
 
@@ -166,9 +170,50 @@ TEST(SheetRows, GarbledFileFailsNamingIt)
     write(broken);
     EXPECT_NE(errorOf([&] { sheet::readSheet(file); }).find("differ in length"), std::string::npos);
     broken = good;
+    broken["sg13_lv_nmos"]["junctions"]["second"].erase("gatewall_long");
+    write(broken);
+    EXPECT_NE(errorOf([&] { sheet::readSheet(file); }).find("gatewall_long"), std::string::npos);
+    broken = good;
+    broken["sg13_lv_pmos"]["junctions"]["primary"]["long_capacitance"] = {1e-11};
+    write(broken);
+    EXPECT_NE(errorOf([&] { sheet::readSheet(file); }).find("differ in length"), std::string::npos);
+    broken = good;
     broken["sg13_lv_pmos"]["cox"] = -1;
     write(broken);
     EXPECT_NE(errorOf([&] { sheet::readSheet(file); }), "");
+}
+
+// The gate wall at two lengths: the worst bias of either deck stands, in both orders of the decks
+TEST(SheetRows, GateWallAtTwoLengthsTakesTheWorstBiasAndDeck)
+{
+    sheet::DeviceRows rows;
+    rows.junctionPrimary = sampleSweep();
+    rows.junctionSecond = sampleSweep();
+    rows.junctionPrimary.gatewallLong = {3.0e-11, 2.6e-11 * 1.099, 2.4e-11};
+    rows.junctionSecond.gatewallLong = {3.0e-11, 2.6e-11, 2.4e-11 * 0.898};
+    auto row = sheet::gatewallLength(rows);
+    EXPECT_FALSE(row.met);
+    EXPECT_NEAR(row.gap, 0.102, 1e-9);
+    EXPECT_DOUBLE_EQ(row.primary, 2.4e-11);
+    EXPECT_DOUBLE_EQ(row.inputs.at("deck"), 1);
+    EXPECT_DOUBLE_EQ(row.inputs.at("bias"), -1.2);
+    EXPECT_DOUBLE_EQ(row.inputs.at("long_capacitance"), 0.8e-11);
+
+    std::swap(rows.junctionPrimary, rows.junctionSecond);
+    row = sheet::gatewallLength(rows);
+    EXPECT_NEAR(row.gap, 0.102, 1e-9);
+    EXPECT_DOUBLE_EQ(row.inputs.at("deck"), 0);
+
+    // just inside the bar at its worst point
+    rows.junctionPrimary.gatewallLong[2] = 2.4e-11 * 0.9015;
+    row = sheet::gatewallLength(rows);
+    EXPECT_TRUE(row.met);
+    EXPECT_NEAR(row.gap, 0.099, 1e-9);
+    EXPECT_DOUBLE_EQ(row.inputs.at("deck"), 1);
+
+    // a sweep whose long drain is missing a point
+    rows.junctionSecond.gatewallLong.pop_back();
+    EXPECT_NE(errorOf([&] { sheet::gatewallLength(rows); }).find("differ in length"), std::string::npos);
 }
 
 TEST(SheetRows, TableMarksMissesAndNotes)
