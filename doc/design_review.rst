@@ -646,6 +646,18 @@ quotes any other run names it.
        gate-wall rows leave ``signoff/pending``.
      - ``imtau pending`` in CI; ``SheetRows.GateWallAtTwoLengthsTakesTheWorstBiasAndDeck``,
        ``ModelHand.SheetRowsFromTheirMeasures``
+   * - T2
+     - The review of the method repairs found that an overlap factor taken from the drain charge over a
+       drain ramp carries the drain junctions (nMOS 10.76 fC against 6.78 fC at the gate, +59%; pMOS
+       +71%), so its pair would fail, and that most of the 29% gap of row W1 is not bias: Cgd at zero
+       bias is 0.605 and 0.485 fF/um on the sheet's 10 um finger and 0.509 and 0.431 fF/um on inv_2's
+       transistors. In a run of the kit's nMOS at zero bias outside CI, two fingers (ng=2) gave 0.509
+       fF/um and a single finger of 1.48 um gave 0.606, so the drop follows the finger count and not the
+       finger width.
+     - medium
+     - Kov is taken from the charge at the gate, and its second deck from the AC gate current (row G2).
+       The finger-count share is stated and left in the output-node check, which meets its bar at 11.4%.
+     - the output-node check of ``imtau switch``; row G2
    * - G2
      - The output-node prediction of ``sg13g2_inv_2`` takes the overlap at Cgso, the gate-to-drain
        capacitance at zero bias, while the junctions are linearised over the swing by Keq. Its overlap
@@ -656,8 +668,13 @@ quotes any other run names it.
        and by Cgso times the width. Two decks that share no extraction step give it: the gate charge
        over a slow drain ramp, and the AC gate capacitance at each drain bias integrated over the same
        range. They must agree within 10%. The prediction takes Keq times the junctions plus Kov times
-       Cgso times each width, against the same 20% bar. Most of the 29% is finger width and not bias
-       (row T2), so the prediction is expected to stay several percent high. A width offset of the
-       overlap, measured at two finger counts, is not added: it would fit a second figure to the one
-       check that judges the first, and the bar is met without it if the expectation holds.
-     - the output-node check of ``imtau switch``; ``[[fault]]`` req_swap and junction_unit
+       Cgso times each width, against the same 20% bar. Most of the 29% is not bias (row T2), so the
+       prediction is expected to stay several percent high. A width offset of the overlap, measured at
+       two finger counts, is not added: it would fit a second figure to the one check that judges the
+       first, and the bar is met without it. With the sheet of row G1, Kov of the rise is 0.9339 (nMOS)
+       and 0.8878 (pMOS) by AC, and the two decks agree within 1.1e-5. The prediction is 2.469 fF against
+       the 2.216 fF that ngspice delivers, 11.4% high, and the output-node row leaves ``signoff/pending``.
+       The overlap terms (0.8362 and 0.9644 fF) still lie 21% and 14% above the gate charges.
+     - the output-node check and the Kov rows of ``imtau switch``; ``SwitchModel.KovFromLinearSweepByHand``
+       and the other ``SwitchModel`` Kov tests; ``ModelHand.SwitchFiguresFromTheirInputs``; ``[[fault]]``
+       req_swap and junction_unit

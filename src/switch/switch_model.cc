@@ -26,10 +26,30 @@ constexpr double slopeFrequency = 1e3;
 // output node: a slow ramp, so the charge is quasi-static
 constexpr double nodeRamp = 10e-9, nodeStep = 10e-12;
 
+// overlap: the AC sweep in steps of VDD/24, so each transition spans an even number of them
+constexpr int overlapSteps = 24;
+constexpr double overlapFrequency = 1e6;
+
 const char* const components[] = {"bottom", "sidewall", "gatewall"};
 
 std::string number(double value) { return formatNumber(value); }
 
+std::vector<std::string> indexed(const std::vector<std::string>& names, int count)
+{
+    std::vector<std::string> expected;
+    for (int k = 0; k < count; ++k)
+        for (const auto& name : names)
+            expected.push_back(name + "[" + std::to_string(k) + "]");
+    return expected;
+}
+
+double present(const spice::Measures& measures, const std::string& name, const std::string& deck)
+{
+    auto found = measures.find(name);
+    if (found == measures.end())
+        throw Error(spice::titleLine(deck) + ": " + name + " missing");
+    return found->second;
+}
 
 const sheet::JunctionFit& sheetFit(const sheet::JunctionSweep& sweep, const std::string& component)
 {
@@ -102,6 +122,55 @@ Verdict readVerdict(const json& node, const std::string& key, const fs::path& fi
     return verdict;
 }
 
+json overlapJson(const Overlap& overlap)
+{
+    json kov = json::array();
+    for (const auto& entry : overlap.kov)
+        kov.push_back({{"transition", entry.transition}, {"v_low", entry.vLow}, {"v_high", entry.vHigh}, {"charge", entry.charge},
+                       {"ac", entry.ac}, {"transient", entry.transient}, {"verdict", verdictJson(entry.verdict)}});
+    return {{"width", overlap.width}, {"bias", overlap.bias}, {"capacitance", overlap.capacitance}, {"kov", kov}};
+}
+
+std::vector<double> numberList(const json& node, const std::string& key, const std::string& owner, const fs::path& file)
+{
+    if (!node.contains(key) || !node[key].is_array())
+        throw Error(file, 0, owner + " has no list " + key);
+    std::vector<double> values;
+    for (const json& item : node[key]) {
+        if (!item.is_number())
+            throw Error(file, 0, owner + " " + key + " holds something other than a number");
+        values.push_back(item.get<double>());
+    }
+    return values;
+}
+
+Overlap readOverlap(const json& node, const std::string& model, const fs::path& file)
+{
+    if (!node.contains("overlap") || !node["overlap"].is_object())
+        throw Error(file, 0, model + " has no overlap");
+    const json& entry = node["overlap"];
+    Overlap overlap;
+    overlap.width = jsonNumber(entry, "width", file);
+    overlap.bias = numberList(entry, "bias", model + " overlap", file);
+    overlap.capacitance = numberList(entry, "capacitance", model + " overlap", file);
+    if (overlap.bias.size() != overlap.capacitance.size() || overlap.bias.size() < 3)
+        throw Error(file, 0, model + " overlap needs as many capacitances as biases, at least three");
+    if (!entry.contains("kov") || !entry["kov"].is_array())
+        throw Error(file, 0, model + " overlap has no kov list");
+    for (const json& item : entry["kov"])
+        overlap.kov.push_back({jsonString(item, "transition", file), jsonNumber(item, "v_low", file), jsonNumber(item, "v_high", file),
+                               jsonNumber(item, "charge", file), jsonNumber(item, "ac", file), jsonNumber(item, "transient", file),
+                               readVerdict(item, "verdict", file)});
+    if (overlap.kov.size() != 2 || overlap.kov[0].transition != "rise" || overlap.kov[1].transition != "fall")
+        throw Error(file, 0, model + " overlap must give Kov for the rise and then the fall");
+    for (const auto& kov : overlap.kov)
+        if (!(kov.ac > 0) || !(kov.transient > 0) || !(kov.charge > 0))
+            throw Error(file, 0, model + " Kov of the " + kov.transition + " and its charge must be positive");
+    if (!(overlap.width > 0))
+        throw Error(file, 0, model + " overlap width must be positive");
+    return overlap;
+}
+
 json deviceJson(const DeviceSwitch& device)
 {
     json junctions = json::object();
@@ -122,6 +191,7 @@ json deviceJson(const DeviceSwitch& device)
              {{"load", device.transientLoad}, {"width", device.transientWidth}, {"t50", device.t50}, {"req", device.reqTransient},
               {"verdict", verdictJson(device.transient)}}},
             {"cgso", device.cgso},
+            {"overlap", overlapJson(device.overlap)},
             {"junctions", junctions}};
 }
 
@@ -149,6 +219,7 @@ DeviceSwitch readDevice(const json& root, const std::string& model, const fs::pa
     device.t50 = jsonNumber(transient, "t50", file);
     device.reqTransient = jsonNumber(transient, "req", file);
     device.transient = readVerdict(transient, "verdict", file);
+    device.overlap = readOverlap(node, model, file);
     for (const char* component : components) {
         if (!node["junctions"].contains(component))
             throw Error(file, 0, model + " lacks the " + std::string(component) + " junction");
@@ -190,6 +261,13 @@ Verdict judge(double model, double reference, double bar)
 }
 
 std::vector<Transition> transitions(double vdd) { return {{"rise", 0, vdd}, {"fall", vdd, vdd / 2}}; }
+
+std::pair<double, double> overlapBias(const Transition& transition, double vdd, bool isPmos)
+{
+    double from = isPmos ? vdd - transition.from : transition.from;
+    double to = isPmos ? vdd - transition.to : transition.to;
+    return {std::min(from, to), std::max(from, to)};
+}
 
 double reqTwoPoint(double vdd, double idFull, double idHalf)
 {
@@ -239,6 +317,87 @@ double keqIntegrated(const sheet::JunctionFit& fit, double vLow, double vHigh, i
     for (int k = 1; k < intervals; ++k)
         sum += (k % 2 ? 4 : 2) * law(vLow + k * step);
     return sum * step / 3 / (vHigh - vLow);
+}
+
+double averageCapacitance(const std::vector<double>& bias, const std::vector<double>& capacitance, double vLow, double vHigh)
+{
+    if (bias.size() != capacitance.size() || bias.size() < 3)
+        throw Error("a capacitance sweep needs as many capacitances as biases and at least three points");
+    double step = (bias.back() - bias.front()) / static_cast<double>(bias.size() - 1);
+    if (!(step > 0))
+        throw Error("a capacitance sweep must rise in bias");
+    for (size_t k = 1; k < bias.size(); ++k)
+        if (std::abs(bias[k] - bias[k - 1] - step) > 1e-6 * step)
+            throw Error("the capacitance sweep is not uniform at " + formatNumber(bias[k]) + " V");
+
+    // find both ends on the sweep
+    auto pointAt = [&](double voltage) {
+        double position = (voltage - bias.front()) / step;
+        double nearest = std::round(position);
+        if (std::abs(position - nearest) > 1e-6 || nearest < 0 || nearest > static_cast<double>(bias.size() - 1))
+            throw Error(formatNumber(voltage) + " V is no point of the capacitance sweep from " + formatNumber(bias.front()) + " to " +
+                        formatNumber(bias.back()) + " V");
+        return static_cast<size_t>(nearest);
+    };
+    size_t first = pointAt(vLow), last = pointAt(vHigh);
+    if (!(last > first) || (last - first) % 2)
+        throw Error("Simpson integration from " + formatNumber(vLow) + " to " + formatNumber(vHigh) +
+                    " V needs an even number of sweep steps, got " + std::to_string(static_cast<long>(last) - static_cast<long>(first)));
+
+    // integrate by composite Simpson
+    double sum = capacitance[first] + capacitance[last];
+    for (size_t k = first + 1; k < last; ++k)
+        sum += ((k - first) % 2 ? 4 : 2) * capacitance[k];
+    return sum / (3.0 * static_cast<double>(last - first));
+}
+
+Overlap overlapFromMeasures(const spice::Measures& ac, const std::string& acDeck, const spice::Measures& transient,
+                            const std::string& transientDeck, double cgso, double width, double vdd, bool isPmos)
+{
+    if (!(cgso > 0) || !(width > 0))
+        throw Error("Kov needs a positive Cgso and width, got " + formatNumber(cgso) + " F/m and " + formatNumber(width) + " m");
+    std::string device = isPmos ? "pmos" : "nmos";
+    Overlap overlap;
+    overlap.width = width;
+
+    // read the AC sweep
+    for (int k = 0; ac.count("vdg[" + std::to_string(k) + "]"); ++k) {
+        std::string index = "[" + std::to_string(k) + "]";
+        overlap.bias.push_back(ac.at("vdg" + index));
+        double capacitance = present(ac, (isPmos ? "cp" : "cn") + index, acDeck);
+        if (!(capacitance > 0))
+            throw Error(spice::titleLine(acDeck) + ": " + (isPmos ? "cp" : "cn") + index + " must be positive, got " +
+                        formatNumber(capacitance));
+        overlap.capacitance.push_back(capacitance);
+    }
+
+    // average over each transition
+    double reference = cgso * width;
+    for (const auto& transition : transitions(vdd)) {
+        auto [low, high] = overlapBias(transition, vdd, isPmos);
+        OverlapKov kov{transition.name, low, high, 0, 0, 0, {}};
+        std::string charge = "q_" + kov.transition + "_" + device;
+        kov.charge = std::abs(present(transient, charge, transientDeck));
+        if (!(kov.charge > 0))
+            throw Error(spice::titleLine(transientDeck) + ": " + charge + " must not be zero");
+        kov.transient = kov.charge / (high - low) / reference;
+        try {
+            kov.ac = averageCapacitance(overlap.bias, overlap.capacitance, low, high) / reference;
+        } catch (const Error& error) {
+            throw Error(spice::titleLine(acDeck) + ": " + error.what());
+        }
+        kov.verdict = judge(kov.ac, kov.transient, kovBar);
+        overlap.kov.push_back(kov);
+    }
+    return overlap;
+}
+
+const OverlapKov& DeviceSwitch::kov(const std::string& transition) const
+{
+    for (const auto& entry : overlap.kov)
+        if (entry.transition == transition)
+            return entry;
+    throw Error(model + " has no Kov of the " + transition + " in the switch model");
 }
 
 const JunctionPart& DeviceSwitch::junction(const std::string& component) const
@@ -334,6 +493,27 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
     jobs.push_back({"switch/output_node", load("output_node").render(node),
                     {"q_node", "q_gate_nmos", "q_bulk_nmos", "q_gate_pmos", "q_bulk_pmos"}});
 
+    // ramp both drains for the gate charge
+    auto overlapRamp = common;
+    overlapRamp["label"] = "10/0.13";
+    overlapRamp["width"] = number(deviceWidth);
+    overlapRamp["length"] = number(deviceLength);
+    overlapRamp["ramp"] = number(nodeRamp);
+    overlapRamp["half_time"] = number(nodeRamp / 2);
+    overlapRamp["step"] = number(nodeStep);
+    jobs.push_back({"switch/overlap_tran", load("overlap_tran").render(overlapRamp),
+                    {"q_rise_nmos", "q_fall_nmos", "q_rise_pmos", "q_fall_pmos"}});
+
+    // sweep both drains for the gate capacitance
+    auto overlapSweep = common;
+    overlapSweep["label"] = "10/0.13";
+    overlapSweep["width"] = number(deviceWidth);
+    overlapSweep["length"] = number(deviceLength);
+    overlapSweep["points"] = std::to_string(overlapSteps + 1);
+    overlapSweep["bias_step"] = number(corner.vdd / overlapSteps);
+    overlapSweep["frequency"] = number(overlapFrequency);
+    jobs.push_back({"switch/overlap_ac", load("overlap_ac").render(overlapSweep), indexed({"vdg", "cn", "cp"}, overlapSteps + 1)});
+
     auto outcomes = runner.run(jobs, "switch");
 
     // Req from the discharge, and the 3/4 approximation
@@ -353,6 +533,11 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
         device->reqThreeQuarter = reqThreeQuarter(corner.vdd, device->idsatPerWidth, device->lambda);
     }
 
+    // take Kov of each device from both decks
+    for (auto [device, isPmos] : {std::pair{&model.nmos, false}, std::pair{&model.pmos, true}})
+        device->overlap = overlapFromMeasures(outcomes[4].measures, jobs[4].name, outcomes[3].measures, jobs[3].name, device->cgso,
+                                              deviceWidth, corner.vdd, isPmos);
+
     // output node: prediction against the charge over the swing
     const auto& measures = outcomes[2].measures;
     const std::string& deck = jobs[2].name;
@@ -361,8 +546,8 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
                                         nmos->width * nmos->multiplier);
     output.junctionPmos = drainJunction(model.pmos, pmos->drainArea * pmos->multiplier, pmos->drainPerimeter * pmos->multiplier,
                                         pmos->width * pmos->multiplier);
-    output.overlapNmos = model.nmos.cgso * nmos->width * nmos->multiplier;
-    output.overlapPmos = model.pmos.cgso * pmos->width * pmos->multiplier;
+    output.overlapNmos = model.nmos.kov("rise").ac * model.nmos.cgso * nmos->width * nmos->multiplier;
+    output.overlapPmos = model.pmos.kov("rise").ac * model.pmos.cgso * pmos->width * pmos->multiplier;
     output.bulkNmos = spice::measureMagnitude(measures, "q_bulk_nmos", deck) / corner.vdd;
     output.bulkPmos = spice::measureMagnitude(measures, "q_bulk_pmos", deck) / corner.vdd;
     output.gateNmos = spice::measureMagnitude(measures, "q_gate_nmos", deck) / corner.vdd;
@@ -385,6 +570,11 @@ std::vector<std::string> missKeys(const SwitchModel& model)
     for (const auto* device : {&model.nmos, &model.pmos}) {
         if (!device->transient.met)
             keys.push_back(corner + device->model + "/req_transient");
+        for (const auto& kov : device->overlap.kov)
+            if (!kov.verdict.met) {
+                keys.push_back(corner + device->model + "/kov");
+                break;
+            }
         for (const auto& part : device->junctions)
             for (const auto& keq : part.keq)
                 if (!keq.verdict.met) {
@@ -427,8 +617,18 @@ std::string formatSwitchModel(const SwitchModel& model)
                     keq.closedForm, keq.integrated, keq.verdict.gap, mark(keq.verdict));
     add("  (Cj0 in fF/um2 for the bottom and fF/um for the walls; rise is 0 to VDD, fall VDD to VDD/2 at the output)\n");
 
+    add("  %-13s %10s %-5s %12s %10s %10s %9s %8s\n", "device", "Cgso", "edge", "|VDG| V", "Kov AC", "Kov tran", "gap", "bar");
+    for (const auto* device : {&model.nmos, &model.pmos})
+        for (const auto& kov : device->overlap.kov)
+            add("  %-13s %10.4g %-5s %5.3g to %-3.3g %10.5f %10.5f %9.1e %7.0f%%  %s\n", device->model.c_str(), device->cgso * 1e9,
+                kov.transition.c_str(), kov.vLow, kov.vHigh, kov.ac, kov.transient, kov.verdict.gap, kovBar * 100,
+                mark(kov.verdict));
+    add("  (Cgso in fF/um; Kov linearises the overlap over each transition, the AC figure feeds the model and the gap is\n"
+        "   against the gate charge of a %.0f ns drain ramp on W/L 10/0.13)\n",
+        nodeRamp * 1e9);
+
     const auto& node = model.outputNode;
-    add("  %s output node over 0 to %.3g V, fF: junctions %.4g + %.4g, overlap %.4g + %.4g (nMOS + pMOS)\n", node.cell.c_str(),
+    add("  %s output node over 0 to %.3g V, fF: junctions %.4g + %.4g, overlap Kov Cgso W %.4g + %.4g (nMOS + pMOS)\n", node.cell.c_str(),
         model.vdd, node.junctionNmos * 1e15, node.junctionPmos * 1e15, node.overlapNmos * 1e15, node.overlapPmos * 1e15);
     add("    simulated, fF: bulk %.4g + %.4g, gate %.4g + %.4g\n", node.bulkNmos * 1e15, node.bulkPmos * 1e15, node.gateNmos * 1e15,
         node.gatePmos * 1e15);
@@ -443,7 +643,7 @@ void writeSwitchModel(const SwitchModel& model, const fs::path& file)
 {
     const auto& node = model.outputNode;
     writeJson(file, json{{"generator", "imtau switch"},
-                         {"units", "SI (ohm m, A/m, S/m, m, F, F/m2, F/m, V, s)"},
+                         {"units", "SI (ohm m, A/m, S/m, m, F, F/m2, F/m, V, s, C)"},
                          {"made_from", toJson(model.madeFrom, model.corner, model.vdd, model.temp)},
                          {"req_two_point", {{"sg13_lv_nmos", model.reqNmos}, {"sg13_lv_pmos", model.reqPmos}}},
                          {"reference_inverter",

@@ -9,6 +9,7 @@
 
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace imtau::switching {
@@ -17,6 +18,7 @@ namespace imtau::switching {
 constexpr double transientBar = 0.10;
 constexpr double keqBar = 0.01;
 constexpr double outputNodeBar = 0.20;
+constexpr double kovBar = 0.10;
 
 // Gap of a model figure from its simulated reference, as a share of the reference.
 // A gap exactly at the bar meets it.
@@ -50,6 +52,28 @@ struct JunctionPart {
     std::vector<JunctionKeq> keq;
 };
 
+// Drain-to-gate voltage of an off device over an output transition, as (low, high). The nMOS gate
+// sits at ground and the pMOS gate at VDD, so the pMOS sees VDD less the output.
+std::pair<double, double> overlapBias(const Transition& transition, double vdd, bool isPmos);
+
+// Kov of the gate-drain overlap over one output transition: the average gate capacitance while the
+// drain moves, over Cgso. The AC figure feeds the model and is judged against the transient one.
+struct OverlapKov {
+    std::string transition;
+    double vLow = 0, vHigh = 0;   // V, drain away from the gate
+    double charge = 0;            // C, at the gate over the transition
+    double ac = 0;
+    double transient = 0;
+    Verdict verdict;              // AC against transient
+};
+
+struct Overlap {
+    double width = 0;                  // m, the sheet's 10/0.13 device
+    std::vector<double> bias;          // V, drain away from the gate
+    std::vector<double> capacitance;   // F, at the gate by AC
+    std::vector<OverlapKov> kov;       // rise, then fall
+};
+
 struct DeviceSwitch {
     std::string model;              // sg13_lv_nmos
     double idFullPerWidth = 0;      // A/m at VGS = VDS = VDD
@@ -70,16 +94,18 @@ struct DeviceSwitch {
     Verdict transient;              // two-point against transient
 
     double cgso = 0;                // F/m
+    Overlap overlap;
     std::vector<JunctionPart> junctions;
 
     const JunctionPart& junction(const std::string& component) const;
+    const OverlapKov& kov(const std::string& transition) const;
 };
 
 // Output-node capacitance of the reference inverter over 0 to VDD, predicted and simulated
 struct OutputNode {
     std::string cell;
     double junctionNmos = 0, junctionPmos = 0;   // F, Keq times the drain terms
-    double overlapNmos = 0, overlapPmos = 0;     // F, Cgso times the width
+    double overlapNmos = 0, overlapPmos = 0;     // F, Kov of the rise times Cgso times the width
     double bulkNmos = 0, bulkPmos = 0;           // F, simulated charge over swing at each bulk
     double gateNmos = 0, gatePmos = 0;           // F, simulated charge over swing at each gate
     Verdict junctions;                           // junction terms against the bulk charge
@@ -115,6 +141,16 @@ double gateCapacitance(double cox, double cgso, double width, double length);
 // composite Simpson integration of the law over the given number of intervals.
 double keqClosedForm(const sheet::JunctionFit& fit, double vLow, double vHigh);
 double keqIntegrated(const sheet::JunctionFit& fit, double vLow, double vHigh, int intervals = 200);
+
+// Average of a sampled capacitance over [vLow, vHigh] by composite Simpson. Both ends must be points
+// of a uniform sweep and an even number of steps apart.
+double averageCapacitance(const std::vector<double>& bias, const std::vector<double>& capacitance, double vLow, double vHigh);
+
+// Overlap of one device from the AC sweep (vdg[k] with cn[k] or cp[k]) and the transient gate charges
+// (q_TRANSITION_nmos or _pmos) of a device of the given width. A figure that is missing or not
+// positive is an error naming its deck.
+Overlap overlapFromMeasures(const spice::Measures& ac, const std::string& acDeck, const spice::Measures& transient,
+                            const std::string& transientDeck, double cgso, double width, double vdd, bool isPmos);
 
 // Junction charge of one drain over 0 to VDD, Keq times each term of its geometry: bottom by the drain
 // area, side wall by the perimeter less the gate edge, gate wall by the gate edge (the width).

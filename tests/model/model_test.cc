@@ -396,7 +396,26 @@ TEST(ModelHand, SwitchFiguresFromTheirInputs)
     double junction = fits["bottom"]["cj0"].get<double>() * keq(fits["bottom"]) * 2.812e-13
                       + fits["sidewall"]["cj0"].get<double>() * keq(fits["sidewall"]) * (2.24e-6 - 1.48e-6)
                       + fits["gatewall"]["cj0"].get<double>() * keq(fits["gatewall"]) * 1.48e-6;
-    double overlap = sheet["sg13_lv_nmos"]["cgso"].get<double>() * 1.48e-6;
+    // Kov of the nMOS over the rise by Simpson's rule on its stored AC sweep, and from its stored gate charge
+    const json& stored = switchFile["devices"]["sg13_lv_nmos"]["overlap"];
+    const json& sweep = stored["capacitance"];
+    size_t steps = sweep.size() - 1;
+    double sum = sweep[0].get<double>() + sweep[steps].get<double>();
+    for (size_t k = 1; k < steps; ++k)
+        sum += (k % 2 ? 4 : 2) * sweep[k].get<double>();
+    double cgso = sheet["sg13_lv_nmos"]["cgso"].get<double>();
+    double reference = cgso * stored["width"].get<double>();
+    double kovAc = sum / (3.0 * steps) / reference;
+    double kovTransient = stored["kov"][0]["charge"].get<double>() / vdd / reference;
+    std::printf("  nMOS Kov of the rise: AC %.6g by hand, %.6g in switch.json; transient %.6g by hand, %.6g in switch.json\n", kovAc,
+                stored["kov"][0]["ac"].get<double>(), kovTransient, stored["kov"][0]["transient"].get<double>());
+    EXPECT_EQ(steps % 2, 0u);
+    EXPECT_EQ(stored["bias"][0].get<double>(), 0.0);
+    EXPECT_NEAR(stored["bias"][steps].get<double>(), vdd, 1e-9);
+    EXPECT_NEAR(stored["kov"][0]["ac"].get<double>(), kovAc, 1e-9);
+    EXPECT_NEAR(stored["kov"][0]["transient"].get<double>(), kovTransient, 1e-9);
+
+    double overlap = kovAc * cgso * 1.48e-6;
     const json& node = switchFile["output_node"];
     std::printf("  inv_2 nMOS drain: junctions %.6g fF by hand, %.6g in switch.json; overlap %.6g fF by hand, %.6g in switch.json\n",
                 junction * 1e15, node["junction_nmos"].get<double>() * 1e15, overlap * 1e15, node["overlap_nmos"].get<double>() * 1e15);

@@ -15,6 +15,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
 
 namespace fs = std::filesystem;
@@ -46,6 +47,39 @@ sheet::Sheet sampleSheet()
     rows(sheet.nmos, 480.124, 429.116, 12.64e-3, 0.6049e-9);
     rows(sheet.pmos, 203.379, 165.397, 12.19e-3, 0.485e-9);
     return sheet;
+}
+
+// Both overlap decks for a capacitance linear in the drain-to-gate voltage, C = zero - slope VDG on each
+// device over VDD/24 steps of 1.2 V, with the gate charge of each transition given separately
+struct OverlapDecks {
+    spice::Measures ac, transient;
+};
+
+OverlapDecks linearOverlap(double nmosZero, double nmosSlope, double pmosZero, double pmosSlope)
+{
+    OverlapDecks decks;
+    for (int k = 0; k <= 24; ++k) {
+        double bias = 1.2 / 24 * k;
+        std::string index = "[" + std::to_string(k) + "]";
+        decks.ac["vdg" + index] = bias;
+        decks.ac["cn" + index] = nmosZero - nmosSlope * bias;
+        decks.ac["cp" + index] = pmosZero - pmosSlope * bias;
+    }
+    return decks;
+}
+
+// The sample sheet's devices: 6.049 fF and 4.85 fF of Cgso on 10 um, falling by 0.6 and 0.8 fF/V
+OverlapDecks sampleOverlap()
+{
+    auto decks = linearOverlap(6.049e-15, 0.6e-15, 4.85e-15, 0.8e-15);
+    decks.transient = {{"q_rise_nmos", 6.8268e-15}, {"q_fall_nmos", 3.3054e-15}, {"q_rise_pmos", 5.244e-15}, {"q_fall_pmos", 2.766e-15}};
+    return decks;
+}
+
+switching::Overlap overlapOf(const OverlapDecks& decks, double cgso, bool isPmos)
+{
+    return switching::overlapFromMeasures(decks.ac, "switch/overlap_ac", decks.transient, "switch/overlap_tran", cgso, 10e-6, 1.2,
+                                          isPmos);
 }
 
 TEST(SwitchModel, ReqTwoPointByHand)
@@ -112,18 +146,19 @@ switching::SwitchModel checkedModel()
         device->t50 = device == &model.nmos ? 29.7e-12 : 70.3e-12;
         device->reqTransient = device->t50 / (0.69 * 200e-15) * 10e-6;
         device->transient = switching::judge(device->reqTwoPoint, device->reqTransient, switching::transientBar);
+        device->overlap = overlapOf(sampleOverlap(), device->cgso, device == &model.pmos);
     }
     auto& node = model.outputNode;
     node.junctionNmos = 0.29e-15;
-    node.junctionPmos = 0.39e-15;
-    node.overlapNmos = 0.90e-15;
-    node.overlapPmos = 1.09e-15;
+    node.junctionPmos = 0.38e-15;
+    node.overlapNmos = 0.84e-15;
+    node.overlapPmos = 0.96e-15;
     node.bulkNmos = 0.29e-15;
     node.bulkPmos = 0.39e-15;
     node.gateNmos = 0.69e-15;
     node.gatePmos = 0.84e-15;
-    node.junctions = switching::judge(0.68e-15, 0.68e-15, switching::outputNodeBar);
-    node.total = switching::judge(2.67e-15, 2.21e-15, switching::outputNodeBar);
+    node.junctions = switching::judge(0.67e-15, 0.68e-15, switching::outputNodeBar);
+    node.total = switching::judge(2.47e-15, 2.22e-15, switching::outputNodeBar);
     return model;
 }
 
@@ -142,6 +177,30 @@ TEST(SwitchModel, RoundTripAndGarbledFile)
     EXPECT_EQ(back.nmos.junction("gatewall").keq.back().closedForm, model.nmos.junction("gatewall").keq.back().closedForm);
     EXPECT_EQ(back.outputNode.total.gap, model.outputNode.total.gap);
     EXPECT_EQ(switching::missKeys(back), switching::missKeys(model));
+    EXPECT_EQ(back.pmos.overlap.capacitance, model.pmos.overlap.capacitance);
+    EXPECT_EQ(back.pmos.kov("fall").vLow, 0);
+    EXPECT_EQ(back.nmos.kov("rise").ac, model.nmos.kov("rise").ac);
+    EXPECT_EQ(back.nmos.kov("fall").charge, model.nmos.kov("fall").charge);
+    EXPECT_EQ(back.pmos.kov("rise").verdict.gap, model.pmos.kov("rise").verdict.gap);
+
+    // every kov key, missing or garbled, names the file
+    auto rejects = [&](const std::string& name, const std::function<void(nlohmann::json&)>& garble) {
+        auto garbled = readJson(folder / "switch.json");
+        garble(garbled["devices"]["sg13_lv_pmos"]["overlap"]);
+        std::ofstream(folder / name) << garbled.dump();
+        auto message = test::errorOf([&] { switching::readSwitchModel(folder / name); });
+        std::cout << name << ": " << message << "\n";
+        EXPECT_NE(message.find((folder / name).string()), std::string::npos) << message;
+    };
+    rejects("nokov.json", [](nlohmann::json& overlap) { overlap.erase("kov"); });
+    rejects("kovtext.json", [](nlohmann::json& overlap) { overlap["kov"][0]["ac"] = "0.89"; });
+    rejects("nokovtran.json", [](nlohmann::json& overlap) { overlap["kov"][1].erase("transient"); });
+    rejects("kovnegative.json", [](nlohmann::json& overlap) { overlap["kov"][1]["ac"] = -0.9; });
+    rejects("onekov.json", [](nlohmann::json& overlap) { overlap["kov"].erase(1); });
+    rejects("kovnomet.json", [](nlohmann::json& overlap) { overlap["kov"][0]["verdict"].erase("met"); });
+    rejects("shortsweep.json", [](nlohmann::json& overlap) { overlap["capacitance"].erase(3); });
+    rejects("sweeptext.json", [](nlohmann::json& overlap) { overlap["bias"][2] = "x"; });
+    rejects("nooverlap.json", [](nlohmann::json& overlap) { overlap = nullptr; });
 
     std::ofstream(folder / "cut.json") << "{\"corner\": \"tt\", \"vdd\": 1.2, \"req_two_point\": {";
     EXPECT_THROW(switching::readSwitchModel(folder / "cut.json"), Error);
@@ -190,7 +249,7 @@ TEST(SwitchModel, BarsJustPastEachSide)
         double bar;
     };
     for (auto [name, bar] : {Case{"transient Req", switching::transientBar}, Case{"Keq", switching::keqBar},
-                             Case{"output node", switching::outputNodeBar}}) {
+                             Case{"output node", switching::outputNodeBar}, Case{"Kov", switching::kovBar}}) {
         std::cout << name << " at " << bar * 100 << "%\n";
         EXPECT_TRUE(switching::judge(100 * (1 + bar * 0.999), 100, bar).met);
         EXPECT_TRUE(switching::judge(100 * (1 - bar * 0.999), 100, bar).met);
@@ -290,14 +349,142 @@ TEST(SwitchModel, DrainJunctionByHand)
 TEST(SwitchModel, MissKeysNameDeviceAndCell)
 {
     auto model = checkedModel();
+    EXPECT_TRUE(switching::missKeys(model).empty());
     model.nmos.transient.met = false;
     model.pmos.junctions[2].keq[1].verdict.met = false;
+    model.pmos.overlap.kov[1].verdict.met = false;
+    model.outputNode.total.met = false;
     auto keys = switching::missKeys(model);
     for (const auto& key : keys)
         std::cout << "miss " << key << "\n";
-    std::vector<std::string> expected{"switch:tt/sg13_lv_nmos/req_transient", "switch:tt/sg13_lv_pmos/keq_gatewall",
-                                      "switch:tt/sg13g2_inv_2/output_node"};
+    std::vector<std::string> expected{"switch:tt/sg13_lv_nmos/req_transient", "switch:tt/sg13_lv_pmos/kov",
+                                      "switch:tt/sg13_lv_pmos/keq_gatewall", "switch:tt/sg13g2_inv_2/output_node"};
     EXPECT_EQ(keys, expected);
+}
+
+TEST(SwitchModel, OverlapBiasOfEachDevice)
+{
+    // the nMOS drain lies the output above its gate, the pMOS drain VDD less the output below it
+    auto rise = switching::transitions(1.2)[0], fall = switching::transitions(1.2)[1];
+    EXPECT_EQ(switching::overlapBias(rise, 1.2, false), std::make_pair(0.0, 1.2));
+    EXPECT_EQ(switching::overlapBias(rise, 1.2, true), std::make_pair(0.0, 1.2));
+    EXPECT_EQ(switching::overlapBias(fall, 1.2, false), std::make_pair(0.6, 1.2));
+    EXPECT_EQ(switching::overlapBias(fall, 1.2, true), std::make_pair(0.0, 0.6));
+}
+
+TEST(SwitchModel, KovFromLinearSweepByHand)
+{
+    // C linear in VDG, so the average over a range is C at its midpoint:
+    // nMOS, Cgso W = 6.049 fF, C = 6.049 - 0.6 VDG fF
+    //   rise 0 to 1.2 V, midpoint 0.6 V: 5.689 fF, Kov 5.689 / 6.049 = 0.940486
+    //   fall 0.6 to 1.2 V, midpoint 0.9 V: 5.509 fF, Kov 5.509 / 6.049 = 0.910729
+    // pMOS, Cgso W = 4.85 fF, C = 4.85 - 0.8 VDG fF
+    //   rise 0 to 1.2 V, midpoint 0.6 V: 4.37 fF, Kov 4.37 / 4.85 = 0.901031
+    //   fall: the output from 1.2 to 0.6 V is VDG 0 to 0.6 V, midpoint 0.3 V: 4.61 fF, Kov 4.61 / 4.85 = 0.950515
+    //   (taken over 0.6 to 1.2 V as on the nMOS, it would be 4.13 / 4.85 = 0.851546)
+    // The transient charges are those averages times each swing (5.689 fF x 1.2 V = 6.8268 fC, and so on).
+    auto decks = sampleOverlap();
+    auto nmos = overlapOf(decks, 0.6049e-9, false);
+    auto pmos = overlapOf(decks, 0.485e-9, true);
+    struct Case {
+        const switching::Overlap* overlap;
+        int transition;
+        double low, high, kov;
+    };
+    for (auto [overlap, transition, low, high, kov] : {Case{&nmos, 0, 0, 1.2, 0.940486}, Case{&nmos, 1, 0.6, 1.2, 0.910729},
+                                                       Case{&pmos, 0, 0, 1.2, 0.901031}, Case{&pmos, 1, 0, 0.6, 0.950515}}) {
+        const auto& entry = overlap->kov[transition];
+        std::cout << (overlap == &nmos ? "nMOS " : "pMOS ") << entry.transition << " over " << entry.vLow << " to " << entry.vHigh
+                  << " V: Kov " << entry.ac << " by AC, " << entry.transient << " by charge\n";
+        EXPECT_EQ(entry.transition, transition ? "fall" : "rise");
+        EXPECT_NEAR(entry.vLow, low, 1e-12);
+        EXPECT_NEAR(entry.vHigh, high, 1e-12);
+        EXPECT_NEAR(entry.ac, kov, 1e-6);
+        EXPECT_NEAR(entry.transient, kov, 1e-6);
+        EXPECT_TRUE(entry.verdict.met);
+    }
+    EXPECT_EQ(nmos.capacitance.size(), 25u);
+    EXPECT_EQ(pmos.width, 10e-6);
+
+    // a charge of either sign gives the same Kov
+    decks.transient["q_rise_pmos"] = -5.244e-15;
+    EXPECT_NEAR(overlapOf(decks, 0.485e-9, true).kov[0].transient, 0.901031, 1e-6);
+}
+
+TEST(SwitchModel, AverageCapacitanceOnTheSweepOnly)
+{
+    // Simpson is exact for C = VDG^2: the average over 0 to 1.2 V is 1.2^2 / 3 = 0.48, over 0.6 to 1.2 V it is
+    // (1.728 - 0.216) / 3 / 0.6 = 0.84
+    std::vector<double> bias, capacitance;
+    for (int k = 0; k <= 24; ++k) {
+        bias.push_back(0.05 * k);
+        capacitance.push_back(bias.back() * bias.back());
+    }
+    EXPECT_NEAR(switching::averageCapacitance(bias, capacitance, 0, 1.2), 0.48, 1e-12);
+    EXPECT_NEAR(switching::averageCapacitance(bias, capacitance, 0.6, 1.2), 0.84, 1e-12);
+
+    // an odd number of steps, an end off the sweep or past it, a sweep of uneven steps
+    EXPECT_THROW(switching::averageCapacitance(bias, capacitance, 0.05, 1.2), Error);
+    EXPECT_THROW(switching::averageCapacitance(bias, capacitance, 0.6, 1.23), Error);
+    EXPECT_THROW(switching::averageCapacitance(bias, capacitance, 0, 1.3), Error);
+    EXPECT_THROW(switching::averageCapacitance(bias, capacitance, 0.6, 0.6), Error);
+    bias[5] = 0.26;
+    EXPECT_THROW(switching::averageCapacitance(bias, capacitance, 0, 1.2), Error);
+    EXPECT_THROW(switching::averageCapacitance({0, 0.6}, {1, 1}, 0, 0.6), Error);
+}
+
+TEST(SwitchModel, KovVerdictAtTheBarInBothOrders)
+{
+    // A flat AC sweep gives Kov 1, so a transient Kov of 1 / (1 + gap) or 1 / (1 - gap) puts the AC figure
+    // that share of the transient one above or below it
+    auto decks = linearOverlap(6.049e-15, 0, 4.85e-15, 0);
+    for (double share : {0.0999, 0.1001})
+        for (double sense : {1.0, -1.0}) {
+            double scale = 1 / (1 + sense * share);
+            decks.transient = {{"q_rise_nmos", 6.049e-15 * 1.2 * scale}, {"q_fall_nmos", 6.049e-15 * 0.6 * scale},
+                               {"q_rise_pmos", 4.85e-15 * 1.2 * scale}, {"q_fall_pmos", 4.85e-15 * 0.6 * scale}};
+            bool expected = share < switching::kovBar;
+            std::cout << "AC " << (sense > 0 ? "above" : "below") << " the transient by " << share * 100 << "%: "
+                      << (expected ? "met" : "misses") << "\n";
+            for (auto [cgso, isPmos] : {std::pair{0.6049e-9, false}, std::pair{0.485e-9, true}})
+                for (const auto& kov : overlapOf(decks, cgso, isPmos).kov) {
+                    EXPECT_NEAR(kov.ac, 1, 1e-12);
+                    EXPECT_NEAR(kov.verdict.gap, share, 1e-9);
+                    EXPECT_EQ(kov.verdict.met, expected) << (isPmos ? "pMOS " : "nMOS ") << kov.transition;
+                }
+        }
+
+    // one transition past the bar names the device
+    auto model = checkedModel();
+    decks.transient = {{"q_rise_nmos", 6.049e-15 * 1.2}, {"q_fall_nmos", 6.049e-15 * 0.6 / 1.2}};
+    model.nmos.overlap = overlapOf(decks, 0.6049e-9, false);
+    EXPECT_EQ(switching::missKeys(model), std::vector<std::string>{"switch:tt/sg13_lv_nmos/kov"});
+}
+
+TEST(SwitchModel, KovMeasureMissingOrGarbledNamesItsDeck)
+{
+    struct Case {
+        const char* what;
+        std::function<void(OverlapDecks&)> garble;
+        bool isPmos;
+        const char* deck;
+        const char* names;
+    };
+    std::vector<Case> cases{
+        {"AC point missing", [](OverlapDecks& decks) { decks.ac.erase("cp[7]"); }, true, "switch/overlap_ac", "cp[7]"},
+        {"AC point negative", [](OverlapDecks& decks) { decks.ac["cn[3]"] = -1e-15; }, false, "switch/overlap_ac", "cn[3]"},
+        {"sweep cut short", [](OverlapDecks& decks) { decks.ac.erase("vdg[24]"); }, false, "switch/overlap_ac", "1.2 V"},
+        {"charge missing", [](OverlapDecks& decks) { decks.transient.erase("q_fall_pmos"); }, true, "switch/overlap_tran", "q_fall_pmos"},
+        {"charge zero", [](OverlapDecks& decks) { decks.transient["q_rise_nmos"] = 0; }, false, "switch/overlap_tran", "q_rise_nmos"},
+    };
+    for (const auto& entry : cases) {
+        auto decks = sampleOverlap();
+        entry.garble(decks);
+        auto message = test::errorOf([&] { overlapOf(decks, 0.6049e-9, entry.isPmos); });
+        std::cout << entry.what << ": " << message << "\n";
+        EXPECT_NE(message.find(entry.deck), std::string::npos) << message;
+        EXPECT_NE(message.find(entry.names), std::string::npos) << message;
+    }
 }
 
 TEST(DeviceSheet, OxideCapacitanceByHand)
@@ -354,6 +541,18 @@ TEST(SwitchModel, GarbledOrMissingMeasureFails)
         auto model = switching::buildSwitchModel(sampleSheet(), stdcells(), "sg13g2_inv_2");
         auto message = test::errorOf([&] { switching::checkSwitchModel(model, runner, corner, folder.path() / "decks", stdcells()); });
         EXPECT_NE(message.find("gds_pmos missing"), std::string::npos) << message;
+    }
+
+    // the slope deck mended, and a gate charge of the overlap ramp measured under another name
+    garble("print gds_nmos\necho \"nothing\"", "print gds_nmos gds_pmos");
+    test::replaceInFile(folder.path() / "decks/switch/overlap_tran.sp", "meas tran q_fall_pmos", "meas tran q_fall_other");
+    {
+        spice::Runner runner(kit, "tt", folder.path() / "build3", 2);
+        auto model = switching::buildSwitchModel(sampleSheet(), stdcells(), "sg13g2_inv_2");
+        auto message = test::errorOf([&] { switching::checkSwitchModel(model, runner, corner, folder.path() / "decks", stdcells()); });
+        std::cout << "overlap charge missing: " << message << "\n";
+        EXPECT_NE(message.find("switch/overlap_tran"), std::string::npos) << message;
+        EXPECT_NE(message.find("q_fall_pmos missing"), std::string::npos) << message;
     }
 }
 
