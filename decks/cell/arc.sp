@@ -24,6 +24,7 @@ cload {output} 0 1f
 * doubles the core-seconds of a run
 set num_threads=1
 compose ramps values {ramps}
+compose slews values {slews}
 compose seconds values {seconds}
 compose stops values {stops}
 compose steps values {steps}
@@ -59,18 +60,60 @@ while k < {count}
     meas tran rise_transition trig v({output}) val={rise_from} rise=1 targ v({output}) val={rise_to} rise=1
     meas tran fall_transition trig v({output}) val={fall_from} fall=1 targ v({output}) val={fall_to} fall=1
 
-    * related pin capacitance: the charge its source delivers over each input edge, over the swing
-    meas tran charge_rise integ i(vin) from=0 to=$&tcheck
-    meas tran charge_fall integ i(vin) from=$&tcheck to=$&tend
-    let rise_capacitance = -charge_rise / {vdd}
-    let fall_capacitance = charge_fall / {vdd}
-
     echo "cell_rise_$&k = $&cell_rise"
     echo "cell_fall_$&k = $&cell_fall"
     echo "rise_transition_$&k = $&rise_transition"
     echo "fall_transition_$&k = $&fall_transition"
-    echo "rise_capacitance_$&k = $&rise_capacitance"
-    echo "fall_capacitance_$&k = $&fall_capacitance"
+
+    * charge windows: from the start of each input ramp to the later of its end and the output's
+    * last slew threshold, plus {charge_slews} of the larger of the input and output slews
+    meas tran rise_output_last when v({output})={last_after_rise} {output_after_rise}=1
+    meas tran fall_output_last when v({output})={last_after_fall} {output_after_fall}=1
+    let slew = slews[k]
+    let rise_next = seconds[k]
+    let fall_next = stops[k]
+    let rise_ramp_start = {tfirst}
+    let rise_ramp_end = {tfirst} + ramps[k]
+    let fall_ramp_start = seconds[k]
+    let fall_ramp_end = seconds[k] + ramps[k]
+    let rise_output_slew = {transition_after_rise}
+    let fall_output_slew = {transition_after_fall}
+    let rise_later = (rise_ramp_end ge rise_output_last) * rise_ramp_end + (rise_ramp_end lt rise_output_last) * rise_output_last
+    let fall_later = (fall_ramp_end ge fall_output_last) * fall_ramp_end + (fall_ramp_end lt fall_output_last) * fall_output_last
+    let rise_wider = (slew ge rise_output_slew) * slew + (slew lt rise_output_slew) * rise_output_slew
+    let fall_wider = (slew ge fall_output_slew) * slew + (slew lt fall_output_slew) * fall_output_slew
+    let rise_charge_from = rise_ramp_start
+    let rise_charge_to = rise_later + {charge_slews} * rise_wider
+    let fall_charge_from = fall_ramp_start
+    let fall_charge_to = fall_later + {charge_slews} * fall_wider
+
+    * limits and the times that set them, for the bench to check
+    echo "rise_ramp_start_$&k = $&rise_ramp_start"
+    echo "rise_ramp_end_$&k = $&rise_ramp_end"
+    echo "rise_output_last_$&k = $&rise_output_last"
+    echo "rise_output_slew_$&k = $&rise_output_slew"
+    echo "rise_charge_from_$&k = $&rise_charge_from"
+    echo "rise_charge_to_$&k = $&rise_charge_to"
+    echo "fall_ramp_start_$&k = $&fall_ramp_start"
+    echo "fall_ramp_end_$&k = $&fall_ramp_end"
+    echo "fall_output_last_$&k = $&fall_output_last"
+    echo "fall_output_slew_$&k = $&fall_output_slew"
+    echo "fall_charge_from_$&k = $&fall_charge_from"
+    echo "fall_charge_to_$&k = $&fall_charge_to"
+
+    * Related pin capacitance: the charge that its source delivers over each window, over the
+    * swing. A window that passes the next input edge (the end of the run for the falling edge)
+    * is not integrated, so its capacitance is missing and a capacitance point runs again.
+    if rise_charge_to le rise_next
+      meas tran rise_charge integ i(vin) from=$&rise_charge_from to=$&rise_charge_to
+      let rise_capacitance = -rise_charge / {vdd}
+      echo "rise_capacitance_$&k = $&rise_capacitance"
+    end
+    if fall_charge_to le fall_next
+      meas tran fall_charge integ i(vin) from=$&fall_charge_from to=$&fall_charge_to
+      let fall_capacitance = fall_charge / {vdd}
+      echo "fall_capacitance_$&k = $&fall_capacitance"
+    end
   end
   destroy all
   let k = k + 1

@@ -43,14 +43,23 @@ std::vector<std::string> levelsOf(size_t k)
 std::vector<std::string> figuresOf(size_t k)
 {
     std::vector<std::string> names;
-    for (const char* measure :
-         {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_", "rise_capacitance_", "fall_capacitance_"})
+    for (const char* measure : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_"})
         names.push_back(measure + std::to_string(k));
+    for (RiseFall input : riseAndFall)
+        for (const char* measure : {"_ramp_start_", "_ramp_end_", "_output_last_", "_output_slew_", "_charge_from_", "_charge_to_",
+                                    "_capacitance_"})
+            names.push_back(nameOf(input) + measure + std::to_string(k));
     return names;
 }
 
 // A settled output lies within 1% of the supply of the level that its input edge leaves.
 constexpr double settleBand = 0.01;
+
+// ngspice echoes six significant digits, so an echoed time can be off by 5 ppm and a limit worked
+// out from echoed times by about twice that. Times are therefore compared to within 20 ppm.
+constexpr double echoTolerance = 2e-5;
+
+bool near(double value, double expected) { return std::abs(value - expected) <= echoTolerance * std::abs(expected); }
 
 }  // namespace
 
@@ -60,6 +69,25 @@ double settleWindow(double ramp, const OutputPoint& predicted, int retry)
         throw Error("settle window of a " + formatNumber(ramp) + " s ramp, a predicted delay of " + formatNumber(predicted.delay)
                     + " s and slew of " + formatNumber(predicted.slew) + " s and retry " + std::to_string(retry) + " is not defined");
     return (ramp + std::max(0.0, predicted.delay) + settleSlews * predicted.slew) * (1 << retry);
+}
+
+Window chargeWindow(double rampStart, double ramp, double inputSlew, double outputLast, double outputSlew)
+{
+    return {rampStart, std::max(rampStart + ramp, outputLast) + chargeSlews * std::max(inputSlew, outputSlew)};
+}
+
+// The output's last threshold is taken a whole predicted slew after its 50% point, because a real
+// edge's tail from 50 to 80% is longer than half its 20 to 80% time. The window gets 10% more than
+// the predicted charge window, because where the ramp and the input slew set both, the two would
+// tie and rounding in ngspice would decide whether the charge fits.
+double capacitanceWindow(double ramp, double inputSlew, const OutputPoint& predicted, int retry)
+{
+    double settle = settleWindow(ramp, predicted, retry);
+    if (!(inputSlew > 0))
+        throw Error("capacitance window of a " + formatNumber(inputSlew) + " s input slew is not defined");
+    double last = ramp / 2 + std::max(0.0, predicted.delay) + predicted.slew;
+    double charge = chargeWindow(0, ramp, inputSlew, last, predicted.slew).to;
+    return std::max(settle, 1.1 * charge * (1 << retry));
 }
 
 // the deck title's word for each attempt
@@ -126,23 +154,33 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
         fields[name + "_to"] = formatNumber(to * vdd);
         fields["level_after_" + name] = formatNumber(levelAfter(edge));
     }
+
+    // the output edge that each input edge makes, and its last slew threshold
+    for (RiseFall input : riseAndFall) {
+        RiseFall output = arc_.positiveUnate ? input : opposite(input);
+        double last = output == RiseFall::Rise ? header_.slewUpper(output) : header_.slewLower(output);
+        fields["output_after_" + nameOf(input)] = nameOf(output);
+        fields["last_after_" + nameOf(input)] = formatNumber(last * vdd);
+        fields["transition_after_" + nameOf(input)] = transitionTable(output);
+    }
     fields["settle_band"] = formatNumber(settleBand * vdd);
+    fields["charge_slews"] = formatNumber(chargeSlews);
 
     // one deck per chunk of points
     std::vector<spice::Job> jobs;
     for (size_t begin = 0; begin < points.size(); begin += chunk) {
         size_t end = std::min(points.size(), begin + chunk);
-        std::vector<double> ramps, seconds, stops, steps, loads;
+        std::vector<double> ramps, slews, seconds, stops, steps, loads;
         spice::Job job;
         job.name = name() + "/" + tag + (retry ? "-retry" + std::to_string(retry) : "") + "-" + std::to_string(begin / chunk);
         job.retry = retry;
         for (size_t i = begin; i < end; ++i) {
             const Point& point = points[i];
-            double ramp = rampOf(point.slew, header_);
-            double window = settleWindow(ramp, settle.at(point.slew, point.load), retry);
-            ramps.push_back(ramp);
-            seconds.push_back(firstEdge + window);
-            stops.push_back(firstEdge + 2 * window);
+            Timing times = timing(point, settle, retry);
+            ramps.push_back(times.ramp);
+            slews.push_back(times.inputSlew);
+            seconds.push_back(times.second);
+            stops.push_back(times.stop);
             steps.push_back(step > 0 ? step : std::min(maximumStep, point.slew / 10));
             loads.push_back(point.load);
             for (const auto& measure : levelsOf(i - begin))
@@ -151,6 +189,7 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
                 job.optional.push_back(measure);
         }
         fields["ramps"] = list(ramps);
+        fields["slews"] = list(slews);
         fields["seconds"] = list(seconds);
         fields["stops"] = list(stops);
         fields["steps"] = list(steps);
@@ -162,6 +201,21 @@ std::vector<spice::Job> ArcBench::jobs(const std::vector<Point>& points, const s
     return jobs;
 }
 
+// Only an input capacitance point gets room for its charge window, because no other point's
+// capacitance is used.
+ArcBench::Timing ArcBench::timing(const Point& point, const SettlePrediction& settle, int retry) const
+{
+    Timing times;
+    times.ramp = rampOf(point.slew, header_);
+    times.inputSlew = point.slew * header_.slewDerate;
+    OutputPoint predicted = settle.at(point.slew, point.load);
+    double window = point.use == PointUse::InputCapacitance ? capacitanceWindow(times.ramp, times.inputSlew, predicted, retry)
+                                                            : settleWindow(times.ramp, predicted, retry);
+    times.second = firstEdge + window;
+    times.stop = firstEdge + 2 * window;
+    return times;
+}
+
 double ArcBench::levelAfter(RiseFall input) const
 {
     RiseFall output = arc_.positiveUnate ? input : opposite(input);
@@ -169,7 +223,7 @@ double ArcBench::levelAfter(RiseFall input) const
 }
 
 std::vector<PointResult> ArcBench::results(const std::vector<Point>& points, const std::vector<spice::Job>& jobs,
-                                           const std::vector<spice::Outcome>& outcomes) const
+                                           const std::vector<spice::Outcome>& outcomes, const SettlePrediction& settle, int retry) const
 {
     if (jobs.size() != outcomes.size())
         throw Error(name() + ": " + std::to_string(outcomes.size()) + " outcomes for " + std::to_string(jobs.size()) + " decks");
@@ -182,10 +236,13 @@ std::vector<PointResult> ArcBench::results(const std::vector<Point>& points, con
             if (at >= points.size())
                 throw Error(jobs[j].name + ": more points measured than asked for");
             std::string n = std::to_string(k);
+            auto fail = [&](const std::string& problem) { return Error(jobs[j].name + ": point " + n + " " + problem); };
             auto get = [&](const std::string& measure) {
                 auto value = measures.find(measure + "_" + n);
                 if (value == measures.end())
-                    throw Error(jobs[j].name + ": point " + n + " settled, but its deck printed no " + measure + "_" + n);
+                    throw fail("settled, but its deck printed no " + measure + "_" + n);
+                if (!std::isfinite(value->second))
+                    throw fail("echoed " + measure + "_" + n + " as " + formatNumber(value->second));
                 return value->second;
             };
 
@@ -209,12 +266,57 @@ std::vector<PointResult> ArcBench::results(const std::vector<Point>& points, con
             for (RiseFall edge : riseAndFall) {
                 result.delay[index(edge)] = get(cellTable(edge));
                 result.transition[index(edge)] = get(transitionTable(edge));
+                if (!(result.transition[index(edge)] > 0))
+                    throw fail("gave a " + transitionTable(edge) + " that is not positive");
             }
-            result.riseCapacitance = get("rise_capacitance");
-            result.fallCapacitance = get("fall_capacitance");
-            for (double value : {result.transition[0], result.transition[1], result.riseCapacitance, result.fallCapacitance})
-                if (!(value > 0))
-                    throw Error(jobs[j].name + ": point " + n + " gave a transition or a pin capacitance that is not positive");
+
+            // each input edge's charge limits against the definition, worked out again here
+            Timing times = timing(result.point, settle, retry);
+            bool needed = result.point.use == PointUse::InputCapacitance;
+            for (RiseFall input : riseAndFall) {
+                std::string edge = nameOf(input);
+                RiseFall output = arc_.positiveUnate ? input : opposite(input);
+                double start = input == RiseFall::Rise ? firstEdge : times.second;
+                double next = input == RiseFall::Rise ? times.second : times.stop;
+                double rampEnds = start + times.ramp;
+                auto text = [](double time) { return formatNumber(time * 1e12) + " ps"; };
+
+                double rampStart = get(edge + "_ramp_start"), rampEnd = get(edge + "_ramp_end");
+                double outputLast = get(edge + "_output_last"), outputSlew = get(edge + "_output_slew");
+                Window window{get(edge + "_charge_from"), get(edge + "_charge_to")};
+                if (!near(rampStart, start) || !near(rampEnd, rampEnds))
+                    throw fail("echoed a " + edge + " ramp from " + text(rampStart) + " to " + text(rampEnd) + ", but its deck ramps from "
+                               + text(start) + " to " + text(rampEnds));
+                if (!near(outputSlew, result.transition[index(output)]))
+                    throw fail("echoed a " + edge + " output slew of " + text(outputSlew) + " against its " + transitionTable(output)
+                               + " of " + text(result.transition[index(output)]));
+                if (window.from > start * (1 + echoTolerance) || window.to < rampEnds * (1 - echoTolerance))
+                    throw fail("integrates the " + edge + " charge from " + text(window.from) + " to " + text(window.to)
+                               + ", which does not hold the whole ramp from " + text(start) + " to " + text(rampEnds));
+                Window expected = chargeWindow(start, times.ramp, times.inputSlew, outputLast, outputSlew);
+                if (!near(window.from, expected.from) || !near(window.to, expected.to))
+                    throw fail("integrates the " + edge + " charge from " + text(window.from) + " to " + text(window.to)
+                               + ", not from " + text(expected.from) + " to " + text(expected.to) + " as its echoed times give");
+                result.charge[index(input)] = window;
+                result.nextEdge[index(input)] = next;
+
+                // a window that passes the next edge gives no capacitance
+                auto printed = measures.find(edge + "_capacitance_" + n);
+                std::optional<double>& capacitance = input == RiseFall::Rise ? result.riseCapacitance : result.fallCapacitance;
+                if (printed != measures.end()) {
+                    if (window.to > next * (1 + echoTolerance))
+                        throw fail("integrates the " + edge + " charge to " + text(window.to) + ", past the next edge at " + text(next));
+                    if (!(printed->second > 0))
+                        throw fail("gave a " + edge + "_capacitance that is not positive");
+                    capacitance = printed->second;
+                } else if (window.to < next * (1 - echoTolerance)) {
+                    throw fail("ends its " + edge + " charge window at " + text(window.to) + ", before the next edge at " + text(next)
+                               + ", but printed no " + edge + "_capacitance_" + n);
+                } else if (needed) {
+                    result.settled = false;
+                    result.chargeTooLong = true;
+                }
+            }
             found.push_back(result);
         }
     }
@@ -228,12 +330,25 @@ namespace {
 // The message for a point still unsettled after its last retry
 std::string unsettled(const ArcBench& bench, const PointResult& result, const SettlePrediction& settle)
 {
-    double window = settleWindow(rampOf(result.point.slew, bench.header()), settle.at(result.point.slew, result.point.load), settleRetries);
-    char text[320];
+    const Point& point = result.point;
+    char text[400];
+    if (result.chargeTooLong) {
+        std::snprintf(text, sizeof text,
+                      ": the charge windows at slew %.4g ps and load %.4g fF still pass the next input edge after %d retries (rising "
+                      "input to %.4g ns against %.4g ns, falling input to %.4g ns against %.4g ns, deck %s)",
+                      point.slew * 1e12, point.load * 1e15, settleRetries, result.charge[0].to * 1e9, result.nextEdge[0] * 1e9,
+                      result.charge[1].to * 1e9, result.nextEdge[1] * 1e9, result.deck.c_str());
+        return bench.name() + text;
+    }
+    double ramp = rampOf(point.slew, bench.header());
+    OutputPoint predicted = settle.at(point.slew, point.load);
+    double window = point.use == PointUse::InputCapacitance
+                        ? capacitanceWindow(ramp, point.slew * bench.header().slewDerate, predicted, settleRetries)
+                        : settleWindow(ramp, predicted, settleRetries);
     std::snprintf(text, sizeof text,
                   ": the output has not settled at slew %.4g ps and load %.4g fF after %d retries (%.4g V and %.4g V at the ends of "
                   "%.4g ns windows, deck %s)",
-                  result.point.slew * 1e12, result.point.load * 1e15, settleRetries, result.level[0], result.level[1], window * 1e9,
+                  point.slew * 1e12, point.load * 1e15, settleRetries, result.level[0], result.level[1], window * 1e9,
                   result.deck.c_str());
     return bench.name() + text;
 }
@@ -255,6 +370,7 @@ std::vector<std::vector<PointResult>> measurePoints(spice::Runner& runner, const
             open[b].push_back(i);
     }
 
+    size_t reopened = 0;
     for (int retry = 0; retry <= settleRetries; ++retry) {
         // decks of the points still open
         std::vector<spice::Job> all;
@@ -273,27 +389,32 @@ std::vector<std::vector<PointResult>> measurePoints(spice::Runner& runner, const
         }
         if (all.empty())
             break;
-        if (retry > 0)
-            std::printf("  %s: %zu point%s of %zu arc%s not settled; retry %d with %s windows doubled\n", stage.c_str(), count,
-                        count == 1 ? "" : "s", arcs, arcs == 1 ? "" : "s", retry, count == 1 ? "its" : "their");
+        if (retry > 0) {
+            std::string charge = reopened ? " (" + std::to_string(reopened) + " for the charge window)" : "";
+            std::printf("  %s: %zu point%s of %zu arc%s not settled%s; retry %d with %s windows doubled\n", stage.c_str(), count,
+                        count == 1 ? "" : "s", arcs, arcs == 1 ? "" : "s", charge.c_str(), retry, count == 1 ? "its" : "their");
+        }
 
         // keep the settled points and reopen the rest
         auto outcomes = runner.run(all, stage);
+        reopened = 0;
         size_t next = 0;
         for (size_t b = 0; b < benches.size(); ++b) {
             if (asked[b].empty())
                 continue;
             std::vector<spice::Outcome> mine(outcomes.begin() + next, outcomes.begin() + next + perBench[b].size());
             next += perBench[b].size();
-            auto results = benches[b]->results(asked[b], perBench[b], mine);
+            auto results = benches[b]->results(asked[b], perBench[b], mine, settle[b], retry);
             std::vector<size_t> still;
             for (size_t k = 0; k < results.size(); ++k) {
-                if (results[k].settled)
+                if (results[k].settled) {
                     found[b][open[b][k]] = results[k];
-                else if (retry < settleRetries)
+                } else if (retry < settleRetries) {
                     still.push_back(open[b][k]);
-                else
+                    reopened += results[k].chargeTooLong;
+                } else {
                     throw Error(unsettled(*benches[b], results[k], settle[b]));
+                }
             }
             open[b] = still;
         }

@@ -267,8 +267,10 @@ ArcModel fitArc(const ArcBench& bench, const std::vector<PointResult>& results, 
                                     [](const PointResult& result) { return result.point.use == PointUse::InputCapacitance; });
     if (capacitance == results.end())
         throw Error(bench.name() + ": no input capacitance point was measured");
-    model.riseCapacitance = capacitance->riseCapacitance;
-    model.fallCapacitance = capacitance->fallCapacitance;
+    if (!capacitance->riseCapacitance || !capacitance->fallCapacitance)
+        throw Error(bench.name() + ": deck " + capacitance->deck + " gave no pin capacitance at its input capacitance point");
+    model.riseCapacitance = *capacitance->riseCapacitance;
+    model.fallCapacitance = *capacitance->fallCapacitance;
     model.capacitancePoint = measuredOf(*capacitance, {{capacitanceName(RiseFall::Rise), model.riseCapacitance},
                                                        {capacitanceName(RiseFall::Fall), model.fallCapacitance}});
     for (RiseFall edge : riseAndFall) {
