@@ -90,8 +90,7 @@ quotes any other run names it.
      - The switch model predicts the output node of inv_2 from the junction rows and compares it with the
        charge that ngspice delivers into its two off drains. The junction terms are also judged alone
        against the charge at the two bulks, which the pF-for-fF fault misses by about 1000 times (W1).
-     - ``[[fault]]`` junction_unit in ``signoff run``; ``imtau pending`` in CI on
-       ``switch:tt/sg13g2_inv_2/output_node``
+     - ``[[fault]]`` junction_unit in ``signoff run``; the output-node check of ``imtau switch``
    * - C1
      - A release needs all three corners, and the planned per-corner cost does not fit CI's 60 minutes on
        2 cores with all seven cells.
@@ -208,7 +207,8 @@ quotes any other run names it.
      - A reference to a measure at the last time point of a transient fails in ngspice ("out of
        interval"), which would have failed every settle check.
      - low
-     - The settle and charge measures stop 1 ps short of the end.
+     - The settle measures stop 1 ps short of the end. A charge window that would pass the next edge,
+       or the end of the run, is not integrated (row G3).
      - ``SpiceRunner.FailedMeasureIsNamed``, ``CellsBench.LonePointDeckRunsInNgspice``; ``imtau run`` in CI
    * - B6
      - A deck of a single point failed in ngspice, which makes a one-value ``compose`` a scalar that cannot be
@@ -265,10 +265,10 @@ quotes any other run names it.
        taken at zero bias and the overlap of an off drain falls as the drain moves away from its gate.
        Since the check as a whole misses, the pF-for-fF fault could not turn it from passing to failing.
      - medium
-     - The check stays as the plan gives it and stands in the pending list with its measured error. Its
-       junction terms are judged alone against the bulk charge, at the same 20% bar, and that item
+     - The check stood in the pending list with its measured error until row G2 linearised the overlap.
+       Its junction terms are judged alone against the bulk charge, at the same 20% bar, and that item
        catches the fault. The overlap terms and the gate charges are printed beside it.
-     - ``imtau pending`` in CI on ``switch:tt/sg13g2_inv_2/output_node``; ``SwitchModel.BarsJustPastEachSide``
+     - the output-node check of ``imtau switch``; ``SwitchModel.BarsJustPastEachSide``; row G2
    * - W2
      - The plan does not say which figure a switch check's gap is a share of, and the two choices decide
        both verdicts at tt: the transient Req gap is 9.2% of the transient and 10.1% of the two-point
@@ -635,9 +635,8 @@ quotes any other run names it.
      - Each source is tied to its drain and drawn with the drain's area and perimeter, and each gate is
        held at the body, in both decks, so VDS and VGB stay at zero. The split counts both junctions. The
        gate drain is also drawn at L = 0.26 um, and its gate wall must agree with the split's within 10%
-       at every bias of both decks. In a run of ``imtau sheet`` on the work tree before the commit of
-       this row (tt), the pMOS gate wall falls monotonically (0.0281, 0.0256 and 0.0185 fF/um at 0, 0.2
-       and 1.2 V), its law fits within 0.029% rms (Cj0 0.02807 fF/um, phi0 1.202 and 1.193 V, m 0.600
+       at every bias of both decks. In the CI run at ``8cd7ca2``, the pMOS gate wall falls
+       monotonically (0.0281, 0.0256 and 0.0185 fF/um at 0, 0.2 and 1.2 V), its law fits within 0.029% rms (Cj0 0.02807 fF/um, phi0 1.202 and 1.193 V, m 0.600
        and 0.596 by the two decks), the drains miss the split by 0.0088%, and the two lengths agree
        within 0.74% (nMOS 0.17%). The nMOS figures move too, old (``d066db3``) against new: bottom Cj0
        0.9978 and 0.9978 fF/um2, phi0 0.6243 and 0.6241 V, m 0.3046 and 0.3045; side wall Cj0 0.02584
@@ -678,3 +677,34 @@ quotes any other run names it.
      - the output-node check and the Kov rows of ``imtau switch``; ``SwitchModel.KovFromLinearSweepByHand``
        and the other ``SwitchModel`` Kov tests; ``ModelHand.SwitchFiguresFromTheirInputs``; ``[[fault]]``
        req_swap and junction_unit
+   * - T4
+     - A pin capacitance window of output slews after the last threshold ends before a slow input ramp
+       does. The review of the method repairs found inv_2 at 800 ps into 0.5 fF settled at 0.87 ns while
+       its ramp ran to 1.43 ns, and windows of 1, 3 and 5 output slews gave Cin 26%, 17% and 8% low.
+     - high
+     - The window ends at the later of the ramp's end and the output's last threshold, plus a fixed
+       number of the larger of the input and output slews (row G3).
+     - ``ModelCinWindow.SlowRampChargeWindowHoldsTheWholeRamp``,
+       ``CellsBench.ChargeWindowTakesTheLaterEndAndTheLargerSlew``
+   * - G3
+     - Each arc deck integrated the input's charge up to the next input edge, and that wait is the
+       settle window, which a cut in the cost per arc would shorten. On the falling edge of an inner NAND
+       input the charge still grows there, because the stack node keeps charging: a lone run of nand2_1
+       B at 50 ps and 1 fF gave 3.595, 3.615, 3.623 and 3.634 fF at waits of 0.2, 1, 2 and 6 ns.
+     - medium
+     - The charge is integrated from the start of the input ramp to the later of the ramp's end and the
+       output's last slew threshold, plus three of the larger of the input and output 20 to 80% times.
+       On the falling edge of an inner input no fixed window reaches a final value (nand2_1 B gave
+       3.5691, 3.5828, 3.5894 and 3.5968 fF at 1, 2, 3 and 5 slews, and 3.6373 fF to the next edge 6 ns
+       on), so the fixed window is what makes the figure repeatable. Three is the fewest at which every
+       rising-input charge of nand2_1 B, nand3_1 B and C and inv_2 came within 0.01% of its value 6 ns
+       on. Only the capacitance point's settle window is lengthened to hold the charge window. Each deck
+       echoes its limits and the times they come from, and the bench checks them against the definition
+       at every point of every run. Between an ``imtau run`` at ``6371139`` and the CI run at
+       ``8cd7ca2``, the pin capacitances moved by at most 1.36% (a221oi_1 A1 rising with A2 = 1 and B2 =
+       1, 3.5606 to 3.5122 fF) and nand3_1 C falling by 0.70%, and no point ran again for its charge
+       window. The same capacitance point with three times the wait gives the same figures to the
+       digits ngspice prints.
+     - ``ModelCinWindow.LongerWaitLeavesTheCapacitanceOfAnInnerInput``; the ``CellsBench`` charge
+       window tests, of which ``CellsBench.EveryArcDeckOfThreeCellsIntegratesOverItsEchoedLimits``
+       renders every arc deck of inv_2, nand2_1 and nand3_1

@@ -162,8 +162,8 @@ constant-current threshold at 100 nA per square (ID = 100 nA W/L at VDS = 50 mV)
 intercept of Cgg(L) in strong inversion over L = 0.13, 2 and 10 um, halved and taken per width. The
 teaching sheet's values are read from the copy in ``reference/`` and printed for comparison only.
 
-The sheet at tt from the CI run of ``.ci/run`` on a clean clone at commit ``d066db3`` (1.2 V, 25 C).
-Values are nMOS then pMOS, primary deck first:
+The sheet at tt from the CI run of ``.ci/run`` on a clean clone at commit ``8cd7ca2`` (1.2 V, 25 C).
+Values are nMOS then pMOS, primary deck first (for the gate wall at two lengths, L = 0.13 um first):
 
 =======================  ========  ====================  ====================  ===========  ============
 Row                      Unit      sg13_lv_nmos          sg13_lv_pmos          Worst gap    Teaching
@@ -176,15 +176,16 @@ V'A, 10/10               V/um      1.376, 1.370          9.754, 9.670          0
 IDSAT, 10/0.13           mA/um     0.4801, 0.4777        0.2034, 0.2019        0.73%        0.53, 0.24
 Cox                      fF/um2    12.64, 12.65          12.19, 12.19          0.07%        12
 Cgso                     fF/um     0.6049, 0.6049        0.4850, 0.4850        0.001%       0.18
-Cj0 bottom               fF/um2    0.9978, 0.9977        0.8853, 0.8852        0.006%       0.87, 0.89
-phi0 bottom              V         0.6243, 0.6256        0.6498, 0.6511        0.21%        0.47, 0.65
-m bottom                           0.3046, 0.3049        0.3453, 0.3457        0.11%        0.26, 0.3
-Cj0 sidewall             fF/um     0.02584, 0.02583      0.03253, 0.03253      0.007%       0.04, 0.03
-phi0 sidewall            V         0.6626, 0.6643        0.6932, 0.6964        0.47%        0.55, 3.1
-m sidewall                         0.2598, 0.2602        0.1582, 0.1586        0.26%        0.22, 0.06
-Cj0 gate-wall            fF/um     0.03051, 0.03050      miss                  0.004%       0.4, 0.3
-phi0 gate-wall           V         1.943, 1.949          miss                  0.30%        0.97, 0.6
-m gate-wall                        0.5400, 0.5412        miss                  0.22%        0.7, 0.9
+Cj0 bottom               fF/um2    0.9978, 0.9977        0.8856, 0.8855        0.006%       0.87, 0.89
+phi0 bottom              V         0.6241, 0.6254        0.6693, 0.6706        0.21%        0.47, 0.65
+m bottom                           0.3045, 0.3049        0.3498, 0.3502        0.11%        0.26, 0.3
+Cj0 sidewall             fF/um     0.02584, 0.02583      0.03256, 0.03256      0.006%       0.04, 0.03
+phi0 sidewall            V         0.6613, 0.6630        0.8995, 0.9041        0.51%        0.55, 3.1
+m sidewall                         0.2596, 0.2600        0.1803, 0.1809        0.31%        0.22, 0.06
+Cj0 gate-wall            fF/um     0.03044, 0.03044      0.02807, 0.02807      0.004%       0.4, 0.3
+phi0 gate-wall           V         1.471, 1.475          1.202, 1.193          0.74%        0.97, 0.6
+m gate-wall                        0.4474, 0.4482        0.6000, 0.5963        0.62%        0.7, 0.9
+Gate wall, L and 2L      fF/um     0.02954, 0.02949      0.02809, 0.02788      0.74%
 =======================  ========  ====================  ====================  ===========  ============
 
 The body-effect fits give gamma = 0.2169 +- 0.00003 V^0.5 and 2phiF = 0.826 +- 0.0003 V on the nMOS, and
@@ -193,13 +194,10 @@ both). The Vt(VSB) curves of the two decks agree within 0.019 mV (nMOS) and 0.04
 comparison columns give a constant-current Vt0 of 0.137 and 0.411 V on the nMOS (10/10 and 10/0.13) and
 -0.361 and -0.449 V on the pMOS, and a Cgg(L) intercept of 0.168 fF/um (nMOS) and 0.081 fF/um (pMOS).
 
-The 18 decks of the sheet took 10.9 core-seconds in that run.
+The 18 decks of the sheet took 8.6 core-seconds in that run.
 
-The pMOS gate-wall part misses. With the channel off at L = 0.13 um, the part of the pMOS drain that
-scales with the gate edge rises from 0.0281 fF/um at 0 V to 0.0321 fF/um at 0.2 V reverse and then
-falls to 0.0256 fF/um at 1.2 V, which no junction law can follow, and the four drains miss the
-three-part split by 0.81% where the nMOS drains miss it by 0.011%. The two decks still agree on the
-measured part within 0.02%.
+Every row meets its bar. The junction laws follow their parts within 0.05% rms, and the four drains
+miss the three-part split by 0.0013% (nMOS) and 0.0088% (pMOS) at worst.
 
 Switch model
 ------------
@@ -217,8 +215,11 @@ Req                    two-point, from ID at VDS = VDD and VDD/2      200 fF dis
 Req, 3/4               3/4 VDD/IDSAT (1 - 5/6 lambda VDD)             printed only
 Keq of each junction   the formula card's closed form                 Simpson's rule, 200 intervals,    1%
 part                                                                  over the fitted Cj(V)
+Kov of each overlap    AC gate capacitance over a drain sweep in      gate charge over a 10 ns drain    10%
+                       VDD/24 steps, averaged by Simpson's rule       ramp, over the swing, over Cgso
+                       over the transition, over Cgso
 inv_2 output node      Keq times both drains' junction terms plus     charge into both drains over      20%
-                       Cgso times each width                          0 to VDD, both channels off
+                       Kov of the rise times Cgso times each width    0 to VDD, both channels off
 =====================  =============================================  ================================  =====
 
 The transient deck (``decks/switch/req_tran.sp``) uses the sheet's 10/0.13 drive devices and steps each
@@ -227,6 +228,17 @@ same devices, and IDSAT = ID(VDD) - gds VDD and lambda = gds / IDSAT follow from
 ID = IDSAT (1 + lambda VDS). Keq is taken over two output transitions, 0 to VDD (rise) and VDD to VDD/2
 (fall). The nMOS drain sees the output's voltage as reverse bias and the pMOS drain sees VDD less it,
 so the fall spans -1.2 to -0.6 V on the nMOS and -0.6 to 0 V on the pMOS at tt.
+
+Cgso is the gate-to-drain capacitance at zero bias, while the overlap of an off drain falls as the drain
+moves away from its gate. Kov linearises the overlap over each output transition, as Keq does for the
+junctions. It is the average capacitance at the gate of the sheet's 10/0.13 device over the transition,
+divided by Cgso, with the gate, source and body of each device at its off rail. It is taken at the gate,
+because the charge at the drain also carries the drain junctions. The nMOS drain lies the output voltage
+above its gate and the pMOS drain VDD less the output below it, so at tt the fall spans 0.6 to 1.2 V on
+the nMOS and 0 to 0.6 V on the pMOS. ``decks/switch/overlap_ac.sp`` takes the capacitance from the gate
+current at 1 MHz at each step of the drain sweep, and ``decks/switch/overlap_tran.sp`` ramps both drains
+from 0 to VDD over 10 ns and integrates the gate current over the part of the ramp that each transition
+covers. The model uses the AC figure.
 
 The output-node check (``decks/switch/output_node.sp``) instantiates the two transistors of
 ``sg13g2_inv_2`` with the kit netlist's geometry, ties each gate to its source and ramps the shared drain
@@ -241,8 +253,7 @@ in ``signoff/pending``.
 Results at tt
 ~~~~~~~~~~~~~
 
-From the CI run of ``.ci/run`` on a clean clone at commit ``c834278``, held to two cores (1.2 V, 25 C).
-Req is in ohm um.
+From the CI run of ``.ci/run`` on a clean clone at commit ``8cd7ca2`` (1.2 V, 25 C). Req is in ohm um.
 
 ============  ===========  ========  ==========  ==========  ==========
 Device        Req 2-point  Req 3/4   Req tran    Gap         lambda
@@ -254,31 +265,39 @@ sg13_lv_pmos  4764.0       4287.3    5086.9      6.35%       0.2648 1/V
 ============  =========  ===========  ===========  ==========
 Device        Junction   Keq rise     Keq fall     Worst gap
 ============  =========  ===========  ===========  ==========
-sg13_lv_nmos  bottom     0.8289       0.7639       3e-11
-sg13_lv_nmos  side wall  0.8572       0.8018       2e-11
-sg13_lv_nmos  gate wall  0.8716       0.8155       2e-12
-sg13_lv_pmos  bottom     0.8136       0.8842       3e-11
-sg13_lv_pmos  side wall  0.9125       0.9474       8e-12
-sg13_lv_pmos  gate wall  0.9070       0.9515       2e-14
+sg13_lv_nmos  bottom     0.8288       0.7639       3e-11
+sg13_lv_nmos  side wall  0.8571       0.8017       2e-11
+sg13_lv_nmos  gate wall  0.8662       0.8091       3e-12
+sg13_lv_pmos  bottom     0.8149       0.8854       3e-11
+sg13_lv_pmos  side wall  0.9174       0.9516       4e-12
+sg13_lv_pmos  gate wall  0.7989       0.8805       1e-11
 ============  =========  ===========  ===========  ==========
 
-The pMOS gate-wall Keq comes from a law that does not fit its part (see the sheet), so it is the Keq of
-that law and not of the measured part.
+============  =====  ===========  ==============  ==============  ==========
+Device        Cgso   Transition   Drain to gate   Kov AC, tran    Gap
+============  =====  ===========  ==============  ==============  ==========
+sg13_lv_nmos  0.605  rise         0 to 1.2 V      0.9339, 0.9339  1.1e-5
+sg13_lv_nmos  0.605  fall         0.6 to 1.2 V    0.9003, 0.9003  9.2e-6
+sg13_lv_pmos  0.485  rise         0 to 1.2 V      0.8878, 0.8878  8.5e-6
+sg13_lv_pmos  0.485  fall         0 to 0.6 V      0.9404, 0.9404  1.7e-6
+============  =====  ===========  ==============  ==============  ==========
+
+Cgso is in fF/um. The two Kov decks agree to the six digits that ngspice prints its measures with.
 
 =================================  ================  ================  =========
 inv_2 output node, 0 to 1.2 V      Predicted (fF)    Simulated (fF)    Gap
 =================================  ================  ================  =========
-Junctions (nMOS + pMOS)            0.2887 + 0.3936   0.2889 + 0.3892   0.62%
-Overlap against gate charge        0.8953 + 1.086    0.6932 + 0.8447
-Node                               2.664             2.216             20.2%
+Junctions (nMOS + pMOS)            0.2884 + 0.3801   0.2889 + 0.3892   1.42%
+Overlap against gate charge        0.8362 + 0.9644   0.6932 + 0.8447
+Node                               2.469             2.216             11.4%
 =================================  ================  ================  =========
 
-The node misses its 20% bar, and ``signoff/pending`` lists it. The junction rows are right where the
-cell uses them, and the whole gap is in the overlap: Cgso is the gate-to-drain capacitance at zero bias,
-while the overlap of an off drain falls as the drain moves away from its gate. The formula card has no
-term for that, so the check stays as the card gives it.
+The node meets its 20% bar. Its overlap terms still lie 21% (nMOS) and 14% (pMOS) above the charge at
+the gates, because the kit gives a transistor of two fingers (ng=2, as in inv_2) about 16% less
+gate-to-drain capacitance per um than the sheet's single finger (design review, row T2), and Kov does
+not cover that.
 
-The three decks of the switch stage took 0.8 core-seconds in that run.
+The five decks of the switch stage took 1.4 core-seconds in that run.
 
 Time unit
 ~~~~~~~~~
@@ -337,7 +356,17 @@ maximum. ``ModelTimeStep.FineStepAgrees`` compares every cell's first arc at sev
 light loads from middle slews, against a 0.5 ps step, and fails on 30 figures when ``trtol`` is 7.
 
 The input capacitance of the related pin is the charge that its source delivers over each edge, divided
-by VDD, at a 50 ps slew and 1 fF load.
+by VDD, at a 50 ps slew and 1 fF load. The charge is integrated from the start of the input ramp to the
+later of the ramp's end and the output's last slew threshold (80% of a rising output, 20% of a falling
+one), plus three times the larger of the input and output 20 to 80% times. The edge alone fixes this
+window, so the capacitance does not depend on how long the deck waits before the next edge. That matters
+on the inner inputs of a NAND, whose stack node keeps drawing charge for nanoseconds after a falling
+edge. Three slews is the fewest at which every rising-input charge of nand2_1 B, nand3_1 B and C and
+inv_2 came within 0.01% of its value 6 ns after the edge. The capacitance point gets a settle window
+that holds its charge window as the prediction gives it, with 10% to spare, and a point whose charge
+window still passes the next edge runs again as an unsettled point does. Every settled point echoes its
+integration limits and the times they come from, and the run stops when a limit differs from this
+definition.
 
 The deck names each figure as the Liberty table that it feeds and echoes it with the point's number k
 in the sweep:
@@ -349,8 +378,14 @@ Echo line                    Figure
 ``cell_fall_k``              50% of the input to 50% of the falling output
 ``rise_transition_k``        20% to 80% of the rising output
 ``fall_transition_k``        80% to 20% of the falling output
-``rise_capacitance_k``       charge into the related pin while it rises, over VDD
-``fall_capacitance_k``       charge out of the related pin while it falls, over VDD
+``rise_capacitance_k``       charge into the related pin over the rising edge's window, over VDD
+``fall_capacitance_k``       charge out of the related pin over the falling edge's window, over VDD
+``rise_charge_from_k``       start of the rising edge's charge window, and ``fall_charge_from_k``
+``rise_charge_to_k``         end of the rising edge's charge window, and ``fall_charge_to_k``
+``rise_ramp_start_k``        start and end of the rising input ramp (``rise_ramp_end_k``), and
+                             the same of the falling one
+``rise_output_last_k``       the output's last slew threshold after the rising input, and its
+                             20 to 80% time (``rise_output_slew_k``), and the same after the falling one
 ``after_input_rise_k``       the output just before the input falls (settle check)
 ``after_input_fall_k``       the output at the end of the transient (settle check)
 ===========================  =======================================================
