@@ -72,15 +72,6 @@ auto inDeck(const std::string& deck, Action action)
     }
 }
 
-std::vector<std::string> indexed(const std::vector<std::string>& names, int count)
-{
-    std::vector<std::string> expected;
-    for (int k = 0; k < count; ++k)
-        for (const auto& name : names)
-            expected.push_back(name + "[" + std::to_string(k) + "]");
-    return expected;
-}
-
 std::vector<double> series(const spice::Measures& measures, const std::string& name, int first, int count)
 {
     std::vector<double> values;
@@ -375,7 +366,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
             std::string key = shortName(device) + "_" + geometry.label;
             linearJobs[key + "_dc"] = jobs.add({"device/linear_dc " + std::string(device) + " " + geometry.label,
                                                 load("linear_dc").render(dc),
-                                                indexed({"vgs", "vsb", "id"}, (gateSteps + 1) * geometry.bodyPoints)});
+                                                spice::sweepNames({"vgs", "vsb", "id"}, (gateSteps + 1) * geometry.bodyPoints)});
             auto ac = linear;
             ac["gate_points"] = std::to_string(acGateSteps + 1);
             ac["gate_step"] = number(sign * corner.vdd / acGateSteps);
@@ -384,7 +375,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
             ac["frequency"] = number(smallSignalFrequency);
             linearJobs[key + "_ac"] = jobs.add({"device/linear_ac " + std::string(device) + " " + geometry.label,
                                                 load("linear_ac").render(ac),
-                                                indexed({"vgs", "vsb", "id", "gm"}, (acGateSteps + 1) * geometry.bodyPoints)});
+                                                spice::sweepNames({"vgs", "vsb", "id", "gm"}, (acGateSteps + 1) * geometry.bodyPoints)});
         }
     }
 
@@ -407,7 +398,7 @@ Sheet measureSheet(spice::Runner& runner, const CornerConfig& corner, const fs::
             junction["area" + index] = number(junctionShapes[shape].area);
             junction["perimeter" + index] = number(junctionShapes[shape].perimeter);
         }
-        auto names = indexed({"vr", "c1", "c2", "c3", "c4", "c5"}, junctionSteps + 1);
+        auto names = spice::sweepNames({"vr", "c1", "c2", "c3", "c4", "c5"}, junctionSteps + 1);
         auto ac = junction;
         ac["frequency"] = number(capFrequency);
         junctionJobs[shortName(device) + "_ac"] =

@@ -96,4 +96,13 @@ double measureMagnitude(const Measures& measures, const std::string& name, const
     return value;
 }
 
+std::vector<std::string> sweepNames(const std::vector<std::string>& names, int count)
+{
+    std::vector<std::string> expected;
+    for (int k = 0; k < count; ++k)
+        for (const auto& name : names)
+            expected.push_back(name + "[" + std::to_string(k) + "]");
+    return expected;
+}
+
 }  // namespace imtau::spice

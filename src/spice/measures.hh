@@ -23,6 +23,9 @@ std::string measuresDigest(const Measures& measures);
 Measures readMeasures(const std::string& output, const std::vector<std::string>& expected, const std::string& label,
                       const std::vector<std::string>& optional = {});
 
+// Names of a sweep printed point by point: name[k] of each name for k below count.
+std::vector<std::string> sweepNames(const std::vector<std::string>& names, int count);
+
 // A measure that must be positive, and the size of one that carries the sign of its ramp (a charge).
 // Zero, or a negative value where a positive one is needed, is an error naming the first line of label.
 double positiveMeasure(const Measures& measures, const std::string& name, const std::string& label);

@@ -34,15 +34,6 @@ const char* const components[] = {"bottom", "sidewall", "gatewall"};
 
 std::string number(double value) { return formatNumber(value); }
 
-std::vector<std::string> indexed(const std::vector<std::string>& names, int count)
-{
-    std::vector<std::string> expected;
-    for (int k = 0; k < count; ++k)
-        for (const auto& name : names)
-            expected.push_back(name + "[" + std::to_string(k) + "]");
-    return expected;
-}
-
 double present(const spice::Measures& measures, const std::string& name, const std::string& deck)
 {
     auto found = measures.find(name);
@@ -512,7 +503,8 @@ void checkSwitchModel(SwitchModel& model, spice::Runner& runner, const CornerCon
     overlapSweep["points"] = std::to_string(overlapSteps + 1);
     overlapSweep["bias_step"] = number(corner.vdd / overlapSteps);
     overlapSweep["frequency"] = number(overlapFrequency);
-    jobs.push_back({"switch/overlap_ac", load("overlap_ac").render(overlapSweep), indexed({"vdg", "cn", "cp"}, overlapSteps + 1)});
+    jobs.push_back({"switch/overlap_ac", load("overlap_ac").render(overlapSweep),
+                    spice::sweepNames({"vdg", "cn", "cp"}, overlapSteps + 1)});
 
     auto outcomes = runner.run(jobs, "switch");
 

@@ -68,6 +68,12 @@ TEST(SpiceMeasures, OptionalNamesAreReadWherePrinted)
     EXPECT_THROW(readMeasures("cell_rise_0 = 2.5e-11\n", {"after_0"}, "deck", {"cell_rise_0"}), Error);
 }
 
+TEST(SpiceMeasures, SweepNamesRunPointByPoint)
+{
+    EXPECT_EQ(imtau::spice::sweepNames({"vr", "c1"}, 2), (std::vector<std::string>{"vr[0]", "c1[0]", "vr[1]", "c1[1]"}));
+    EXPECT_TRUE(imtau::spice::sweepNames({"vr"}, 0).empty());
+}
+
 TEST(SpiceMeasures, MissingMeasureNamesDeck)
 {
     try {
