@@ -9,7 +9,7 @@
 #include "liberty/library.hh"
 #include "liberty/pending.hh"
 #include "netlist/verilog.hh"
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "sheet/sheet.hh"
 #include "spice/runner.hh"
 #include "switch/switch_model.hh"
@@ -180,7 +180,7 @@ void switchStage(const Context& context, spice::Runner& runner, const CornerConf
     fs::path sheetFile = modelFolder(context, corner) / "sheet.json";
     auto sheet = readSheet(context, corner, sheetFile);
     auto model = switching::buildSwitchModel(sheet, context.kit.cellNetlist(), "sg13g2_inv_2");
-    model.madeFrom = recordFor(context, corner, {model.referenceCell}, {{"sheet.json", spice::sha256File(sheetFile)}});
+    model.madeFrom = recordFor(context, corner, {model.referenceCell}, {{"sheet.json", sha256File(sheetFile)}});
     switching::checkSwitchModel(model, runner, corner, context.decks, context.kit.cellNetlist());
     switching::writeSwitchModel(model, modelFolder(context, corner) / "switch.json");
     std::printf("%s", switching::formatSwitchModel(model).c_str());
@@ -198,7 +198,7 @@ void fitStage(const Context& context, spice::Runner& runner, const CornerConfig&
     auto header = kit::readLibertyHeader(context.kit.typicalLiberty());
     fs::path switchFile = modelFolder(context, corner) / "switch.json";
     auto model = readSwitch(context, corner, switchFile);
-    std::string switchDigest = spice::sha256File(switchFile);
+    std::string switchDigest = sha256File(switchFile);
     auto spent = [&runner] {
         double seconds = 0;
         for (const char* stage : {"fit:arcs", "fit:top load"})
@@ -244,7 +244,7 @@ void libertyStage(const Context& context, const CornerConfig& corner)
 
     // arc edges left out, in the pending list's form
     fs::path missed = modelFolder(context, corner) / "misses.txt";
-    std::string list = missesHeader + spice::sha256File(cellsFile) + "\n";
+    std::string list = missesHeader + sha256File(cellsFile) + "\n";
     for (const auto& miss : evaluated.misses) {
         std::string key = miss.arc.empty() ? "imtau:liberty:" + miss.cell + "/" + corner.name + "/present"
                                            : "arc:" + miss.cell + "/" + corner.name + "/" + miss.arc + "/" + miss.edge;
@@ -286,7 +286,7 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
     std::string header;
     if (!std::getline(in, header) || header.rfind(missesHeader, 0) != 0)
         throw Error(missed, 1, "does not begin with the digest of its cells.json; run imtau liberty again");
-    if (header.substr(missesHeader.size()) != spice::sha256File(cellsFile))
+    if (header.substr(missesHeader.size()) != sha256File(cellsFile))
         throw Error(missed, 1, "was written from another " + cellsFile.string() + " than the one there now; run imtau liberty again");
     std::vector<std::string> keys;
     for (std::string line; std::getline(in, line);)
@@ -316,7 +316,7 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
         auto check = wire::readCheckFile(file);
         if (check.corner != corner.name)
             throw Error(file, 1, "was written at corner " + check.corner + ", not " + corner.name);
-        if (!fs::exists(check.description) || spice::sha256File(check.description) != check.digest)
+        if (!fs::exists(check.description) || sha256File(check.description) != check.digest)
             throw Error(file, 1, "was written from another " + check.description.string() + " than the one there now; run imtau wire --check again");
         wireMisses += check.misses.size();
         checks.push_back(check);
@@ -475,7 +475,7 @@ void wireStage(const Context& context, const Options& options, const std::functi
     auto checks = wire::checkNets(runner(), description, options.nets, loads, deck);
     if (checks.empty())
         throw Error(wires, 0, "no net to check has a sink");
-    wire::CheckFile header{wires, spice::sha256File(wires), corner.name, {}, {}};
+    wire::CheckFile header{wires, sha256File(wires), corner.name, {}, {}};
     fs::path checkFile = context.config.build / "wire" / corner.name / (name + ".check");
     writeFileAtomically(checkFile, wire::formatCheckFile(header, checks));
 

@@ -1,7 +1,7 @@
 // Process kit and simulator
 #include "spice/kit.hh"
 
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/error.hh"
 
 #include <algorithm>

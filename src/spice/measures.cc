@@ -1,7 +1,7 @@
 // Measures printed by ngspice
 #include "spice/measures.hh"
 
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/error.hh"
 #include "util/format.hh"
 

@@ -1,7 +1,7 @@
 // ngspice worker pool and result cache
 #include "spice/runner.hh"
 
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/error.hh"
 #include "util/files.hh"
 

@@ -1,7 +1,7 @@
 // What a model file was made from
 #include "util/provenance.hh"
 
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/error.hh"
 #include "util/format.hh"
 
@@ -138,7 +138,7 @@ void checkInput(const Provenance& record, const fs::path& file, const fs::path& 
     auto found = record.inputs.find(name);
     if (found == record.inputs.end())
         throw Error(file, 0, "made_from does not record the digest of " + name + "; " + remedy(file));
-    std::string now = spice::sha256File(input);
+    std::string now = sha256File(input);
     if (found->second != now)
         throw Error(file.string() + ": made from " + name + " of sha256 " + found->second.substr(0, 12) + ", but " + input.string() +
                     " has sha256 " + now.substr(0, 12) + " now; " + remedy(file));

@@ -1,7 +1,7 @@
 // Model-file records against the configuration
 #include "support.hh"
 
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/config.hh"
 #include "util/error.hh"
 #include "util/provenance.hh"
@@ -168,7 +168,7 @@ TEST(Provenance, InputMustBeTheFileBesideIt)
     fs::path input = setup.folder.path() / "switch.json";
     std::ofstream(input) << "{\"req\": 1948.8}\n";
     Provenance record = setup.record;
-    record.inputs["switch.json"] = spice::sha256File(input);
+    record.inputs["switch.json"] = sha256File(input);
     EXPECT_EQ(errorOf([&] { checkInput(record, setup.file, input); }), "");
 
     // one digit changed

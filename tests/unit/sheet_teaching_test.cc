@@ -2,7 +2,7 @@
 #include "support.hh"
 
 #include "sheet/teaching.hh"
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 
 #include <gtest/gtest.h>
 
@@ -112,7 +112,7 @@ TEST(TeachingReference, IndexDigestsMatchTheCopies)
 {
     const std::string index = readText(referenceFolder / "README.md");
     for (const std::string name : {"technology-parameters-0.13um-cmos.txt", "digital-integrated-circuits-formula-card.txt"})
-        EXPECT_EQ(indexedDigest(index, name), imtau::spice::sha256(readText(referenceFolder / name))) << name;
+        EXPECT_EQ(indexedDigest(index, name), imtau::sha256(readText(referenceFolder / name))) << name;
 }
 
 TEST(TeachingSheet, RejectsAWordForAValue)

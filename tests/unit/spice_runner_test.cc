@@ -2,7 +2,7 @@
 #include "support.hh"
 
 #include "spice/runner.hh"
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 #include "util/error.hh"
 
 #include <gtest/gtest.h>
@@ -661,7 +661,7 @@ TEST_F(SpiceRunner, CacheEntryCarriesMeasuresDigest)
     ASSERT_FALSE(entry.empty());
     json stored = json::parse(readText(entry));
     report("measures_sha256", stored["measures_sha256"].dump());
-    EXPECT_EQ(stored["measures_sha256"], imtau::spice::sha256("vout=0.00480124\n"));
+    EXPECT_EQ(stored["measures_sha256"], imtau::sha256("vout=0.00480124\n"));
 
     // read it back where ngspice cannot start
     ScopedVariable path("PATH", emptyPath().string());

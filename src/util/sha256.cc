@@ -1,5 +1,5 @@
 // SHA-256 digests
-#include "spice/sha256.hh"
+#include "util/sha256.hh"
 
 #include "util/error.hh"
 
@@ -8,7 +8,7 @@
 #include <fstream>
 #include <memory>
 
-namespace imtau::spice {
+namespace imtau {
 
 namespace {
 
@@ -68,4 +68,4 @@ std::string sha256File(const std::filesystem::path& file)
     return digest.hex();
 }
 
-}  // namespace imtau::spice
+}  // namespace imtau

@@ -4,9 +4,9 @@
 #include <filesystem>
 #include <string>
 
-namespace imtau::spice {
+namespace imtau {
 
 std::string sha256(const std::string& data);
 std::string sha256File(const std::filesystem::path& file);
 
-}  // namespace imtau::spice
+}  // namespace imtau
