@@ -195,8 +195,11 @@ Transistor readTransistor(const std::filesystem::path& file, const Card& card,
         }
     }
 
-    if (device.width <= 0 || device.length <= 0)
-        throw Error(file, card.line, "device " + device.name + " needs positive w and l");
+    // check the geometry
+    if (!(device.width > 0))
+        throw Error(file, card.line, "device " + device.name + " needs a positive w");
+    if (!(device.length > 0))
+        throw Error(file, card.line, "device " + device.name + " needs a positive l");
     return device;
 }
 

@@ -145,6 +145,9 @@ TEST(CellsLogicNetlist, GarbledDeviceFails)
         {"XN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n w=2u", "twice"},       // repeated parameter
         {"XN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n nf=2", "nf=2"},        // unknown parameter
         {"XN0 Y A VSS VSS sg13_lv_nmos l=130n", "positive w"},            // no width
+        {"XN0 Y A VSS VSS sg13_lv_nmos w=0 l=130n", "positive w"},        // width at the limit
+        {"XN0 Y A VSS VSS sg13_lv_nmos w=1u l=0", "positive l"},          // length at the limit
+        {"XN0 Y A VSS VSS sg13_lv_nmos w=1u", "positive l"},              // no length
         {"XN0 Y A VSS sg13_lv_nmos w=1u l=130n", "four-terminal"},        // bulk missing
         {"XD1 VSS A dantenna l=780n w=780n m=1", "XD1"},                  // antenna diode
         {"XR0 Y A VSS VSS rppd w=1u l=1u", "rppd"},                       // not a MOS model
