@@ -67,9 +67,14 @@ corner or cell may be named twice, the process must be a section of ``cornerMOSl
 subcircuit of ``sg13g2_stdcell.spice``. ``-j`` takes a whole number from 1 to 4096.
 
 A failed ngspice run names its job, the title line of its deck and the first line of ngspice's output
-that gives a cause, and keeps the deck and output in ``build/failed/``. Each cache entry holds the SHA-256
-of its measures, and an entry whose digest is missing or differs stops the run with the entry's name.
-Entries written before that digest existed carry none, so delete an old ``build/cache/`` when you update.
+that gives a cause, and keeps the deck and output in ``build/failed/``. A run also fails when ngspice
+exits with status 0 but reports that it ignored a card, a model line, a node, an option or a command, or
+did not find a model or a vector, because its measures would then belong to a circuit other than the
+deck's. Some parameters are dropped without any message (an unknown parameter on a subcircuit call, an
+unknown ``.options`` name), so check such names yourself when you edit a deck. Each cache entry holds the
+SHA-256 of its measures, and an entry whose digest is missing or differs stops the run with the entry's
+name. Entries written before that digest existed carry none, so delete an old ``build/cache/`` when you
+update.
 
 Device sheet
 ------------

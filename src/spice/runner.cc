@@ -87,8 +87,27 @@ std::string withoutFront(const std::string& text, const std::string& front)
 
 struct Cause {
     std::string text;
-    bool fatal = false;  // fails the run even when ngspice exits with status 0
+    bool fatal = false;       // fails the run even when ngspice exits with status 0
+    bool failsAlone = false;  // fails it too when no error follows
 };
+
+// Indented line under a warning that names the card or the value taken, as a short note
+std::string noteOf(const std::vector<std::string>& lines, size_t at)
+{
+    if (at >= lines.size() || lines[at].empty() || !std::isspace(static_cast<unsigned char>(lines[at][0])))
+        return {};
+    std::string note = squeeze(lines[at]);
+    if (!startsWith(note, "Set to default")) {
+        std::string shorter = withoutFront(withoutFront(withoutFront(note, "Please check "), "Check your input "), "See ");
+        if (shorter == note)
+            return {};
+        note = shorter;
+    }
+    if (note.back() == '.')
+        note.pop_back();
+    note[0] = static_cast<char>(std::tolower(static_cast<unsigned char>(note[0])));
+    return " (" + note + ")";
+}
 
 // One ngspice output line, with the lines after it, as a cause; empty when it names none
 Cause causeAt(const std::vector<std::string>& lines, size_t at)
@@ -105,8 +124,11 @@ Cause causeAt(const std::vector<std::string>& lines, size_t at)
     // unknown subcircuit or model
     if (contains(line, "unknown subckt:"))
         return {withoutFront(line, "Error: "), true};
+
+    // Fail a model that is not found even when no error follows, because ngspice then takes the
+    // token for a model name, drops it and simulates on (r1 a b 1k tc).
     if (startsWith(line, "warning, can't find model"))
-        return {withoutFront(line, "warning, ") + " " + after(1), false};
+        return {withoutFront(line, "warning, ") + " " + after(1), false, true};
 
     // card that ngspice cannot parse, followed by the card and the reason
     if (startsWith(line, "Error on line")) {
@@ -118,14 +140,61 @@ Cause causeAt(const std::vector<std::string>& lines, size_t at)
         return {where + " (" + after(1) + "): " + reason, true};
     }
 
+    // parameter or expression that ngspice cannot evaluate, followed by the reason
+    if (startsWith(line, "Netlist line no.")) {
+        std::string where = withoutFront(line, "Netlist line no. ");
+        return {"netlist line " + where.substr(0, where.find(':')) + ": " + after(1), true};
+    }
+
     // Report a singular matrix as a cause but let the run go on, because ngspice prints it on
     // floating nodes during gmin stepping and then often converges.
     if (startsWith(line, "Warning: singular matrix"))
         return {withoutFront(line, "Warning: "), false};
 
-    // Fail any aborted analysis, because ngspice still prints measures from the part it ran.
     std::string lower = line;
     std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+
+    // model card dropped in part or whole, followed by the card and its reasons
+    if (startsWith(line, "Warning: Model issue on line")) {
+        std::string where = squeeze(line.substr(line.find(" on ") + 4));
+        where = squeeze(where.substr(0, where.find(':')));
+        std::string reasons;
+        for (size_t step = 2; !after(step).empty() && !startsWith(after(step), "Warning") && !startsWith(after(step), "Error"); ++step)
+            reasons += (reasons.empty() ? "" : ", ") + after(step);
+        return {"model on " + where + " (" + after(1) + "): " + (reasons.empty() ? "ngspice gives no reason" : reasons), true};
+    }
+    if (startsWith(line, "Illegal value for level"))
+        return {line + " " + after(1), true};
+
+    // measure card, followed by the card and "ignored!"
+    if (startsWith(line, "Warning: Incomplete measurement statement in line"))
+        return {withoutFront(line, "Warning: ") + " " + after(1) + (after(2) == "ignored!" ? ", ignored" : ""), true};
+
+    // Fail any other warning of a card, node, option, value or vector that ngspice dropped or did
+    // not find. A model's own check of overlapping parameters is left alone (gamma1 is ignored
+    // because k1 or k2 is given). ngspice spells "ignored" wrongly in one of its messages.
+    std::string warning;
+    for (const char* front : {"Warning: ", "Warning : ", "Warning, ", "Warning from checkvalid: "})
+        if (startsWith(line, front))
+            warning = line.substr(std::string(front).size());
+    bool dropped = contains(warning, "ignored") || contains(warning, "ingnored") || contains(warning, "skipped!");
+    bool missing = contains(warning, "non-existent") || contains(warning, "not in circuit") ||
+                   contains(warning, "is not available or has zero length") || contains(warning, "no matching vectors");
+    bool option = contains(lower, "option") && (contains(warning, "unsupported") || contains(warning, "obsolete") || contains(warning, "not supported"));
+    bool replaced = startsWith(warning, "Could not set temperature") || startsWith(warning, "ngspice assumes default parameter");
+    bool modelCheck = contains(warning, "is given") || contains(warning, "all given");
+    if (!warning.empty() && (dropped || missing || option || replaced) && !modelCheck)
+        return {warning + noteOf(lines, at + 1), true};
+
+    // command, method, instance or data that ngspice does not find, printed without a warning
+    if (contains(line, "no such command available in"))
+        return {line, true};
+    if (contains(line, "unsupported integration method"))
+        return {"unsupported integration method (.option method)", true};
+    if (line == "No matching instances or models" || line == "No transient data available for fourier analysis")
+        return {line, true};
+
+    // Fail any aborted analysis, because ngspice still prints measures from the part it ran.
     if (contains(lower, "timestep too small"))
         return {withoutFront(withoutFront(line, "doAnalyses: "), "Error: "), true};
 
@@ -161,6 +230,8 @@ Cause firstCause(const std::string& output)
             break;
         }
     }
+    if (first.failsAlone)
+        first.fatal = true;
     return first;
 }
 

@@ -59,6 +59,15 @@ std::string divider(const std::string& title, const std::string& top)
            ".end\n";
 }
 
+// Divider with cards added ahead of its control section and commands after its operating point.
+std::string dividerWith(const std::string& title, const std::string& cards, const std::string& commands = "")
+{
+    std::string deck = divider(title, "1.2");
+    deck.insert(deck.find(".control\n"), cards);
+    deck.insert(deck.find("echo"), commands);
+    return deck;
+}
+
 // Print what a test checks, with the message it got.
 void report(const std::string& what, const std::string& message)
 {
@@ -736,4 +745,132 @@ TEST_F(SpiceRunner, GarbledCacheEntryFails)
     EXPECT_NE(message.find(entry.string()), std::string::npos) << message;
     EXPECT_NE(message.find("is not valid JSON"), std::string::npos) << message;
     EXPECT_EQ(message.find("r1 in out"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, UndefinedParameterIsNamed)
+{
+    std::string message = failedRun("param_nosuch", dividerWith("resistor of no parameter", "r3 out 0 {nosuch}\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice exited with status 1: netlist line "), std::string::npos) << message;
+    EXPECT_NE(message.find(": Undefined parameter [nosuch]"), std::string::npos) << message;
+}
+
+// ngspice 45 drops each card below with a warning and exits with status 0, and the divider still
+// prints vout, so only the warning can fail these runs.
+
+TEST_F(SpiceRunner, DroppedInstanceLineFails)
+{
+    std::string message = failedRun("cap_no_ground", dividerWith("cap without ground", "cn out 1.0e-15\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: 'cn out 1.0e-15' is not a valid capacitor instance line, ignored!"), std::string::npos)
+        << message;
+}
+
+TEST_F(SpiceRunner, UnknownModelTypeFails)
+{
+    // The diode takes the second card of its name, so the run would go on without the first.
+    std::string cards = "d1 out 0 dm\n"
+                        ".model dm nfoo\n"
+                        ".model dm d\n";
+    std::string message = failedRun("model_nfoo", dividerWith("model of an unknown type", cards), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: model on line "), std::string::npos) << message;
+    EXPECT_NE(message.find(" (.model dm nfoo ...): Unknown model type nfoo - ignored"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, UnknownModelParameterFails)
+{
+    std::string cards = "d1 out 0 dm\n"
+                        ".model dm d levl=3\n";
+    std::string message = failedRun("model_levl", dividerWith("diode model with levl", cards), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: model on line "), std::string::npos) << message;
+    EXPECT_NE(message.find(" (.model dm d levl=3 ...): unrecognized parameter (levl) - ignored"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, IllegalModelLevelFails)
+{
+    std::string cards = "m1 out out 0 0 nm w=1u l=1u\n"
+                        ".model nm nmos level=100\n";
+    std::string message = failedRun("model_level", dividerWith("mos model of level 100", cards), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: Illegal value for level. Level must be < 99 (Setting Level to 1)"), std::string::npos)
+        << message;
+}
+
+TEST_F(SpiceRunner, ModelNotFoundAloneFails)
+{
+    // ngspice takes tc for a model name and simulates the resistor without it.
+    std::string message = failedRun("resistor_tc", dividerWith("resistor with a bare tc", "r3 out 0 1k tc\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: can't find model 'tc' from line r3 out 0 1k tc"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, RedefinedSubcircuitFails)
+{
+    std::string cards = ".subckt load a\n"
+                        "r1 a 0 1k\n"
+                        ".ends\n"
+                        ".subckt load a\n"
+                        "r1 a 0 2k\n"
+                        ".ends\n"
+                        "x1 out load\n";
+    std::string message = failedRun("load_twice", dividerWith("load defined twice", cards), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: redefinition of .subckt load, ignored"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, InitialConditionOnMissingNodeFails)
+{
+    std::string message = failedRun("ic_nonode", dividerWith("ic on no node", ".ic v(nonode)=1\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: IC on non-existent node - nonode, ignored (line .ic v(nonode)=1)"), std::string::npos)
+        << message;
+}
+
+TEST_F(SpiceRunner, NodesetOnMissingNodeFails)
+{
+    std::string message = failedRun("nodeset_nonode", dividerWith("nodeset on no node", ".nodeset v(nonode)=1\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: Nodeset on non-existent node - nonode, ignored (line .nodeset v(nonode)=1)"),
+              std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, UnreadableTemperatureFails)
+{
+    std::string message = failedRun("temp_abc", dividerWith("temperature abc", ".temp abc\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: Could not set temperature to abc (set to default 27 C instead)"), std::string::npos)
+        << message;
+}
+
+TEST_F(SpiceRunner, UnknownIntegrationMethodFails)
+{
+    std::string message = failedRun("method_foo", dividerWith("method foo", ".option method=foo\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: unsupported integration method (.option method)"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, UnsupportedOptionFails)
+{
+    std::string message = failedRun("option_itl3", dividerWith("option itl3", ".options itl3=5\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: option itl3 is currently unsupported."), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, IncompleteMeasureFails)
+{
+    std::string message = failedRun("meas_bare", dividerWith("measure with no quantity", ".meas op vbare\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: Incomplete measurement statement in line .meas op vbare, ignored"), std::string::npos)
+        << message;
+}
+
+TEST_F(SpiceRunner, UnknownControlCommandFails)
+{
+    std::string message = failedRun("command_foo", dividerWith("command foo", "", "foocmd\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: foocmd: no such command available in ngspice"), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, MissingVectorFails)
+{
+    std::string message = failedRun("print_nonode", dividerWith("print of no node", "", "print v(nonode)\n"), {"vout"});
+    EXPECT_NE(message.find("ngspice reported: vector nonode is not available or has zero length."), std::string::npos) << message;
+}
+
+TEST_F(SpiceRunner, AcWithMissingStopFails)
+{
+    // The ac runs after vout is printed, so that vout still holds the operating point.
+    std::string deck = divider("ac without its stop", "1.2");
+    deck.insert(deck.find(".endc"), "ac dec 10 1\n");
+    std::string message = failedRun("ac_short", deck, {"vout"});
+    EXPECT_NE(message.find("ngspice reported: ngspice assumes default parameter(s) for ac simulation (line '.ac dec 10 1')"),
+              std::string::npos) << message;
 }
