@@ -34,6 +34,7 @@
 #include <optional>
 #include <sstream>
 #include <thread>
+#include <unistd.h>
 #include <unordered_map>
 
 namespace fs = std::filesystem;
@@ -220,8 +221,15 @@ void fitStage(const Context& context, spice::Runner& runner, const CornerConfig&
                 arcs ? seconds / arcs : 0.0);
 }
 
-// misses.txt begins with the digest of the cells.json that it was written from
+// misses.txt begins with the digests of the cells.json that it was written from and of the library
+// that was written with it
 const std::string missesHeader = "# arc edges and cells left out of the library, from cells.json of sha256 ";
+const std::string missesLibrary = "# written with the library of sha256 ";
+
+fs::path libraryFile(const Context& context, const CornerConfig& corner)
+{
+    return context.config.build / "lib" / ("imtau_" + corner.name + ".lib");
+}
 
 void libertyStage(const Context& context, const CornerConfig& corner)
 {
@@ -234,17 +242,24 @@ void libertyStage(const Context& context, const CornerConfig& corner)
     auto evaluated = liberty::evaluateCells(models, model, context.kit.cellLef());
 
     // render whole before writing, so a failure keeps the last library
-    fs::path file = context.config.build / "lib" / ("imtau_" + corner.name + ".lib");
+    fs::path file = libraryFile(context, corner);
     std::ostringstream library;
-    liberty::write(library, "imtau_" + corner.name, header, {corner.name, corner.process, corner.vdd, corner.temp}, evaluated.cells,
-                   "imtau liberty from build/model/" + corner.name);
+    try {
+        liberty::write(library, "imtau_" + corner.name, header, {corner.name, corner.process, corner.vdd, corner.temp}, evaluated.cells,
+                       "imtau liberty from build/model/" + corner.name);
+    } catch (const Error& error) {
+        std::string what = error.what();
+        if (what.find(cellsFile.string() + ":") != std::string::npos)
+            throw;
+        throw Error(cellsFile, 0, "the library cannot be written from it and the header of " + context.kit.typicalLiberty().string() + ": " + what);
+    }
     for (const auto& cell : evaluated.cells)
         std::printf("  %s: index %zu slews x %zu loads, max_capacitance %.4g fF\n", cell.name.c_str(), cell.slews.size(),
                     cell.loads.size(), cell.outputs.front().maxCapacitance * 1e15);
 
     // arc edges left out, in the pending list's form
     fs::path missed = modelFolder(context, corner) / "misses.txt";
-    std::string list = missesHeader + sha256File(cellsFile) + "\n";
+    std::string list = missesHeader + sha256File(cellsFile) + "\n" + missesLibrary + sha256(library.str()) + "\n";
     for (const auto& miss : evaluated.misses) {
         std::string key = miss.arc.empty() ? "imtau:liberty:" + miss.cell + "/" + corner.name + "/present"
                                            : "arc:" + miss.cell + "/" + corner.name + "/" + miss.arc + "/" + miss.edge;
@@ -288,6 +303,13 @@ bool pendingStage(const Context& context, const Options& options, const CornerCo
         throw Error(missed, 1, "does not begin with the digest of its cells.json; run imtau liberty again");
     if (header.substr(missesHeader.size()) != sha256File(cellsFile))
         throw Error(missed, 1, "was written from another " + cellsFile.string() + " than the one there now; run imtau liberty again");
+    fs::path library = libraryFile(context, corner);
+    if (!std::getline(in, header) || header.rfind(missesLibrary, 0) != 0)
+        throw Error(missed, 2, "does not give the digest of the library it was written with; run imtau liberty again");
+    if (!fs::is_regular_file(library))
+        throw Error(library, 0, "cannot read the library that " + missed.string() + " was written with (run imtau liberty first)");
+    if (header.substr(missesLibrary.size()) != sha256File(library))
+        throw Error(library, 0, "is not the library that " + missed.string() + ":2 was written with; run imtau liberty again");
     std::vector<std::string> keys;
     for (std::string line; std::getline(in, line);)
         if (std::istringstream words(line); words >> line)
@@ -698,8 +720,12 @@ int main(int argc, char** argv)
     CLI11_PARSE(app, argc, argv);
 
     try {
+        spice::stopRunsOnSignal();
         return runStages(options, chosen);
     } catch (const std::exception& error) {
+        // a run that a signal stopped is no error; the signal ends the process once every run has ended
+        while (spice::stoppingSignal())
+            pause();
         std::fprintf(stderr, "imtau: %s\n", error.what());
         return 1;
     }

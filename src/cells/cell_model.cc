@@ -107,8 +107,8 @@ EdgeModel edgeModelFromJson(const json& node, RiseFall edge, const fs::path& fil
 {
     std::string cell = cellTable(edge), transition = transitionTable(edge);
     EdgeModel fitted;
-    fitted.delay = edgeFitFromJson(node.at(cell), file.string() + " " + where + " " + cell);
-    fitted.transition = edgeFitFromJson(node.at(transition), file.string() + " " + where + " " + transition);
+    fitted.delay = edgeFitFromJson(node.at(cell), file.string() + ": " + where + " " + cell);
+    fitted.transition = edgeFitFromJson(node.at(transition), file.string() + ": " + where + " " + transition);
     fitted.cin = jsonNumber(node, "cin", file);
     const json& holdout = node.at("hold_out");
     fitted.delayWorst = jsonNumber(holdout.at(cell), "worst", file);
@@ -197,6 +197,7 @@ CellModels readCellModels(const fs::path& file)
 {
     json root = readJson(file);
     CellModels models;
+    models.file = file;
     models.madeFrom = readProvenance(root, file);
     models.corner = models.madeFrom.corner.name;
     if (!root.contains("cells") || !root["cells"].is_array())

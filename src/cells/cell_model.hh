@@ -63,7 +63,8 @@ struct CellModel {
 struct CellModels {
     std::string corner;
     std::vector<CellModel> cells;
-    Provenance madeFrom;  // corner, kit and switch.json; the writer takes the corner name and cells from above
+    Provenance madeFrom;         // corner, kit and switch.json; the writer takes the corner name and cells from above
+    std::filesystem::path file;  // where the models were read from, for messages; empty when built in memory
 };
 
 void writeCellModels(const CellModels& models, const std::filesystem::path& file);

@@ -128,6 +128,8 @@ void checkShape(const EdgeFit& fit, const std::string& where) {
     checkAxis(fit.logEffort, "log_effort", where);
     if (!std::isfinite(fit.g) || !std::isfinite(fit.p))
         throw Error(where + ": g and p must be finite");
+    if (!(fit.g > 0))
+        throw Error(where + ": g must be a positive effort, because delay and slew grow with load, got " + figure(fit.g));
     if (fit.residual.size() != fit.logSigma.size())
         throw Error(where + ": residual has " + std::to_string(fit.residual.size()) + " rows for " +
                     std::to_string(fit.logSigma.size()) + " sigma knots");

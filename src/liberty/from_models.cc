@@ -16,10 +16,37 @@ namespace {
 
 using cells::EdgeFit;
 
-Model figure(const EdgeFit& fit, double unit, double cin)
+// An error that names the model file, when the models were read from one
+Error located(const std::filesystem::path& file, const std::string& what)
 {
-    auto evaluator = std::make_shared<const cells::EdgeEvaluator>(fit, unit, cin);
-    return [evaluator](double slew, double load) { return (*evaluator)(slew, load); };
+    return file.empty() ? Error(what) : Error(file, 0, what);
+}
+
+// One table of an arc edge. Its errors name the model file and the table, and a transition
+// table must give a positive slew wherever it is evaluated.
+Model figure(const EdgeFit& fit, double unit, double cin, const std::string& where, const std::filesystem::path& file, bool transition)
+{
+    std::shared_ptr<const cells::EdgeEvaluator> evaluator;
+    try {
+        evaluator = std::make_shared<const cells::EdgeEvaluator>(fit, unit, cin);
+    } catch (const std::exception& problem) {
+        throw located(file, where + ": " + problem.what());
+    }
+    return [evaluator, where, file, transition](double slew, double load) {
+        double value = 0;
+        try {
+            value = (*evaluator)(slew, load);
+        } catch (const std::exception& problem) {
+            throw located(file, where + ": " + problem.what());
+        }
+        if (transition && !(value > 0)) {
+            char text[160];
+            std::snprintf(text, sizeof text, " gives a slew of %.6g ps at an input slew of %.6g ps and a load of %.6g fF, and a slew must be positive",
+                          value * 1e12, slew * 1e12, load * 1e15);
+            throw located(file, where + text);
+        }
+        return value;
+    };
 }
 
 // The default arc of a pin pair takes the slowest side state at each point.
@@ -77,13 +104,18 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
         cell.loads = cells::indexLoads(model.topLoad);
         for (double slew : cell.slews)
             if (cells::isAmong(slew, cells::trainingSlews()))
-                throw Error(model.name + ": index slew " + std::to_string(slew) + " s is a training value");
+                throw located(models.file, model.name + ": index slew " + std::to_string(slew) + " s is a training value");
         for (double load : cell.loads)
             if (cells::isAmong(load, cells::trainingLoads(model.topLoad)))
-                throw Error(model.name + ": index load " + std::to_string(load) + " F is a training value");
+                throw located(models.file, model.name + ": index load " + std::to_string(load) + " F is a training value");
 
-        for (const auto& pin : model.inputs)
-            cell.inputs.push_back(inputPin(model, pin));
+        for (const auto& pin : model.inputs) {
+            try {
+                cell.inputs.push_back(inputPin(model, pin));
+            } catch (const Error& error) {
+                throw located(models.file, error.what());
+            }
+        }
 
         for (const auto& pin : model.outputs) {
             OutputPin output;
@@ -114,8 +146,11 @@ Evaluated evaluateCells(const cells::CellModels& models, const switching::Switch
                     (arc->arc.positiveUnate ? positive : negative) = true;
                     for (RiseFall edge : riseAndFall) {
                         const cells::EdgeModel& fitted = arc->edge(edge);
-                        delay[index(edge)].push_back(figure(fitted.delay, unit[index(edge)], fitted.cin));
-                        transition[index(edge)].push_back(figure(fitted.transition, unit[index(edge)], fitted.cin));
+                        std::string where = model.name + " arc " + arc->arc.key() + " ";
+                        delay[index(edge)].push_back(
+                            figure(fitted.delay, unit[index(edge)], fitted.cin, where + cellTable(edge), models.file, false));
+                        transition[index(edge)].push_back(
+                            figure(fitted.transition, unit[index(edge)], fitted.cin, where + transitionTable(edge), models.file, true));
                     }
                     if (arcs.size() > 1)
                         output.arcs.push_back({related, sense, arc->arc.when(), arc->arc.sdfCond(), delay[0].back(), delay[1].back(),

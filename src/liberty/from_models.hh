@@ -33,7 +33,9 @@ InputPin inputPin(const cells::CellModel& model, const std::string& pin);
 
 // Build the library's cells. Every figure goes through switching::tp0 of the output edge.
 // An arc with an edge that missed its hold-out share is left out whole, and listed. Without refine
-// each cell keeps its starting index, which has the same first and last points.
+// each cell keeps its starting index, which has the same first and last points. An error, also one
+// raised later when a table is evaluated, names the file that models was read from and the arc, and
+// a transition table that gives a slew that is not positive is an error.
 Evaluated evaluateCells(const cells::CellModels& models, const switching::SwitchModel& switchModel,
                         const std::filesystem::path& lef, bool refine = true);
 

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -16,6 +17,7 @@ std::vector<PendingRow> readPending(const std::filesystem::path& file)
     if (!in)
         throw Error(file, 0, "cannot read the pending list");
     std::vector<PendingRow> rows;
+    std::map<std::string, int> firstLine;
     std::string text;
     for (int line = 1; std::getline(in, text); ++line) {
         std::istringstream words(text);
@@ -23,11 +25,19 @@ std::vector<PendingRow> readPending(const std::filesystem::path& file)
         row.line = line;
         if (!(words >> row.key) || row.key[0] == '#')
             continue;
+
+        // trim the reason, carriage return included
         std::getline(words, row.reason);
-        size_t start = row.reason.find_first_not_of(" \t");
-        row.reason = start == std::string::npos ? "" : row.reason.substr(start);
+        size_t start = row.reason.find_first_not_of(" \t\r");
+        size_t end = row.reason.find_last_not_of(" \t\r");
+        row.reason = start == std::string::npos ? "" : row.reason.substr(start, end - start + 1);
         if (row.reason.empty())
             throw Error(file, line, "pending row " + row.key + " gives no reason");
+
+        auto [first, added] = firstLine.emplace(row.key, line);
+        if (!added)
+            throw Error(file, line, "pending row " + row.key + " is given twice, at lines " + std::to_string(first->second) + " and " +
+                                        std::to_string(line));
         rows.push_back(row);
     }
     return rows;

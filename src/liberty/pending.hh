@@ -13,8 +13,8 @@ struct PendingRow {
     int line = 0;
 };
 
-// Rows of signoff/pending: a key, white space, and a reason. A row without a reason is an error
-// naming the file and line.
+// Rows of signoff/pending: a key, white space, and a reason. A row without a reason, or a key given
+// twice, is an error naming the file and line.
 std::vector<PendingRow> readPending(const std::filesystem::path& file);
 
 // Every miss must stand on the list, and every row of the list under prefix at this corner must

@@ -10,12 +10,17 @@
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <cerrno>
 #include <cmath>
+#include <condition_variable>
+#include <csignal>
 #include <cstdio>
 #include <fcntl.h>
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <pthread.h>
+#include <set>
 #include <sstream>
 #include <sys/resource.h>
 #include <sys/wait.h>
@@ -30,6 +35,20 @@ extern char** environ;
 namespace imtau::spice {
 
 namespace {
+
+// ngspice processes of this process that are running, and the signal that stops them all
+struct Running {
+    std::mutex lock;
+    std::condition_variable gone;
+    std::set<pid_t> children;
+    int signal = 0;
+};
+
+Running& running()
+{
+    static Running state;
+    return state;
+}
 
 std::string readAll(const fs::path& file)
 {
@@ -237,12 +256,67 @@ Cause firstCause(const std::string& output)
 
 }  // namespace
 
+void stopRunsOnSignal()
+{
+    sigset_t stops;
+    sigemptyset(&stops);
+    sigaddset(&stops, SIGINT);
+    sigaddset(&stops, SIGTERM);
+    if (pthread_sigmask(SIG_BLOCK, &stops, nullptr) != 0)
+        throw Error("cannot take over SIGINT and SIGTERM");
+
+    std::thread([stops] {
+        int signal = 0;
+        if (sigwait(&stops, &signal) != 0)
+            return;
+
+        // kill every run and wait until each is reaped; no run starts after this
+        size_t stopped = 0;
+        {
+            Running& state = running();
+            std::unique_lock<std::mutex> guard(state.lock);
+            state.signal = signal;
+            stopped = state.children.size();
+            for (pid_t child : state.children)
+                kill(child, SIGKILL);
+            state.gone.wait(guard, [&state] { return state.children.empty(); });
+        }
+        std::fprintf(stderr, "imtau: stopped by %s; %zu ngspice runs were stopped, and none of them was cached\n",
+                     signal == SIGINT ? "SIGINT" : "SIGTERM", stopped);
+        std::fflush(stderr);
+
+        // end by the same signal
+        std::signal(signal, SIG_DFL);
+        pthread_sigmask(SIG_UNBLOCK, &stops, nullptr);
+        raise(signal);
+        _exit(128 + signal);
+    }).detach();
+}
+
+int stoppingSignal()
+{
+    Running& state = running();
+    std::lock_guard<std::mutex> guard(state.lock);
+    return state.signal;
+}
+
 Runner::Runner(Kit kit, std::string corner, fs::path build, int workers)
     : kit_(std::move(kit)), corner_(std::move(corner)), ngspice_(ngspiceVersion()), build_(std::move(build)), workers_(workers)
 {
     if (workers_ < 1)
         throw Error("-j must be at least 1");
-    fs::create_directories(build_ / "cache");
+
+    // Write a probe entry first, because a cache that takes no entry would lose every result
+    // after its deck was simulated.
+    fs::path cache = build_ / "cache";
+    fs::path probe = cache / (".probe" + std::to_string(getpid()));
+    try {
+        fs::create_directories(cache);
+        writeFileAtomically(probe, "");
+        fs::remove(probe);
+    } catch (const std::exception& error) {
+        throw Error(cache, 0, std::string("the cache folder cannot be written, so no deck was simulated (") + error.what() + ")");
+    }
     for (int worker = 0; worker < workers_; ++worker) {
         fs::path folder = build_ / "run" / ("w" + std::to_string(worker));
         fs::create_directories(folder);
@@ -343,10 +417,26 @@ Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) co
     char program[] = "ngspice", batch[] = "-b", file[] = "deck.sp";
     char* arguments[] = {program, batch, file, nullptr};
 
-    pid_t child = fork();
+    // Start the run where no signal is stopping the process, and register it in the same step.
+    Running& state = running();
+    pid_t child = -1;
+    {
+        std::lock_guard<std::mutex> guard(state.lock);
+        if (state.signal)
+            throw Error(label + ": not started, because imtau is stopping");
+        child = fork();
+        if (child > 0)
+            state.children.insert(child);
+    }
     if (child < 0)
         throw Error(label + ": cannot start ngspice");
     if (child == 0) {
+        // Take ngspice out of imtau's process group, so that a terminal's interrupt reaches imtau
+        // alone and imtau stops the run. Unblock every signal, because the mask outlives exec.
+        sigset_t none;
+        sigemptyset(&none);
+        sigprocmask(SIG_SETMASK, &none, nullptr);
+        setpgid(0, 0);
         int out = open(outputText.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         int in = open("/dev/null", O_RDONLY);
         if (out < 0 || in < 0 || chdir(folderText.c_str()) != 0)
@@ -359,9 +449,25 @@ Outcome Runner::simulate(const Job& job, const std::string& deck, int worker) co
     }
     int status = 0;
     struct rusage usage {};
+    bool lost = false;
     while (wait4(child, &status, 0, &usage) < 0)
-        if (errno != EINTR)
-            throw Error(label + ": lost the ngspice process");
+        if (errno != EINTR) {
+            lost = true;
+            break;
+        }
+
+    // a run stopped by a signal is neither kept nor cached
+    bool stopping = false;
+    {
+        std::lock_guard<std::mutex> guard(state.lock);
+        state.children.erase(child);
+        stopping = state.signal != 0;
+    }
+    state.gone.notify_all();
+    if (stopping)
+        throw Error(label + ": stopped, because imtau is stopping");
+    if (lost)
+        throw Error(label + ": lost the ngspice process");
 
     Outcome outcome;
     outcome.coreSeconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;

@@ -33,9 +33,18 @@ struct Tally {
     double coreSeconds = 0;
 };
 
+// Stop every ngspice run of this process on SIGINT or SIGTERM, and then end the process by that
+// signal, so that its exit status says that it was stopped. Call it once, before any thread starts.
+void stopRunsOnSignal();
+
+// The signal that is stopping the process, or 0. A caller that gets an error while it is not 0
+// should leave the exit to stopRunsOnSignal, which waits for the last run to end.
+int stoppingSignal();
+
 class Runner {
 public:
-    // workers ngspice processes at once, each single-threaded in its own folder under build/run
+    // workers ngspice processes at once, each single-threaded in its own folder under build/run.
+    // A cache folder that cannot be written is an error naming it, before any run.
     Runner(Kit kit, std::string corner, std::filesystem::path build, int workers);
 
     // Run every job (or take it from the cache); the first failure stops the rest and is thrown

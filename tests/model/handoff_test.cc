@@ -8,13 +8,23 @@
 #include <gtest/gtest.h>
 
 #include <array>
+#include <cerrno>
+#include <chrono>
+#include <csignal>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <iostream>
+#include <linux/capability.h>
 #include <memory>
 #include <regex>
+#include <set>
+#include <sstream>
+#include <sys/prctl.h>
 #include <sys/resource.h>
+#include <sys/syscall.h>
 #include <sys/wait.h>
+#include <thread>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -75,8 +85,11 @@ protected:
         return file;
     }
 
-    // Run imtau with arguments; limit, when given, caps the size of every file it writes.
-    static Result imtau(const std::vector<std::string>& arguments, rlim_t limit = RLIM_INFINITY)
+    // Start imtau with arguments, its output on the returned pipe end. limit, when given, caps
+    // the size of every file it writes. With permissions false, imtau runs without the right to
+    // override file permissions, as a user other than root would, so that root too is stopped by a
+    // folder without write permission.
+    static pid_t start(const std::vector<std::string>& arguments, int& output, rlim_t limit = RLIM_INFINITY, bool permissions = true)
     {
         int pipeEnds[2];
         if (pipe(pipeEnds) != 0)
@@ -86,8 +99,13 @@ protected:
             dup2(pipeEnds[1], 1);
             dup2(pipeEnds[1], 2);
             close(pipeEnds[0]);
+            close(pipeEnds[1]);
             struct rlimit size {limit, limit};
             setrlimit(RLIMIT_FSIZE, &size);
+            if (!permissions && geteuid() == 0 && !dropOverride()) {
+                std::fprintf(stderr, "handoff test: cannot drop CAP_DAC_OVERRIDE\n");
+                _exit(126);
+            }
             std::vector<std::string> words{IMTAU_BINARY};
             words.insert(words.end(), arguments.begin(), arguments.end());
             std::vector<char*> argv;
@@ -98,15 +116,65 @@ protected:
             _exit(127);
         }
         close(pipeEnds[1]);
+        output = pipeEnds[0];
+        return child;
+    }
+
+    // Read to the end of the output and wait for the exit.
+    static Result finish(pid_t child, int output)
+    {
         Result result;
         std::array<char, 4096> buffer;
-        for (ssize_t got; (got = read(pipeEnds[0], buffer.data(), buffer.size())) > 0;)
+        for (ssize_t got; (got = read(output, buffer.data(), buffer.size())) > 0;)
             result.output.append(buffer.data(), static_cast<size_t>(got));
-        close(pipeEnds[0]);
+        close(output);
         int status = 0;
         waitpid(child, &status, 0);
         result.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
         return result;
+    }
+
+    static Result imtau(const std::vector<std::string>& arguments, rlim_t limit = RLIM_INFINITY, bool permissions = true)
+    {
+        int output = -1;
+        pid_t child = start(arguments, output, limit, permissions);
+        return finish(child, output);
+    }
+
+    // Take CAP_DAC_OVERRIDE out of this process and of what it executes
+    static bool dropOverride()
+    {
+        __user_cap_header_struct header{_LINUX_CAPABILITY_VERSION_3, 0};
+        __user_cap_data_struct data[2] = {};
+        if (syscall(SYS_capget, &header, data) != 0)
+            return false;
+        for (auto* set : {&data[0].effective, &data[0].permitted, &data[0].inheritable})
+            *set &= ~(1u << CAP_DAC_OVERRIDE);
+        if (prctl(PR_CAPBSET_DROP, CAP_DAC_OVERRIDE, 0, 0, 0) != 0)
+            return false;
+        return syscall(SYS_capset, &header, data) == 0;
+    }
+
+    // ngspice processes whose parent is parent
+    static std::set<pid_t> ngspiceChildren(pid_t parent)
+    {
+        std::set<pid_t> found;
+        for (const auto& entry : fs::directory_iterator("/proc")) {
+            std::string name = entry.path().filename().string();
+            if (name.find_first_not_of("0123456789") != std::string::npos)
+                continue;
+            std::string stat = readText(entry.path() / "stat");
+            size_t open = stat.find('('), close = stat.rfind(')');
+            if (open == std::string::npos || close == std::string::npos)
+                continue;
+            std::istringstream rest(stat.substr(close + 1));
+            std::string state;
+            long parentId = 0;
+            rest >> state >> parentId;
+            if (stat.substr(open + 1, close - open - 1) == "ngspice" && parentId == parent)
+                found.insert(std::stoi(name));
+        }
+        return found;
     }
 
     // the line that carries imtau's error
@@ -291,4 +359,160 @@ TEST_F(Handoff, WireMissOffThePendingListFails)
     std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
     EXPECT_NE(result.status, 0);
     EXPECT_TRUE(has(result.output, "wire:tt/adder.carry4/nokit/A/delay/rise misses but is not listed")) << result.output;
+}
+
+TEST_F(Handoff, FitWhoseEffortOrTimeUnitIsNotPositiveIsRefused)
+{
+    // the first fit of cells.json, at and past each limit
+    std::string text = readText(model() / "cells.json");
+    std::smatch g, tp0;
+    ASSERT_TRUE(std::regex_search(text, g, std::regex("\"g\": [0-9.e-]+")));
+    ASSERT_TRUE(std::regex_search(text, tp0, std::regex("\"tp0\": [0-9.e-]+")));
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {g[0].str(), "\"g\": -5.0"}, {g[0].str(), "\"g\": 0.0"}, {tp0[0].str(), "\"tp0\": 0.0"}, {tp0[0].str(), "\"tp0\": -1e-12"}}) {
+        SCOPED_TRACE(to);
+        fs::copy_file("build/model/tt/cells.json", model() / "cells.json", fs::copy_options::overwrite_existing);
+        replaceInFile(model() / "cells.json", from, to);
+        std::string figure = to.substr(1, to.find('"', 1) - 1);
+        expectRefused(imtau({"liberty", "-c", config_.string()}),
+                      {(model() / "cells.json").string() + ": sg13g2_inv_2 A_Y cell_fall: " + figure + " must be a positive"});
+    }
+
+    // a small positive g is a fit
+    fs::copy_file("build/model/tt/cells.json", model() / "cells.json", fs::copy_options::overwrite_existing);
+    replaceInFile(model() / "cells.json", g[0].str(), "\"g\": 1e-9");
+    Result result = imtau({"liberty", "-c", config_.string()});
+    EXPECT_EQ(result.status, 0) << result.output;
+}
+
+TEST_F(Handoff, TableWithASlewThatIsNotPositiveIsRefused)
+{
+    // lower the first transition fit of cells.json by far more than its slews
+    std::string text = readText(model() / "cells.json");
+    size_t table = text.find("\"fall_transition\": {");
+    ASSERT_NE(table, std::string::npos);
+    std::smatch p;
+    std::string rest = text.substr(table);
+    ASSERT_TRUE(std::regex_search(rest, p, std::regex("\"p\": [0-9.e-]+")));
+    text.replace(table + p.position(0), p.length(0), "\"p\": -1000.0");
+    std::ofstream(model() / "cells.json", std::ios::trunc) << text;
+    expectRefused(imtau({"liberty", "-c", config_.string()}),
+                  {(model() / "cells.json").string() + ":", "sg13g2_inv_2 arc A_Y fall_transition gives a slew of -", "must be positive"});
+}
+
+TEST_F(Handoff, CellWithoutArcsNamesItsModelFile)
+{
+    auto root = readJson(model() / "cells.json");
+    ASSERT_EQ(root["cells"][0]["name"], "sg13g2_inv_2");
+    root["cells"][0]["arcs"] = nlohmann::json::array();
+    writeJson(model() / "cells.json", root);
+    expectRefused(imtau({"liberty", "-c", config_.string()}), {(model() / "cells.json").string() + ": sg13g2_inv_2: input A has no arc"});
+}
+
+TEST_F(Handoff, LibraryOtherThanTheOneOfItsMissesFails)
+{
+    // emptied, replaced by the kit's typical library, missing
+    std::string built = readText(library());
+    std::vector<std::pair<std::string, std::string>> cases{{"emptied", ""}, {"the kit's typical library", readText(test::typicalLiberty())}};
+    for (const auto& [what, text] : cases) {
+        SCOPED_TRACE(what);
+        std::ofstream(library(), std::ios::trunc) << text;
+        Result result = imtau({"pending", "-c", config_.string()});
+        std::cout << "  " << what << ": exit " << result.status << ": " << lastLine(result) << "\n";
+        EXPECT_EQ(result.status, 1);
+        EXPECT_TRUE(has(result.output, library().string() + ": is not the library that " + (model() / "misses.txt").string() + ":2"))
+            << result.output;
+    }
+    fs::remove(library());
+    Result result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  missing: exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_EQ(result.status, 1);
+    EXPECT_TRUE(has(result.output, library().string() + ": cannot read the library")) << result.output;
+
+    // misses.txt without the library's digest
+    std::ofstream(library(), std::ios::trunc) << built;
+    std::string misses = readText(model() / "misses.txt");
+    size_t second = misses.find('\n') + 1;
+    std::ofstream(model() / "misses.txt", std::ios::trunc) << misses.substr(0, second) + misses.substr(misses.find('\n', second) + 1);
+    result = imtau({"pending", "-c", config_.string()});
+    std::cout << "  no digest: exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_EQ(result.status, 1);
+    EXPECT_TRUE(has(result.output, (model() / "misses.txt").string() + ":2: does not give the digest")) << result.output;
+}
+
+TEST_F(Handoff, PendingRowTwiceOrWithoutReasonFails)
+{
+    std::string rows = readText("signoff/pending");
+    std::string first = rows.substr(0, rows.find('\n') + 1);
+    size_t count = std::count(rows.begin(), rows.end(), '\n');
+    fs::path pending = folder_.path() / "pending";
+
+    // the first row again at the end
+    std::ofstream(pending, std::ios::trunc) << rows + first;
+    Result result = imtau({"pending", "-c", config_.string(), "--pending", pending.string()});
+    std::cout << "  twice: exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_EQ(result.status, 1);
+    EXPECT_TRUE(has(result.output, pending.string() + ":" + std::to_string(count + 1) + ": pending row " + first.substr(0, first.find(' ')) +
+                                       " is given twice, at lines 1 and " + std::to_string(count + 1)))
+        << result.output;
+
+    // a key alone, ended by CR LF
+    std::ofstream(pending, std::ios::trunc | std::ios::binary) << rows + "brief:nokit\r\n";
+    result = imtau({"pending", "-c", config_.string(), "--pending", pending.string()});
+    std::cout << "  CR LF: exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_EQ(result.status, 1);
+    EXPECT_TRUE(has(result.output, pending.string() + ":" + std::to_string(count + 1) + ": pending row brief:nokit gives no reason"))
+        << result.output;
+}
+
+TEST_F(Handoff, StoppedFitStopsItsRuns)
+{
+    for (int signal : {SIGTERM, SIGINT}) {
+        SCOPED_TRACE(signal);
+        fs::remove_all(folder_.path() / "build/cache");
+        fs::remove_all(folder_.path() / "build/failed");
+
+        // wait for the first ngspice runs of the top-load search
+        int output = -1;
+        pid_t child = start({"fit", "-c", config_.string(), "-j", "2"}, output);
+        std::set<pid_t> runs;
+        for (int poll = 0; poll < 3000 && runs.empty(); ++poll) {
+            std::this_thread::sleep_for(std::chrono::milliseconds(10));
+            runs = ngspiceChildren(child);
+        }
+        ASSERT_FALSE(runs.empty()) << "imtau fit started no ngspice run";
+        kill(child, signal);
+        Result result = finish(child, output);
+        std::cout << "  " << strsignal(signal) << " with " << runs.size() << " runs going: exit " << result.status << ": "
+                  << lastLine(result) << "\n";
+
+        // every run gone, the status of the signal, nothing kept
+        std::string name = signal == SIGTERM ? "SIGTERM" : "SIGINT";
+        EXPECT_EQ(result.status, 128 + signal) << result.output;
+        EXPECT_TRUE(has(result.output, "imtau: stopped by " + name + "; ")) << result.output;
+        for (pid_t run : runs) {
+            bool gone = kill(run, 0) != 0 && errno == ESRCH;
+            EXPECT_TRUE(gone) << "ngspice " << run << " outlived imtau";
+            if (!gone)
+                kill(run, SIGKILL);
+        }
+        EXPECT_FALSE(fs::exists(folder_.path() / "build/failed")) << "a stopped run was kept as a failed one";
+    }
+}
+
+TEST_F(Handoff, CacheThatCannotBeWrittenFailsBeforeTheFirstRun)
+{
+    fs::path cache = folder_.path() / "build/cache";
+    fs::create_directories(cache);
+    fs::permissions(cache, fs::perms::owner_read | fs::perms::owner_exec | fs::perms::group_read | fs::perms::group_exec |
+                               fs::perms::others_read | fs::perms::others_exec);
+    Result result = imtau({"fit", "-c", config_.string(), "-j", "2"}, RLIM_INFINITY, false);
+    fs::permissions(cache, fs::perms::owner_all, fs::perm_options::add);
+    std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_TRUE(has(result.output, "imtau: " + cache.string() + ": the cache folder cannot be written, so no deck was simulated"))
+        << result.output;
+    EXPECT_FALSE(has(result.output, "fit:")) << "a run started\n" << result.output;
+    EXPECT_FALSE(fs::exists(folder_.path() / "build/run")) << "a worker folder was made";
+    EXPECT_TRUE(fs::is_empty(cache));
 }

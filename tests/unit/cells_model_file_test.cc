@@ -71,7 +71,7 @@ cells::CellModels inverter()
     cell.settle = cells::SettlePrediction(7e-12, cells::OutputCurve({{10e-15, 30e-12, 20e-12}, {40e-15, 140e-12, 250e-12}, {60e-15, 260e-12, 430e-12}}),
                                           640e-12, cells::OutputCurve({{10e-15, 90e-12, 60e-12}, {40e-15, 210e-12, 330e-12}, {60e-15, 320e-12, 500e-12}}));
     cell.arcs = {model};
-    return {"tt", {cell}, test::sampleRecord()};
+    return {"tt", {cell}, test::sampleRecord(), {}};
 }
 
 }  // namespace

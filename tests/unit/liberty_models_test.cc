@@ -78,7 +78,7 @@ cells::CellModels twoSides(bool slowFirst)
     auto other = arc("A", 1, 1.0, 1.0);
     other.arc.related = "B";
     cell.arcs.push_back(other);
-    return {"tt", {cell}, {}};
+    return {"tt", {cell}, {}, {}};
 }
 
 }  // namespace
@@ -242,6 +242,36 @@ TEST(LibertyPending, ReadsRowsAndRefusesARowWithoutReason)
     EXPECT_THROW(liberty::readPending(file), Error);
     EXPECT_THROW(liberty::readPending(fs::temp_directory_path() / "imtau_nokit_pending"), Error);
     fs::remove(file);
+}
+
+TEST(LibertyPending, CarriageReturnIsNoReason)
+{
+    imtau::test::TempFolder folder("imtau_pending_crlf");
+    fs::path file = folder.path() / "pending";
+    std::ofstream(file, std::ios::binary) << "brief:wire  not built\r\nbrief:paths\r\n";
+    std::string message = imtau::test::errorOf([&] { liberty::readPending(file); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(imtau::test::has(message, file.string() + ":2: pending row brief:paths gives no reason")) << message;
+
+    // a reason ended by CR LF keeps no carriage return
+    std::ofstream(file, std::ios::binary | std::ios::trunc) << "brief:wire  not built \r\n";
+    auto rows = liberty::readPending(file);
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].reason, "not built");
+}
+
+TEST(LibertyPending, RowGivenTwiceNamesBothLines)
+{
+    imtau::test::TempFolder folder("imtau_pending_twice");
+    fs::path file = folder.path() / "pending";
+    std::ofstream(file) << "brief:wire  not built\n# between\nbrief:paths  not built\nbrief:wire  again\n";
+    std::string message = imtau::test::errorOf([&] { liberty::readPending(file); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(imtau::test::has(message, file.string() + ":4: pending row brief:wire is given twice, at lines 1 and 4")) << message;
+
+    // keys that differ only past a shared start are two rows
+    std::ofstream(file, std::ios::trunc) << "brief:wire  not built\nbrief:wires  not built\n";
+    EXPECT_EQ(liberty::readPending(file).size(), 2u);
 }
 
 TEST(LibertyPending, MissesAndArcRowsMustAgree)
