@@ -10,9 +10,9 @@ C2), the review of the revised budget (S1 to S5), and the building of the first 
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
 the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5), the last three
 cells (M1 to M3), the wire term (E1 and E2) and the calculator (K1 to K3), the findings T1, T2 and T4 of the review of
-the method repairs, and the method repairs themselves (G1 to G3). The W
-rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
-clone of ``03dda80``, and the S rows take their figures from the review of the revised budget. A row that
+the method repairs, the method repairs themselves (G1 to G3), and the repairs of bad inputs (I1 to I9).
+The W rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
+clone of ``03dda80``, the I rows theirs as run on a clone of ``664e5b1``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
 
 .. list-table::
@@ -708,3 +708,84 @@ quotes any other run names it.
      - ``ModelCinWindow.LongerWaitLeavesTheCapacitanceOfAnInnerInput``; the ``CellsBench`` charge
        window tests, of which ``CellsBench.EveryArcDeckOfThreeCellsIntegratesOverItsEchoedLimits``
        renders every arc deck of inv_2, nand2_1 and nand3_1
+   * - I1
+     - A load capacitor written without its ground node (``cn dn {load}``) made ngspice print ``Warning:
+       '...' is not a valid capacitor instance line, ignored!`` and simulate the rest with exit 0. The
+       runner cached the run, and the switch model took a Req by transient of 245.58 ohm um against
+       2146.2, with exit 0.
+     - high
+     - Every ngspice message that a card, a model line, a node, an option or a command was ignored, or
+       that a model or vector was not found, fails the run with the deck's title and the message, keeps
+       the deck and output in ``build/failed/`` and never reaches the cache. A model issue is read with
+       its card and every reason. A missing model fails even when no error follows, because ngspice then
+       drops the token and simulates on (``r3 out 0 1k tc``). A singular matrix alone still does not
+       fail, because ngspice prints it during gmin stepping and then converges. An unknown parameter on a
+       subcircuit call and an unknown ``.options`` name are dropped with no message at all, so no
+       output can show them (user guide, "What the stages check").
+     - ``SpiceRunner.DroppedInstanceLineFails``, ``UnknownModelTypeFails``, ``UnknownModelParameterFails``,
+       ``IllegalModelLevelFails``, ``ModelNotFoundAloneFails``, ``RedefinedSubcircuitFails``,
+       ``InitialConditionOnMissingNodeFails``, ``NodesetOnMissingNodeFails``, ``UnreadableTemperatureFails``,
+       ``UnknownIntegrationMethodFails``, ``UnsupportedOptionFails``, ``IncompleteMeasureFails``,
+       ``UnknownControlCommandFails``, ``MissingVectorFails``, ``AcWithMissingStopFails`` and
+       ``UndefinedParameterIsNamed``
+   * - I2
+     - ``g = -5.0`` in the first fit of ``cells.json`` gave a library with negative ``cell_rise`` from
+       ``imtau liberty``, with exit 0.
+     - high
+     - A fit whose g or tp0 is not positive is refused where ``cells.json`` is read and where a fit is
+       made, naming the file and the arc. Every table evaluation of the library and the calculator names
+       ``cells.json`` and the arc, and a transition table that gives a slew that is not positive is
+       refused.
+     - ``Handoff.FitWhoseEffortOrTimeUnitIsNotPositiveIsRefused`` (g at -5 and 0, tp0 at -1e-12 and 0, and
+       g at 1e-9 accepted), ``Handoff.TableWithASlewThatIsNotPositiveIsRefused``
+   * - I3
+     - With ``arcs = []`` for inv_2 in ``cells.json``, ``imtau liberty`` said "sg13g2_inv_2: input A has no
+       arc", which names no file.
+     - medium
+     - Every error of the library evaluation names the ``cells.json`` it read, and an error of the
+       writer that does not already name it names it and the TT header.
+     - ``Handoff.CellWithoutArcsNamesItsModelFile``
+   * - I4
+     - With the library emptied, or replaced by the kit's typical one, ``imtau pending`` passed.
+     - high
+     - The second line of ``misses.txt`` holds the SHA-256 of the library written with it, and ``imtau
+       pending`` fails when the library is missing or has another digest, or the line is missing.
+     - ``Handoff.LibraryOtherThanTheOneOfItsMissesFails``
+   * - I5
+     - A row of ``signoff/pending`` given twice passed, and so did a row with no reason that ends in CR
+       LF, whose carriage return was taken as the reason.
+     - medium
+     - The reader trims blanks and carriage returns from the reason, so such a row has none and fails
+       with its line. A key given twice fails naming both lines.
+     - ``LibertyPending.CarriageReturnIsNoReason``, ``LibertyPending.RowGivenTwiceNamesBothLines``,
+       ``Handoff.PendingRowTwiceOrWithoutReasonFails``
+   * - I6
+     - ``imtau fit`` stopped by SIGTERM or SIGINT ended while its ngspice runs went on.
+     - medium
+     - One thread takes SIGINT and SIGTERM. It stops every registered run with SIGKILL, waits until each
+       is reaped, and ends imtau by the same signal. A run is registered in the same step as its fork,
+       and none starts after the signal. Each run has a process group of its own, so a terminal's
+       interrupt reaches imtau alone and no run fails on its own before imtau stops it. A stopped run is
+       neither kept nor cached.
+     - ``Handoff.StoppedFitStopsItsRuns`` (both signals, exit status 143 and 130, every run gone)
+   * - I7
+     - With the cache folder read-only, ``imtau fit`` failed only after the decks were simulated, and
+       their results were lost.
+     - medium
+     - The runner writes a probe entry into the cache folder before it makes the worker folders, and a
+       folder that takes none stops the stage, naming it, before any run.
+     - ``Handoff.CacheThatCannotBeWrittenFailsBeforeTheFirstRun``, which runs imtau without the right to
+       override file permissions when the test runs as root
+   * - I8
+     - A mutant draw on ``664e5b1`` (seed 20261221, a score and not a gate) found that the netlist reader
+       accepts a MOS card whose ``l`` is 0 or missing: the mutant of ``length <= 0`` to ``length < 0``
+       survived every CI step.
+     - medium
+     - Width and length are checked apart, each with its own message.
+     - ``CellsLogicNetlist.GarbledDeviceFails`` (w and l each at 0 and missing)
+   * - I9
+     - The provenance record in ``src/util`` included the SHA-256 code of ``src/spice``, so the ground
+       floor reached up to the simulation layer.
+     - low
+     - The digest functions are in ``src/util``, used by both.
+     - ``SourceLayout.StagesIncludeOnlyWhatComesBefore``, which now also holds ``src/util`` to itself

@@ -24,7 +24,10 @@ corners and the cells, and runs the stages below in turn for each corner. You ca
        decks, and the drain currents of the two-point Req
      - ``build/model/CORNER/sheet.json``, the sheet table
    * - ``imtau switch``
-     - two-point Req per width, Cg of ``sg13g2_inv_2`` (Cox W L + 2 Cgso W for each transistor)
+     - Req per width by the two-point formula and by the 3/4 approximation, checked against a transient
+       discharge; Keq of each junction part and Kov of each overlap over the rise and the fall; Cg of
+       ``sg13g2_inv_2`` (Cox W L + 2 Cgso W for each transistor); the output-node capacitance of
+       ``sg13g2_inv_2`` predicted from all of these against ngspice
      - ``build/model/CORNER/switch.json``
    * - ``imtau fit``
      - top load, input capacitance, training and hold-out points of every arc; the fits and their
@@ -55,12 +58,30 @@ The kit digest covers ``.spiceinit``, the compiled device models, ``cornerMOSlv.
 loads, the cell netlist, the TT Liberty and the LEF, named relative to the kit's root, so the same kit
 under another ``PDK_ROOT`` gives the same digest. ``imtau liberty`` and ``imtau pending`` also require
 the cells of ``cells.json`` to be those of the configuration, in any order, and ``imtau pending``
-requires ``misses.txt`` to name the ``cells.json`` it was written from on its first line. It prints the
-sheet and switch misses before it checks the cells, so a stale ``cells.json`` does not hide them.
+requires ``misses.txt`` to name the ``cells.json`` it was written from on its first line and the
+library written with it on its second, by their SHA-256. A library that was emptied, replaced or
+written again since then stops ``imtau pending``. It prints the sheet and switch misses before it
+checks the cells, so a stale ``cells.json`` does not hide them.
+
+A fit in ``cells.json`` whose g or tp0 is not positive is refused, and so is a transition table that
+gives a slew that is not positive anywhere it is evaluated. Every error of the library's evaluation and
+writer names ``cells.json`` and the arc, for example::
+
+    imtau: build/model/tt/cells.json: sg13g2_inv_2 A_Y cell_fall: g must be a positive effort, because
+    delay and slew grow with load, got -5
+
+``signoff/pending`` is read one row a line, a key and a reason. A row without a reason, also one that
+ends in CR LF, and a key given twice stop ``imtau pending`` with the file and line.
 
 Every output is rendered whole, written to a part file beside it and renamed, so a stage that fails or is
 stopped leaves the last complete file in place. A failed write is an error naming the file. A stage that
 is killed during a write can leave a ``.part`` file, which you can delete.
+
+SIGINT or SIGTERM stops every ngspice run that imtau started, and imtau then ends by that signal (exit
+status 130 or 143 in the shell). A stopped run is neither cached nor kept in ``build/failed/``. Each run
+has a process group of its own, so an interrupt at the terminal reaches imtau, which stops its runs. A
+stage that simulates first writes a probe entry into ``build/cache/``, and a cache folder that cannot be
+written stops it, naming the folder, before any deck is simulated.
 
 The configuration is checked before anything runs: a corner name must be a plain Liberty identifier, no
 corner or cell may be named twice, the process must be a section of ``cornerMOSlv.lib`` and every cell a

@@ -30,14 +30,16 @@ std::vector<std::string> includesOf(const std::string& folder, const std::vector
 
 }  // namespace
 
-// The kit readers stand apart, the switch model reads no cell code, and the cells know no Liberty
+// The shared code is the ground floor, the kit readers stand apart, the switch model reads no cell
+// code, and the cells know no Liberty
 TEST(SourceLayout, StagesIncludeOnlyWhatComesBefore)
 {
     struct Rule {
         std::string folder;
         std::vector<std::string> forbidden;
     };
-    for (const Rule& rule : {Rule{"kit", {"sheet", "switch", "cells", "liberty"}}, Rule{"switch", {"cells", "liberty"}},
+    for (const Rule& rule : {Rule{"util", {"spice", "kit", "netlist", "sheet", "switch", "cells", "liberty", "wire", "calc"}},
+                             Rule{"kit", {"sheet", "switch", "cells", "liberty"}}, Rule{"switch", {"cells", "liberty"}},
                              Rule{"cells", {"liberty"}}, Rule{"sheet", {"switch", "cells", "liberty"}}}) {
         ASSERT_TRUE(fs::is_directory("src/" + rule.folder)) << "src/" << rule.folder << " not found (run from the project's root)";
         auto found = includesOf(rule.folder, rule.forbidden);

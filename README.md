@@ -52,7 +52,7 @@ the deck and cache entry it came from (`doc/user_guide.rst`, "Following a Libert
 | `imtau switch` | `sheet.json`, the kit's `sg13g2_inv_2` netlist, `decks/switch/` | `build/model/CORNER/switch.json`, the switch table |
 | `imtau fit` | kit cell netlists, the TT Liberty header, `switch.json`, `decks/cell/` | `build/model/CORNER/cells.json` |
 | `imtau liberty` | `switch.json`, `cells.json`, the TT Liberty header (units), the kit LEF (cell areas) | `build/lib/imtau_CORNER.lib`, `build/model/CORNER/misses.txt` |
-| `imtau pending` | `sheet.json`, `switch.json`, `cells.json`, `misses.txt`, the wire checks, `signoff/pending` | nothing; fails when they disagree |
+| `imtau pending` | `sheet.json`, `switch.json`, `cells.json`, `misses.txt`, the library, the wire checks, `signoff/pending` | nothing; fails when they disagree |
 | `imtau study` | `cells.json`, `switch.json` | `build/study/form_study_CORNER.rst`; fails when the chosen form misses |
 | `imtau wire` | a wire description, the mapped netlist and `cells.json` (`[design]` of the configuration, or `--wires`, `--netlist` and `--top`) | `build/wire/CORNER/NAME.terms` (Elmore constant, delay and slew of every sink), `build/wire/NAME.spef`; with `--check`, `build/wire/CORNER/NAME.check` from ngspice runs of the same RC trees |
 | `imtau sdf` | the mapped netlist, the wire description, `switch.json` and `cells.json` (`[design]`, or `--netlist`, `--wires` and `--top`) | `build/sdf/CORNER/TOP.sdf` (SDF 3.0), `build/sdf/CORNER/TOP.slews`, `build/sdf/TOP.sdc` (the input slew and output load of `[design]`) |
@@ -61,7 +61,8 @@ the deck and cache entry it came from (`doc/user_guide.rst`, "Following a Libert
 Every command takes `-c CONFIG`, `--corner NAME` and `-j N` (ngspice processes at once, a whole number from 1
 to 4096, default: every core). Each model file records the corner, the kit digest, its cells and the file it
 was made from, and a stage stops when that record differs from its configuration. Every output is written to
-a part file and renamed, so a failed stage leaves the last complete file.
+a part file and renamed, so a failed stage leaves the last complete file. SIGINT or SIGTERM stops every
+ngspice run before imtau ends with that signal's status.
 Each ngspice run has a folder of its own under `build/run/`, runs single-threaded, and its measures are cached
 in `build/cache/` under the SHA-256 of the deck text. That text carries the kit, the ngspice version, the corner
 and the SHA-256 of every file the deck loads (model libraries, netlists, `.spiceinit` and the compiled device
