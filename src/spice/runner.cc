@@ -315,7 +315,7 @@ Runner::Runner(Kit kit, std::string corner, fs::path build, int workers)
         writeFileAtomically(probe, "");
         fs::remove(probe);
     } catch (const std::exception& error) {
-        throw Error(cache, 0, std::string("the cache folder cannot be written, so no deck was simulated (") + error.what() + ")");
+        throw Error(cache, 0, std::string("the cache folder cannot be written, so no deck is simulated (") + error.what() + ")");
     }
     for (int worker = 0; worker < workers_; ++worker) {
         fs::path folder = build_ / "run" / ("w" + std::to_string(worker));

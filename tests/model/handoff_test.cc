@@ -510,7 +510,7 @@ TEST_F(Handoff, CacheThatCannotBeWrittenFailsBeforeTheFirstRun)
     fs::permissions(cache, fs::perms::owner_all, fs::perm_options::add);
     std::cout << "  exit " << result.status << ": " << lastLine(result) << "\n";
     EXPECT_EQ(result.status, 1) << result.output;
-    EXPECT_TRUE(has(result.output, "imtau: " + cache.string() + ": the cache folder cannot be written, so no deck was simulated"))
+    EXPECT_TRUE(has(result.output, "imtau: " + cache.string() + ": the cache folder cannot be written, so no deck is simulated"))
         << result.output;
     EXPECT_FALSE(has(result.output, "fit:")) << "a run started\n" << result.output;
     EXPECT_FALSE(fs::exists(folder_.path() / "build/run")) << "a worker folder was made";

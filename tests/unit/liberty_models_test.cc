@@ -231,6 +231,39 @@ TEST(LibertyModels, CellWithNoArcLeftIsLeftOut)
     EXPECT_EQ(evaluated.misses.back().arc, "");
 }
 
+TEST(LibertyModels, SlewThatIsNotPositiveIsRefusedNamingTheFileAndArc)
+{
+    // one arc whose transition is tp0 (p + h): zero at the lightest index load of 1 fF, where h = 0.5
+    auto oneArc = [](double p) {
+        cells::CellModel cell;
+        cell.name = "sg13g2_inv_2";
+        cell.inputs = {"A"};
+        cell.outputs = {"Y"};
+        cell.functions = {{"Y", "!A"}};
+        cell.topLoad = 50e-15;
+        auto model = arc("B", 0, 1.0, 1.0);
+        model.arc.side.clear();
+        for (auto& edge : model.edges)
+            edge.transition = flat(1.0, p);
+        cell.arcs = {model};
+        cells::CellModels models{"tt", {cell}, {}, "nokit_cells.json"};
+        return models;
+    };
+
+    // at the limit
+    std::string message = imtau::test::errorOf([&] { liberty::evaluateCells(oneArc(-0.5), unitModel(), lef()); });
+    std::cout << "  p -0.5: " << message << "\n";
+    EXPECT_TRUE(imtau::test::has(message, "nokit_cells.json: sg13g2_inv_2 arc A_Y ")) << message;
+    EXPECT_TRUE(imtau::test::has(message, "_transition gives a slew of 0 ps at an input slew of ")) << message;
+
+    // just inside it
+    auto evaluated = liberty::evaluateCells(oneArc(-0.5 + 1e-6), unitModel(), lef());
+    ASSERT_EQ(evaluated.cells.size(), 1u);
+    double lightest = evaluated.cells[0].outputs[0].arcs[0].fallTransition(10e-12, 1e-15);
+    std::cout << "  p -0.499999: fall_transition " << lightest * 1e12 << " ps at 10 ps and 1 fF\n";
+    EXPECT_NEAR(lightest, 6.9e-12 * 1e-6, 1e-21);
+}
+
 TEST(LibertyPending, ReadsRowsAndRefusesARowWithoutReason)
 {
     fs::path file = fs::temp_directory_path() / "imtau_pending_test";
