@@ -10,7 +10,8 @@ C2), the review of the revised budget (S1 to S5), and the building of the first 
 device sheet (D1 to D4), the switch model (W1 to W5) and the hand-offs between stages (H1 to H8), and
 the first review of the code (L1 to L4), the cut in the cost per arc (P1 to P5), the last three
 cells (M1 to M3), the wire term (E1 and E2) and the calculator (K1 to K3), the findings T1, T2 and T4 of the review of
-the method repairs, the method repairs themselves (G1 to G3), and the repairs of bad inputs (I1 to I9).
+the method repairs, the method repairs themselves (G1 to G3), the repairs of bad inputs (I1 to I9), and the input
+history of the arc tables (U1).
 The W rows quote the CI run of ``.ci/run`` at ``c834278``, the H rows quote their failing cases as run on a
 clone of ``03dda80``, the I rows theirs as run on a clone of ``664e5b1``, and the S rows take their figures from the review of the revised budget. A row that
 quotes any other run names it.
@@ -789,3 +790,9 @@ quotes any other run names it.
      - low
      - The digest functions are in ``src/util``, used by both.
      - ``SourceLayout.StagesIncludeOnlyWhatComesBefore``, which now also holds ``src/util`` to itself
+   * - U1
+     - The user guide never said which input history the arc tables hold for. A falling input of
+       sg13g2_a221oi_1 A1 after a long idle fails the per-arc bar.
+     - medium
+     - "Arc measurement" now says it.
+     - none; documents only

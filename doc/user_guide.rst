@@ -354,6 +354,13 @@ rising and then falling in one transient, while a ``.control`` loop sweeps up to
 in one ngspice process. Delay is taken between the 50% crossings and slew between the 20% and 80%
 crossings, as the kit's TT Liberty header gives them.
 
+The rising input edge starts from the DC operating point, as after a long idle, and the falling edge
+follows the rise after the window described below. The tables, and their agreement with ngspice within
+the specification's 5% or 2 ps, hold for this sequence of edges. A cell with a stack node remembers its
+last edge: an input that falls after a long idle is slower than the table and fails that bar on
+sg13g2_a221oi_1 A1 and A2, and on some falling edges of its B1 and B2, of sg13g2_mux2_1 A0 and A1 and of
+sg13g2_xnor2_1 B, while an input that rises soon after a fall is faster than the table.
+
 Each input edge has a window of its own before the next edge begins: the ramp, then the output delay and
 three output slews as the top-load search predicts them for the point. At the end of each window the
 output must lie within 1% of its rail, and the deck measures the edges only when both windows have
